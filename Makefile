@@ -1,0 +1,34 @@
+# HEISS
+
+PYTHON ?= python3
+CONFIG := signoff/heiss.toml
+
+.PHONY: setup test unit signoff lane ceiling plots clean
+
+# Python packages into the interpreter that python3 names
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+# the README's test command: unit tests, then the whole sign-off
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# the lane at the typical corner, while designing
+lane:
+	signoff sim $(CONFIG) lane --corner typical
+
+# the channel's ceiling: an ideal 50 ohm driver at the slow corner's VDDQ
+ceiling:
+	$(PYTHON) bench/ceiling.py
+
+plots:
+	$(PYTHON) model/plot_channel.py
+	$(PYTHON) model/plot_eyes.py build/signoff/heiss.sim.lane/spec/lane/typical
+
+clean:
+	rm -rf build

@@ -1,0 +1,668 @@
+#!/usr/bin/env python3
+"""HEISS transistor lane"""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+from model.spice import SpiceError, figures, read_raw, run  # noqa: E402
+
+UI = 500e-12
+WORD = 8 * UI
+CODES = 48
+STAGGER_TARGET = 225e-12
+PRBS_PERIOD = 127
+NEIGHBOURS = 7
+NEIGHBOUR_SHIFT = 16
+
+# Timeline
+SETTLE = 2e-9
+WRITE_WORDS = 19
+DATA_LAUNCH = 1.0e-9          # d0..d7 change this long after a ph250 rising edge
+TURNAROUND = 5e-9             # wr_en falls this long after the last word is launched
+ODT_DELAY = 0.5e-9
+PREAMBLE_GAP = 4e-9           # odt_en high to the DRAM's read preamble
+PREAMBLE = 4e-9
+TOGGLE_CYCLES = 2
+READ_BITS = 136
+POSTAMBLE_CYCLES = 8
+TAIL = 3e-9
+EDGE = 40e-12
+DRAM_EDGE = 80e-12
+SOURCE_OHMS = 100
+NEIGHBOUR_STEP = 10e-12
+
+
+class LaneError(RuntimeError):
+    """A lane step that failed, so no figure is printed for it."""
+
+
+def log(message):
+    print(f"lane: {message}", flush=True)
+
+
+def bus(prefix, count):
+    return " ".join(f"{prefix}{k}" for k in range(count))
+
+
+class Corner:
+    """The corner that signoff hands over in the environment."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddq = float(os.environ["SIGNOFF_VDDQ"])
+        except KeyError as exc:
+            raise LaneError(f"signoff variable {exc} is not set") from exc
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise LaneError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def preamble(self, title):
+        return "\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'ip' / 'heiss_dq.sp'}",
+            f".include {ROOT / 'ip' / 'heiss_dqs.sp'}",
+            f".include {ROOT / 'bench' / 'heiss_channel.sp'}",
+            f".include {ROOT / 'bench' / 'heiss_dram.sp'}",
+            "",
+        ])
+
+    def simulate(self, name, body):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(body)
+        log(f"running {name}")
+        return run(deck, self.folder)
+
+
+# Sources
+def pwl(points):
+    """PWL text of (time, value) pairs, dropping repeats."""
+    text = []
+    last = None
+    for time, value in points:
+        if last is not None and time <= last:
+            time = last + 1e-15
+        text.append(f"{time:.6e} {value:.6g}")
+        last = time
+    return "PWL(" + " ".join(text) + ")"
+
+
+def steps(levels, times, edge):
+    """PWL points of a signal that moves to levels[k] at times[k] with a ramp."""
+    points = [(0.0, levels[0])]
+    current = levels[0]
+    for time, level in zip(times[1:], levels[1:]):
+        if level != current:
+            points += [(time, current), (time + edge, level)]
+            current = level
+    return points
+
+
+def driven(name, node, points):
+    """A bench signal behind the real source impedance."""
+    return (f"V{name} {node}_source 0 {pwl(points)}\n"
+            f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
+
+
+def clock(name, node, period, vdd, stop):
+    half = period / 2
+    return (f"V{name} {node}_source 0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {period})\n"
+            f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
+
+
+def code_ties(prefix, count, value):
+    """Static code bits tied to the die rails through the tie resistors."""
+    return " ".join("tie1" if k < value else "tie0" for k in range(count))
+
+
+def binary_ties(value, bits=6):
+    return " ".join("tie1" if (value >> k) & 1 else "tie0" for k in range(bits))
+
+
+# Stimulus
+class Timeline:
+    """Times of the write burst, turnaround and read burst."""
+
+    def __init__(self):
+        self.write_bits = measure.prbs7(WRITE_WORDS * 8)
+        self.read_bits = measure.prbs7(READ_BITS, seed=0x35)
+        self.launch = [SETTLE + w * WORD + DATA_LAUNCH for w in range(WRITE_WORDS)]
+        self.write_end = self.launch[-1] + WORD
+        self.wr_en_fall = self.launch[-1] + TURNAROUND
+        self.odt_rise = self.wr_en_fall + ODT_DELAY
+        self.preamble = self.odt_rise + PREAMBLE_GAP
+        self.rst_release = self.preamble + PREAMBLE / 2
+        self.toggle = self.preamble + PREAMBLE
+        self.read_start = self.toggle + 2 * TOGGLE_CYCLES * UI
+        self.read_end = self.read_start + READ_BITS * UI
+        self.stop = self.read_end + 2 * POSTAMBLE_CYCLES * UI + TAIL
+
+    def data_sources(self, vdd):
+        text = ""
+        words = self.write_bits.reshape(WRITE_WORDS, 8)
+        for k in range(8):
+            levels = [0.0] + [vdd * b for b in words[:, k]]
+            times = [0.0] + self.launch
+            text += driven(f"d{k}", f"d{k}", steps(levels, times, EDGE))
+        return text
+
+    def control_sources(self, vdd):
+        text = driven("wr_en", "wr_en", [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd),
+                                          (self.wr_en_fall, vdd), (self.wr_en_fall + EDGE, 0)])
+        text += driven("odt_en", "odt_en", [(0, 0), (self.odt_rise, 0), (self.odt_rise + EDGE, vdd)])
+        text += driven("rst", "rst", [(0, vdd), (self.rst_release, vdd), (self.rst_release + EDGE, 0)])
+        return text
+
+    def dram_sources(self, vddq, strobe=True):
+        """DQ and strobe sources of the DRAM model, idle at 0 V outside the read."""
+        bit_times = [self.read_start + n * UI for n in range(READ_BITS)]
+        dq_levels = [0.0] + [vddq * b for b in self.read_bits] + [0.0]
+        dq_times = [0.0] + bit_times + [self.read_end]
+        text = f"Vdram_dq dram_dq_source 0 {pwl(steps(dq_levels, dq_times, DRAM_EDGE))}\n"
+        if not strobe:
+            return text
+        edges = 2 * TOGGLE_CYCLES + READ_BITS + 2 * POSTAMBLE_CYCLES
+        times = [0.0, self.preamble] + [self.toggle + n * UI for n in range(edges)]
+        times.append(times[-1] + UI)
+        true_levels = [0.0, 0.0] + [vddq * ((n + 1) % 2) for n in range(edges)] + [0.0]
+        complement = [0.0, vddq] + [vddq * (n % 2) for n in range(edges)] + [0.0]
+        text += f"Vdram_t dram_t_source 0 {pwl(steps(true_levels, times, DRAM_EDGE))}\n"
+        text += f"Vdram_c dram_c_source 0 {pwl(steps(complement, times, DRAM_EDGE))}\n"
+        return text
+
+
+def package(corner, neighbours=""):
+    """Bench supplies, 0.5 nH leads and the on-die decoupling."""
+    return f"""
+* package leads
+Vbench_vdd vdd_bench 0 {corner.vdd}
+Vbench_vddq vddq_bench 0 {corner.vddq}
+Vbench_vss vss_bench 0 0
+Lvdd vdd_bench vdd_lead 0.5n
+Rvdd vdd_lead vdd 0.1
+Lvddq vddq_bench vddq_lead 0.5n
+Rvddq vddq_lead vddq 0.1
+Lvss vss_bench vss_lead 0.5n
+Rvss vss_lead vss 0.1
+Xdecap vddq vdd vss heiss_decap
+
+* write and read supplies, metered
+Vmeter_tx vdd vddtx 0
+Vmeter_rx vdd vddrx 0
+Vmeter_q vddq vddq_drivers 0
+
+* code ties
+Rtie1 vdd tie1 100
+Rtie0 tie0 vss 100
+{neighbours}"""
+
+
+# Block sweeps
+def sweep_impedance(corner):
+    """Pull-up and pull-down ohms of every trim code, pad held at VDDQ/2."""
+    lines = [corner.preamble("HEISS driver impedance sweep"),
+             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}", "Vpad pad 0 {vddq/2}"]
+    for tap in ("put", "pdt"):
+        lines += [f"V{tap}{k} {tap}{k} 0 0" for k in range(6)]
+    for code in ("puc", "pdc"):
+        lines += [f"V{code}{k} {code}{k} 0 0" for k in range(CODES)]
+    lines.append(f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {bus('puc', CODES)} {bus('pdc', CODES)}"
+                 " pad vddq vdd 0 heiss_drv")
+    lines += [".control", "set num_threads=1"]
+    for side in ("pu", "pd"):
+        lines += [f"alter V{side}t{k} dc = {corner.vdd}" for k in range(6)]
+        for code in range(CODES + 1):
+            if code:
+                lines.append(f"alter V{side}c{code - 1} dc = {corner.vdd}")
+            lines += ["op", "let ipad = i(vpad)", f"echo \"{side}_amps_{code} = $&ipad\""]
+        lines += [f"alter V{side}t{k} dc = 0" for k in range(6)]
+        lines += [f"alter V{side}c{code} dc = 0" for code in range(CODES)]
+    lines += [".endc", ".end", ""]
+    found = figures(corner.simulate("sweep_impedance", "\n".join(lines)))
+    half = corner.vddq / 2
+    pull_up, pull_down = [], []
+    for code in range(CODES + 1):
+        try:
+            up = found[f"pu_amps_{code}"]
+            down = found[f"pd_amps_{code}"]
+        except KeyError as exc:
+            raise LaneError(f"impedance sweep lost code {code}") from exc
+        # the pull-up drives current into Vpad, the pull-down draws it out
+        if up <= 0 or down >= 0:
+            raise LaneError(f"impedance sweep has the wrong current sign at code {code}")
+        pull_up.append(half / up)
+        pull_down.append(half / -down)
+    return np.array(pull_up), np.array(pull_down)
+
+
+def nearest_code(ohms, target=50.0):
+    return int(np.argmin(np.abs(np.asarray(ohms) - target)))
+
+
+def sweep_stagger(corner, codes):
+    """Tap 0 to tap 5 sequence of the predriver at each stagger code, driving a real driver."""
+    trim_up, trim_down = codes
+    lines = [corner.preamble("HEISS predriver stagger sweep"),
+             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}",
+             "Rtie1 vdd tie1 100", "Rtie0 tie0 0 100",
+             f"Vdin din_source 0 PULSE(0 {{vdd}} 1n {EDGE} {EDGE} {2e-9 - EDGE} 4n)",
+             f"Rdin din_source din {SOURCE_OHMS}",
+             f"Vdind dind_source 0 PULSE(0 {{vdd}} {1e-9 + UI} {EDGE} {EDGE} {2e-9 - EDGE} 4n)",
+             f"Rdind dind_source dind {SOURCE_OHMS}",
+             "Vstg0 stg0 0 0", "Vstg1 stg1 0 0",
+             f"Xpredrv din dind tie1 tie0 tie0 stg0 stg1 {bus('put', 6)} {bus('pdt', 6)} vdd 0 heiss_predrv",
+             f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {code_ties('puc', CODES, trim_up)} "
+             f"{code_ties('pdc', CODES, trim_down)} pad vddq vdd 0 heiss_drv",
+             "Xpad pad vddq 0 heiss_pad",
+             "Rload pad 0 50",
+             ".control", "set num_threads=1"]
+    half = corner.vdd / 2
+    for code in range(4):
+        lines += [f"alter Vstg0 dc = {corner.vdd * (code & 1)}",
+                  f"alter Vstg1 dc = {corner.vdd * (code >> 1)}",
+                  "tran 2p 6n"]
+        for tap in ("put", "pdt"):
+            for edge in ("rise", "fall"):
+                for k in (0, 5):
+                    lines.append(f"meas tran {tap}{k}{edge} when v({tap}{k})={half} {edge}=1")
+                lines.append(f"let seq = {tap}5{edge} - {tap}0{edge}")
+                lines.append(f"echo \"seq_{code}_{tap}_{edge} = $&seq\"")
+        lines += [f"let {tap}{k}{edge} = 0" for tap in ("put", "pdt") for edge in ("rise", "fall")
+                  for k in (0, 5)]
+    lines += [".endc", ".end", ""]
+    found = figures(corner.simulate("sweep_stagger", "\n".join(lines)))
+    sequences = []
+    for code in range(4):
+        values = [found.get(f"seq_{code}_{tap}_{edge}") for tap in ("put", "pdt") for edge in ("rise", "fall")]
+        if any(value is None or value <= 0 for value in values):
+            raise LaneError(f"stagger sweep has no whole tap sequence at code {code}: {values}")
+        sequences.append(max(values))
+    return np.array(sequences)
+
+
+def sweep_vref(corner):
+    """Vref DAC output of every code."""
+    lines = [corner.preamble("HEISS Vref sweep"),
+             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}"]
+    lines += [f"Vc{k} c{k} 0 0" for k in range(6)]
+    lines += [f"Xvref {bus('c', 6)} vref vddq vdd 0 heiss_vref", ".control", "set num_threads=1"]
+    for code in range(64):
+        lines += [f"alter Vc{k} dc = {corner.vdd * ((code >> k) & 1)}" for k in range(6)]
+        lines += ["op", f"echo \"vref_{code} = $&v(vref)\""]
+    lines += [".endc", ".end", ""]
+    found = figures(corner.simulate("sweep_vref", "\n".join(lines)))
+    try:
+        return np.array([found[f"vref_{code}"] for code in range(64)])
+    except KeyError as exc:
+        raise LaneError(f"Vref sweep lost {exc}") from exc
+
+
+def sweep_strobe(corner, codes):
+    """Strobe path delay per delay code, from the pads' crossing to the sampler clock."""
+    trim_up, trim_down = codes
+    period = 2 * UI
+    lines = [corner.preamble("HEISS strobe path sweep"),
+             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}",
+             "Rtie1 vdd tie1 100", "Rtie0 tie0 0 100",
+             f"Vt dram_t_source 0 PULSE(0 {{vddq}} 1n {DRAM_EDGE} {DRAM_EDGE} {UI - DRAM_EDGE} {period})",
+             f"Vc dram_c_source 0 PULSE({{vddq}} 0 1n {DRAM_EDGE} {DRAM_EDGE} {UI - DRAM_EDGE} {period})"]
+    for side in ("t", "c"):
+        lines += [f"Xdram_{side} dram_{side} dram_{side}_source heiss_dram",
+                  f"Xchannel_{side} pad_{side} dram_{side} heiss_channel",
+                  f"Xpad_{side} pad_{side} vddq 0 heiss_pad",
+                  f"Xterm_{side} {' '.join(['tie0'] * 6)} {' '.join(['tie1'] * 6)} "
+                  f"{code_ties('puc', CODES, trim_up)} {code_ties('pdc', CODES, trim_down)} "
+                  f"pad_{side} vddq vdd 0 heiss_drv"]
+    lines += [f"Vdc{k} dc{k} 0 0" for k in range(6)]
+    lines += ["Xreceiver pad_t pad_c strobe strobeb vdd 0 heiss_dqsrx",
+              f"Xdelay strobe {bus('dc', 6)} strobe_delayed vdd 0 heiss_dly",
+              "Xclock_read 0 0 strobe_delayed rck250 rck250b rck500 rck500b rck rckb vdd 0 heiss_clkbuf",
+              "Xrise pad_t vref rck dr drb vdd 0 heiss_sampler",
+              "Xfall pad_t vref rckb df dfb vdd 0 heiss_sampler",
+              "Vref vref 0 {vddq/4}",
+              f"Xdeser dr df rck rckb 0 {bus('q', 8)} rclk vdd 0 heiss_deser8",
+              ".control", "set num_threads=1"]
+    half = corner.vdd / 2
+    for code in range(64):
+        lines += [f"alter Vdc{k} dc = {corner.vdd * ((code >> k) & 1)}" for k in range(6)]
+        lines += ["tran 2p 9n",
+                  "meas tran pads when v(pad_t)=v(pad_c) rise=3",
+                  "meas tran padsf when v(pad_t)=v(pad_c) fall=3",
+                  f"meas tran clock when v(rck)={half} rise=1 from=$&pads",
+                  f"meas tran clockf when v(rck)={half} fall=1 from=$&padsf",
+                  "let delay = clock - pads",
+                  "let delayf = clockf - padsf",
+                  f"echo \"strobe_{code} = $&delay\"",
+                  f"echo \"strobef_{code} = $&delayf\"",
+                  "let clock = 0", "let clockf = 0"]
+    lines += [".endc", ".end", ""]
+    found = figures(corner.simulate("sweep_strobe", "\n".join(lines)))
+    try:
+        rise = np.array([found[f"strobe_{code}"] for code in range(64)])
+        fall = np.array([found[f"strobef_{code}"] for code in range(64)])
+    except KeyError as exc:
+        raise LaneError(f"strobe sweep lost {exc}") from exc
+    if np.any(rise <= 0) or np.any(fall <= 0):
+        raise LaneError("strobe sweep found a clock edge before the pads' crossing")
+    return rise, fall
+
+
+# Lane decks
+def stimulus(corner, timeline, strobe=True):
+    text = "\n* bench clocks and data\n"
+    text += clock("ph250", "ph250", 4 * UI * 2, corner.vdd, timeline.stop)
+    text += clock("ph500", "ph500", 4 * UI, corner.vdd, timeline.stop)
+    text += clock("ph1g", "ph1g", 2 * UI, corner.vdd, timeline.stop)
+    text += timeline.data_sources(corner.vdd)
+    text += timeline.control_sources(corner.vdd)
+    text += "\n* DRAM model\n" + timeline.dram_sources(corner.vddq, strobe)
+    return text
+
+
+def pin(side):
+    return (f"Vpin_{side} pad_{side} chan_{side} 0\n"
+            f"Xchannel_{side} chan_{side} dram_{side} heiss_channel\n"
+            f"Xdram_{side} dram_{side} dram_{side}_source heiss_dram\n")
+
+
+def transient(timeline, name, vectors, stop=None):
+    stop = timeline.stop if stop is None else stop
+    return "\n".join([".control", "set num_threads=1", f"tran 1p {stop:.6e} 0 5p",
+                      f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""])
+
+
+def slice_deck(corner, timeline, settings):
+    """The DQ write path alone, recorded for the neighbours."""
+    emph = "tie1" if settings["emph"] else "tie0"
+    stg = binary_ties(settings["stagger"], 2).split()
+    ups = code_ties("puc", CODES, settings["pu_code"])
+    downs = code_ties("pdc", CODES, settings["pd_code"])
+    return (corner.preamble("HEISS lane slice record") + package(corner) + stimulus(corner, timeline, False)
+            + "\n* DQ write path\n"
+            + "Xclock ph250 ph500 ph1g ck250 ck250b ck500 ck500b ck1g ck1gb vddtx vss heiss_clkbuf\n"
+            + f"Xser {bus('d', 8)} ck250 ck250b ck500 ck500b ck1g ck1gb q qd vddtx vss heiss_ser8\n"
+            + f"Xpredrv q qd wr_en odt_en {emph} {stg[0]} {stg[1]} {bus('put', 6)} {bus('pdt', 6)} vddtx vss heiss_predrv\n"
+            + f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {ups} {downs} pad_dq vddq_drivers vddtx vss heiss_drv\n"
+            + "Xpad pad_dq vddq vss heiss_pad\n"
+            + pin("dq")
+            + transient(timeline, "slice", ["v(dram_dq)", "v(pad_dq)", "i(vpin_dq)", "i(vmeter_tx)",
+                                            "i(vmeter_q)", "v(vdd)", "v(vddq)", "v(vss)"]))
+
+
+def lane_deck(corner, timeline, settings, neighbours, name, read=True):
+    emph = "tie1" if settings["emph"] else "tie0"
+    stg = " ".join(binary_ties(settings["stagger"], 2).split())
+    codes = f"{code_ties('puc', CODES, settings['pu_code'])} {code_ties('pdc', CODES, settings['pd_code'])}"
+    vectors = ["v(dram_dq)", "v(pad_dq)", "v(vdd)", "v(vddq)", "v(vss)",
+               "i(vmeter_tx)", "i(vmeter_q)", "i(vmeter_rx)",
+               "i(vbench_vdd)", "i(vbench_vddq)", "i(vbench_vss)",
+               "i(vpin_dq)", "i(vpin_t)", "i(vpin_c)"]
+    if read:
+        vectors += ["v(rclk)", "v(rck)"] + [f"v(rq{k})" for k in range(8)]
+    stop = timeline.stop if read else timeline.wr_en_fall + 2e-9
+    return (corner.preamble(f"HEISS lane {name}") + package(corner, neighbours)
+            + stimulus(corner, timeline, read)
+            + "\n* DQ slice, strobe pair and Vref\n"
+            + f"Xdq ph250 ph500 ph1g {bus('d', 8)} wr_en odt_en {emph} {stg} {codes}\n"
+            + f"+ vref rck rckb rst pad_dq {bus('rq', 8)} rclk vddq_drivers vddtx vddrx vss heiss_dq\n"
+            + f"Xdqs ph250 ph500 ph1g wr_en odt_en {emph} {stg} {codes}\n"
+            + f"+ {binary_ties(settings['delay_code'])} pad_t pad_c rck rckb vddq_drivers vddtx vddrx vss heiss_dqs\n"
+            + f"Xvref {binary_ties(settings['vref_code'])} vref vddq vddrx vss heiss_vref\n"
+            + pin("dq") + pin("t") + pin("c")
+            + transient(timeline, name, vectors, stop))
+
+
+# Neighbours
+def periodic_map(time, start, period, shift):
+    return start + np.mod(time - start + shift, period)
+
+
+def neighbour_currents(record, timeline):
+    """Summed supply currents of seven neighbours replaying the slice with shifted PRBS.
+
+    Each neighbour draws its pin current from die VDDQ to bench ground, the rest of
+    its VDDQ current from die VDDQ to die VSS, and its core current from die VDD to
+    die VSS, so the rails carry exactly what a real neighbour would put on them.
+    """
+    time = record["time"]
+    grid = np.arange(0.0, timeline.stop, NEIGHBOUR_STEP)
+    pin_current = record["i(vpin_dq)"]
+    vddq_current = record["i(vmeter_q)"]
+    vdd_current = record["i(vmeter_tx)"]
+    write_start = timeline.launch[2]
+    read_start = timeline.read_start + 4 * UI
+    period = PRBS_PERIOD * UI
+    write_region = (grid >= timeline.launch[0]) & (grid < timeline.wr_en_fall)
+    read_region = (grid >= timeline.read_start) & (grid < timeline.read_end + 2e-9)
+    totals = {"pin": np.zeros(grid.size), "q": np.zeros(grid.size), "d": np.zeros(grid.size)}
+    for neighbour in range(1, NEIGHBOURS + 1):
+        shift = NEIGHBOUR_SHIFT * neighbour * UI
+        instants = grid.copy()
+        instants[write_region] = periodic_map(grid[write_region], write_start, period, shift)
+        instants[read_region] = periodic_map(grid[read_region], read_start, period, shift)
+        pin_now = np.interp(instants, time, pin_current)
+        totals["pin"] += pin_now
+        totals["q"] += np.interp(instants, time, vddq_current) - pin_now
+        totals["d"] += np.interp(instants, time, vdd_current)
+    return grid, totals
+
+
+def neighbour_sources(grid, totals):
+    text = "\n* seven neighbours replaying the slice\n"
+    for name, nodes in (("pin", "vddq 0"), ("q", "vddq vss"), ("d", "vdd vss")):
+        text += f"Ineighbour_{name} {nodes} {pwl(zip(grid, totals[name]))}\n"
+    return text
+
+
+# Measurements
+WRITE_FIRST = 4
+RCLK_SAMPLE = -20e-12         # q0..q7 are read just before the rclk rising edge
+
+
+def crossing_phase(time, value, level, start, stop):
+    """Circular mean of the crossing instants modulo one UI."""
+    inside = (time >= start) & (time <= stop)
+    crossings = np.concatenate([measure.crossing_times(time[inside], value[inside], level, True),
+                                measure.crossing_times(time[inside], value[inside], level, False)])
+    if crossings.size < 10:
+        raise LaneError(f"only {crossings.size} crossings between {start:.3e} and {stop:.3e}")
+    angle = 2 * np.pi * crossings / UI
+    return float(np.mod(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * UI, UI))
+
+
+def stream_alignment(time, value, bits, start, stop):
+    """Centre instant of bit 0 of `bits` in a waveform, and the bits that fit before `stop`."""
+    inside = (time >= start) & (time <= stop)
+    low, high = np.percentile(value[inside], [5, 95])
+    if high - low <= 0:
+        raise LaneError("waveform does not move in its window")
+    middle = (low + high) / 2
+    phase = crossing_phase(time, value, middle, start, stop)
+    first = phase + UI / 2 + np.ceil((start - phase) / UI) * UI
+    instants = np.arange(first, stop - UI / 2, UI)
+    received = measure.decide(measure.sample_at(time, value, instants), middle)
+    shift, errors, count = measure.align_bits(received, bits, max(received.size - PRBS_PERIOD, 0))
+    if errors > count // 4:
+        raise LaneError(f"stream not found: {errors} of {count} bits differ at the best shift")
+    return instants[shift], int((stop - instants[shift]) // UI)
+
+
+def eye_and_errors(time, value, bits, bit_zero, available):
+    """Eye height, width, centre and bit errors of a stream whose bit 0 is centred at `bit_zero`."""
+    count = min(bits.size, available) - WRITE_FIRST - 1
+    pattern = bits[WRITE_FIRST:WRITE_FIRST + count]
+    boundary = bit_zero + WRITE_FIRST * UI - UI / 2
+    height, width, centre, _ = measure.centred_eye(time, value, boundary, UI, pattern)
+    levels = measure.sample_at(time, value, centre + UI * np.arange(count))
+    threshold = (levels[pattern == 1].mean() + levels[pattern == 0].mean()) / 2
+    errors = int(np.count_nonzero(measure.decide(levels, threshold) != pattern))
+    return {"height": height, "width": width, "centre": centre, "errors": errors, "bits": count,
+            "threshold": threshold, "high": levels[pattern == 1].mean(), "low": levels[pattern == 0].mean()}
+
+
+def read_back(data, timeline, vdd):
+    """Bits of the deserialiser words captured on rclk rising edges, aligned to the DRAM's."""
+    time = data["time"]
+    edges = measure.crossing_times(time, data["v(rclk)"], vdd / 2, rising=True)
+    edges = edges[(edges > timeline.rst_release) & (edges + RCLK_SAMPLE < time[-1])]
+    if edges.size < 4:
+        raise LaneError(f"rclk rose only {edges.size} times after the reset release")
+    words = np.stack([measure.sample_at(time, data[f"v(rq{k})"], edges + RCLK_SAMPLE) for k in range(8)], axis=1)
+    received = measure.decide(words.reshape(-1), vdd / 2)
+    shift, errors, count = measure.align_bits(received, timeline.read_bits, 32)
+    return errors, count, shift
+
+
+def write_energy(data, corner, start, stop, bits):
+    """Write path energy per DQ bit from VDD and VDDQ, in joules."""
+    time = data["time"]
+    vdd = np.full(time.size, corner.vdd)
+    vddq = np.full(time.size, corner.vddq)
+    total = (measure.energy(time, data["i(vmeter_tx)"], vdd, start, stop)
+             + measure.energy(time, data["i(vmeter_q)"], vddq, start, stop))
+    return total / bits
+
+
+def current_balance(data, grid, totals, start, stop):
+    """Mean current into the die through the leads, and the mean of all pin currents."""
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    leads = -data["i(vbench_vdd)"] - data["i(vbench_vddq)"] - data["i(vbench_vss)"]
+    pins = data["i(vpin_dq)"] + data["i(vpin_t)"] + data["i(vpin_c)"] + np.interp(time, grid, totals["pin"])
+    span = time[inside][-1] - time[inside][0]
+    mean_leads = np.trapezoid(leads[inside], time[inside]) / span
+    mean_pins = np.trapezoid(pins[inside], time[inside]) / span
+    return mean_leads, mean_pins
+
+
+# Flow
+def choose_delay(rise, fall, target):
+    """Delay code whose strobe edges land nearest the read eye's centre, modulo one UI."""
+    def error(delay):
+        return np.abs(np.mod(delay - target + UI / 2, UI) - UI / 2)
+    return int(np.argmin(np.maximum(error(rise), error(fall))))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="HEISS transistor lane at the signoff corner")
+    parser.parse_args()
+    corner = Corner()
+    timeline = Timeline()
+    log(f"corner {corner.name}, VDD {corner.vdd} V, VDDQ {corner.vddq} V, work in {corner.folder}")
+
+    # pick trim codes and Vref levels
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        impedance = pool.submit(sweep_impedance, corner)
+        vref_levels = pool.submit(sweep_vref, corner)
+        pull_up, pull_down = impedance.result()
+        vref = vref_levels.result()
+    pu_code, pd_code = nearest_code(pull_up), nearest_code(pull_down)
+    log(f"trim codes {pu_code} ({pull_up[pu_code]:.1f} ohm) and {pd_code} ({pull_down[pd_code]:.1f} ohm)")
+
+    # pick the stagger code and measure the strobe path
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stagger_sweep = pool.submit(sweep_stagger, corner, (pu_code, pd_code))
+        strobe_sweep = pool.submit(sweep_strobe, corner, (pu_code, pd_code))
+        sequences = stagger_sweep.result()
+        strobe_rise, strobe_fall = strobe_sweep.result()
+    stagger = int(np.argmin(np.abs(sequences - STAGGER_TARGET)))
+    log(f"stagger code {stagger}, sequences {np.round(sequences * 1e12).astype(int).tolist()} ps")
+
+    settings = {"pu_code": pu_code, "pd_code": pd_code, "stagger": stagger, "emph": 1}
+
+    # record the slice alone for its neighbours and the read levels
+    corner.simulate("slice", slice_deck(corner, timeline, settings))
+    record = read_raw(corner.folder / "slice.raw")
+    read_window = (timeline.read_start, timeline.read_end + 1e-9)
+    read_zero, available = stream_alignment(record["time"], record["v(pad_dq)"], timeline.read_bits, *read_window)
+    read_eye = eye_and_errors(record["time"], record["v(pad_dq)"], timeline.read_bits, read_zero, available)
+    settings["vref_code"] = int(np.argmin(np.abs(vref - (read_eye["high"] + read_eye["low"]) / 2)))
+    pad_phase = crossing_phase(record["time"], record["v(pad_dq)"], read_eye["threshold"], *read_window)
+    target = np.mod(read_eye["centre"] - pad_phase, UI)
+    settings["delay_code"] = choose_delay(strobe_rise, strobe_fall, target)
+    log(f"read levels {read_eye['low'] * 1e3:.0f} to {read_eye['high'] * 1e3:.0f} mV, Vref code {settings['vref_code']}"
+        f" ({vref[settings['vref_code']] * 1e3:.1f} mV), delay code {settings['delay_code']}")
+
+    grid, totals = neighbour_currents(record, timeline)
+    sources = neighbour_sources(grid, totals)
+
+    # run the lane, and at the slow corner the write again with de-emphasis off
+    runs = {"lane": (dict(settings), True)}
+    if corner.name == "slow":
+        runs["lane_emph_off"] = (dict(settings, emph=0), False)
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {name: pool.submit(corner.simulate, name, lane_deck(corner, timeline, run_settings, sources, name, read))
+                for name, (run_settings, read) in runs.items()}
+        for job in jobs.values():
+            job.result()
+
+    data = read_raw(corner.folder / "lane.raw")
+    time = data["time"]
+    write_window = (timeline.launch[0], timeline.wr_en_fall)
+    write_zero, available = stream_alignment(time, data["v(dram_dq)"], timeline.write_bits, *write_window)
+    write = eye_and_errors(time, data["v(dram_dq)"], timeline.write_bits, write_zero, available)
+    steady = (timeline.launch[2], timeline.launch[2] + PRBS_PERIOD * UI)
+
+    mean_leads, mean_pins = current_balance(data, grid, totals, *steady)
+    log(f"current balance: leads {mean_leads * 1e3:.3f} mA, pins {mean_pins * 1e3:.3f} mA")
+    if abs(mean_leads - mean_pins) > 0.02 * abs(mean_pins) + 50e-6:
+        raise LaneError("net current through the leads differs from the pin currents")
+
+    read_errors, read_count, slip = read_back(data, timeline, corner.vdd)
+    energy = write_energy(data, corner, *steady, PRBS_PERIOD)
+    np.savez_compressed(corner.folder / "eyes.npz", time=time, dram_dq=data["v(dram_dq)"], pad_dq=data["v(pad_dq)"],
+                        write_zero=write_zero, write_centre=write["centre"], read_zero=read_zero,
+                        read_centre=read_eye["centre"], slice_time=record["time"], slice_pad=record["v(pad_dq)"],
+                        write_bits=timeline.write_bits, read_bits=timeline.read_bits, ui=UI)
+
+    results = {
+        "write_errors": write["errors"],
+        "write_bits": write["bits"],
+        "read_errors": read_errors,
+        "read_bits": read_count,
+        "write_eye_height_mv": write["height"] * 1e3,
+        "write_eye_width_ui": write["width"],
+        "vddq_noise_mv": measure.peak_to_peak(time, data["v(vddq)"], *steady) * 1e3,
+        "vss_noise_mv": measure.peak_to_peak(time, data["v(vss)"], *steady) * 1e3,
+        "write_energy_pj": energy * 1e12,
+        "pu_code": pu_code, "pd_code": pd_code,
+        "pu_code_ohm": pull_up[pu_code], "pd_code_ohm": pull_down[pd_code],
+        "stagger_code": stagger, "stagger_seq_ps": sequences[stagger] * 1e12,
+        "vref_code": settings["vref_code"], "delay_code": settings["delay_code"],
+        "read_slip": slip, "emph": settings["emph"],
+    }
+    if "lane_emph_off" in runs:
+        other = read_raw(corner.folder / "lane_emph_off.raw")
+        zero, fit = stream_alignment(other["time"], other["v(dram_dq)"], timeline.write_bits, *write_window)
+        off = eye_and_errors(other["time"], other["v(dram_dq)"], timeline.write_bits, zero, fit)
+        results.update({"write_eye_height_emph_on_mv": write["height"] * 1e3,
+                        "write_eye_width_emph_on_ui": write["width"],
+                        "write_eye_height_emph_off_mv": off["height"] * 1e3,
+                        "write_eye_width_emph_off_ui": off["width"]})
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, SpiceError, measure.MeasureError) as exc:
+        print(f"lane: failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,184 @@
+"""Link measurements: bits, eyes, rails and energy."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or record that can't be measured."""
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 bits (x^7 + x^6 + 1), first bit first."""
+    if not 1 <= seed <= 0x7F:
+        raise MeasureError(f"PRBS7 seed {seed} is outside 1..127")
+    state = seed
+    bits = np.empty(count, dtype=np.int8)
+    for n in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        bits[n] = bit
+        state = ((state << 1) | bit) & 0x7F
+    return bits
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, value
+
+
+def resample(time, value, start, step, count):
+    """Values at start + k*step, k < count, by linear interpolation."""
+    time, value = _checked(time, value)
+    grid = start + step * np.arange(count)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError("requested window lies outside the waveform")
+    return np.interp(grid, time, value)
+
+
+def fold_eye(time, value, start, ui, bits, points=50):
+    """Eye array [bit, phase] over `bits` UIs from `start`."""
+    step = ui / points
+    samples = resample(time, value, start, step, bits * points)
+    return samples.reshape(bits, points)
+
+
+def eye_opening(eye, pattern):
+    """Vertical opening at each phase: lowest one minus highest zero."""
+    pattern = np.asarray(pattern)
+    if eye.shape[0] != pattern.size:
+        raise MeasureError("eye and pattern differ in bit count")
+    ones = pattern == 1
+    if ones.all() or not ones.any():
+        raise MeasureError("pattern has no transitions to open an eye")
+    return eye[ones].min(axis=0) - eye[~ones].max(axis=0)
+
+
+def eye_height_width(eye, pattern):
+    """Eye height at the best phase, width (UI) of the open span around it, best phase.
+
+    The span stops at the fold's ends, so fold the eye centred (see `centred_eye`).
+    """
+    opening = eye_opening(eye, pattern)
+    best = int(np.argmax(opening))
+    height = float(opening[best])
+    if height <= 0:
+        return height, 0.0, best
+    low = best
+    while low > 0 and opening[low - 1] > 0:
+        low -= 1
+    high = best
+    while high < opening.size - 1 and opening[high + 1] > 0:
+        high += 1
+    return height, (high - low + 1) / opening.size, best
+
+
+def open_span_centre(opening):
+    """Middle index of the longest open run of a circular opening, or of its peak."""
+    points = opening.size
+    is_open = opening > 0
+    if not is_open.any():
+        return int(np.argmax(opening))
+    if is_open.all():
+        return points // 2
+    start = int(np.argmin(is_open))
+    best_length, best_middle, length = 0, 0, 0
+    for k in range(1, points + 1):
+        index = (start + k) % points
+        if is_open[index]:
+            length += 1
+            if length > best_length:
+                best_length = length
+                best_middle = (index - (length - 1) / 2) % points
+        else:
+            length = 0
+    return int(round(best_middle)) % points
+
+
+def centred_eye(time, value, start, ui, pattern, points=100):
+    """Height, width, centre time and fold of the eye of `pattern` from `start`.
+
+    Each fold moves the next onto the middle of the open span, which may wrap
+    round the fold, until the span is centred and measured whole. Bit k keeps row k,
+    so `start` must lie within half a UI of the bit boundary.
+    """
+    pattern = np.asarray(pattern)
+    shift = 0.0
+    for _ in range(8):
+        eye = fold_eye(time, value, start + shift, ui, pattern.size, points)
+        middle = open_span_centre(eye_opening(eye, pattern))
+        move = (middle + 0.5) * ui / points - ui / 2
+        if abs(move) < ui / points:
+            break
+        shift += move
+    height, width, _ = eye_height_width(eye, pattern)
+    return height, width, start + shift + ui / 2, eye
+
+
+def align_bits(received, sent, max_shift):
+    """Shift of `received` against `sent` with the fewest errors, and those errors."""
+    received = np.asarray(received)
+    sent = np.asarray(sent)
+    best = None
+    for shift in range(max_shift + 1):
+        count = min(received.size - shift, sent.size)
+        if count <= 0:
+            break
+        errors = int(np.count_nonzero(received[shift:shift + count] != sent[:count]))
+        if best is None or errors < best[1]:
+            best = (shift, errors, count)
+    if best is None:
+        raise MeasureError("no overlap between received and sent bits")
+    return best
+
+
+def decide(levels, threshold):
+    """Bit decisions of sampled levels against a threshold."""
+    levels = np.asarray(levels, dtype=float)
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("sampled level is not finite")
+    return (levels > threshold).astype(np.int8)
+
+
+def peak_to_peak(time, value, start, stop):
+    """Peak-to-peak of a waveform inside [start, stop]."""
+    time, value = _checked(time, value)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("window holds fewer than two samples")
+    return float(value[inside].max() - value[inside].min())
+
+
+def energy(time, current, voltage, start, stop):
+    """Energy drawn from a supply, integral of v*i over [start, stop]."""
+    time, current = _checked(time, current)
+    _, voltage = _checked(time, voltage)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("energy window lies outside the waveform")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    power = np.interp(grid, time, current * voltage)
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+
+
+def crossing_times(time, value, level, rising=True):
+    """Times where the waveform crosses `level` in one direction."""
+    time, value = _checked(time, value)
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_at(time, value, instants):
+    """Waveform values at the given instants."""
+    time, value = _checked(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("sample instant lies outside the waveform")
+    return np.interp(instants, time, value)

@@ -1,0 +1,91 @@
+"""ngspice runs and raw files."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or left an unreadable result."""
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"raw file {path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1].lower())
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count = int(fields["no. points"])
+        width = int(fields["no. variables"])
+    except (KeyError, ValueError) as exc:
+        raise SpiceError(f"{path} has no point or variable count") from exc
+    if width != len(names):
+        raise SpiceError(f"{path} lists {len(names)} of {width} variables")
+    complex_data = "complex" in fields.get("flags", "")
+    dtype = np.complex128 if complex_data else np.float64
+    body = np.frombuffer(data, dtype=dtype, offset=marker + len(b"Binary:\n"))
+    if body.size < count * width:
+        raise SpiceError(f"{path} is cut short: {body.size} of {count * width} values")
+    table = body[:count * width].reshape(count, width)
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def run(deck, folder, log_name=None, timeout=3600):
+    """Run ngspice in batch on `deck` inside `folder`; return its output.
+
+    A non-zero exit, an error line or a time-out raises, so a failed run is never
+    read as a result.
+    """
+    folder = Path(folder)
+    deck = Path(deck)
+    log = folder / (log_name or deck.with_suffix(".log").name)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"ngspice timed out on {deck.name}") from exc
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+    for line in output.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "simulation interrupted" in low or "timestep too small" in low:
+            raise SpiceError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
+    return output
+
+
+def figures(output):
+    """`name = number` lines of an ngspice output, as floats."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
