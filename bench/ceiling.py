@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from lane import UI, eye_and_errors, pwl, steps, stream_alignment  # noqa: E402
+from lane import UI, pwl, steps  # noqa: E402
 from model import measure  # noqa: E402
 from model.spice import read_raw, run  # noqa: E402
 
@@ -57,8 +57,8 @@ def main():
         print(f"ceiling: running {path}", flush=True)
         run(path, folder)
         data = read_raw(folder / "ceiling.raw")
-        zero, available = stream_alignment(data["time"], data["v(dram)"], bits, LEAD, data["time"][-1])
-        eye = eye_and_errors(data["time"], data["v(dram)"], bits, zero, available)
+        zero, available = measure.locate_stream(data["time"], data["v(dram)"], bits, LEAD, data["time"][-1], UI)
+        eye = measure.stream_eye(data["time"], data["v(dram)"], bits, zero, available, UI)
         suffix = "_emph" if emphasis else ""
         print(f"ceiling_height{suffix}_mv = {eye['height'] * 1e3:.1f}")
         print(f"ceiling_width{suffix}_ui = {eye['width']:.3f}")

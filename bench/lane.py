@@ -39,6 +39,7 @@ EDGE = 40e-12
 DRAM_EDGE = 80e-12
 SOURCE_OHMS = 100
 NEIGHBOUR_STEP = 10e-12
+COARSE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 
 
 class LaneError(RuntimeError):
@@ -70,6 +71,9 @@ class Corner:
             if not path.is_file():
                 raise LaneError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
+        # multi-finger devices take the kit's bins only under the hsa behaviour
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
     def preamble(self, title):
         return "\n".join([
@@ -190,25 +194,29 @@ class Timeline:
 def package(corner, neighbours=""):
     """Bench supplies, 0.5 nH leads and the on-die decoupling."""
     return f"""
-* package leads
+* package leads, each with a loss resistor that damps the die's ring on the leads
+* near 30 GHz and changes the lead's impedance by 0.2% at 1 GHz
 Vbench_vdd vdd_bench 0 {corner.vdd}
 Vbench_vddq vddq_bench 0 {corner.vddq}
 Vbench_vss vss_bench 0 0
 Lvdd vdd_bench vdd_lead 0.5n
-Rvdd vdd_lead vdd 0.1
+Rloss_vdd vdd_bench vdd_lead 50
+Rvdd vdd_lead vdd_die 0.1
 Lvddq vddq_bench vddq_lead 0.5n
-Rvddq vddq_lead vddq 0.1
+Rloss_vddq vddq_bench vddq_lead 50
+Rvddq vddq_lead vddq_die 0.1
 Lvss vss_bench vss_lead 0.5n
+Rloss_vss vss_bench vss_lead 50
 Rvss vss_lead vss 0.1
-Xdecap vddq vdd vss heiss_decap
+Xdecap vddq_die vdd_die vss heiss_decap
 
 * write and read supplies, metered
-Vmeter_tx vdd vddtx 0
-Vmeter_rx vdd vddrx 0
-Vmeter_q vddq vddq_drivers 0
+Vmeter_tx vdd_die vddtx 0
+Vmeter_rx vdd_die vddrx 0
+Vmeter_q vddq_die vddq_drivers 0
 
 * code ties
-Rtie1 vdd tie1 100
+Rtie1 vdd_die tie1 100
 Rtie0 tie0 vss 100
 {neighbours}"""
 
@@ -217,13 +225,13 @@ Rtie0 tie0 vss 100
 def sweep_impedance(corner):
     """Pull-up and pull-down ohms of every trim code, pad held at VDDQ/2."""
     lines = [corner.preamble("HEISS driver impedance sweep"),
-             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}", "Vpad pad 0 {vddq/2}"]
+             "Vdd vdd_die 0 {vdd}", "Vq vddq_die 0 {vddq}", "Vpad pad 0 {vddq/2}"]
     for tap in ("put", "pdt"):
         lines += [f"V{tap}{k} {tap}{k} 0 0" for k in range(6)]
     for code in ("puc", "pdc"):
         lines += [f"V{code}{k} {code}{k} 0 0" for k in range(CODES)]
     lines.append(f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {bus('puc', CODES)} {bus('pdc', CODES)}"
-                 " pad vddq vdd 0 heiss_drv")
+                 " pad vddq_die vdd_die 0 heiss_drv")
     lines += [".control", "set num_threads=1"]
     for side in ("pu", "pd"):
         lines += [f"alter V{side}t{k} dc = {corner.vdd}" for k in range(6)]
@@ -259,17 +267,17 @@ def sweep_stagger(corner, codes):
     """Tap 0 to tap 5 sequence of the predriver at each stagger code, driving a real driver."""
     trim_up, trim_down = codes
     lines = [corner.preamble("HEISS predriver stagger sweep"),
-             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}",
-             "Rtie1 vdd tie1 100", "Rtie0 tie0 0 100",
+             "Vdd vdd_die 0 {vdd}", "Vq vddq_die 0 {vddq}",
+             "Rtie1 vdd_die tie1 100", "Rtie0 tie0 0 100",
              f"Vdin din_source 0 PULSE(0 {{vdd}} 1n {EDGE} {EDGE} {2e-9 - EDGE} 4n)",
              f"Rdin din_source din {SOURCE_OHMS}",
              f"Vdind dind_source 0 PULSE(0 {{vdd}} {1e-9 + UI} {EDGE} {EDGE} {2e-9 - EDGE} 4n)",
              f"Rdind dind_source dind {SOURCE_OHMS}",
              "Vstg0 stg0 0 0", "Vstg1 stg1 0 0",
-             f"Xpredrv din dind tie1 tie0 tie0 stg0 stg1 {bus('put', 6)} {bus('pdt', 6)} vdd 0 heiss_predrv",
+             f"Xpredrv din dind tie1 tie0 tie0 stg0 stg1 {bus('put', 6)} {bus('pdt', 6)} vdd_die 0 heiss_predrv",
              f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {code_ties('puc', CODES, trim_up)} "
-             f"{code_ties('pdc', CODES, trim_down)} pad vddq vdd 0 heiss_drv",
-             "Xpad pad vddq 0 heiss_pad",
+             f"{code_ties('pdc', CODES, trim_down)} pad vddq_die vdd_die 0 heiss_drv",
+             "Xpad pad vddq_die 0 heiss_pad",
              "Rload pad 0 50",
              ".control", "set num_threads=1"]
     half = corner.vdd / 2
@@ -299,9 +307,9 @@ def sweep_stagger(corner, codes):
 def sweep_vref(corner):
     """Vref DAC output of every code."""
     lines = [corner.preamble("HEISS Vref sweep"),
-             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}"]
+             "Vdd vdd_die 0 {vdd}", "Vq vddq_die 0 {vddq}"]
     lines += [f"Vc{k} c{k} 0 0" for k in range(6)]
-    lines += [f"Xvref {bus('c', 6)} vref vddq vdd 0 heiss_vref", ".control", "set num_threads=1"]
+    lines += [f"Xvref {bus('c', 6)} vref vddq_die vdd_die 0 heiss_vref", ".control", "set num_threads=1"]
     for code in range(64):
         lines += [f"alter Vc{k} dc = {corner.vdd * ((code >> k) & 1)}" for k in range(6)]
         lines += ["op", f"echo \"vref_{code} = $&v(vref)\""]
@@ -314,36 +322,34 @@ def sweep_vref(corner):
 
 
 def sweep_strobe(corner, codes):
-    """Strobe path delay per delay code, from the pads' crossing to the sampler clock."""
-    trim_up, trim_down = codes
+    """Strobe path delay at the given delay codes, from the pads' crossing to the sampler clock.
+
+    The pads are terminated by 50 ohm bench resistors, which stand for the trained
+    pull-down, because the delay is taken from the pads' own crossing.
+    """
     period = 2 * UI
     lines = [corner.preamble("HEISS strobe path sweep"),
-             "Vdd vdd 0 {vdd}", "Vq vddq 0 {vddq}",
-             "Rtie1 vdd tie1 100", "Rtie0 tie0 0 100",
-             f"Vt dram_t_source 0 PULSE(0 {{vddq}} 1n {DRAM_EDGE} {DRAM_EDGE} {UI - DRAM_EDGE} {period})",
-             f"Vc dram_c_source 0 PULSE({{vddq}} 0 1n {DRAM_EDGE} {DRAM_EDGE} {UI - DRAM_EDGE} {period})"]
+             "Vdd vdd_die 0 {vdd}", "Vq vddq_die 0 {vddq}",
+             f"Vt dram_t_source 0 PULSE(0 {{vddq}} 0.5n {DRAM_EDGE} {DRAM_EDGE} {UI - DRAM_EDGE} {period})",
+             f"Vc dram_c_source 0 PULSE({{vddq}} 0 0.5n {DRAM_EDGE} {DRAM_EDGE} {UI - DRAM_EDGE} {period})"]
     for side in ("t", "c"):
-        lines += [f"Xdram_{side} dram_{side} dram_{side}_source heiss_dram",
-                  f"Xchannel_{side} pad_{side} dram_{side} heiss_channel",
-                  f"Xpad_{side} pad_{side} vddq 0 heiss_pad",
-                  f"Xterm_{side} {' '.join(['tie0'] * 6)} {' '.join(['tie1'] * 6)} "
-                  f"{code_ties('puc', CODES, trim_up)} {code_ties('pdc', CODES, trim_down)} "
-                  f"pad_{side} vddq vdd 0 heiss_drv"]
+        lines += [f"Rdram_{side} dram_{side}_source pad_{side} 50",
+                  f"Rterm_{side} pad_{side} 0 50",
+                  f"Xpad_{side} pad_{side} vddq_die 0 heiss_pad"]
     lines += [f"Vdc{k} dc{k} 0 0" for k in range(6)]
-    lines += ["Xreceiver pad_t pad_c strobe strobeb vdd 0 heiss_dqsrx",
-              f"Xdelay strobe {bus('dc', 6)} strobe_delayed vdd 0 heiss_dly",
-              "Xclock_read 0 0 strobe_delayed rck250 rck250b rck500 rck500b rck rckb vdd 0 heiss_clkbuf",
-              "Xrise pad_t vref rck dr drb vdd 0 heiss_sampler",
-              "Xfall pad_t vref rckb df dfb vdd 0 heiss_sampler",
+    lines += ["Xreceiver pad_t pad_c strobe strobeb vdd_die 0 heiss_dqsrx",
+              f"Xdelay strobe {bus('dc', 6)} strobe_delayed vdd_die 0 heiss_dly",
+              "Xclock_read 0 0 strobe_delayed rck250 rck250b rck500 rck500b rck rckb vdd_die 0 heiss_clkbuf",
+              "Xrise pad_t vref rck dr drb vdd_die 0 heiss_sampler",
+              "Xfall pad_t vref rckb df dfb vdd_die 0 heiss_sampler",
               "Vref vref 0 {vddq/4}",
-              f"Xdeser dr df rck rckb 0 {bus('q', 8)} rclk vdd 0 heiss_deser8",
-              ".control", "set num_threads=1"]
+              ".control", "set num_threads=1", "option klu"]
     half = corner.vdd / 2
-    for code in range(64):
+    for code in codes:
         lines += [f"alter Vdc{k} dc = {corner.vdd * ((code >> k) & 1)}" for k in range(6)]
-        lines += ["tran 2p 9n",
-                  "meas tran pads when v(pad_t)=v(pad_c) rise=3",
-                  "meas tran padsf when v(pad_t)=v(pad_c) fall=3",
+        lines += ["tran 2p 5.5n",
+                  "meas tran pads when v(pad_t)=v(pad_c) rise=2",
+                  "meas tran padsf when v(pad_t)=v(pad_c) fall=2",
                   f"meas tran clock when v(rck)={half} rise=1 from=$&pads",
                   f"meas tran clockf when v(rck)={half} fall=1 from=$&padsf",
                   "let delay = clock - pads",
@@ -354,8 +360,8 @@ def sweep_strobe(corner, codes):
     lines += [".endc", ".end", ""]
     found = figures(corner.simulate("sweep_strobe", "\n".join(lines)))
     try:
-        rise = np.array([found[f"strobe_{code}"] for code in range(64)])
-        fall = np.array([found[f"strobef_{code}"] for code in range(64)])
+        rise = np.array([found[f"strobe_{code}"] for code in codes])
+        fall = np.array([found[f"strobef_{code}"] for code in codes])
     except KeyError as exc:
         raise LaneError(f"strobe sweep lost {exc}") from exc
     if np.any(rise <= 0) or np.any(fall <= 0):
@@ -383,7 +389,7 @@ def pin(side):
 
 def transient(timeline, name, vectors, stop=None):
     stop = timeline.stop if stop is None else stop
-    return "\n".join([".control", "set num_threads=1", f"tran 1p {stop:.6e} 0 5p",
+    return "\n".join([".control", "set num_threads=1", "option klu reltol=2e-3", f"tran 1p {stop:.6e} 0 10p",
                       f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""])
 
 
@@ -399,17 +405,17 @@ def slice_deck(corner, timeline, settings):
             + f"Xser {bus('d', 8)} ck250 ck250b ck500 ck500b ck1g ck1gb q qd vddtx vss heiss_ser8\n"
             + f"Xpredrv q qd wr_en odt_en {emph} {stg[0]} {stg[1]} {bus('put', 6)} {bus('pdt', 6)} vddtx vss heiss_predrv\n"
             + f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {ups} {downs} pad_dq vddq_drivers vddtx vss heiss_drv\n"
-            + "Xpad pad_dq vddq vss heiss_pad\n"
+            + "Xpad pad_dq vddq_die vss heiss_pad\n"
             + pin("dq")
             + transient(timeline, "slice", ["v(dram_dq)", "v(pad_dq)", "i(vpin_dq)", "i(vmeter_tx)",
-                                            "i(vmeter_q)", "v(vdd)", "v(vddq)", "v(vss)"]))
+                                            "i(vmeter_q)", "v(vdd_die)", "v(vddq_die)", "v(vss)"]))
 
 
 def lane_deck(corner, timeline, settings, neighbours, name, read=True):
     emph = "tie1" if settings["emph"] else "tie0"
     stg = " ".join(binary_ties(settings["stagger"], 2).split())
     codes = f"{code_ties('puc', CODES, settings['pu_code'])} {code_ties('pdc', CODES, settings['pd_code'])}"
-    vectors = ["v(dram_dq)", "v(pad_dq)", "v(vdd)", "v(vddq)", "v(vss)",
+    vectors = ["v(dram_dq)", "v(pad_dq)", "v(vdd_die)", "v(vddq_die)", "v(vss)",
                "i(vmeter_tx)", "i(vmeter_q)", "i(vmeter_rx)",
                "i(vbench_vdd)", "i(vbench_vddq)", "i(vbench_vss)",
                "i(vpin_dq)", "i(vpin_t)", "i(vpin_c)"]
@@ -423,7 +429,7 @@ def lane_deck(corner, timeline, settings, neighbours, name, read=True):
             + f"+ vref rck rckb rst pad_dq {bus('rq', 8)} rclk vddq_drivers vddtx vddrx vss heiss_dq\n"
             + f"Xdqs ph250 ph500 ph1g wr_en odt_en {emph} {stg} {codes}\n"
             + f"+ {binary_ties(settings['delay_code'])} pad_t pad_c rck rckb vddq_drivers vddtx vddrx vss heiss_dqs\n"
-            + f"Xvref {binary_ties(settings['vref_code'])} vref vddq vddrx vss heiss_vref\n"
+            + f"Xvref {binary_ties(settings['vref_code'])} vref vddq_die vddrx vss heiss_vref\n"
             + pin("dq") + pin("t") + pin("c")
             + transient(timeline, name, vectors, stop))
 
@@ -464,56 +470,21 @@ def neighbour_currents(record, timeline):
 
 
 def neighbour_sources(grid, totals):
+    """Behavioural current sources for the neighbours.
+
+    A table in a B-source sets no breakpoints, where a PWL source with thousands of
+    corners would force the time step down at every one of them.
+    """
     text = "\n* seven neighbours replaying the slice\n"
-    for name, nodes in (("pin", "vddq 0"), ("q", "vddq vss"), ("d", "vdd vss")):
-        text += f"Ineighbour_{name} {nodes} {pwl(zip(grid, totals[name]))}\n"
+    for name, nodes in (("pin", "vddq_die 0"), ("q", "vddq_die vss"), ("d", "vdd_die vss")):
+        pairs = [f"{time:.5e},{value:.5e}" for time, value in zip(grid, totals[name])]
+        rows = [", ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+        text += f"Bneighbour_{name} {nodes} I = pwl(time,\n+ " + ",\n+ ".join(rows) + ")\n"
     return text
 
 
 # Measurements
-WRITE_FIRST = 4
 RCLK_SAMPLE = -20e-12         # q0..q7 are read just before the rclk rising edge
-
-
-def crossing_phase(time, value, level, start, stop):
-    """Circular mean of the crossing instants modulo one UI."""
-    inside = (time >= start) & (time <= stop)
-    crossings = np.concatenate([measure.crossing_times(time[inside], value[inside], level, True),
-                                measure.crossing_times(time[inside], value[inside], level, False)])
-    if crossings.size < 10:
-        raise LaneError(f"only {crossings.size} crossings between {start:.3e} and {stop:.3e}")
-    angle = 2 * np.pi * crossings / UI
-    return float(np.mod(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * UI, UI))
-
-
-def stream_alignment(time, value, bits, start, stop):
-    """Centre instant of bit 0 of `bits` in a waveform, and the bits that fit before `stop`."""
-    inside = (time >= start) & (time <= stop)
-    low, high = np.percentile(value[inside], [5, 95])
-    if high - low <= 0:
-        raise LaneError("waveform does not move in its window")
-    middle = (low + high) / 2
-    phase = crossing_phase(time, value, middle, start, stop)
-    first = phase + UI / 2 + np.ceil((start - phase) / UI) * UI
-    instants = np.arange(first, stop - UI / 2, UI)
-    received = measure.decide(measure.sample_at(time, value, instants), middle)
-    shift, errors, count = measure.align_bits(received, bits, max(received.size - PRBS_PERIOD, 0))
-    if errors > count // 4:
-        raise LaneError(f"stream not found: {errors} of {count} bits differ at the best shift")
-    return instants[shift], int((stop - instants[shift]) // UI)
-
-
-def eye_and_errors(time, value, bits, bit_zero, available):
-    """Eye height, width, centre and bit errors of a stream whose bit 0 is centred at `bit_zero`."""
-    count = min(bits.size, available) - WRITE_FIRST - 1
-    pattern = bits[WRITE_FIRST:WRITE_FIRST + count]
-    boundary = bit_zero + WRITE_FIRST * UI - UI / 2
-    height, width, centre, _ = measure.centred_eye(time, value, boundary, UI, pattern)
-    levels = measure.sample_at(time, value, centre + UI * np.arange(count))
-    threshold = (levels[pattern == 1].mean() + levels[pattern == 0].mean()) / 2
-    errors = int(np.count_nonzero(measure.decide(levels, threshold) != pattern))
-    return {"height": height, "width": width, "centre": centre, "errors": errors, "bits": count,
-            "threshold": threshold, "high": levels[pattern == 1].mean(), "low": levels[pattern == 0].mean()}
 
 
 def read_back(data, timeline, vdd):
@@ -575,14 +546,15 @@ def main():
     pu_code, pd_code = nearest_code(pull_up), nearest_code(pull_down)
     log(f"trim codes {pu_code} ({pull_up[pu_code]:.1f} ohm) and {pd_code} ({pull_down[pd_code]:.1f} ohm)")
 
-    # pick the stagger code and measure the strobe path
+    # pick the stagger code and measure the strobe path at coarse delay codes
     with ThreadPoolExecutor(max_workers=2) as pool:
         stagger_sweep = pool.submit(sweep_stagger, corner, (pu_code, pd_code))
-        strobe_sweep = pool.submit(sweep_strobe, corner, (pu_code, pd_code))
+        strobe_sweep = pool.submit(sweep_strobe, corner, COARSE_CODES)
         sequences = stagger_sweep.result()
-        strobe_rise, strobe_fall = strobe_sweep.result()
+        coarse_rise, coarse_fall = strobe_sweep.result()
     stagger = int(np.argmin(np.abs(sequences - STAGGER_TARGET)))
     log(f"stagger code {stagger}, sequences {np.round(sequences * 1e12).astype(int).tolist()} ps")
+    log(f"strobe path {coarse_rise[0] * 1e12:.0f} to {coarse_rise[-1] * 1e12:.0f} ps over the delay codes")
 
     settings = {"pu_code": pu_code, "pd_code": pd_code, "stagger": stagger, "emph": 1}
 
@@ -590,14 +562,21 @@ def main():
     corner.simulate("slice", slice_deck(corner, timeline, settings))
     record = read_raw(corner.folder / "slice.raw")
     read_window = (timeline.read_start, timeline.read_end + 1e-9)
-    read_zero, available = stream_alignment(record["time"], record["v(pad_dq)"], timeline.read_bits, *read_window)
-    read_eye = eye_and_errors(record["time"], record["v(pad_dq)"], timeline.read_bits, read_zero, available)
+    read_zero, available = measure.locate_stream(record["time"], record["v(pad_dq)"], timeline.read_bits, *read_window, UI)
+    read_eye = measure.stream_eye(record["time"], record["v(pad_dq)"], timeline.read_bits, read_zero, available, UI)
     settings["vref_code"] = int(np.argmin(np.abs(vref - (read_eye["high"] + read_eye["low"]) / 2)))
-    pad_phase = crossing_phase(record["time"], record["v(pad_dq)"], read_eye["threshold"], *read_window)
+    pad_phase = measure.crossing_phase(record["time"], record["v(pad_dq)"], read_eye["threshold"], *read_window, UI)
     target = np.mod(read_eye["centre"] - pad_phase, UI)
-    settings["delay_code"] = choose_delay(strobe_rise, strobe_fall, target)
+
+    # interpolate the coarse sweep, then measure the codes around the pick
+    every = np.arange(64)
+    guess = choose_delay(np.interp(every, COARSE_CODES, coarse_rise), np.interp(every, COARSE_CODES, coarse_fall), target)
+    fine_codes = [code for code in range(guess - 2, guess + 3) if 0 <= code < 64]
+    fine_rise, fine_fall = sweep_strobe(corner, fine_codes)
+    settings["delay_code"] = fine_codes[choose_delay(fine_rise, fine_fall, target)]
     log(f"read levels {read_eye['low'] * 1e3:.0f} to {read_eye['high'] * 1e3:.0f} mV, Vref code {settings['vref_code']}"
-        f" ({vref[settings['vref_code']] * 1e3:.1f} mV), delay code {settings['delay_code']}")
+        f" ({vref[settings['vref_code']] * 1e3:.1f} mV), eye centre {target * 1e12:.0f} ps after the crossing,"
+        f" delay code {settings['delay_code']}")
 
     grid, totals = neighbour_currents(record, timeline)
     sources = neighbour_sources(grid, totals)
@@ -615,8 +594,8 @@ def main():
     data = read_raw(corner.folder / "lane.raw")
     time = data["time"]
     write_window = (timeline.launch[0], timeline.wr_en_fall)
-    write_zero, available = stream_alignment(time, data["v(dram_dq)"], timeline.write_bits, *write_window)
-    write = eye_and_errors(time, data["v(dram_dq)"], timeline.write_bits, write_zero, available)
+    write_zero, available = measure.locate_stream(time, data["v(dram_dq)"], timeline.write_bits, *write_window, UI)
+    write = measure.stream_eye(time, data["v(dram_dq)"], timeline.write_bits, write_zero, available, UI)
     steady = (timeline.launch[2], timeline.launch[2] + PRBS_PERIOD * UI)
 
     mean_leads, mean_pins = current_balance(data, grid, totals, *steady)
@@ -624,7 +603,12 @@ def main():
     if abs(mean_leads - mean_pins) > 0.02 * abs(mean_pins) + 50e-6:
         raise LaneError("net current through the leads differs from the pin currents")
 
-    read_errors, read_count, slip = read_back(data, timeline, corner.vdd)
+    try:
+        read_errors, read_count, slip = read_back(data, timeline, corner.vdd)
+    except (LaneError, measure.MeasureError) as exc:
+        # a read that never lines up counts every bit of the burst wrong
+        log(f"read burst not recovered: {exc}")
+        read_errors, read_count, slip = READ_BITS, 0, -1
     energy = write_energy(data, corner, *steady, PRBS_PERIOD)
     np.savez_compressed(corner.folder / "eyes.npz", time=time, dram_dq=data["v(dram_dq)"], pad_dq=data["v(pad_dq)"],
                         write_zero=write_zero, write_centre=write["centre"], read_zero=read_zero,
@@ -638,7 +622,7 @@ def main():
         "read_bits": read_count,
         "write_eye_height_mv": write["height"] * 1e3,
         "write_eye_width_ui": write["width"],
-        "vddq_noise_mv": measure.peak_to_peak(time, data["v(vddq)"], *steady) * 1e3,
+        "vddq_noise_mv": measure.peak_to_peak(time, data["v(vddq_die)"], *steady) * 1e3,
         "vss_noise_mv": measure.peak_to_peak(time, data["v(vss)"], *steady) * 1e3,
         "write_energy_pj": energy * 1e12,
         "pu_code": pu_code, "pd_code": pd_code,
@@ -649,8 +633,8 @@ def main():
     }
     if "lane_emph_off" in runs:
         other = read_raw(corner.folder / "lane_emph_off.raw")
-        zero, fit = stream_alignment(other["time"], other["v(dram_dq)"], timeline.write_bits, *write_window)
-        off = eye_and_errors(other["time"], other["v(dram_dq)"], timeline.write_bits, zero, fit)
+        zero, fit = measure.locate_stream(other["time"], other["v(dram_dq)"], timeline.write_bits, *write_window, UI)
+        off = measure.stream_eye(other["time"], other["v(dram_dq)"], timeline.write_bits, zero, fit, UI)
         results.update({"write_eye_height_emph_on_mv": write["height"] * 1e3,
                         "write_eye_width_emph_on_ui": write["width"],
                         "write_eye_height_emph_off_mv": off["height"] * 1e3,

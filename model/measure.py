@@ -182,3 +182,58 @@ def sample_at(time, value, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasureError("sample instant lies outside the waveform")
     return np.interp(instants, time, value)
+
+
+def crossing_phase(time, value, level, start, stop, ui):
+    """Circular mean of the crossing instants inside [start, stop], modulo one UI."""
+    time, value = _checked(time, value)
+    inside = (time >= start) & (time <= stop)
+    crossings = np.concatenate([crossing_times(time[inside], value[inside], level, True),
+                                crossing_times(time[inside], value[inside], level, False)])
+    if crossings.size < 10:
+        raise MeasureError(f"only {crossings.size} crossings between {start:.3e} and {stop:.3e}")
+    angle = 2 * np.pi * crossings / ui
+    return float(np.mod(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * ui, ui))
+
+
+def locate_stream(time, value, bits, start, stop, ui):
+    """Centre instant of bit 0 of `bits` in a waveform, and how many UIs follow it before `stop`.
+
+    The stream must appear within one PRBS7 period of `start`, and at most a
+    quarter of the bits may differ where it is found.
+    """
+    time, value = _checked(time, value)
+    inside = (time >= start) & (time <= stop)
+    low, high = np.percentile(value[inside], [5, 95])
+    if high - low <= 0:
+        raise MeasureError("waveform does not move in its window")
+    middle = (low + high) / 2
+    phase = crossing_phase(time, value, middle, start, stop, ui)
+    first = phase + ui / 2 + np.ceil((start - phase) / ui) * ui
+    instants = np.arange(first, stop - ui / 2, ui)
+    received = decide(sample_at(time, value, instants), middle)
+    shift, errors, count = align_bits(received, bits, max(received.size - 127, 0))
+    if errors > count // 4:
+        raise MeasureError(f"stream not found: {errors} of {count} bits differ at the best shift")
+    return float(instants[shift]), int((stop - instants[shift]) // ui)
+
+
+def stream_eye(time, value, bits, bit_zero, available, ui, skip=4):
+    """Eye and bit errors of a stream whose bit 0 is centred at `bit_zero`.
+
+    The first `skip` bits are left out, and the bits are decided at the eye centre
+    against the midpoint of the mean one and zero levels there.
+    """
+    count = min(len(bits), available) - skip - 1
+    if count < 16:
+        raise MeasureError(f"only {count} bits of the stream fit the window")
+    pattern = np.asarray(bits)[skip:skip + count]
+    boundary = bit_zero + skip * ui - ui / 2
+    height, width, centre, _ = centred_eye(time, value, boundary, ui, pattern)
+    levels = sample_at(time, value, centre + ui * np.arange(count))
+    high = levels[pattern == 1].mean()
+    low = levels[pattern == 0].mean()
+    threshold = (high + low) / 2
+    errors = int(np.count_nonzero(decide(levels, threshold) != pattern))
+    return {"height": height, "width": width, "centre": centre, "errors": errors, "bits": count,
+            "threshold": threshold, "high": high, "low": low}

@@ -187,3 +187,55 @@ def test_garbled_raw_file_fails(tmp_path):
 def test_figures_reads_only_name_equals_number():
     output = "loss_db = 5.01\nnoise: 3\nstep_ps = -1.5e1\nerrors = x\n"
     assert figures(output) == {"loss_db": 5.01, "step_ps": -15.0}
+
+
+# Streams
+def delayed_stream(delay, bits_before=3):
+    bits = measure.prbs7(150)
+    time, value = nrz(bits, 0.2, 0.0, lead=bits_before)
+    return bits, time + delay, value
+
+
+@pytest.mark.parametrize("delay", [0.0, 137e-12, 1.31e-9])
+def test_locate_stream_finds_bit_zero_centre(delay):
+    bits, time, value = delayed_stream(delay)
+    zero, available = measure.locate_stream(time, value, bits, time[0], time[-1], UI)
+    # cosine edges cross 50 ps into the UI, so the eye centre sits 300 ps in
+    assert zero == pytest.approx(delay + 3 * UI + 300e-12, abs=15e-12)
+    assert available >= 150
+
+
+def test_locate_stream_refuses_a_stream_that_is_not_there():
+    bits, time, value = delayed_stream(0.0)
+    with pytest.raises(MeasureError):
+        measure.locate_stream(time, value, measure.prbs7(150, seed=0x35), time[0], time[-1], UI)
+
+
+def test_locate_stream_refuses_a_flat_waveform():
+    time = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.locate_stream(time, np.full(time.size, 0.1), measure.prbs7(150), 0, 100e-9, UI)
+
+
+def test_stream_eye_counts_a_flipped_bit():
+    bits, time, value = delayed_stream(0.0)
+    clean = measure.stream_eye(time, value, bits, 3 * UI + 300e-12, 150, UI)
+    assert clean["errors"] == 0
+    assert clean["bits"] == 150 - 4 - 1
+    flipped = bits.copy()
+    flipped[40] ^= 1
+    assert measure.stream_eye(time, value, flipped, 3 * UI + 300e-12, 150, UI)["errors"] == 1
+
+
+def test_stream_eye_refuses_a_short_window():
+    bits, time, value = delayed_stream(0.0)
+    with pytest.raises(MeasureError):
+        measure.stream_eye(time, value, bits, 3 * UI + 300e-12, 12, UI)
+
+
+@pytest.mark.parametrize("phase", [60e-12, 440e-12])
+def test_crossing_phase_wraps_round_the_ui(phase):
+    bits = measure.prbs7(60)
+    time, value = nrz(bits, 0.2, 0.0, edge=20e-12)
+    shifted = time + phase - 10e-12
+    assert measure.crossing_phase(shifted, value, 0.1, shifted[0], shifted[-1], UI) == pytest.approx(phase, abs=2e-12)
