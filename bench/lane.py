@@ -87,11 +87,13 @@ class Corner:
             "",
         ])
 
-    def simulate(self, name, body):
+    def simulate(self, name, body, measures_may_fail=False):
         deck = self.folder / f"{name}.sp"
         deck.write_text(body)
         log(f"running {name}")
-        return run(deck, self.folder)
+        output = run(deck, self.folder, measures_may_fail=measures_may_fail)
+        log(f"finished {name}")
+        return output
 
 
 # Sources
@@ -284,7 +286,7 @@ def sweep_stagger(corner, codes):
     for code in range(4):
         lines += [f"alter Vstg0 dc = {corner.vdd * (code & 1)}",
                   f"alter Vstg1 dc = {corner.vdd * (code >> 1)}",
-                  "tran 2p 6n"]
+                  "tran 2p 4.5n"]
         for tap in ("put", "pdt"):
             for edge in ("rise", "fall"):
                 for k in (0, 5):
@@ -294,13 +296,18 @@ def sweep_stagger(corner, codes):
         lines += [f"let {tap}{k}{edge} = 0" for tap in ("put", "pdt") for edge in ("rise", "fall")
                   for k in (0, 5)]
     lines += [".endc", ".end", ""]
-    found = figures(corner.simulate("sweep_stagger", "\n".join(lines)))
+    found = figures(corner.simulate("sweep_stagger", "\n".join(lines), measures_may_fail=True))
     sequences = []
     for code in range(4):
         values = [found.get(f"seq_{code}_{tap}_{edge}") for tap in ("put", "pdt") for edge in ("rise", "fall")]
         if any(value is None or value <= 0 for value in values):
-            raise LaneError(f"stagger sweep has no whole tap sequence at code {code}: {values}")
-        sequences.append(max(values))
+            # a code too slow for this corner never completes its sequence and is never picked
+            log(f"stagger code {code} has no whole tap sequence: {values}")
+            sequences.append(np.inf)
+        else:
+            sequences.append(max(values))
+    if not np.isfinite(sequences).any():
+        raise LaneError("no stagger code completes its tap sequence")
     return np.array(sequences)
 
 
@@ -387,14 +394,15 @@ def pin(side):
             f"Xdram_{side} dram_{side} dram_{side}_source heiss_dram\n")
 
 
-def transient(timeline, name, vectors, stop=None):
+def transient(timeline, name, vectors, stop=None, max_step=10e-12):
     stop = timeline.stop if stop is None else stop
-    return "\n".join([".control", "set num_threads=1", "option klu reltol=2e-3", f"tran 1p {stop:.6e} 0 10p",
+    return "\n".join([".control", "set num_threads=1", "option klu reltol=2e-3",
+                      f"tran 1p {stop:.6e} 0 {max_step:.3e}",
                       f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""])
 
 
 def slice_deck(corner, timeline, settings):
-    """The DQ write path alone, recorded for the neighbours."""
+    """The DQ write path alone through the write burst, recorded for the neighbours."""
     emph = "tie1" if settings["emph"] else "tie0"
     stg = binary_ties(settings["stagger"], 2).split()
     ups = code_ties("puc", CODES, settings["pu_code"])
@@ -408,7 +416,22 @@ def slice_deck(corner, timeline, settings):
             + "Xpad pad_dq vddq_die vss heiss_pad\n"
             + pin("dq")
             + transient(timeline, "slice", ["v(dram_dq)", "v(pad_dq)", "i(vpin_dq)", "i(vmeter_tx)",
-                                            "i(vmeter_q)", "v(vdd_die)", "v(vddq_die)", "v(vss)"]))
+                                            "i(vmeter_q)", "v(vdd_die)", "v(vddq_die)", "v(vss)"],
+                        timeline.wr_en_fall + WORD))
+
+
+def termination_deck(corner, timeline, settings):
+    """The DQ pad terminated by the trimmed pull-down, taking the DRAM's read burst."""
+    downs = code_ties("pdc", CODES, settings["pd_code"])
+    return (corner.preamble("HEISS lane read termination record")
+            + "Vdd vdd_die 0 {vdd}\nVq vddq_die 0 {vddq}\n"
+            + "Rtie1 vdd_die tie1 100\nRtie0 tie0 0 100\n"
+            + "\n* DRAM model\n" + timeline.dram_sources(corner.vddq, strobe=False)
+            + f"Xdrv {' '.join(['tie0'] * 6)} {' '.join(['tie1'] * 6)} {code_ties('puc', CODES, 0)} {downs}"
+            + " pad_dq vddq_die vdd_die 0 heiss_drv\n"
+            + "Xpad pad_dq vddq_die 0 heiss_pad\n"
+            + pin("dq")
+            + transient(timeline, "termination", ["v(pad_dq)", "i(vpin_dq)"], max_step=50e-12))
 
 
 def lane_deck(corner, timeline, settings, neighbours, name, read=True):
@@ -439,33 +462,38 @@ def periodic_map(time, start, period, shift):
     return start + np.mod(time - start + shift, period)
 
 
-def neighbour_currents(record, timeline):
+def neighbour_currents(write_record, read_record, timeline):
     """Summed supply currents of seven neighbours replaying the slice with shifted PRBS.
 
     Each neighbour draws its pin current from die VDDQ to bench ground, the rest of
     its VDDQ current from die VDDQ to die VSS, and its core current from die VDD to
-    die VSS, so the rails carry exactly what a real neighbour would put on them.
+    die VSS, so the rails carry exactly what a real neighbour would put on them. The
+    write record ends one word after the write, and from there on the core current
+    repeats that last word, whose clocks run with the driver idle. Reads take the
+    pin current of the terminated pad.
     """
-    time = record["time"]
     grid = np.arange(0.0, timeline.stop, NEIGHBOUR_STEP)
-    pin_current = record["i(vpin_dq)"]
-    vddq_current = record["i(vmeter_q)"]
-    vdd_current = record["i(vmeter_tx)"]
-    write_start = timeline.launch[2]
-    read_start = timeline.read_start + 4 * UI
+    write_time = write_record["time"]
+    record_end = write_time[-1]
+    read_time = read_record["time"]
     period = PRBS_PERIOD * UI
+    writing = grid < record_end
     write_region = (grid >= timeline.launch[0]) & (grid < timeline.wr_en_fall)
     read_region = (grid >= timeline.read_start) & (grid < timeline.read_end + 2e-9)
+    idle = np.where(writing, grid, record_end - WORD + np.mod(grid - record_end, WORD))
     totals = {"pin": np.zeros(grid.size), "q": np.zeros(grid.size), "d": np.zeros(grid.size)}
     for neighbour in range(1, NEIGHBOURS + 1):
         shift = NEIGHBOUR_SHIFT * neighbour * UI
         instants = grid.copy()
-        instants[write_region] = periodic_map(grid[write_region], write_start, period, shift)
-        instants[read_region] = periodic_map(grid[read_region], read_start, period, shift)
-        pin_now = np.interp(instants, time, pin_current)
+        instants[write_region] = periodic_map(grid[write_region], timeline.launch[2], period, shift)
+        instants[read_region] = periodic_map(grid[read_region], timeline.read_start + 4 * UI, period, shift)
+        pin_now = np.where(writing, np.interp(instants, write_time, write_record["i(vpin_dq)"]),
+                           np.interp(instants, read_time, read_record["i(vpin_dq)"]))
+        vddq_now = np.where(writing, np.interp(instants, write_time, write_record["i(vmeter_q)"]), 0.0)
+        core = np.where(writing, instants, idle)
         totals["pin"] += pin_now
-        totals["q"] += np.interp(instants, time, vddq_current) - pin_now
-        totals["d"] += np.interp(instants, time, vdd_current)
+        totals["q"] += vddq_now - pin_now
+        totals["d"] += np.interp(core, write_time, write_record["i(vmeter_tx)"])
     return grid, totals
 
 
@@ -546,39 +574,46 @@ def main():
     pu_code, pd_code = nearest_code(pull_up), nearest_code(pull_down)
     log(f"trim codes {pu_code} ({pull_up[pu_code]:.1f} ohm) and {pd_code} ({pull_down[pd_code]:.1f} ohm)")
 
-    # pick the stagger code and measure the strobe path at coarse delay codes
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    settings = {"pu_code": pu_code, "pd_code": pd_code, "emph": 1}
+
+    # pick the stagger code, sweep the strobe path coarsely and record the read termination
+    with ThreadPoolExecutor(max_workers=3) as pool:
         stagger_sweep = pool.submit(sweep_stagger, corner, (pu_code, pd_code))
         strobe_sweep = pool.submit(sweep_strobe, corner, COARSE_CODES)
+        termination = pool.submit(corner.simulate, "termination", termination_deck(corner, timeline, settings))
         sequences = stagger_sweep.result()
         coarse_rise, coarse_fall = strobe_sweep.result()
-    stagger = int(np.argmin(np.abs(sequences - STAGGER_TARGET)))
-    log(f"stagger code {stagger}, sequences {np.round(sequences * 1e12).astype(int).tolist()} ps")
+        termination.result()
+    settings["stagger"] = int(np.argmin(np.abs(sequences - STAGGER_TARGET)))
+    log(f"stagger code {settings['stagger']}, sequences {np.round(sequences * 1e12).astype(int).tolist()} ps")
     log(f"strobe path {coarse_rise[0] * 1e12:.0f} to {coarse_rise[-1] * 1e12:.0f} ps over the delay codes")
 
-    settings = {"pu_code": pu_code, "pd_code": pd_code, "stagger": stagger, "emph": 1}
-
-    # record the slice alone for its neighbours and the read levels
-    corner.simulate("slice", slice_deck(corner, timeline, settings))
-    record = read_raw(corner.folder / "slice.raw")
+    # pick Vref and the strobe delay from the read eye at the pad
+    read_record = read_raw(corner.folder / "termination.raw")
     read_window = (timeline.read_start, timeline.read_end + 1e-9)
-    read_zero, available = measure.locate_stream(record["time"], record["v(pad_dq)"], timeline.read_bits, *read_window, UI)
-    read_eye = measure.stream_eye(record["time"], record["v(pad_dq)"], timeline.read_bits, read_zero, available, UI)
+    pad = (read_record["time"], read_record["v(pad_dq)"])
+    read_zero, available = measure.locate_stream(*pad, timeline.read_bits, *read_window, UI)
+    read_eye = measure.stream_eye(*pad, timeline.read_bits, read_zero, available, UI)
     settings["vref_code"] = int(np.argmin(np.abs(vref - (read_eye["high"] + read_eye["low"]) / 2)))
-    pad_phase = measure.crossing_phase(record["time"], record["v(pad_dq)"], read_eye["threshold"], *read_window, UI)
+    pad_phase = measure.crossing_phase(*pad, read_eye["threshold"], *read_window, UI)
     target = np.mod(read_eye["centre"] - pad_phase, UI)
-
-    # interpolate the coarse sweep, then measure the codes around the pick
     every = np.arange(64)
     guess = choose_delay(np.interp(every, COARSE_CODES, coarse_rise), np.interp(every, COARSE_CODES, coarse_fall), target)
     fine_codes = [code for code in range(guess - 2, guess + 3) if 0 <= code < 64]
-    fine_rise, fine_fall = sweep_strobe(corner, fine_codes)
+
+    # record the slice's write for its neighbours while the codes around the pick are measured
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        slice_run = pool.submit(corner.simulate, "slice", slice_deck(corner, timeline, settings))
+        fine_sweep = pool.submit(sweep_strobe, corner, fine_codes)
+        fine_rise, fine_fall = fine_sweep.result()
+        slice_run.result()
     settings["delay_code"] = fine_codes[choose_delay(fine_rise, fine_fall, target)]
     log(f"read levels {read_eye['low'] * 1e3:.0f} to {read_eye['high'] * 1e3:.0f} mV, Vref code {settings['vref_code']}"
         f" ({vref[settings['vref_code']] * 1e3:.1f} mV), eye centre {target * 1e12:.0f} ps after the crossing,"
         f" delay code {settings['delay_code']}")
 
-    grid, totals = neighbour_currents(record, timeline)
+    record = read_raw(corner.folder / "slice.raw")
+    grid, totals = neighbour_currents(record, read_record, timeline)
     sources = neighbour_sources(grid, totals)
 
     # run the lane, and at the slow corner the write again with de-emphasis off
@@ -612,7 +647,7 @@ def main():
     energy = write_energy(data, corner, *steady, PRBS_PERIOD)
     np.savez_compressed(corner.folder / "eyes.npz", time=time, dram_dq=data["v(dram_dq)"], pad_dq=data["v(pad_dq)"],
                         write_zero=write_zero, write_centre=write["centre"], read_zero=read_zero,
-                        read_centre=read_eye["centre"], slice_time=record["time"], slice_pad=record["v(pad_dq)"],
+                        read_centre=read_eye["centre"], slice_time=read_record["time"], slice_pad=read_record["v(pad_dq)"],
                         write_bits=timeline.write_bits, read_bits=timeline.read_bits, ui=UI)
 
     results = {
@@ -627,7 +662,7 @@ def main():
         "write_energy_pj": energy * 1e12,
         "pu_code": pu_code, "pd_code": pd_code,
         "pu_code_ohm": pull_up[pu_code], "pd_code_ohm": pull_down[pd_code],
-        "stagger_code": stagger, "stagger_seq_ps": sequences[stagger] * 1e12,
+        "stagger_code": settings["stagger"], "stagger_seq_ps": sequences[settings["stagger"]] * 1e12,
         "vref_code": settings["vref_code"], "delay_code": settings["delay_code"],
         "read_slip": slip, "emph": settings["emph"],
     }

@@ -55,11 +55,12 @@ def read_raw(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def run(deck, folder, log_name=None, timeout=3600):
+def run(deck, folder, log_name=None, timeout=None, measures_may_fail=False):
     """Run ngspice in batch on `deck` inside `folder`; return its output.
 
     A non-zero exit, an error line or a time-out raises, so a failed run is never
-    read as a result.
+    read as a result. A search whose measures may miss passes `measures_may_fail`
+    and must check every figure that it reads.
     """
     folder = Path(folder)
     deck = Path(deck)
@@ -76,6 +77,8 @@ def run(deck, folder, log_name=None, timeout=3600):
         raise SpiceError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
     for line in output.splitlines():
         low = line.lower()
+        if measures_may_fail and (low.startswith("error: measure") or (low.strip().startswith("meas") and low.endswith("failed!"))):
+            continue
         if low.startswith("error") or "simulation interrupted" in low or "timestep too small" in low:
             raise SpiceError(f"ngspice reported '{line.strip()}' on {deck.name}, see {log}")
     return output

@@ -13,17 +13,20 @@ import lane  # noqa: E402
 UI = lane.UI
 
 
-def record_with_pulse(timeline, at, width=100e-12):
-    time = np.arange(0.0, timeline.stop, 5e-12)
+def records_with_pulse(timeline, at, width=100e-12):
+    time = np.arange(0.0, timeline.wr_en_fall + lane.WORD, 5e-12)
     pulse = ((time >= at) & (time < at + width)).astype(float) * 1e-3
-    return {"time": time, "i(vpin_dq)": pulse, "i(vmeter_q)": 3 * pulse, "i(vmeter_tx)": 2 * pulse}
+    write = {"time": time, "i(vpin_dq)": pulse, "i(vmeter_q)": 3 * pulse, "i(vmeter_tx)": 2 * pulse}
+    read_time = np.arange(0.0, timeline.stop, 5e-12)
+    read = {"time": read_time, "i(vpin_dq)": np.zeros(read_time.size)}
+    return write, read
 
 
 def test_neighbours_replay_the_slice_shifted_by_16_bits_each():
     timeline = lane.Timeline()
     start = timeline.launch[2]
     at = start + 120 * UI
-    grid, totals = lane.neighbour_currents(record_with_pulse(timeline, at), timeline)
+    grid, totals = lane.neighbour_currents(*records_with_pulse(timeline, at), timeline)
     peaks = grid[np.nonzero(np.diff((totals["pin"] > 0.5e-3).astype(int)) == 1)[0] + 1]
     # the replay is periodic over the whole write burst, so a pulse can recur
     period = 127 * UI
@@ -38,7 +41,7 @@ def test_neighbours_replay_the_slice_shifted_by_16_bits_each():
 
 def test_neighbour_vddq_to_vss_source_carries_the_rest_of_the_vddq_current():
     timeline = lane.Timeline()
-    grid, totals = lane.neighbour_currents(record_with_pulse(timeline, timeline.launch[2] + 30 * UI), timeline)
+    grid, totals = lane.neighbour_currents(*records_with_pulse(timeline, timeline.launch[2] + 30 * UI), timeline)
     assert totals["q"] == pytest.approx(2 * totals["pin"])
     assert totals["d"] == pytest.approx(2 * totals["pin"])
     assert totals["pin"].sum() * lane.NEIGHBOUR_STEP == pytest.approx(7 * 1e-3 * 100e-12, rel=0.15)
@@ -66,3 +69,16 @@ def test_timeline_keeps_the_turnaround_gap():
     assert timeline.preamble < timeline.rst_release < timeline.toggle
     bits = (timeline.stop - lane.SETTLE) / UI
     assert bits <= 400
+
+
+def test_neighbours_take_the_read_termination_current_in_the_read_burst():
+    timeline = lane.Timeline()
+    write, read = records_with_pulse(timeline, timeline.launch[2] + 30 * UI)
+    at = timeline.read_start + 50 * UI
+    read["i(vpin_dq)"] = -1e-3 * ((read["time"] >= at) & (read["time"] < at + 100e-12))
+    grid, totals = lane.neighbour_currents(write, read, timeline)
+    reading = grid > timeline.wr_en_fall + lane.WORD
+    # the termination current enters die VSS: the pin source pulls it from the bench
+    assert totals["pin"][reading].min() == pytest.approx(-1e-3, rel=0.01)
+    assert totals["q"][reading].max() == pytest.approx(1e-3, rel=0.01)
+    assert np.count_nonzero(np.diff((totals["pin"][reading] < -0.5e-3).astype(int)) == 1) >= 7

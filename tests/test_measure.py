@@ -239,3 +239,13 @@ def test_crossing_phase_wraps_round_the_ui(phase):
     time, value = nrz(bits, 0.2, 0.0, edge=20e-12)
     shifted = time + phase - 10e-12
     assert measure.crossing_phase(shifted, value, 0.1, shifted[0], shifted[-1], UI) == pytest.approx(phase, abs=2e-12)
+
+
+def test_failed_measure_voids_a_run_unless_allowed(tmp_path):
+    from model.spice import run
+    deck = tmp_path / "measure.sp"
+    deck.write_text("* failed measure\nV1 a 0 PULSE(0 1 0.1n 10p 10p 1n 2n)\nR1 a 0 1k\n.control\n"
+                    "tran 1p 1n\nmeas tran late when v(a)=0.5 fall=1\necho \"done = 1\"\n.endc\n.end\n")
+    with pytest.raises(SpiceError):
+        run(deck, tmp_path)
+    assert figures(run(deck, tmp_path, measures_may_fail=True)) == {"done": 1.0}
