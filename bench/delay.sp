@@ -1,25 +1,22 @@
-* delay
+* HEISS strobe delay line
 
-* supply
+* supply and code lines
 Vdd vdd 0 {vdd}
-
-* code lines
 Vc0 cs0 0 0
 Vc1 cs1 0 0
 Vc2 cs2 0 0
 Vc3 cs3 0 0
 Vc4 cs4 0 0
 Vc5 cs5 0 0
-Rc0 cs0 c0 100
-Rc1 cs1 c1 100
-Rc2 cs2 c2 100
-Rc3 cs3 c3 100
-Rc4 cs4 c4 100
-Rc5 cs5 c5 100
+Rc0 cs0 c0 1k
+Rc1 cs1 c1 1k
+Rc2 cs2 c2 1k
+Rc3 cs3 c3 1k
+Rc4 cs4 c4 1k
+Rc5 cs5 c5 1k
 
-* three 1 GHz cycles behind 50 ohm and two kit inverters
-* The third cycle is measured, because the first edges after a static input see fully charged plates.
-Vsrc src 0 PWL(0 0 100p 0 140p {vdd} 600p {vdd} 640p 0 1100p 0 1140p {vdd} 1600p {vdd} 1640p 0 2100p 0 2140p {vdd} 2600p {vdd} 2640p 0)
+* 1 GHz strobe with 40 ps edges behind 50 ohm and two kit inverters
+Vsrc src 0 PULSE(0 {vdd} 20p 40p 40p 460p 1n)
 Rsrc src srcr 50
 XA1 srcr a1 vdd 0 heiss_delay_inv
 XA2 a1 in vdd 0 heiss_delay_inv
@@ -46,9 +43,9 @@ let high = @vdd[dc]
 let rise = vector(64)
 let fall = vector(64)
 let failures = 0
-let last = 2.5e-9
+let last = 1.3e-9
 let code = 0
-while code < 64
+while code lt 64
 
   * set the code
   let lv0 = (code % 2) * high
@@ -64,44 +61,83 @@ while code < 64
   alter vc4 dc = $&lv4
   alter vc5 dc = $&lv5
 
-  * run past the third falling edge
-  let stop = 2.62e-9 + 1.2 * last + 0.3e-9
+  * run just past the second rising edge at out
+  let stop = 1.15e-9 + last
   let tdr = -1
   let tdf = -1
-  tran 10p $&stop
+  let first = -1
+  let width = -1
+  let top = 0
+  let bottom = high
+  tran 15p $&stop
   set run = $curplot
-  meas tran tdr trig v(in) val=$&half rise=3 targ v(out) val=$&half rise=3
-  meas tran tdf trig v(in) val=$&half fall=3 targ v(out) val=$&half fall=3
 
-  * keep both delays
+  * Measure the first falling and second rising edges, because the first edge after the static input starts from fully settled nodes.
+  meas tran tdf trig v(in) val=$&half fall=1 targ v(out) val=$&half fall=1
+  meas tran tdr trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
+  meas tran first trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+  meas tran width trig v(out) val=$&half rise=1 targ v(out) val=$&half fall=1
+  meas tran outrise when v(out)=$&half rise=1
+  meas tran outfall when v(out)=$&half fall=1
+  meas tran top max v(out) from=$&outrise to=$&outfall
+  meas tran bottom min v(out) from=$&outfall to=$&stop
+
+  * keep both delays, and check the first pulse and the swing
   setplot const
   let rise[code] = {$run}.tdr
   let fall[code] = {$run}.tdf
-  if rise[code] < 0
+  let shift_now = 1e12 * ({$run}.first - rise[code])
+  let width_now = 1e12 * {$run}.width
+  let top_now = {$run}.top / high
+  let bottom_now = {$run}.bottom / high
+  if rise[code] lt 0
     let failures = failures + 1
   end
-  if fall[code] < 0
+  if fall[code] lt 0
     let failures = failures + 1
   end
-  let last = vecmax(fall[code]) + 0.3e-9
+  if abs(width_now - 500) gt 50
+    let failures = failures + 1
+  end
+  if top_now lt 0.95
+    let failures = failures + 1
+  end
+  if bottom_now gt 0.05
+    let failures = failures + 1
+  end
+  let last = rise[code] + 40e-12
+  if fall[code] gt rise[code]
+    let last = fall[code] + 40e-12
+  end
   let rise_now = 1e12 * rise[code]
   let fall_now = 1e12 * fall[code]
-  echo code $&code rise $&rise_now ps fall $&fall_now ps
+  echo code $&code rise $&rise_now ps fall $&fall_now ps, first edge $&shift_now ps late, first pulse $&width_now ps
   destroy $run
   let code = code + 1
 end
 
 * summarise
-let step = rise[1,63] - rise[0,62]
-let stepf = fall[1,63] - fall[0,62]
+let step_rise = rise[1,63] - rise[0,62]
+let step_fall = fall[1,63] - fall[0,62]
 let range_ps = 1e12 * (rise[63] - rise[0])
-let max_step_ps = 1e12 * max(vecmax(step), vecmax(stepf))
-let min_step_ps = 1e12 * min(vecmin(step), vecmin(stepf))
+if fall[63] - fall[0] lt rise[63] - rise[0]
+  let range_ps = 1e12 * (fall[63] - fall[0])
+end
+let max_step_ps = 1e12 * vecmax(step_rise)
+if vecmax(step_fall) gt vecmax(step_rise)
+  let max_step_ps = 1e12 * vecmax(step_fall)
+end
+let min_step_ps = 1e12 * vecmin(step_rise)
+if vecmin(step_fall) lt vecmin(step_rise)
+  let min_step_ps = 1e12 * vecmin(step_fall)
+end
 let duty_error_ps = 1e12 * vecmax(abs(rise - fall))
-if failures > 0
-  echo delay measurement failed at $&failures edges
+if failures gt 0
+  echo delay measurement failed $&failures times
   let range_ps = -1
+  let max_step_ps = 1000
   let min_step_ps = -1000
+  let duty_error_ps = 1000
 end
 echo "range_ps = $&range_ps"
 echo "max_step_ps = $&max_step_ps"

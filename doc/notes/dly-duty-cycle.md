@@ -24,8 +24,12 @@ At the slow corner, codes 62 and 63, the 16-stage line swallows the first two 50
 | fast | 505 / 507 | 1113 / 1102 | 608 |
 | slow | 877 / 875 | measurement fails | none |
 
-These came from a scratch deck of `bench/delay.sp` run on codes 0, 1, 62 and 63 only.
+These came from a scratch deck of `bench/delay.sp` run on codes 0, 1, 62 and 63 only. A rerun with `ngbehavior=hsa` gave the same figures at fast (504 / 506 ps at code 0, 1111 / 1099 ps at code 63) and the same pulse loss at slow from code 62.
+
+The NMOS series switch was later replaced by a switch from the plate to VSS, which ends the pulse loss (see Delay line switch cell).
 
 ## Open: uneven steps at row boundaries
 
 The full 64-code run of `bench/delay.sp` at the typical corner printed range_ps = 819, max_step_ps = 21.3, min_step_ps = 7.8 and duty_error_ps = 23.5, and took 417 CPU seconds. The largest steps and errors fall at codes 32, 40, 48 and 56, where the new cell lands on the first node pair. That pair's rising half is driven from the input buffer's edge rather than a loaded stage's, so the cell adds 21 ps to the rising delay and 10 ps to the falling one. An unloaded stage pair ahead of the first loaded pair should remove it. The run time is far above the two-minute budget because the 63 static decoder gates cost about 85% of each time step.
+
+The two halves of the present line remove the edge effect at the first node pair (see Delay line rise and fall symmetry), and the segmented decoder removes the 63 gates (see Delay line decoding, steps and bench time).

@@ -1,0 +1,98 @@
+# HEISS
+
+HEISS (High-Efficiency Inverter driver with Staggered Segments) is the transistor-level
+DQ slice of an LPDDR4X-style DRAM interface at 2 Gb/s per pin with a forwarded
+differential strobe, on SKY130. The core runs at VDD = 1.8 V and the drivers at
+VDDQ = 0.5 V. Each NMOS-over-NMOS driver leg is fired by one of six predriver taps
+whose delays differ only by their switched load, so the legs switch in sequence over
+about 225 ps while each leg's own edge stays sharp. That spreads the byte's current
+step and keeps the on-die rails quiet.
+
+This release is the first lane: every block of the data path in hand-written SPICE on
+the kit's devices, proved by a PRBS7 write and read at 2 Gb/s through pads, package,
+channel and a DRAM model. The ZQ block, the logic, the link model and the layout are
+not built yet (see `signoff/pending`).
+
+## Block diagram
+
+```
+ bench clocks ph250/ph500/ph1g --> clkbuf --+
+ d0..d7 (250 MHz words) -----------> ser8 --q,qd--> predrv --6+6 taps--> drv --> pad --+--> channel --> DRAM model
+                                              stg1 stg0, emph     puc/pdc codes        |   (package,     50 ohm // 1 pF,
+                                                                                       |    60 mm trace,  read source
+                                  vref --------------------------> sampler x2 <--------+    package)      50 ohm, 80 ps
+                                                                       ^
+ q0..q7, rclk <-- deser8 <-- sampler outputs           rck, rckb <-- clkbuf <-- dly <-- dqsrx <-- DQS pads <-- channel x2
+```
+
+VDDQ, VDD and VSS each return to the bench through 0.5 nH. The strobe pair is sent
+by two copies of the DQ write path. Seven neighbouring bits are bench sources that
+replay the slice's measured currents with PRBS7 shifted by 16, 32, .. 112 bits.
+
+| Block | File | Function |
+|---|---|---|
+| `heiss_clkbuf` | `ip/heiss_clkbuf.sp` | complementary clocks from the bench phases, and the read clocks from the delay line |
+| `heiss_ser8` | `ip/heiss_ser8.sp` | 8:1 latch-mux tree, `q` and `qd` one UI later |
+| `heiss_predrv` | `ip/heiss_predrv.sp` | six pull-up and six pull-down taps staggered by switched load banks, de-emphasis on tap 5 |
+| `heiss_drv` | `ip/heiss_drv.sp` | six fixed and 48 geometric trim legs per side, each with its own final gate |
+| `heiss_pad` | `ip/heiss_pad.sp` | 250 fF pad metal and ESD diodes |
+| `heiss_decap` | `ip/heiss_decap.sp` | damped MIM on VDDQ, MOS decoupling on VDD |
+| `heiss_vref` | `ip/heiss_vref.sp` | 64-step ladder from 0.05 to 0.45 VDDQ with a switch tree and MIM filter |
+| `heiss_sampler` | `ip/heiss_sampler.sp` | PMOS-input StrongARM and SR latch |
+| `heiss_dqsrx` | `ip/heiss_dqsrx.sp` | PMOS-input strobe receiver with a built-in offset |
+| `heiss_dly` | `ip/heiss_dly.sp` | 64-code switched-capacitor strobe delay line |
+| `heiss_deser8` | `ip/heiss_deser8.sp` | 1:8 latch deserialiser on the delayed strobe |
+| `heiss_dq`, `heiss_dqs` | `ip/heiss_dq.sp`, `ip/heiss_dqs.sp` | the pin and strobe-pair levels, included by the lane deck |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on this machine, with
+ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending` with its reason.
+
+On a fresh machine, this runs the lane at the typical corner and prints its figures:
+
+    make setup lane
+
+and this installs the Python packages and runs the tests, which is the test command
+that CI calls:
+
+    make setup test
+
+`make test` runs the unit tests (`pytest`) and then `signoff run signoff/heiss.toml`
+whole, at the typical, slow and fast corners. `make ceiling` measures the channel's
+own limit with an ideal 50 ohm driver.
+
+## How the lane works
+
+The `lane` bench (`bench/lane.py`) runs once per corner. It first sweeps blocks in
+short ngspice decks at that corner: the driver impedance at every trim code (the code
+nearest 50 ohm is kept), the Vref ladder, the predriver's tap sequence at each
+stagger code (the code nearest 225 ps is kept), and the strobe path's delay from the
+pads to the sampler clock. A record of the read termination gives the read eye at the
+pad, from which the Vref code and the delay code that centres the samplers are
+picked. A record of the DQ write path alone gives the currents that the neighbours
+replay. The lane itself is one transient with the write burst, the turnaround
+(`wr_en` falls, `odt_en` rises 4 ns before the DRAM's preamble), and the read burst.
+
+Each neighbour draws its pin current from die VDDQ to bench ground, the rest of its
+VDDQ current from die VDDQ to die VSS, and its core current from die VDD to die VSS.
+The lane stops with an error when the mean current through the package leads differs
+from the sum of all pin currents by more than 2%.
+
+The write eye is measured at the DRAM-model pin over the compared bits, with the
+height taken at the best phase and the width as the open span at zero height. The
+bits are decided at the eye centre against the midpoint of the one and zero levels.
+Read bits are the deserialiser words taken on `rclk`, aligned to the DRAM's PRBS7 by
+a bit-slip search. Rail noise is the peak-to-peak of on-die VDDQ and VSS against
+bench ground over one PRBS7 period of the write. Write energy counts every write path
+(DQ and both strobe copies, with their clock buffers) from VDD and VDDQ over the
+same period, per DQ bit.
+
+Note that ngspice devices are silent in a transient, so a short run proves no low
+error rate: the lane gives the count of bits compared.
