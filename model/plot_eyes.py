@@ -34,7 +34,7 @@ def main():
         (axes[0], data["time"], data["dram_dq"], float(data["write_centre"]), data["write_bits"].size - 8,
          "Write eye at the DRAM-model pin"),
         (axes[1], data["slice_time"], data["slice_pad"], float(data["read_centre"]), data["read_bits"].size - 8,
-         "Read eye at the DQ pad"),
+         "Read eye at the DQ pad (termination record)"),
     ]
     for axis, time, value, centre, count, title in panels:
         offsets, lines = traces(time, value, centre, ui, count)
