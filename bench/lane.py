@@ -394,11 +394,23 @@ def pin(side):
             f"Xdram_{side} dram_{side} dram_{side}_source heiss_dram\n")
 
 
-def transient(timeline, name, vectors, stop=None, max_step=10e-12):
+def transient(timeline, name, vectors, stop=None, max_step=10e-12, cold=None):
+    """Transient control block; a cold start skips the operating point.
+
+    The whole lane's operating point fails to converge, so it starts from the rails
+    alone: die rails, metered supplies and leads at their values and every other
+    node at 0 V, which the circuits leave within a nanosecond.
+    """
     stop = timeline.stop if stop is None else stop
-    return "\n".join([".control", "set num_threads=1", "option klu reltol=2e-3",
-                      f"tran 1p {stop:.6e} 0 {max_step:.3e}",
-                      f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""])
+    lines = [".control", "set num_threads=1", "option klu reltol=2e-3",
+             f"tran 1p {stop:.6e} 0 {max_step:.3e}" + (" uic" if cold else ""),
+             f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
+    if cold:
+        vdd, vddq = cold
+        rails = {vdd: ["vdd_die", "vddtx", "vddrx", "vdd_lead", "tie1"],
+                 vddq: ["vddq_die", "vddq_drivers", "vddq_lead"]}
+        lines.insert(0, ".ic " + " ".join(f"v({node})={value}" for value, nodes in rails.items() for node in nodes))
+    return "\n".join(lines)
 
 
 def slice_deck(corner, timeline, settings):
@@ -454,7 +466,7 @@ def lane_deck(corner, timeline, settings, neighbours, name, read=True):
             + f"+ {binary_ties(settings['delay_code'])} pad_t pad_c rck rckb vddq_drivers vddtx vddrx vss heiss_dqs\n"
             + f"Xvref {binary_ties(settings['vref_code'])} vref vddq_die vddrx vss heiss_vref\n"
             + pin("dq") + pin("t") + pin("c")
-            + transient(timeline, name, vectors, stop))
+            + transient(timeline, name, vectors, stop, cold=(corner.vdd, corner.vddq)))
 
 
 # Neighbours
@@ -667,13 +679,16 @@ def main():
         "read_slip": slip, "emph": settings["emph"],
     }
     if "lane_emph_off" in runs:
-        other = read_raw(corner.folder / "lane_emph_off.raw")
-        zero, fit = measure.locate_stream(other["time"], other["v(dram_dq)"], timeline.write_bits, *write_window, UI)
-        off = measure.stream_eye(other["time"], other["v(dram_dq)"], timeline.write_bits, zero, fit, UI)
         results.update({"write_eye_height_emph_on_mv": write["height"] * 1e3,
-                        "write_eye_width_emph_on_ui": write["width"],
-                        "write_eye_height_emph_off_mv": off["height"] * 1e3,
-                        "write_eye_width_emph_off_ui": off["width"]})
+                        "write_eye_width_emph_on_ui": write["width"]})
+        other = read_raw(corner.folder / "lane_emph_off.raw")
+        try:
+            zero, fit = measure.locate_stream(other["time"], other["v(dram_dq)"], timeline.write_bits, *write_window, UI)
+            off = measure.stream_eye(other["time"], other["v(dram_dq)"], timeline.write_bits, zero, fit, UI)
+            results.update({"write_eye_height_emph_off_mv": off["height"] * 1e3,
+                            "write_eye_width_emph_off_ui": off["width"]})
+        except measure.MeasureError as exc:
+            log(f"write with de-emphasis off not measured: {exc}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -82,3 +82,65 @@ def test_neighbours_take_the_read_termination_current_in_the_read_burst():
     assert totals["pin"][reading].min() == pytest.approx(-1e-3, rel=0.01)
     assert totals["q"][reading].max() == pytest.approx(1e-3, rel=0.01)
     assert np.count_nonzero(np.diff((totals["pin"][reading] < -0.5e-3).astype(int)) == 1) >= 7
+
+
+def deserialiser_record(timeline, bits, first_edge, vdd=1.8):
+    """rclk and q0..q7 as the deserialiser presents words, one every 4 ns."""
+    time = np.arange(0.0, timeline.stop, 10e-12)
+    phase = np.mod(time - first_edge, lane.WORD)
+    record = {"time": time, "v(rclk)": vdd * ((phase < lane.WORD / 2) & (time >= first_edge))}
+    word = np.clip(np.floor((time - first_edge + lane.WORD / 2) / lane.WORD), 0, None).astype(int)
+    for k in range(8):
+        index = np.clip(word * 8 + k, 0, bits.size - 1)
+        record[f"v(rq{k})"] = vdd * bits[index]
+    return record
+
+
+@pytest.mark.parametrize("slip", [0, 3])
+def test_read_back_recovers_the_burst_after_a_slip(slip):
+    timeline = lane.Timeline()
+    received = np.concatenate([np.ones(slip, dtype=np.int8), timeline.read_bits, np.zeros(24, dtype=np.int8)])
+    record = deserialiser_record(timeline, received, timeline.rst_release + 2e-9)
+    errors, count, shift = lane.read_back(record, timeline, 1.8)
+    assert (errors, count, shift) == (0, lane.READ_BITS, slip)
+
+
+def test_read_back_counts_a_wrong_bit():
+    timeline = lane.Timeline()
+    received = np.concatenate([timeline.read_bits, np.zeros(24, dtype=np.int8)])
+    received[77] ^= 1
+    errors, count, _ = lane.read_back(deserialiser_record(timeline, received, timeline.rst_release + 2e-9), timeline, 1.8)
+    assert (errors, count) == (1, lane.READ_BITS)
+
+
+def test_read_back_fails_without_rclk():
+    timeline = lane.Timeline()
+    record = deserialiser_record(timeline, timeline.read_bits, timeline.stop + 1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.read_back(record, timeline, 1.8)
+
+
+class FakeCorner:
+    vdd = 1.8
+    vddq = 0.5
+
+
+def test_write_energy_counts_both_supplies_per_bit():
+    time = np.linspace(0, 100e-9, 1001)
+    data = {"time": time, "i(vmeter_tx)": np.full(time.size, 2e-3), "i(vmeter_q)": np.full(time.size, 4e-3)}
+    # 1.8 V x 2 mA + 0.5 V x 4 mA = 5.6 mW, over 50 ns and 100 bits
+    assert lane.write_energy(data, FakeCorner(), 10e-9, 60e-9, 100) == pytest.approx(5.6e-3 * 50e-9 / 100)
+
+
+def test_current_balance_sees_a_neighbour_that_never_leaves_the_die():
+    time = np.linspace(0, 100e-9, 1001)
+    grid = np.arange(0, 100e-9, 10e-12)
+    pins = {"pin": np.full(grid.size, 20e-3)}
+    data = {"time": time, "i(vbench_vdd)": np.full(time.size, -5e-3), "i(vbench_vddq)": np.full(time.size, -18e-3),
+            "i(vbench_vss)": np.full(time.size, 0.0), "i(vpin_dq)": np.full(time.size, 3e-3),
+            "i(vpin_t)": np.zeros(time.size), "i(vpin_c)": np.zeros(time.size)}
+    leads, pin_sum = lane.current_balance(data, grid, pins, 10e-9, 90e-9)
+    assert leads == pytest.approx(23e-3) and pin_sum == pytest.approx(23e-3)
+    data["i(vbench_vss)"] = np.full(time.size, 20e-3)
+    leads, _ = lane.current_balance(data, grid, pins, 10e-9, 90e-9)
+    assert leads == pytest.approx(3e-3)

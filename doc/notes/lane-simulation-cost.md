@@ -1,6 +1,7 @@
 # Lane simulation cost
 
-The plan allowed about one CPU second a bit for the transistor lane. The first
+The HEISS architecture (Budgets) gives the lane at most 400 simulated bits and
+about 7 CPU-min a corner, which is about one CPU second a bit. The first
 measurement was far above that. A 12 ns slice of the DQ write path alone (about
 1,300 MOS devices with the driver, predriver, serialiser and clock buffer) took
 102 CPU-s at the typical corner: 1,629 accepted and 245 rejected time points,
@@ -24,5 +25,5 @@ Three causes were found and fixed:
 
 The device count itself is what remains. Three driver instances of 732 devices
 each carry a third of the lane, and every static device costs as much per
-iteration as a switching one. The design review's 7 CPU-min estimate for the lane
-does not hold for this design, and CI's wall time is recorded in the README.
+iteration as a switching one. The 7 CPU-min estimate does not hold for this design,
+and CI's wall time is recorded in the README.
