@@ -405,6 +405,8 @@ def transient(timeline, name, vectors, stop=None, max_step=10e-12, cold=None):
     lines = [".control", "set num_threads=1", "option klu reltol=2e-3",
              f"tran 1p {stop:.6e} 0 {max_step:.3e}" + (" uic" if cold else ""),
              f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
+    # keep only the written vectors: a whole lane saving every node fills the memory
+    lines.insert(0, ".save " + " ".join(vectors))
     if cold:
         vdd, vddq = cold
         rails = {vdd: ["vdd_die", "vddtx", "vddrx", "vdd_lead", "tie1"],
