@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, with concrete
 cases worked through it. Each fault below has a failing case, the fix that the plan
 took, and the test or run that covers it. A run that belongs to a part not built yet
-is named as such.
+is named as such. The lane runs by ``make lane`` and is not in CI yet, so the rows
+that it covers stand in the pending list.
 
 Plan review
 -----------

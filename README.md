@@ -8,10 +8,12 @@ whose delays differ only by their switched load, so the legs switch in sequence 
 about 225 ps while each leg's own edge stays sharp. That spreads the byte's current
 step and keeps the on-die rails quiet.
 
-This release is the first lane: every block of the data path in hand-written SPICE on
-the kit's devices, proved by a PRBS7 write and read at 2 Gb/s through pads, package,
-channel and a DRAM model. The ZQ block, the logic, the link model and the layout are
-not built yet (see `signoff/pending`).
+This release holds every block of the data path in hand-written SPICE on the kit's
+devices, the channel and DRAM model, and the lane script that carries a PRBS7 write
+and read at 2 Gb/s through pads, package, channel and DRAM model. The lane runs by
+`make lane`. It needs over an hour of CPU a corner, far beyond CI's 30-minute aim, so
+CI does not run it yet and its rows stand in `signoff/pending`. The ZQ block, the logic, the link
+model and the layout are not built yet.
 
 ## Block diagram
 
@@ -46,7 +48,25 @@ replay the slice's measured currents with PRBS7 shifted by 16, 32, .. 112 bits.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet). The CI run is
+`bash .ci/run` on a clean clone of commit 917893c on 2026-12-20, which took about
+5.5 minutes of wall time on 8 cores.
+
+| Row | Limit | Corner | Figure | Run |
+|---|---|---|---|---|
+| Channel insertion loss at 1 GHz | 4.9 to 5.1 dB | typical | 5.00 dB (bench model) | CI run, `channel` |
+| Strobe delay range | at least 500 ps | fast | 612 ps | CI run, `delay` |
+| Largest strobe delay step | at most 32 ps | slow | 25.3 ps | CI run, `delay` |
+| Smallest strobe delay step | at least 1 ps | typical, slow, fast | 11.6, 21.2, 7.5 ps | CI run, `delay` |
+| PRBS7 write and read, eye, rails, energy | see `signoff/pending` | all | not run in CI | `make lane` |
+| Impedance, training, model, logic, flow | see `signoff/pending` | all | not built yet | |
+
+The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver with 20 ps
+edges and ideal rails at the slow corner's VDDQ of 0.475 V, 160 bits), is a write eye
+of 128.2 mV by 0.87 UI, or 115.8 mV by 0.93 UI with one-sixth de-emphasis.
+
+Block benches in `bench/` print each block's own figures. Their results at the three
+corners are in the design notes under `doc/notes/`, each naming the deck that gave it.
 
 ## Running it
 
@@ -55,7 +75,8 @@ ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending` with its reason.
 
-On a fresh machine, this runs the lane at the typical corner and prints its figures:
+On a fresh machine, this runs the lane at the typical corner and prints its figures
+(over an hour of CPU):
 
     make setup lane
 
@@ -65,8 +86,10 @@ that CI calls:
     make setup test
 
 `make test` runs the unit tests (`pytest`) and then `signoff run signoff/heiss.toml`
-whole, at the typical, slow and fast corners. `make ceiling` measures the channel's
-own limit with an ideal 50 ohm driver.
+whole, at the typical, slow and fast corners. `make lane` runs the transistor lane
+through `bench/lane.toml`, a configuration that only `make lane` uses, and leaves its
+run folder in `build/signoff/heiss-lane.sim.lane/`. `make ceiling` measures the
+channel's own limit with an ideal 50 ohm driver.
 
 ## How the lane works
 
