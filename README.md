@@ -58,12 +58,21 @@ Every figure below is from the schematic (no block is drawn yet). The CI run is
 | Strobe delay range | at least 500 ps | fast | 612 ps | CI run, `delay` |
 | Largest strobe delay step | at most 32 ps | slow | 25.3 ps | CI run, `delay` |
 | Smallest strobe delay step | at least 1 ps | typical, slow, fast | 11.6, 21.2, 7.5 ps | CI run, `delay` |
-| PRBS7 write and read, eye, rails, energy | see `signoff/pending` | all | not run in CI | `make lane` |
+| PRBS7 write, errors of bits compared | 0 | typical, fast | 0 of 136, 0 of 137 | lane of commit 64ad92e |
+| PRBS7 read, errors of bits compared | 0 | typical, fast | 0 of 136, 0 of 136 | lane of commit 64ad92e |
+| Write eye at the DRAM-model pin | at least 110 mV, 0.6 UI | slow | 108.1 mV, 0.84 UI (de-emphasis off) | lane of commit 64ad92e |
+| On-die VDDQ / VSS peak-to-peak | at most 50 mV | typical | 49.5 / 51.5 mV | lane of commit 64ad92e |
+| On-die VDDQ / VSS peak-to-peak | at most 50 mV | fast | 52.7 / 55.8 mV | lane of commit 64ad92e |
+| Write energy per DQ bit | at most 10 pJ | typical | 10.24 pJ | lane of commit 64ad92e |
 | Impedance, training, model, logic, flow | see `signoff/pending` | all | not built yet | |
 
 The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver with 20 ps
 edges and ideal rails at the slow corner's VDDQ of 0.475 V, 160 bits), is a write eye
 of 128.2 mV by 0.87 UI, or 115.8 mV by 0.93 UI with one-sixth de-emphasis.
+
+The lane rows come from the `lane` bench of `bash .ci/run` on commit 64ad92e, the last
+configuration that held it, and are not judged by CI now (see the lane notes in
+`doc/notes/`). `doc/eyes_typical.png` shows that run's typical eyes.
 
 Block benches in `bench/` print each block's own figures. Their results at the three
 corners are in the design notes under `doc/notes/`, each naming the deck that gave it.
