@@ -126,13 +126,13 @@ def driven(name, node, points):
             f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
-def clock(name, node, period, vdd, stop):
+def clock(name, node, period, vdd):
     half = period / 2
     return (f"V{name} {node}_source 0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {period})\n"
             f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
-def code_ties(prefix, count, value):
+def code_ties(count, value):
     """Static code bits tied to the die rails through the tie resistors."""
     return " ".join("tie1" if k < value else "tie0" for k in range(count))
 
@@ -277,8 +277,8 @@ def sweep_stagger(corner, codes):
              f"Rdind dind_source dind {SOURCE_OHMS}",
              "Vstg0 stg0 0 0", "Vstg1 stg1 0 0",
              f"Xpredrv din dind tie1 tie0 tie0 stg0 stg1 {bus('put', 6)} {bus('pdt', 6)} vdd_die 0 heiss_predrv",
-             f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {code_ties('puc', CODES, trim_up)} "
-             f"{code_ties('pdc', CODES, trim_down)} pad vddq_die vdd_die 0 heiss_drv",
+             f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {code_ties(CODES, trim_up)} "
+             f"{code_ties(CODES, trim_down)} pad vddq_die vdd_die 0 heiss_drv",
              "Xpad pad vddq_die 0 heiss_pad",
              "Rload pad 0 50",
              ".control", "set num_threads=1"]
@@ -379,9 +379,9 @@ def sweep_strobe(corner, codes):
 # Lane decks
 def stimulus(corner, timeline, strobe=True):
     text = "\n* bench clocks and data\n"
-    text += clock("ph250", "ph250", 4 * UI * 2, corner.vdd, timeline.stop)
-    text += clock("ph500", "ph500", 4 * UI, corner.vdd, timeline.stop)
-    text += clock("ph1g", "ph1g", 2 * UI, corner.vdd, timeline.stop)
+    text += clock("ph250", "ph250", WORD, corner.vdd)
+    text += clock("ph500", "ph500", WORD / 2, corner.vdd)
+    text += clock("ph1g", "ph1g", WORD / 4, corner.vdd)
     text += timeline.data_sources(corner.vdd)
     text += timeline.control_sources(corner.vdd)
     text += "\n* DRAM model\n" + timeline.dram_sources(corner.vddq, strobe)
@@ -419,8 +419,8 @@ def slice_deck(corner, timeline, settings):
     """The DQ write path alone through the write burst, recorded for the neighbours."""
     emph = "tie1" if settings["emph"] else "tie0"
     stg = binary_ties(settings["stagger"], 2).split()
-    ups = code_ties("puc", CODES, settings["pu_code"])
-    downs = code_ties("pdc", CODES, settings["pd_code"])
+    ups = code_ties(CODES, settings["pu_code"])
+    downs = code_ties(CODES, settings["pd_code"])
     return (corner.preamble("HEISS lane slice record") + package(corner) + stimulus(corner, timeline, False)
             + "\n* DQ write path\n"
             + "Xclock ph250 ph500 ph1g ck250 ck250b ck500 ck500b ck1g ck1gb vddtx vss heiss_clkbuf\n"
@@ -436,12 +436,12 @@ def slice_deck(corner, timeline, settings):
 
 def termination_deck(corner, timeline, settings):
     """The DQ pad terminated by the trimmed pull-down, taking the DRAM's read burst."""
-    downs = code_ties("pdc", CODES, settings["pd_code"])
+    downs = code_ties(CODES, settings["pd_code"])
     return (corner.preamble("HEISS lane read termination record")
             + "Vdd vdd_die 0 {vdd}\nVq vddq_die 0 {vddq}\n"
             + "Rtie1 vdd_die tie1 100\nRtie0 tie0 0 100\n"
             + "\n* DRAM model\n" + timeline.dram_sources(corner.vddq, strobe=False)
-            + f"Xdrv {' '.join(['tie0'] * 6)} {' '.join(['tie1'] * 6)} {code_ties('puc', CODES, 0)} {downs}"
+            + f"Xdrv {' '.join(['tie0'] * 6)} {' '.join(['tie1'] * 6)} {code_ties(CODES, 0)} {downs}"
             + " pad_dq vddq_die vdd_die 0 heiss_drv\n"
             + "Xpad pad_dq vddq_die 0 heiss_pad\n"
             + pin("dq")
@@ -451,7 +451,7 @@ def termination_deck(corner, timeline, settings):
 def lane_deck(corner, timeline, settings, neighbours, name, read=True):
     emph = "tie1" if settings["emph"] else "tie0"
     stg = " ".join(binary_ties(settings["stagger"], 2).split())
-    codes = f"{code_ties('puc', CODES, settings['pu_code'])} {code_ties('pdc', CODES, settings['pd_code'])}"
+    codes = f"{code_ties(CODES, settings['pu_code'])} {code_ties(CODES, settings['pd_code'])}"
     vectors = ["v(dram_dq)", "v(pad_dq)", "v(vdd_die)", "v(vddq_die)", "v(vss)",
                "i(vmeter_tx)", "i(vmeter_q)", "i(vmeter_rx)",
                "i(vbench_vdd)", "i(vbench_vddq)", "i(vbench_vss)",

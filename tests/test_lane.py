@@ -48,7 +48,7 @@ def test_neighbour_vddq_to_vss_source_carries_the_rest_of_the_vddq_current():
 
 
 def test_thermometer_ties_turn_on_the_lowest_bits():
-    ties = lane.code_ties("puc", 48, 3).split()
+    ties = lane.code_ties(48, 3).split()
     assert ties[:4] == ["tie1", "tie1", "tie1", "tie0"]
     assert ties.count("tie1") == 3 and len(ties) == 48
 
