@@ -20,7 +20,7 @@ signoff:
 
 # the lane at the typical corner, while designing
 lane:
-	signoff sim bench/lane.toml lane --corner typical
+	signoff sim signoff/heiss.toml lane --corner typical
 
 # the channel's ceiling: an ideal 50 ohm driver at the slow corner's VDDQ
 ceiling:
@@ -28,7 +28,7 @@ ceiling:
 
 plots:
 	$(PYTHON) model/plot_channel.py
-	$(PYTHON) model/plot_eyes.py build/signoff/heiss-lane.sim.lane/spec/lane/typical
+	$(PYTHON) model/plot_eyes.py build/signoff/heiss.sim.lane/spec/lane/typical
 
 clean:
 	rm -rf build

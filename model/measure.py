@@ -78,6 +78,21 @@ def eye_height_width(eye, pattern):
     return height, (high - low + 1) / opening.size, best
 
 
+def width_at(opening, level):
+    """Width (UI) of the span around the best phase where the opening is at least `level`."""
+    opening = np.asarray(opening, dtype=float)
+    best = int(np.argmax(opening))
+    if opening[best] < level:
+        return 0.0
+    low = best
+    while low > 0 and opening[low - 1] >= level:
+        low -= 1
+    high = best
+    while high < opening.size - 1 and opening[high + 1] >= level:
+        high += 1
+    return (high - low + 1) / opening.size
+
+
 def open_span_centre(opening):
     """Middle index of the longest open run of a circular opening, or of its peak."""
     points = opening.size
@@ -135,6 +150,23 @@ def align_bits(received, sent, max_shift):
     if best is None:
         raise MeasureError("no overlap between received and sent bits")
     return best
+
+
+def compare_burst(received, sent, max_slip):
+    """Slip of `received` against the whole of `sent` with the fewest errors, and those errors.
+
+    Every bit of `sent` is compared, and one that `received` never reaches counts
+    as an error.
+    """
+    received = np.asarray(received)
+    sent = np.asarray(sent)
+    best = None
+    for slip in range(max_slip + 1):
+        present = max(min(received.size - slip, sent.size), 0)
+        errors = int(np.count_nonzero(received[slip:slip + present] != sent[:present])) + sent.size - present
+        if best is None or errors < best[1]:
+            best = (slip, errors)
+    return best[0], best[1], int(sent.size)
 
 
 def decide(levels, threshold):
@@ -237,3 +269,85 @@ def stream_eye(time, value, bits, bit_zero, available, ui, skip=4):
     errors = int(np.count_nonzero(decide(levels, threshold) != pattern))
     return {"height": height, "width": width, "centre": centre, "errors": errors, "bits": count,
             "threshold": threshold, "high": high, "low": low}
+
+
+def burst_eye(time, value, bits, bit_zero, ui, level):
+    """Eye, width at `level` and errors over every bit of a burst whose bit 0 is centred at `bit_zero`.
+
+    Bits are decided at the eye centre against the midpoint of the mean one and
+    zero levels there. A bit whose centre lies past the end of the waveform
+    counts as an error.
+    """
+    time, value = _checked(time, value)
+    bits = np.asarray(bits)
+    folded = int(min(bits.size, np.floor((time[-1] - bit_zero - ui) / ui)))
+    if folded < 16:
+        raise MeasureError(f"only {folded} bits of the burst fit the waveform")
+    pattern = bits[:folded]
+    height, width, centre, eye = centred_eye(time, value, bit_zero - ui / 2, ui, pattern)
+    opening = eye_opening(eye, pattern)
+    instants = centre + ui * np.arange(bits.size)
+    present = int(np.count_nonzero(instants <= time[-1]))
+    levels = sample_at(time, value, instants[:present])
+    high = levels[bits[:present] == 1].mean()
+    low = levels[bits[:present] == 0].mean()
+    threshold = (high + low) / 2
+    errors = int(np.count_nonzero(decide(levels, threshold) != bits[:present])) + bits.size - present
+    return {"height": height, "width": width, "width_at": width_at(opening, level), "centre": centre,
+            "errors": errors, "bits": int(bits.size), "threshold": threshold, "high": high, "low": low}
+
+
+def deserialised_bits(time, clock, words, threshold, after, lead):
+    """Bits of parallel words taken `lead` seconds before each rising clock edge after `after`.
+
+    `words` holds the word's outputs from bit 0 up, each a waveform on `time`.
+    """
+    time, clock = _checked(time, clock)
+    edges = crossing_times(time, clock, threshold, rising=True)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasureError("the word clock never rises")
+    samples = np.stack([sample_at(time, word, edges - lead) for word in words], axis=1)
+    return decide(samples.reshape(-1), threshold)
+
+
+def peak_slope_ratio(time, current, start, stop, step=2e-12, least=0.5):
+    """Worst ratio of peak to mean slope over the 10 to 90% span of each edge in [start, stop].
+
+    Edges are the crossings of the mid level, each taken between its local levels
+    half a UI of 500 ps either side. Edges smaller than `least` of the full swing
+    (de-emphasised steps, glitches) are skipped.
+    """
+    time, current = _checked(time, current)
+    grid = np.arange(start, stop, step)
+    if grid.size < 10:
+        raise MeasureError("slope window is too short")
+    wave = np.interp(grid, time, current)
+    slope = np.gradient(wave, step)
+    low, high = np.percentile(wave, [1, 99])
+    swing = high - low
+    if swing <= 0:
+        raise MeasureError("current does not move in its window")
+    half = 250e-12
+    ratios = []
+    for rising in (True, False):
+        for crossing in crossing_times(grid, wave, (low + high) / 2, rising):
+            if crossing - half < grid[0] or crossing + half > grid[-1]:
+                continue
+            before, after = np.interp([crossing - half, crossing + half], grid, wave)
+            step_size = after - before
+            if abs(step_size) < least * swing:
+                continue
+            inside = (grid >= crossing - half) & (grid <= crossing + half)
+            relative = (wave[inside] - before) / step_size
+            span_time = grid[inside]
+            first = span_time[np.argmax(relative >= 0.1)]
+            last = span_time[np.argmax(relative >= 0.9)]
+            if last <= first:
+                continue
+            ramp = (grid >= first) & (grid <= last)
+            mean = 0.8 * abs(step_size) / (last - first)
+            ratios.append(np.max(np.abs(slope[ramp])) / mean)
+    if not ratios:
+        raise MeasureError("no whole edge in the slope window")
+    return float(max(ratios))

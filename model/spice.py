@@ -55,26 +55,31 @@ def read_raw(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def run(deck, folder, log_name=None, timeout=None, measures_may_fail=False):
+def run(deck, folder, log_name=None, measures_may_fail=False, usage=None):
     """Run ngspice in batch on `deck` inside `folder`; return its output.
 
-    A non-zero exit, an error line or a time-out raises, so a failed run is never
-    read as a result. A search whose measures may miss passes `measures_may_fail`
-    and must check every figure that it reads.
+    A non-zero exit or an error line raises, so a failed run is never read as a
+    result. A search whose measures may miss passes `measures_may_fail` and must
+    check every figure that it reads. A dict passed as `usage` receives the run's
+    CPU seconds and peak memory in MB.
     """
     folder = Path(folder)
     deck = Path(deck)
     log = folder / (log_name or deck.with_suffix(".log").name)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"ngspice timed out on {deck.name}") from exc
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+
+    # wait on this child alone, so its own rusage is read even when others run beside it
+    with open(log, "w") as output_file:
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=folder, env=env,
+                                   stdout=output_file, stderr=subprocess.STDOUT)
+        _, status, resources = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
+        usage["peak_mb"] = resources.ru_maxrss / 1024
+    output = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited {process.returncode} on {deck.name}, see {log}")
     for line in output.splitlines():
         low = line.lower()
         if measures_may_fail and (low.startswith("error: measure") or (low.strip().startswith("meas") and low.endswith("failed!"))):

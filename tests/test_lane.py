@@ -1,5 +1,6 @@
-"""Lane stimulus and neighbour replay."""
+"""Lane stimulus, neighbour replay, code picks and figures"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -9,138 +10,453 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import lane  # noqa: E402
+import lane_decks  # noqa: E402
+import lane_measure  # noqa: E402
+import lane_sweeps  # noqa: E402
+import neighbours  # noqa: E402
+from model.spice import SpiceError  # noqa: E402
 
-UI = lane.UI
-
-
-def records_with_pulse(timeline, at, width=100e-12):
-    time = np.arange(0.0, timeline.wr_en_fall + lane.WORD, 5e-12)
-    pulse = ((time >= at) & (time < at + width)).astype(float) * 1e-3
-    write = {"time": time, "i(vpin_dq)": pulse, "i(vmeter_q)": 3 * pulse, "i(vmeter_tx)": 2 * pulse}
-    read_time = np.arange(0.0, timeline.stop, 5e-12)
-    read = {"time": read_time, "i(vpin_dq)": np.zeros(read_time.size)}
-    return write, read
+UI = lane_decks.UI
+WORD = lane_decks.WORD
 
 
-def test_neighbours_replay_the_slice_shifted_by_16_bits_each():
-    timeline = lane.Timeline()
-    start = timeline.launch[2]
-    at = start + 120 * UI
-    grid, totals = lane.neighbour_currents(*records_with_pulse(timeline, at), timeline)
-    peaks = grid[np.nonzero(np.diff((totals["pin"] > 0.5e-3).astype(int)) == 1)[0] + 1]
-    # the replay is periodic over the whole write burst, so a pulse can recur
-    period = 127 * UI
-    expected = []
-    for k in range(1, 8):
-        first = start + np.mod(at - start - 16 * k * UI, period)
-        expected += [t for t in first + period * np.arange(-2, 3) if timeline.launch[0] <= t < timeline.wr_en_fall]
-    write_peaks = peaks[peaks < timeline.wr_en_fall]
-    assert write_peaks.size == len(expected) >= 7
-    assert write_peaks == pytest.approx(sorted(expected), abs=lane.NEIGHBOUR_STEP)
-
-
-def test_neighbour_vddq_to_vss_source_carries_the_rest_of_the_vddq_current():
-    timeline = lane.Timeline()
-    grid, totals = lane.neighbour_currents(*records_with_pulse(timeline, timeline.launch[2] + 30 * UI), timeline)
-    assert totals["q"] == pytest.approx(2 * totals["pin"])
-    assert totals["d"] == pytest.approx(2 * totals["pin"])
-    assert totals["pin"].sum() * lane.NEIGHBOUR_STEP == pytest.approx(7 * 1e-3 * 100e-12, rel=0.15)
-
-
-def test_thermometer_ties_turn_on_the_lowest_bits():
-    ties = lane.code_ties(48, 3).split()
-    assert ties[:4] == ["tie1", "tie1", "tie1", "tie0"]
-    assert ties.count("tie1") == 3 and len(ties) == 48
-
-
-def test_binary_ties_are_least_significant_first():
-    assert lane.binary_ties(5).split() == ["tie1", "tie0", "tie1", "tie0", "tie0", "tie0"]
-
-
-def test_steps_ramp_only_on_change():
-    points = lane.steps([0.0, 1.0, 1.0, 0.0], [0.0, 1e-9, 2e-9, 3e-9], 40e-12)
-    assert points == [(0.0, 0.0), (1e-9, 0.0), (1e-9 + 40e-12, 1.0), (3e-9, 1.0), (3e-9 + 40e-12, 0.0)]
-
-
-def test_timeline_keeps_the_turnaround_gap():
-    timeline = lane.Timeline()
-    assert timeline.preamble - timeline.odt_rise >= 4e-9 - 1e-15
-    assert timeline.odt_rise > timeline.wr_en_fall
-    assert timeline.preamble < timeline.rst_release < timeline.toggle
-    bits = (timeline.stop - lane.SETTLE) / UI
-    assert bits <= 400
-
-
-def test_neighbours_take_the_read_termination_current_in_the_read_burst():
-    timeline = lane.Timeline()
-    write, read = records_with_pulse(timeline, timeline.launch[2] + 30 * UI)
-    at = timeline.read_start + 50 * UI
-    read["i(vpin_dq)"] = -1e-3 * ((read["time"] >= at) & (read["time"] < at + 100e-12))
-    grid, totals = lane.neighbour_currents(write, read, timeline)
-    reading = grid > timeline.wr_en_fall + lane.WORD
-    # the termination current enters die VSS: the pin source pulls it from the bench
-    assert totals["pin"][reading].min() == pytest.approx(-1e-3, rel=0.01)
-    assert totals["q"][reading].max() == pytest.approx(1e-3, rel=0.01)
-    assert np.count_nonzero(np.diff((totals["pin"][reading] < -0.5e-3).astype(int)) == 1) >= 7
-
-
-def deserialiser_record(timeline, bits, first_edge, vdd=1.8):
-    """rclk and q0..q7 as the deserialiser presents words, one every 4 ns."""
-    time = np.arange(0.0, timeline.stop, 10e-12)
-    phase = np.mod(time - first_edge, lane.WORD)
-    record = {"time": time, "v(rclk)": vdd * ((phase < lane.WORD / 2) & (time >= first_edge))}
-    word = np.clip(np.floor((time - first_edge + lane.WORD / 2) / lane.WORD), 0, None).astype(int)
-    for k in range(8):
-        index = np.clip(word * 8 + k, 0, bits.size - 1)
-        record[f"v(rq{k})"] = vdd * bits[index]
-    return record
-
-
-@pytest.mark.parametrize("slip", [0, 3])
-def test_read_back_recovers_the_burst_after_a_slip(slip):
-    timeline = lane.Timeline()
-    received = np.concatenate([np.ones(slip, dtype=np.int8), timeline.read_bits, np.zeros(24, dtype=np.int8)])
-    record = deserialiser_record(timeline, received, timeline.rst_release + 2e-9)
-    errors, count, shift = lane.read_back(record, timeline, 1.8)
-    assert (errors, count, shift) == (0, lane.READ_BITS, slip)
-
-
-def test_read_back_counts_a_wrong_bit():
-    timeline = lane.Timeline()
-    received = np.concatenate([timeline.read_bits, np.zeros(24, dtype=np.int8)])
-    received[77] ^= 1
-    errors, count, _ = lane.read_back(deserialiser_record(timeline, received, timeline.rst_release + 2e-9), timeline, 1.8)
-    assert (errors, count) == (1, lane.READ_BITS)
-
-
-def test_read_back_fails_without_rclk():
-    timeline = lane.Timeline()
-    record = deserialiser_record(timeline, timeline.read_bits, timeline.stop + 1e-9)
-    with pytest.raises(lane.LaneError):
-        lane.read_back(record, timeline, 1.8)
+@pytest.fixture
+def timelines():
+    return lane_decks.lane_timelines()
 
 
 class FakeCorner:
     vdd = 1.8
     vddq = 0.5
+    header = Path("header.spice")
+    netlist = Path("cells.spice")
+
+    def preamble(self, title):
+        return f"* {title}\n"
 
 
-def test_write_energy_counts_both_supplies_per_bit():
-    time = np.linspace(0, 100e-9, 1001)
-    data = {"time": time, "i(vmeter_tx)": np.full(time.size, 2e-3), "i(vmeter_q)": np.full(time.size, 4e-3)}
-    # 1.8 V x 2 mA + 0.5 V x 4 mA = 5.6 mW, over 50 ns and 100 bits
-    assert lane.write_energy(data, FakeCorner(), 10e-9, 60e-9, 100) == pytest.approx(5.6e-3 * 50e-9 / 100)
+SETTINGS = {"pu_code": 20, "pd_code": 21, "emph": 1, "stagger": 5, "vref_code": 30, "delay_code": 38,
+            "word_phase": 2}
+
+
+def slice_record(write, pin=None, vddq=None, core=None, step=5e-12):
+    """A slice record on the write timeline with the given current functions of time."""
+    time = np.arange(0.0, write.idle_start + WORD + 0.5e-9, step)
+    zero = np.zeros(time.size)
+    return {"time": time, "i(vpin_dq)": pin(time) if pin else zero.copy(),
+            "i(vmeter_q)": vddq(time) if vddq else zero.copy(), "i(vmeter_tx)": core(time) if core else zero.copy()}
+
+
+def termination_record(read, pin=None, vddq=None, receiver=None, step=5e-12):
+    time = np.arange(0.0, read.stop + 1e-9, step)
+    zero = np.zeros(time.size)
+    return {"time": time, "i(vpin_dq)": pin(time) if pin else zero.copy(),
+            "i(vmeter_q)": vddq(time) if vddq else zero.copy(),
+            "i(vmeter_rx)": receiver(time) if receiver else zero.copy()}
+
+
+def pulse(at, width=100e-12, height=1e-3):
+    return lambda time: height * ((time >= at) & (time < at + width))
+
+
+def rising_starts(grid, values, level):
+    return grid[np.nonzero(np.diff((values > level).astype(int)) == 1)[0] + 1]
+
+
+# Timeline
+def test_write_ends_after_the_last_word_has_left_the_serialiser(timelines):
+    write, _ = timelines
+    print("wr_en falls", (write.wr_en_fall - write.launch[-1]) * 1e9, "ns after the last launch")
+    assert write.wr_en_fall >= write.launch[-1] + 3e-9 + WORD
+    assert write.burst_bits == 136
+    assert write.bits.size == 8 * (lane_decks.START_WORDS + lane_decks.BURST_WORDS)
+
+
+def test_read_transient_holds_the_turnaround_and_one_postamble_cycle(timelines):
+    write, read = timelines
+    assert read.read_bits.size == 136
+    assert np.array_equal(read.bits, write.bits[-read.bits.size:])
+    assert read.launch[0] < read.wr_en_fall < read.odt_rise
+    assert read.preamble - read.odt_rise >= 4e-9 - 1e-15
+    assert read.preamble < read.rd_en_rise < read.rst_release < read.toggle
+    assert read.postamble_end - read.read_end == pytest.approx(2 * UI)
+    assert read.postamble_end < read.rd_en_fall < read.stop
+
+
+def test_dram_strobe_sources_sit_at_zero_on_writes(timelines):
+    write, _ = timelines
+    text = write.dram_sources(0.5)
+    assert re.search(r"^Vdram_t dram_t_source 0 0$", text, re.M)
+    assert re.search(r"^Vdram_c dram_c_source 0 0$", text, re.M)
+
+
+def test_short_timeline_comes_only_from_the_environment(monkeypatch):
+    monkeypatch.delenv("HEISS_LANE_WORDS", raising=False)
+    monkeypatch.delenv("HEISS_LANE_MAX_STEP", raising=False)
+    monkeypatch.delenv("HEISS_LANE_BYPASS", raising=False)
+    monkeypatch.delenv("HEISS_LANE_RELTOL", raising=False)
+    options = lane_decks.Options()
+    assert (options.burst_words, options.max_step, options.bypass, options.reltol) == (17, 10e-12, 0, 2e-3)
+    monkeypatch.setenv("HEISS_LANE_WORDS", "5")
+    monkeypatch.setenv("HEISS_LANE_BYPASS", "1")
+    monkeypatch.setenv("HEISS_LANE_MAX_STEP", "25e-12")
+    options = lane_decks.Options()
+    assert (options.burst_words, options.bypass, options.max_step) == (5, 1, 25e-12)
+    deck = lane_decks.transient("x", ["v(a)"], 1e-9, options)
+    assert ".option bypass=1" in deck and "0 2.500e-11" in deck
+
+
+def test_binary_and_thermometer_ties():
+    assert lane_decks.binary_ties(5).split() == ["tie1", "tie0", "tie1", "tie0", "tie0", "tie0"]
+    assert lane_decks.binary_ties(6, 3).split() == ["tie0", "tie1", "tie1"]
+    ties = lane_decks.code_ties(48, 3).split()
+    assert ties[:4] == ["tie1", "tie1", "tie1", "tie0"] and ties.count("tie1") == 3 and len(ties) == 48
+
+
+def test_steps_ramp_only_on_change():
+    points = lane_decks.steps([0.0, 1.0, 1.0, 0.0], [0.0, 1e-9, 2e-9, 3e-9], 40e-12)
+    assert points == [(0.0, 0.0), (1e-9, 0.0), (1e-9 + 40e-12, 1.0), (3e-9, 1.0), (3e-9 + 40e-12, 0.0)]
+
+
+# Decks
+def test_package_leads_have_no_shunt_across_the_inductor():
+    text = lane_decks.package(FakeCorner())
+    inductors = re.findall(r"^L(\w+) (\S+) (\S+) 0\.5n$", text, re.M)
+    assert len(inductors) == 3
+    resistors = {tuple(sorted(line.split()[1:3])) for line in text.splitlines() if line.startswith("R")}
+    for _, first, second in inductors:
+        assert tuple(sorted((first, second))) not in resistors
+
+
+def test_lane_deck_has_one_clock_buffer_on_its_own_meter(timelines):
+    write, read = timelines
+    deck = lane_decks.lane_deck(FakeCorner(), read, SETTINGS, "", "read", lane_decks.Options())
+    assert len(re.findall(r"heiss_clkbuf$", deck, re.M)) == 1
+    assert re.search(r"^Xclock ph250 ph500 ph1g .* vddck vss heiss_clkbuf$", deck, re.M)
+    assert "Vmeter_ck vdd_die vddck 0" in deck
+    assert re.search(r"^Xdqs ck1g ck1gb wr_en odt_en rd_en ", deck, re.M)
+    # the word phase goes to the deserialiser ties, least significant first
+    assert re.search(r"rst tie0 tie1 tie0 pad_dq", deck)
+
+
+# Neighbours
+def test_neighbours_replay_the_slice_shifted_by_16_bits_each(timelines):
+    write, _ = timelines
+    at = write.burst_start + 100 * UI
+    record = slice_record(write, pin=pulse(at))
+    grid, tables = neighbours.neighbour_tables(record, write, write)
+    period = neighbours.replay_period(write.burst_bits)
+    expected = []
+    for k in range(1, 8):
+        first = write.burst_start + np.mod(at - write.burst_start - 16 * k * UI, period)
+        expected += [t for t in first + period * np.arange(-2, 3) if write.launch[0] <= t < write.wr_en_fall]
+    starts = rising_starts(grid, tables["pin"], 0.5e-3)
+    assert starts.size == len(expected) >= 7
+    assert starts == pytest.approx(sorted(expected), abs=2 * neighbours.GRID_STEP)
+
+
+def test_neighbour_vddq_to_vss_table_carries_the_rest_of_the_vddq_current(timelines):
+    write, _ = timelines
+    record = slice_record(write, pin=pulse(write.burst_start + 30 * UI), vddq=lambda t: 3e-3 + 0 * t)
+    grid, tables = neighbours.neighbour_tables(record, write, write)
+    inside = (grid > write.burst_start) & (grid < write.wr_en_fall)
+    assert tables["rest"][inside] + tables["pin"][inside] == pytest.approx(21e-3)
+    assert tables["rest"][inside].max() == pytest.approx(21e-3)
+    assert tables["rest"][inside].min() == pytest.approx(20e-3)
+
+
+def test_neighbour_sources_draw_from_the_right_nodes(timelines):
+    write, read = timelines
+    grid = np.arange(0, 10e-9, 5e-12)
+    tables = {name: 1e-3 * (1 + np.sin(grid / 1e-9)) for name in neighbours.SOURCES}
+    text = neighbours.pwl_sources(grid, tables)
+    nodes = {match[0]: match[1] for match in re.findall(r"^Ineighbour_(\w+) (\S+ \S+) PWL", text, re.M)}
+    # positive current leaves the first node
+    assert nodes == {"pin": "vddq_die 0", "rest": "vddq_die vss", "term": "0 vss", "core": "vdd_die vss"}
+
+
+def test_neighbours_take_the_termination_current_into_vss_on_reads(timelines):
+    write, read = timelines
+    record = slice_record(write, core=lambda t: 1e-3 + 0 * t)
+    at = read.read_start + 50 * UI
+    termination = termination_record(read, pin=lambda t: -1e-3 * ((t >= at) & (t < at + 100e-12)),
+                                      receiver=lambda t: 0.2e-3 + 0 * t)
+    grid, tables = neighbours.neighbour_tables(record, write, read, termination)
+    reading = (grid > read.read_start) & (grid < read.read_end)
+    assert tables["term"][reading].max() == pytest.approx(1e-3, rel=0.01)
+    assert np.all(tables["pin"][reading] == 0)
+    assert rising_starts(grid[reading], tables["term"][reading], 0.5e-3).size >= 7
+    # the receiver adds to the idle core current once ODT has settled
+    assert tables["core"][reading] == pytest.approx(7 * 1.2e-3)
+    assert tables["core"][grid < read.wr_en_fall] == pytest.approx(7e-3)
+
+
+def test_idle_replay_repeats_the_settled_word_not_the_turnaround(timelines):
+    write, read = timelines
+    # a turnaround pulse, and a clock-like pulse in every settled idle word
+    turnaround = pulse(write.wr_en_fall + 1e-9, height=5e-3)
+    clock_ticks = lambda t: 1e-3 * ((t >= write.idle_start) & (np.mod(t - write.idle_start, WORD) < 200e-12))
+    record = slice_record(write, core=lambda t: turnaround(t) + clock_ticks(t))
+    grid, tables = neighbours.neighbour_tables(record, write, read, termination_record(read))
+    idle = grid >= read.idle_start
+    assert tables["core"][idle].max() == pytest.approx(7e-3)
+    ticks = rising_starts(grid[idle], tables["core"][idle], 3e-3)
+    span = (read.stop - read.idle_start) / WORD
+    assert ticks.size >= int(span) - 1
+    assert np.diff(ticks) == pytest.approx(WORD, abs=2 * neighbours.GRID_STEP)
+
+
+def test_source_mean_check_fails_where_a_table_differs_from_the_slice(timelines):
+    write, read = timelines
+    record = slice_record(write, pin=lambda t: 1e-3 + pulse(write.burst_start + 30 * UI)(t),
+                          vddq=lambda t: 3e-3 + 0 * t, core=lambda t: 1e-3 + 0 * t)
+    termination = termination_record(read, pin=lambda t: -1e-3 + 0 * t, receiver=lambda t: 0.1e-3 + 0 * t)
+    grid, tables = neighbours.neighbour_tables(record, write, read, termination)
+    rows = neighbours.source_means(grid, tables, record, write, read, termination)
+    assert {name for name, _, _ in rows} == {"read term", "read rest", "read core"}
+    neighbours.check_means(rows)
+    grid, tables = neighbours.neighbour_tables(record, write, write)
+    rows = neighbours.source_means(grid, tables, record, write, write)
+    assert {name for name, _, _ in rows} == {"write pin", "write rest", "write core"}
+    neighbours.check_means(rows)
+    for name in ("pin", "rest", "core"):
+        broken = dict(tables, **{name: -tables[name]})
+        with pytest.raises(lane_decks.LaneError):
+            neighbours.check_means(neighbours.source_means(grid, broken, record, write, write))
+
+
+def test_pwl_vertices_stay_within_tolerance_and_only_where_the_current_bends():
+    grid = np.arange(0, 20e-9, 5e-12)
+    ramp = np.clip((grid - 5e-9) / 225e-12, 0, 1) - np.clip((grid - 12e-9) / 225e-12, 0, 1)
+    values = 35e-3 * ramp + 1e-4 * np.sin(grid / 0.3e-9)
+    tolerance = neighbours.tolerance_of(values)
+    vertices = neighbours.simplify(grid, values, tolerance)
+    rebuilt = np.interp(grid, grid[vertices], values[vertices])
+    print(f"{vertices.size} vertices for {grid.size} grid points")
+    assert np.max(np.abs(rebuilt - values)) <= tolerance
+    assert vertices.size < grid.size / 20
+    assert vertices[0] == 0 and vertices[-1] == grid.size - 1
 
 
 def test_current_balance_sees_a_neighbour_that_never_leaves_the_die():
     time = np.linspace(0, 100e-9, 1001)
     grid = np.arange(0, 100e-9, 10e-12)
-    pins = {"pin": np.full(grid.size, 20e-3)}
+    tables = {"pin": np.full(grid.size, 20e-3), "term": np.zeros(grid.size)}
     data = {"time": time, "i(vbench_vdd)": np.full(time.size, -5e-3), "i(vbench_vddq)": np.full(time.size, -18e-3),
             "i(vbench_vss)": np.full(time.size, 0.0), "i(vpin_dq)": np.full(time.size, 3e-3),
             "i(vpin_t)": np.zeros(time.size), "i(vpin_c)": np.zeros(time.size)}
-    leads, pin_sum = lane.current_balance(data, grid, pins, 10e-9, 90e-9)
-    assert leads == pytest.approx(23e-3) and pin_sum == pytest.approx(23e-3)
+    leads, pins = neighbours.current_balance(data, grid, tables, 10e-9, 90e-9)
+    assert leads == pytest.approx(23e-3) and pins == pytest.approx(23e-3)
+    neighbours.check_balance(leads, pins)
     data["i(vbench_vss)"] = np.full(time.size, 20e-3)
-    leads, _ = lane.current_balance(data, grid, pins, 10e-9, 90e-9)
-    assert leads == pytest.approx(3e-3)
+    leads, _ = neighbours.current_balance(data, grid, tables, 10e-9, 90e-9)
+    with pytest.raises(lane_decks.LaneError):
+        neighbours.check_balance(leads, pins)
+
+
+def test_current_balance_counts_termination_current_entering_the_die():
+    time = np.linspace(0, 100e-9, 1001)
+    grid = np.arange(0, 100e-9, 10e-12)
+    tables = {"pin": np.zeros(grid.size), "term": np.full(grid.size, 7e-3)}
+    data = {"time": time, "i(vbench_vdd)": np.full(time.size, -5e-3), "i(vbench_vddq)": np.zeros(time.size),
+            "i(vbench_vss)": np.full(time.size, 12e-3), "i(vpin_dq)": np.zeros(time.size),
+            "i(vpin_t)": np.zeros(time.size), "i(vpin_c)": np.zeros(time.size)}
+    leads, pins = neighbours.current_balance(data, grid, tables, 10e-9, 90e-9)
+    assert leads == pytest.approx(-7e-3) and pins == pytest.approx(-7e-3)
+
+
+# Code picks
+def test_trim_pick_is_the_nearest_code():
+    assert lane_sweeps.nearest_code([80.0, 62.0, 51.5, 47.0, 30.0]) == 2
+    assert lane_sweeps.nearest_code([30.0, 47.0, 51.5, 62.0, 80.0]) == 2
+
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+def test_delay_pick_takes_the_worse_edge_in_either_order(order):
+    target = 200e-12
+    # code 0: one edge on target, the other 150 ps off; code 1: both 60 ps off
+    good = np.array([target, target + 60e-12])
+    bad = np.array([target + 150e-12, target - 60e-12])
+    rise, fall = (good, bad) if order == "rise first" else (bad, good)
+    assert lane_sweeps.choose_delay(rise + UI, fall + UI, target) == 1
+
+
+def test_delay_pick_keeps_the_strobe_within_four_ui():
+    target = 100e-12
+    rise = np.array([5 * UI + target, 2 * UI + target + 50e-12])
+    assert lane_sweeps.choose_delay(rise, rise, target) == 1
+
+
+def test_wrapped_strobe_sweep_is_unwrapped_before_interpolation():
+    codes = [0, 8, 16, 24]
+    wrapped = np.array([885e-12, 963e-12, 44e-12, 123e-12])
+    delays = lane_sweeps.unwrap_delays(codes, wrapped)
+    assert delays == pytest.approx([885e-12, 963e-12, 1044e-12, 1123e-12])
+    assert np.all(np.diff(np.interp(np.arange(25), codes, delays)) > 0)
+    # codes given out of order unwrap the same way
+    assert lane_sweeps.unwrap_delays(codes[::-1], wrapped[::-1]) == pytest.approx(delays[::-1])
+
+
+def test_strobe_delays_come_from_the_first_crossing():
+    found = {"strobe_5_pads": 2.05e-9, "strobe_5_padsf": 2.55e-9, "strobe_5_clock": 3.3e-9, "strobe_5_clockf": 3.82e-9}
+    rise, fall = lane_sweeps.strobe_delays(found, [5])
+    assert rise == pytest.approx([1.25e-9]) and fall == pytest.approx([1.27e-9])
+    found["strobe_5_clock"] = -1.0
+    with pytest.raises(lane_decks.LaneError):
+        lane_sweeps.strobe_delays(found, [5])
+
+
+def stagger_found(sequences):
+    """Sweep output with each code's four sequences as (put rise, put fall, pdt rise, pdt fall)."""
+    found = {}
+    for code, four in enumerate(sequences):
+        for (tap, edge), length in zip([("put", "rise"), ("put", "fall"), ("pdt", "rise"), ("pdt", "fall")], four):
+            found[f"stagger_{code}_{tap}0{edge}"] = 1e-9
+            found[f"stagger_{code}_{tap}5{edge}"] = 1e-9 + length if length else -1.0
+    return found
+
+
+@pytest.mark.parametrize("slot", range(4))
+def test_stagger_pick_judges_each_code_by_its_worst_sequence(slot):
+    # code 1 holds one sequence far from 225 ps in any of the four slots, code 2 is steady
+    sequences = [[150e-12] * 4, [225e-12] * 4, [240e-12] * 4, [300e-12] * 4] + [[400e-12] * 4] * 4
+    sequences[1][slot] = 290e-12
+    worst = lane_sweeps.stagger_sequences(stagger_found(sequences))
+    assert worst[1] == pytest.approx(290e-12)
+    assert lane_sweeps.pick_stagger(worst) == 2
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_stagger_worst_takes_the_far_side_in_either_order(low_first):
+    pair = [200e-12, 260e-12] if low_first else [260e-12, 200e-12]
+    sequences = [pair + [225e-12, 225e-12]] + [[500e-12] * 4] * 7
+    assert lane_sweeps.stagger_sequences(stagger_found(sequences))[0] == pytest.approx(260e-12)
+
+
+def test_stagger_code_that_never_completes_is_never_picked():
+    sequences = [[400e-12] * 4] * 8
+    sequences[3] = [225e-12, 225e-12, None, 225e-12]
+    worst = lane_sweeps.stagger_sequences(stagger_found(sequences))
+    assert np.isinf(worst[3])
+    assert lane_sweeps.pick_stagger(worst) != 3
+
+
+def test_word_phase_is_defined_for_k_from_0_to_4():
+    assert [lane_sweeps.word_phase(k) for k in range(5)] == [0, 1, 2, 3, 4]
+    with pytest.raises(lane_decks.LaneError):
+        lane_sweeps.word_phase(5)
+
+
+# Figures
+def test_write_energy_is_the_bytes_and_one_pins():
+    time = np.linspace(0, 100e-9, 1001)
+    currents = {"i(vmeter_tx)": 2e-3, "i(vmeter_q)": 4e-3, "i(vmeter_txs)": 8e-3, "i(vmeter_qs)": 6e-3,
+                "i(vmeter_ck)": 1e-3}
+    data = {"time": time, **{name: np.full(time.size, value) for name, value in currents.items()}}
+    byte, pin = lane_measure.write_energy(data, 1.8, 0.5, 10e-9, 60e-9, 100)
+    # path 5.6 mW, pair 17.4 mW, clock buffer 1.8 mW, over 50 ns and 100 bits a pin
+    assert byte == pytest.approx((8 * 5.6e-3 + 17.4e-3 + 1.8e-3) * 50e-9 / 800)
+    assert pin == pytest.approx((5.6e-3 + 17.4e-3 + 1.8e-3) * 50e-9 / 100)
+
+
+@pytest.mark.parametrize("order", [(0.040, 0.045), (0.045, 0.040)])
+def test_rails_take_the_worse_transient_in_either_order(order):
+    assert lane_measure.worse(*order) == 0.045
+
+
+def deserialiser_record(timeline, bits, first_edge, vdd=1.8, hold=10e-12, setup=1.2e-9):
+    """rclk and q0..q7: word w is valid only from `setup` before to `hold` after rclk rising edge w."""
+    time = np.arange(0.0, timeline.stop, 5e-12)
+    phase = np.mod(time - first_edge, WORD)
+    record = {"time": time, "v(rclk)": vdd * ((phase < WORD / 2) & (time >= first_edge))}
+    edge = np.round((time - first_edge) / WORD).astype(int)
+    offset = time - (first_edge + edge * WORD)
+    valid = (offset >= -setup) & (offset <= hold) & (edge >= 0)
+    for k in range(8):
+        index = np.clip(edge * 8 + k, 0, bits.size - 1)
+        # outside its window each output shows the inverse of its bit
+        record[f"v(q{k})"] = vdd * np.where(valid, bits[index], 1 - bits[index])
+    return record
+
+
+@pytest.mark.parametrize("slip", [0, 3])
+def test_read_back_takes_the_words_just_before_rclk_rises(timelines, slip):
+    _, read = timelines
+    received = np.concatenate([np.ones(slip, dtype=np.int8), read.read_bits, np.zeros(24, dtype=np.int8)])
+    record = deserialiser_record(read, received, read.rst_release + 2e-9)
+    assert lane_measure.read_back(record, read, 1.8) == (0, 136, slip)
+
+
+def test_read_back_counts_a_wrong_bit(timelines):
+    _, read = timelines
+    received = np.concatenate([read.read_bits, np.zeros(24, dtype=np.int8)])
+    received[77] ^= 1
+    errors, count, _ = lane_measure.read_back(deserialiser_record(read, received, read.rst_release + 2e-9), read, 1.8)
+    assert (errors, count) == (1, 136)
+
+
+def test_read_back_counts_bits_that_never_arrive(timelines):
+    _, read = timelines
+    # the last word is never presented
+    record = deserialiser_record(read, read.read_bits[:128], read.rst_release + 2e-9)
+    last = read.rst_release + 2e-9 + 15 * WORD + WORD / 2
+    record["v(rclk)"] = np.where(record["time"] > last, 0.0, record["v(rclk)"])
+    errors, count, _ = lane_measure.read_back(record, read, 1.8)
+    assert count == 136 and errors >= 8
+
+
+def test_read_back_fails_without_rclk(timelines):
+    _, read = timelines
+    record = deserialiser_record(read, read.read_bits, read.stop + 1e-9)
+    with pytest.raises(lane_decks.LaneError):
+        lane_measure.read_back(record, read, 1.8)
+
+
+# Failures
+def lane_environment(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDDQ", "0.5")
+    monkeypatch.setattr(sys, "argv", ["lane.py"])
+
+
+def test_lane_fails_without_its_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(sys, "argv", ["lane.py"])
+    assert lane.main() == 1
+
+
+def test_lane_fails_when_a_simulation_fails(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+
+    def failing(deck, folder, **_):
+        raise SpiceError(f"ngspice exited 1 on {Path(deck).name}")
+    monkeypatch.setattr(lane_decks, "run", failing)
+    assert lane.main() == 1
+
+
+@pytest.mark.parametrize("content", [None, b"Title: lane\nNo. Variables: 2\nNo. Points: 10\nBinary:\n\x00\x01"])
+def test_lane_fails_on_a_missing_or_garbled_raw_file(monkeypatch, tmp_path, content):
+    lane_environment(monkeypatch, tmp_path)
+    amps = {f"{side}_amps_{code}": sign * 5e-3 for code in range(49) for side, sign in (("pu", 1), ("pd", -1))}
+    volts = {f"vref_{code}": 0.01 * code for code in range(64)}
+    found = dict(amps, **volts)
+    found.update(stagger_found([[225e-12] * 4] * 8))
+    for code in range(64):
+        found.update({f"strobe_{code}_pads": 2e-9, f"strobe_{code}_padsf": 2.5e-9,
+                      f"strobe_{code}_clock": 3e-9 + code * 10e-12, f"strobe_{code}_clockf": 3.5e-9 + code * 10e-12})
+    text = "\n".join(f"{name} = {value}" for name, value in found.items())
+
+    def fake(deck, folder, usage=None, **_):
+        if usage is not None:
+            usage.update(cpu_s=1.0, peak_mb=10.0)
+        if content is not None:
+            (Path(folder) / Path(deck).with_suffix(".raw").name).write_bytes(content)
+        return text
+    monkeypatch.setattr(lane_decks, "run", fake)
+    assert lane.main() == 1

@@ -249,3 +249,48 @@ def test_failed_measure_voids_a_run_unless_allowed(tmp_path):
     with pytest.raises(SpiceError):
         run(deck, tmp_path)
     assert figures(run(deck, tmp_path, measures_may_fail=True)) == {"done": 1.0}
+
+
+# Burst comparison
+def test_width_at_a_height_is_narrower_than_at_zero():
+    opening = np.array([-0.05, 0.02, 0.08, 0.12, 0.13, 0.12, 0.09, 0.01, -0.02, -0.1])
+    assert measure.width_at(opening, 0.0) == pytest.approx(0.7)
+    assert measure.width_at(opening, 0.11) == pytest.approx(0.3)
+    assert measure.width_at(opening, 0.2) == 0.0
+
+
+def test_compare_burst_counts_bits_that_never_arrive():
+    sent = measure.prbs7(40)
+    slip, errors, count = measure.compare_burst(np.concatenate([[1, 0], sent[:30]]), sent, 8)
+    assert (slip, errors, count) == (2, 10, 40)
+
+
+def test_burst_eye_counts_every_bit_and_the_missing_ones():
+    bits = measure.prbs7(150)
+    time, value = nrz(bits, 0.2, 0.0)
+    eye = measure.burst_eye(time, value, bits, 2 * UI + 300e-12, UI, 0.11)
+    assert (eye["errors"], eye["bits"]) == (0, 150)
+    assert eye["width_at"] < eye["width"]
+    cut = time < time[-1] - 12 * UI
+    short = measure.burst_eye(time[cut], value[cut], bits, 2 * UI + 300e-12, UI, 0.11)
+    assert short["bits"] == 150 and short["errors"] == 10
+
+
+def test_deserialised_bits_take_each_word_before_the_clock_rises():
+    time = np.arange(0, 40e-9, 10e-12)
+    clock = 1.8 * (np.mod(time, 4e-9) >= 2e-9)
+    words = [1.8 * ((np.floor(time / 4e-9) + k) % 2) for k in range(8)]
+    bits = measure.deserialised_bits(time, clock, words, 0.9, 0.0, 100e-12)
+    assert list(bits[:16]) == [0, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1, 0]
+
+
+def test_peak_slope_ratio_of_a_ramp_and_of_a_staircase():
+    step = 1e-12
+    time = np.arange(0, 20e-9, step)
+    period = 2e-9
+    phase = np.mod(time, period)
+    ramp = np.clip((phase - 0.5e-9) / 225e-12, 0, 1) - np.clip((phase - 1.5e-9) / 225e-12, 0, 1)
+    assert measure.peak_slope_ratio(time, ramp, 1e-9, 19e-9) == pytest.approx(1.0, abs=0.05)
+    stairs = sum(np.clip((phase - 0.5e-9 - k * 45e-12) / 10e-12, 0, 1) - np.clip((phase - 1.5e-9 - k * 45e-12) / 10e-12, 0, 1)
+                 for k in range(6)) / 6
+    assert measure.peak_slope_ratio(time, stairs, 1e-9, 19e-9) > 2

@@ -1,0 +1,435 @@
+"""Lane timeline and deck writers"""
+
+import os
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+from model.spice import run  # noqa: E402
+
+UI = 500e-12
+WORD = 8 * UI
+CODES = 48
+PRBS_PERIOD = 127
+EDGE = 40e-12
+DRAM_EDGE = 80e-12
+SOURCE_OHMS = 100
+
+# Timeline
+SETTLE = 2e-9
+START_WORDS = 2               # PRBS7 words ahead of the compared burst
+BURST_WORDS = 17              # 136 bits written and 136 read
+LEAD_WORDS = 2                # last write words that the read transient repeats
+DATA_LAUNCH = 1.0e-9          # d0..d7 change this long after a ph250 rising edge
+TURNAROUND = 10e-9            # wr_en falls this long after the last word is launched
+ODT_DELAY = 0.5e-9
+ODT_SETTLE = 3e-9             # odt_en high to the idle word that the neighbours replay
+PREAMBLE_GAP = 4e-9           # odt_en high to the DRAM's read preamble
+PREAMBLE = 4e-9
+RD_EN_DELAY = 2e-9            # into the static preamble
+RST_DELAY = 3e-9              # into the static preamble, with the receiver output settled low
+TOGGLE_CYCLES = 2
+POSTAMBLE_CYCLES = 1
+POSTAMBLE_HOLD = 2e-9         # DQS_t low and DQS_c high after the last edge
+RD_EN_HOLD = 1.5e-9           # rd_en falls this long after the last postamble edge
+TAIL = 3e-9
+READ_SEED = 0x35
+
+
+class LaneError(RuntimeError):
+    """A lane step that failed, so no figure is printed for it."""
+
+
+def log(message):
+    print(f"lane: {message}", flush=True)
+
+
+def bus(prefix, count):
+    return " ".join(f"{prefix}{k}" for k in range(count))
+
+
+def environment_number(name, default, kind=float):
+    text = os.environ.get(name)
+    if text is None or text == "":
+        return default
+    try:
+        return kind(text)
+    except ValueError as exc:
+        raise LaneError(f"{name}={text} is not a number") from exc
+
+
+class Options:
+    """Simulation settings that a reference run and a relaxed run compare."""
+
+    def __init__(self):
+        self.max_step = environment_number("HEISS_LANE_MAX_STEP", 10e-12)
+        self.bypass = environment_number("HEISS_LANE_BYPASS", 0, int)
+        self.reltol = environment_number("HEISS_LANE_RELTOL", 2e-3)
+        self.burst_words = environment_number("HEISS_LANE_WORDS", BURST_WORDS, int)
+        if not 4 <= self.burst_words <= BURST_WORDS:
+            raise LaneError(f"HEISS_LANE_WORDS must lie between 4 and {BURST_WORDS}")
+
+
+class Corner:
+    """The corner that signoff hands over in the environment."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddq = float(os.environ["SIGNOFF_VDDQ"])
+        except KeyError as exc:
+            raise LaneError(f"signoff variable {exc} is not set") from exc
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise LaneError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        # multi-finger devices take the kit's bins only under the hsa behaviour
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        self.usage = {}
+        self.lock = threading.Lock()
+
+    def preamble(self, title):
+        return "\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'ip' / 'heiss_dq.sp'}",
+            f".include {ROOT / 'ip' / 'heiss_dqs.sp'}",
+            f".include {ROOT / 'bench' / 'heiss_channel.sp'}",
+            f".include {ROOT / 'bench' / 'heiss_dram.sp'}",
+            "",
+        ])
+
+    def simulate(self, name, body, measures_may_fail=False):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(body)
+        log(f"running {name}")
+        usage = {}
+        output = run(deck, self.folder, measures_may_fail=measures_may_fail, usage=usage)
+        with self.lock:
+            self.usage[name] = usage
+        log(f"finished {name} in {usage['cpu_s']:.0f} CPU-s, peak {usage['peak_mb']:.0f} MB")
+        return output
+
+
+# Sources
+def pwl(points):
+    """PWL text of (time, value) pairs, dropping repeats."""
+    text = []
+    last = None
+    for time, value in points:
+        if last is not None and time <= last:
+            time = last + 1e-15
+        text.append(f"{time:.6e} {value:.6g}")
+        last = time
+    return "PWL(" + " ".join(text) + ")"
+
+
+def steps(levels, times, edge):
+    """PWL points of a signal that moves to levels[k] at times[k] with a ramp."""
+    points = [(0.0, levels[0])]
+    current = levels[0]
+    for time, level in zip(times[1:], levels[1:]):
+        if level != current:
+            points += [(time, current), (time + edge, level)]
+            current = level
+    return points
+
+
+def driven(name, node, points):
+    """A bench signal behind the real source impedance."""
+    return (f"V{name} {node}_source 0 {pwl(points)}\n"
+            f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
+
+
+def clock(name, node, period, vdd):
+    half = period / 2
+    return (f"V{name} {node}_source 0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {period})\n"
+            f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
+
+
+def code_ties(count, value):
+    """Thermometer code bits tied to the die rails through the tie resistors."""
+    return " ".join("tie1" if k < value else "tie0" for k in range(count))
+
+
+def binary_ties(value, bits=6):
+    """Binary code bits, least significant first."""
+    return " ".join("tie1" if (value >> k) & 1 else "tie0" for k in range(bits))
+
+
+# Timeline
+def write_stream(burst_words=BURST_WORDS):
+    """The PRBS7 words of the write, start-up words first."""
+    return measure.prbs7(8 * (START_WORDS + burst_words))
+
+
+class Timeline:
+    """Times of one transient: write words, turnaround and, with read bits, the read burst."""
+
+    def __init__(self, bits, read_bits=None, first_word=0):
+        self.bits = bits
+        self.first_word = first_word
+        words = bits.size // 8
+        self.launch = [SETTLE + w * WORD + DATA_LAUNCH for w in range(words)]
+        self.burst_start = self.launch[max(START_WORDS - first_word, 0)]
+        self.burst_bits = bits.size - 8 * max(START_WORDS - first_word, 0)
+        self.data_end = self.launch[-1] + WORD
+        self.wr_en_fall = self.launch[-1] + TURNAROUND
+        self.odt_rise = self.wr_en_fall + ODT_DELAY
+        self.idle_start = self.odt_rise + ODT_SETTLE
+        self.preamble = self.odt_rise + PREAMBLE_GAP
+        self.read_bits = read_bits
+        if read_bits is None:
+            self.stop = self.wr_en_fall
+            return
+        self.rd_en_rise = self.preamble + RD_EN_DELAY
+        self.rst_release = self.preamble + RST_DELAY
+        self.toggle = self.preamble + PREAMBLE
+        self.read_start = self.toggle + 2 * TOGGLE_CYCLES * UI
+        self.read_end = self.read_start + read_bits.size * UI
+        self.postamble_end = self.read_end + 2 * POSTAMBLE_CYCLES * UI
+        self.rd_en_fall = self.postamble_end + RD_EN_HOLD
+        self.stop = self.postamble_end + TAIL
+
+    def data_sources(self, vdd):
+        """Words on d0..d7, zeros after the last."""
+        text = ""
+        words = self.bits.reshape(-1, 8)
+        times = [0.0] + self.launch + [self.data_end]
+        for k in range(8):
+            levels = [0.0] + [vdd * b for b in words[:, k]] + [0.0]
+            text += driven(f"d{k}", f"d{k}", steps(levels, times, EDGE))
+        return text
+
+    def control_sources(self, vdd):
+        text = driven("wr_en", "wr_en", [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd),
+                                          (self.wr_en_fall, vdd), (self.wr_en_fall + EDGE, 0)])
+        text += driven("odt_en", "odt_en", [(0, 0), (self.odt_rise, 0), (self.odt_rise + EDGE, vdd)])
+        if self.read_bits is None:
+            return text + driven("rd_en", "rd_en", [(0, 0)]) + driven("rst", "rst", [(0, vdd)])
+        text += driven("rd_en", "rd_en", [(0, 0), (self.rd_en_rise, 0), (self.rd_en_rise + EDGE, vdd),
+                                          (self.rd_en_fall, vdd), (self.rd_en_fall + EDGE, 0)])
+        text += driven("rst", "rst", [(0, vdd), (self.rst_release, vdd), (self.rst_release + EDGE, 0)])
+        return text
+
+    def dram_sources(self, vddq, sides=("dq", "t", "c")):
+        """DQ and strobe sources of the DRAM model, held at 0 V outside the read."""
+        if self.read_bits is None:
+            return "".join(f"Vdram_{side} dram_{side}_source 0 0\n" for side in sides)
+        bits = self.read_bits.size
+        bit_times = [self.read_start + n * UI for n in range(bits)]
+        dq_levels = [0.0] + [vddq * b for b in self.read_bits] + [0.0]
+        dq_times = [0.0] + bit_times + [self.read_end]
+        text = f"Vdram_dq dram_dq_source 0 {pwl(steps(dq_levels, dq_times, DRAM_EDGE))}\n"
+        edges = 2 * TOGGLE_CYCLES + bits + 2 * POSTAMBLE_CYCLES
+        times = [0.0, self.preamble] + [self.toggle + n * UI for n in range(edges)]
+        times.append(self.postamble_end + POSTAMBLE_HOLD)
+        true_levels = [0.0, 0.0] + [vddq * ((n + 1) % 2) for n in range(edges)] + [0.0]
+        complement = [0.0, vddq] + [vddq * (n % 2) for n in range(edges)] + [0.0]
+        if "t" not in sides:
+            return text
+        text += f"Vdram_t dram_t_source 0 {pwl(steps(true_levels, times, DRAM_EDGE))}\n"
+        text += f"Vdram_c dram_c_source 0 {pwl(steps(complement, times, DRAM_EDGE))}\n"
+        return text
+
+
+def lane_timelines(burst_words=BURST_WORDS):
+    """The write transient's timeline and the read transient's, which repeats the last write words."""
+    stream = write_stream(burst_words)
+    write = Timeline(stream)
+    lead = min(LEAD_WORDS, stream.size // 8)
+    read = Timeline(stream[-8 * lead:], measure.prbs7(8 * burst_words, seed=READ_SEED),
+                    first_word=stream.size // 8 - lead)
+    return write, read
+
+
+def record_offset(write, timeline):
+    """Time in the write timeline of an instant of `timeline`, less that instant."""
+    return write.launch[timeline.first_word] - timeline.launch[0]
+
+
+# Package and supplies
+METERS = {"ck": "vdd_die vddck", "tx": "vdd_die vddtx_dq", "txs": "vdd_die vddtx_dqs", "rx": "vdd_die vddrx",
+          "q": "vddq_die vddq_dq", "qs": "vddq_die vddq_dqs"}
+
+
+def package(corner, neighbours="", meters=tuple(METERS)):
+    """Bench supplies, package leads, on-die decoupling, meters and code ties."""
+    metered = "".join(f"Vmeter_{name} {METERS[name]} 0\n" for name in meters)
+    return f"""
+* package leads, 0.5 nH each, with a real lead's loss and no other damping
+* 0.1 ohm DC, and skin effect as 0.05 nH of inner inductance behind 0.5 ohm:
+* 0.24 ohm at 1 GHz, rising to 0.6 ohm well above 2 GHz
+Vbench_vdd vdd_bench 0 {corner.vdd}
+Vbench_vddq vddq_bench 0 {corner.vddq}
+Vbench_vss vss_bench 0 0
+Lvdd vdd_bench vdd_lead 0.5n
+Rskin_vdd vdd_lead vdd_skin 0.5
+Lskin_vdd vdd_lead vdd_skin 0.05n
+Rvdd vdd_skin vdd_die 0.1
+Lvddq vddq_bench vddq_lead 0.5n
+Rskin_vddq vddq_lead vddq_skin 0.5
+Lskin_vddq vddq_lead vddq_skin 0.05n
+Rvddq vddq_skin vddq_die 0.1
+Lvss vss_bench vss_lead 0.5n
+Rskin_vss vss_lead vss_skin 0.5
+Lskin_vss vss_lead vss_skin 0.05n
+Rvss vss_skin vss 0.1
+Xdecap vddq_die vdd_die vss heiss_decap
+
+* metered supplies
+{metered}
+* code ties
+Rtie1 vdd_die tie1 100
+Rtie0 tie0 vss 100
+{neighbours}"""
+
+
+RAIL_NODES = ("vdd_die", "vdd_lead", "vdd_skin", "tie1")
+QRAIL_NODES = ("vddq_die", "vddq_lead", "vddq_skin")
+
+
+def stimulus(corner, timeline, sides=("dq", "t", "c")):
+    text = "\n* bench clocks, data and controls\n"
+    text += clock("ph250", "ph250", WORD, corner.vdd)
+    text += clock("ph500", "ph500", WORD / 2, corner.vdd)
+    text += clock("ph1g", "ph1g", WORD / 4, corner.vdd)
+    text += timeline.data_sources(corner.vdd)
+    text += timeline.control_sources(corner.vdd)
+    text += "\n* DRAM model\n" + timeline.dram_sources(corner.vddq, sides)
+    return text
+
+
+def pin(side):
+    return (f"Vpin_{side} pad_{side} chan_{side} 0\n"
+            f"Xchannel_{side} chan_{side} dram_{side} heiss_channel\n"
+            f"Xdram_{side} dram_{side} dram_{side}_source heiss_dram\n")
+
+
+def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS)):
+    """Transient control block; a cold start skips the operating point.
+
+    The whole lane's operating point fails to converge, so it starts from the rails
+    alone: die rails, metered supplies and leads at their values and every other
+    node at 0 V, which the circuits leave within a nanosecond.
+    """
+    lines = []
+    if cold:
+        vdd, vddq = cold
+        supplied = [METERS[name].split()[1] for name in meters]
+        lines.append(".ic " + " ".join([f"v({node})={vdd}" for node in RAIL_NODES + tuple(supplied) if "vddq" not in node]
+                                       + [f"v({node})={vddq}" for node in QRAIL_NODES + tuple(supplied) if "vddq" in node]))
+    # keep only the written vectors: a whole lane saving every node fills the memory
+    lines.append(".save " + " ".join(vectors))
+    if options.bypass:
+        lines.append(".option bypass=1")
+    lines += [".control", "set num_threads=1", f"option klu reltol={options.reltol:g}",
+              f"tran 1p {stop:.6e} 0 {options.max_step:.3e}" + (" uic" if cold else ""),
+              f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settings_ties(settings):
+    """Tie text of the codes: de-emphasis, stagger, trim, delay, Vref, word phase."""
+    return {
+        "emph": "tie1" if settings["emph"] else "tie0",
+        "stagger": binary_ties(settings["stagger"], 3),
+        "trim": f"{code_ties(CODES, settings['pu_code'])} {code_ties(CODES, settings['pd_code'])}",
+        "delay": binary_ties(settings.get("delay_code", 0)),
+        "vref": binary_ties(settings.get("vref_code", 0)),
+        "word_phase": binary_ties(settings.get("word_phase", 0), 3),
+    }
+
+
+# Lane transients
+WRITE_VECTORS = ["v(dram_dq)", "v(pad_dq)", "v(vdd_die)", "v(vddq_die)", "v(vss)",
+                 "i(vmeter_ck)", "i(vmeter_tx)", "i(vmeter_txs)", "i(vmeter_rx)", "i(vmeter_q)", "i(vmeter_qs)",
+                 "i(vbench_vdd)", "i(vbench_vddq)", "i(vbench_vss)", "i(vpin_dq)", "i(vpin_t)", "i(vpin_c)"]
+READ_VECTORS = WRITE_VECTORS + ["v(rclk)", "v(rck)"] + [f"v(q{k})" for k in range(8)]
+
+
+def lane_deck(corner, timeline, settings, neighbours, name, options):
+    """Every block in transistors, with the neighbours, through one write or read transient."""
+    ties = settings_ties(settings)
+    vectors = READ_VECTORS if timeline.read_bits is not None else WRITE_VECTORS
+    return (corner.preamble(f"HEISS lane {name}") + package(corner, neighbours)
+            + stimulus(corner, timeline)
+            + "\n* clock buffer, DQ slice, strobe pair and Vref\n"
+            + "Xclock ph250 ph500 ph1g ck250 ck250b ck500 ck500b ck1g ck1gb vddck vss heiss_clkbuf\n"
+            + f"Xdq ck250 ck250b ck500 ck500b ck1g ck1gb {bus('d', 8)} wr_en odt_en {ties['emph']}\n"
+            + f"+ {ties['stagger']} {ties['trim']}\n"
+            + f"+ vref rck rckb rst {ties['word_phase']} pad_dq {bus('q', 8)} rclk vddq_dq vddtx_dq vddrx vss heiss_dq\n"
+            + f"Xdqs ck1g ck1gb wr_en odt_en rd_en {ties['emph']} {ties['stagger']} {ties['trim']}\n"
+            + f"+ {ties['delay']} pad_t pad_c rck rckb vddq_dqs vddtx_dqs vddrx vss heiss_dqs\n"
+            + f"Xvref {ties['vref']} vref vddq_die vddrx vss heiss_vref\n"
+            + pin("dq") + pin("t") + pin("c")
+            + transient(name, vectors, timeline.stop, options, cold=(corner.vdd, corner.vddq)))
+
+
+# Records for the neighbours and the read eye
+SLICE_VECTORS = ["v(dram_dq)", "v(pad_dq)", "i(vpin_dq)", "i(vmeter_tx)", "i(vmeter_q)", "i(vmeter_ck)"]
+TERMINATION_VECTORS = ["v(pad_dq)", "i(vpin_dq)", "i(vmeter_q)", "i(vmeter_rx)"]
+
+
+def slice_deck(corner, timeline, settings, name, options):
+    """The DQ write path alone through the write and into the settled idle, for the neighbours.
+
+    The clock buffer has its own meter because the byte has only one.
+    """
+    ties = settings_ties(settings)
+    stop = timeline.idle_start + WORD + 0.5e-9
+    return (corner.preamble(f"HEISS lane slice record {name}") + package(corner, meters=("ck", "tx", "q"))
+            + stimulus(corner, timeline, ("dq",))
+            + "\n* DQ write path\n"
+            + "Xclock ph250 ph500 ph1g ck250 ck250b ck500 ck500b ck1g ck1gb vddck vss heiss_clkbuf\n"
+            + f"Xser {bus('d', 8)} ck250 ck250b ck500 ck500b ck1g ck1gb q qd vddtx_dq vss heiss_ser8\n"
+            + f"Xpredrv q qd wr_en odt_en {ties['emph']} {ties['stagger']} {bus('put', 6)} {bus('pdt', 6)}"
+            + " vddtx_dq vss heiss_predrv\n"
+            + f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {ties['trim']} pad_dq vddq_dq vddtx_dq vss heiss_drv\n"
+            + "Xpad pad_dq vddq_dq vss heiss_pad\n"
+            + pin("dq")
+            + transient(name, SLICE_VECTORS, stop, options, cold=(corner.vdd, corner.vddq), meters=("ck", "tx", "q")))
+
+
+def termination_deck(corner, timeline, settings, options):
+    """The DQ pad in ODT with its samplers and deserialiser, taking the DRAM's read burst.
+
+    The samplers run on a bench strobe that toggles from the preamble through the
+    postamble like the DRAM's, so the receiver current has the read's own timing.
+    Vref sits at VDDQ/4 until the read eye picks its code.
+    """
+    ties = settings_ties(settings)
+    first = timeline.toggle - UI / 2
+    edges = 2 * TOGGLE_CYCLES + timeline.read_bits.size + 2 * POSTAMBLE_CYCLES
+    times = [0.0] + [first + n * UI for n in range(edges)]
+    levels = [0.0] + [corner.vdd * ((n + 1) % 2) for n in range(edges)]
+    return (corner.preamble("HEISS lane read termination record")
+            + "Vdd vdd_die 0 {vdd}\nVq vddq_die 0 {vddq}\n"
+            + "* metered supplies\n"
+            + "Vmeter_rx vdd_die vddrx 0\nVmeter_q vddq_die vddq_dq 0\nVmeter_ck vdd_die vddck 0\n"
+            + "Rtie1 vdd_die tie1 100\nRtie0 tie0 0 100\n"
+            + "\n* DRAM model and the bench strobe\n" + timeline.dram_sources(corner.vddq, ("dq",))
+            + driven("strobe", "strobe", steps(levels, times, EDGE))
+            + driven("rst", "rst", [(0, corner.vdd), (timeline.rst_release, corner.vdd),
+                                    (timeline.rst_release + EDGE, 0)])
+            + "Vref vref 0 {vddq/4}\n"
+            + "\n* DQ pad in ODT and its read path\n"
+            + f"Xdrv {' '.join(['tie0'] * 6)} {' '.join(['tie1'] * 6)} {ties['trim']}"
+            + " pad_dq vddq_dq vdd_die 0 heiss_drv\n"
+            + "Xpad pad_dq vddq_dq 0 heiss_pad\n"
+            + "Xclock_read 0 0 strobe rck250 rck250b rck500 rck500b rck rckb vddck 0 heiss_clkbuf\n"
+            + "Xrise pad_dq vref rck dr drb vddrx 0 heiss_sampler\n"
+            + "Xfall pad_dq vref rckb df dfb vddrx 0 heiss_sampler\n"
+            + f"Xdeser dr df rck rckb rst {ties['word_phase']} {bus('q', 8)} rclk vddrx 0 heiss_deser8\n"
+            + pin("dq")
+            + transient("termination", TERMINATION_VECTORS, timeline.stop, options))

@@ -1,0 +1,67 @@
+"""Lane figures from the transients' records"""
+
+import numpy as np
+
+from lane_decks import UI, LaneError
+from model import measure
+
+EYE_ROW = 0.110               # height at which the write eye's width is also printed
+RCLK_LEAD = 100e-12           # words are stable from 1.27 ns before rclk rises to 1.02 ns after
+READ_SLIP = 40
+
+
+def write_eye(data, timeline):
+    """Eye, width at the row's height and errors over every bit of the write burst at the DRAM pin."""
+    time, value = data["time"], data["v(dram_dq)"]
+    bits = timeline.bits[-timeline.burst_bits:]
+    zero, _ = measure.locate_stream(time, value, bits, timeline.burst_start, time[-1], UI)
+    return measure.burst_eye(time, value, bits, zero, UI, EYE_ROW)
+
+
+def read_back(data, timeline, vdd):
+    """Bits of the deserialiser words taken on rclk rising edges, against every bit of the read.
+
+    A bit that never leaves the deserialiser counts as an error.
+    """
+    time = data["time"]
+    words = [data[f"v(q{k})"] for k in range(8)]
+    try:
+        received = measure.deserialised_bits(time, data["v(rclk)"], words, vdd / 2, timeline.rst_release, RCLK_LEAD)
+    except measure.MeasureError as exc:
+        raise LaneError(f"no read words: {exc}") from exc
+    slip, errors, count = measure.compare_burst(received, timeline.read_bits, READ_SLIP)
+    return errors, count, slip
+
+
+def write_energy(data, vdd, vddq, start, stop, bits):
+    """Write energy per bit of the byte and of one pin, in joules.
+
+    The byte is eight DQ write paths, the strobe pair and the clock buffer over
+    eight times `bits`. One pin carries the whole pair and clock buffer.
+    """
+    time = data["time"]
+
+    def drawn(meter, volts):
+        return measure.energy(time, data[meter], np.full(time.size, volts), start, stop)
+
+    path = drawn("i(vmeter_tx)", vdd) + drawn("i(vmeter_q)", vddq)
+    pair = drawn("i(vmeter_txs)", vdd) + drawn("i(vmeter_qs)", vddq)
+    clock = drawn("i(vmeter_ck)", vdd)
+    return (8 * path + pair + clock) / (8 * bits), (path + pair + clock) / bits
+
+
+def rail_noise(data, start, stop):
+    """Peak-to-peak of die VDDQ and die VSS against bench ground, in volts."""
+    time = data["time"]
+    return (measure.peak_to_peak(time, data["v(vddq_die)"], start, stop),
+            measure.peak_to_peak(time, data["v(vss)"], start, stop))
+
+
+def worse(first, second):
+    return max(first, second)
+
+
+def source_difference(data):
+    """Largest difference between the PWL and grid-table copies on either rail, in volts."""
+    return max(float(np.max(np.abs(data[f"v({rail}_pwl)"] - data[f"v({rail}_table)"])))
+               for rail in ("vddq_die", "vss"))

@@ -1,0 +1,269 @@
+"""Neighbour current tables"""
+
+import numpy as np
+
+from lane_decks import PRBS_PERIOD, UI, WORD, LaneError, record_offset
+
+NEIGHBOURS = 7
+NEIGHBOUR_SHIFT = 16
+GRID_STEP = 5e-12
+TOLERANCE = 0.005              # of each table's peak-to-peak, for the PWL vertices
+LEAST_TOLERANCE = 20e-6
+REPLAY_MARGIN = 9              # bits of the burst kept out of the periodic window
+
+# Each source: nodes it draws from and to, so positive current leaves the first node
+SOURCES = {
+    "pin": "vddq_die 0",       # pin current while driving, to bench ground
+    "rest": "vddq_die vss",    # the rest of the VDDQ current
+    "term": "0 vss",           # termination current on reads, from bench ground into die VSS
+    "core": "vdd_die vss",     # serialiser, predriver and, on reads, receiver
+}
+
+
+def periodic_map(time, start, period, shift):
+    return start + np.mod(time - start + shift, period)
+
+
+def replay_period(bits):
+    """Periodic window of a burst of `bits`: one PRBS7 period when the burst holds it."""
+    return min(PRBS_PERIOD, bits - REPLAY_MARGIN) * UI
+
+
+def slice_instants(grid, write, timeline, shift):
+    """Instants of the slice record that a neighbour shifted by `shift` replays at each grid time.
+
+    The burst maps periodically onto the record's steady window, the turnaround
+    onto itself, and everything after ODT has settled onto the settled idle word.
+    """
+    period = replay_period(write.burst_bits)
+    moment = grid + record_offset(write, timeline)
+    instants = moment.copy()
+    burst = (moment >= write.launch[0]) & (moment < write.wr_en_fall)
+    instants[burst] = periodic_map(moment[burst], write.burst_start, period, shift)
+    idle = moment >= write.idle_start
+    instants[idle] = write.idle_start + np.mod(moment[idle] - write.idle_start, WORD)
+    return instants
+
+
+def read_instants(grid, timeline, shift):
+    """Instants of the termination record that a neighbour replays, periodic in the read burst."""
+    instants = grid.copy()
+    burst = (grid >= timeline.read_start) & (grid < timeline.read_end)
+    start = timeline.read_start + 4 * UI
+    instants[burst] = periodic_map(grid[burst], start, replay_period(timeline.read_bits.size), shift)
+    return instants
+
+
+def neighbour_tables(slice_record, write, timeline, termination=None):
+    """Summed currents of seven neighbours on the grid of `timeline`, one table per source.
+
+    `slice_record` is the DQ write path on the write timeline `write`; with a
+    termination record (on `timeline`, the read transient's), the neighbours take
+    the read from it once ODT has settled.
+    """
+    grid = np.arange(0.0, timeline.stop + GRID_STEP, GRID_STEP)
+    tables = {name: np.zeros(grid.size) for name in SOURCES}
+    reading = grid >= timeline.idle_start if termination is not None else np.zeros(grid.size, dtype=bool)
+    record_time = slice_record["time"]
+    for neighbour in range(1, NEIGHBOURS + 1):
+        shift = NEIGHBOUR_SHIFT * neighbour * UI
+        instants = slice_instants(grid, write, timeline, shift)
+        pin = np.interp(instants, record_time, slice_record["i(vpin_dq)"])
+        vddq = np.interp(instants, record_time, slice_record["i(vmeter_q)"])
+        core = np.interp(instants, record_time, slice_record["i(vmeter_tx)"])
+        if termination is not None:
+            later = read_instants(grid, timeline, shift)
+            term_time = termination["time"]
+            term_pin = np.interp(later, term_time, termination["i(vpin_dq)"])
+            pin = np.where(reading, 0.0, pin)
+            vddq_read = np.interp(later, term_time, termination["i(vmeter_q)"])
+            tables["term"] += np.where(reading, -term_pin, 0.0)
+            tables["rest"] += np.where(reading, vddq_read, vddq - pin)
+            core = core + np.where(reading, np.interp(later, term_time, termination["i(vmeter_rx)"]), 0.0)
+        else:
+            tables["rest"] += vddq - pin
+        tables["pin"] += pin
+        tables["core"] += core
+    return grid, tables
+
+
+# Mean checks
+def mean_over(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LaneError(f"no samples between {start:.3e} and {stop:.3e}")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def source_means(grid, tables, slice_record, write, timeline, termination=None):
+    """Mean of each neighbour table over one replay period, against seven times the slice's own."""
+    rows = []
+    offset = record_offset(write, timeline)
+    period = replay_period(write.burst_bits)
+    start = write.burst_start - offset
+    if start >= grid[0] and start + period <= min(grid[-1], write.wr_en_fall - offset):
+        record = slice_record
+        pin = record["i(vpin_dq)"]
+        own = {"pin": pin, "rest": record["i(vmeter_q)"] - pin, "core": record["i(vmeter_tx)"]}
+        for name, value in own.items():
+            rows.append((f"write {name}", mean_over(grid, tables[name], start, start + period) / NEIGHBOURS,
+                         mean_over(record["time"], value, write.burst_start, write.burst_start + period)))
+    if termination is not None:
+        start = timeline.read_start + 4 * UI
+        period = replay_period(timeline.read_bits.size)
+        idle_core = mean_over(slice_record["time"], slice_record["i(vmeter_tx)"], write.idle_start,
+                              write.idle_start + WORD)
+        own = {"term": -termination["i(vpin_dq)"], "rest": termination["i(vmeter_q)"],
+               "core": termination["i(vmeter_rx)"]}
+        for name, value in own.items():
+            slice_mean = mean_over(termination["time"], value, start, start + period)
+            if name == "core":
+                slice_mean += idle_core
+            rows.append((f"read {name}", mean_over(grid, tables[name], start, start + period) / NEIGHBOURS,
+                         slice_mean))
+    return rows
+
+
+def check_means(rows, relative=0.02, absolute=20e-6):
+    """Fail where a neighbour's mean current differs from the slice's own."""
+    for name, neighbour, own in rows:
+        if abs(neighbour - own) > relative * abs(own) + absolute:
+            raise LaneError(f"neighbour {name} current {neighbour * 1e3:.4f} mA differs from the slice's"
+                            f" {own * 1e3:.4f} mA")
+
+
+# PWL tables
+def simplify(grid, values, tolerance):
+    """Indices of the vertices of a piecewise-linear fit within `tolerance` of every grid value.
+
+    Each segment is stretched as far as it stays within the bound, found by doubling
+    and then bisection, so vertices fall only where the current bends.
+    """
+    def fits(first, last):
+        span = slice(first, last + 1)
+        line = np.interp(grid[span], [grid[first], grid[last]], [values[first], values[last]])
+        return np.max(np.abs(line - values[span])) <= tolerance
+
+    count = grid.size
+    vertices = [0]
+    first = 0
+    while first < count - 1:
+        good = first + 1
+        probe = first + 2
+        while probe < count and fits(first, probe):
+            good = probe
+            probe = first + 2 * (probe - first)
+        bad = min(probe, count)
+        while bad - good > 1:
+            middle = (good + bad) // 2
+            if fits(first, middle):
+                good = middle
+            else:
+                bad = middle
+        vertices.append(good)
+        first = good
+    return np.array(vertices)
+
+
+def tolerance_of(values):
+    return max(TOLERANCE * float(np.ptp(values)), LEAST_TOLERANCE)
+
+
+def continued(pairs, per_line=6):
+    rows = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    return "\n+ ".join(rows)
+
+
+def pwl_sources(grid, tables, start=0.0, stop=None, prefix="Ineighbour", rename=None):
+    """PWL current sources with vertices only where each table bends, from `start`, shifted to 0."""
+    rename = rename or {}
+    stop = grid[-1] if stop is None else stop
+    window = (grid >= start) & (grid <= stop)
+    text = "\n* seven neighbours replaying the slice\n"
+    for name, nodes in SOURCES.items():
+        values = tables[name][window]
+        times = grid[window] - start
+        if not np.any(values):
+            continue
+        vertices = simplify(times, values, tolerance_of(values))
+        pairs = [f"{times[k]:.4e} {values[k]:.5e}" for k in vertices]
+        text += f"{prefix}_{name} {rename.get(nodes, nodes)} PWL(\n+ {continued(pairs)})\n"
+    return text
+
+
+def table_sources(grid, tables, start=0.0, stop=None, prefix="Bneighbour", rename=None):
+    """The same tables as B-source pwl(time) tables on the whole grid."""
+    rename = rename or {}
+    stop = grid[-1] if stop is None else stop
+    window = (grid >= start) & (grid <= stop)
+    text = "\n* seven neighbours as grid tables\n"
+    for name, nodes in SOURCES.items():
+        values = tables[name][window]
+        if not np.any(values):
+            continue
+        pairs = [f"{time:.4e}, {value:.5e}," for time, value in zip(grid[window] - start, values)]
+        pairs[-1] = pairs[-1].rstrip(",")
+        text += f"{prefix}_{name} {rename.get(nodes, nodes)} I = pwl(time,\n+ {continued(pairs)})\n"
+    return text
+
+
+# Current balance
+def current_balance(data, grid, tables, start, stop):
+    """Mean current into the die through the leads, and the mean of all pin currents leaving it."""
+    time = data["time"]
+    leads = -data["i(vbench_vdd)"] - data["i(vbench_vddq)"] - data["i(vbench_vss)"]
+    neighbours = np.interp(time, grid, tables["pin"] - tables["term"])
+    pins = data["i(vpin_dq)"] + data["i(vpin_t)"] + data["i(vpin_c)"] + neighbours
+    return mean_over(time, leads, start, stop), mean_over(time, pins, start, stop)
+
+
+def check_balance(leads, pins, relative=0.02, absolute=50e-6):
+    if abs(leads - pins) > relative * abs(pins) + absolute:
+        raise LaneError(f"net current through the leads ({leads * 1e3:.3f} mA) differs from the pin"
+                        f" currents ({pins * 1e3:.3f} mA)")
+
+
+# Source check
+CHECK_WINDOW = 10e-9
+
+
+def renamed(copy):
+    """Node names of one copy of the supply network in the source check."""
+    return {nodes: " ".join(node if node == "0" else f"{node}_{copy}" for node in nodes.split())
+            for nodes in SOURCES.values()}
+
+
+def supply_copy(corner, copy):
+    text = f"\n* supply network, {copy} copy\n"
+    for rail, volts in (("vdd", corner.vdd), ("vddq", corner.vddq), ("vss", 0)):
+        die = "vss" if rail == "vss" else f"{rail}_die"
+        text += (f"Vbench_{rail}_{copy} {rail}_bench_{copy} 0 {volts}\n"
+                 f"L{rail}_{copy} {rail}_bench_{copy} {rail}_lead_{copy} 0.5n\n"
+                 f"Rskin_{rail}_{copy} {rail}_lead_{copy} {rail}_skin_{copy} 0.5\n"
+                 f"Lskin_{rail}_{copy} {rail}_lead_{copy} {rail}_skin_{copy} 0.05n\n"
+                 f"R{rail}_{copy} {rail}_skin_{copy} {die}_{copy} 0.1\n")
+    return text + f"Xdecap_{copy} vddq_die_{copy} vdd_die_{copy} vss_{copy} heiss_decap\n"
+
+
+def source_check_deck(corner, grid, tables, start):
+    """The package and decoupling under the neighbours alone, once with PWL sources and once with grid tables.
+
+    Gear integration keeps the grid tables from ringing, so the two copies differ
+    only by the PWL simplification.
+    """
+    stop = start + CHECK_WINDOW
+    vectors = [f"v({rail}_{copy})" for rail in ("vddq_die", "vss") for copy in ("pwl", "table")]
+    return "\n".join([
+        "* HEISS lane neighbour source check",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        supply_copy(corner, "pwl"),
+        pwl_sources(grid, tables, start, stop, "Ineighbour", renamed("pwl")),
+        supply_copy(corner, "table"),
+        table_sources(grid, tables, start, stop, "Bneighbour", renamed("table")),
+        ".option method=gear",
+        ".save " + " ".join(vectors),
+        ".control", "set num_threads=1", "option klu",
+        f"tran 1p {CHECK_WINDOW:.4e} 0 5p",
+        f"write source_check.raw {' '.join(vectors)}",
+        ".endc", ".end", ""])
