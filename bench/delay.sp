@@ -43,7 +43,11 @@ let high = @vdd[dc]
 let rise = vector(64)
 let fall = vector(64)
 let failures = 0
-let last = 1.3e-9
+
+* Stop every code at the same time, so a code whose delay jumps still has its edges inside the run.
+* 4.2 ns holds the second rising edge of the slowest code at the slow corner (about 3.71 ns) with margin.
+let stop = 4.2e-9
+
 let code = 0
 while code lt 64
 
@@ -61,16 +65,18 @@ while code lt 64
   alter vc4 dc = $&lv4
   alter vc5 dc = $&lv5
 
-  * run just past the second rising edge at out
-  let stop = 1.15e-9 + last
+  tran 15p $&stop
+  set run = $curplot
+
+  * Preset every measure in the new plot, because a failed meas leaves the vector as it was.
   let tdr = -1
   let tdf = -1
   let first = -1
   let width = -1
+  let outrise = -1
+  let outfall = -1
   let top = 0
   let bottom = high
-  tran 15p $&stop
-  set run = $curplot
 
   * Measure the first falling and second rising edges, because the first edge after the static input starts from fully settled nodes.
   meas tran tdf trig v(in) val=$&half fall=1 targ v(out) val=$&half fall=1
@@ -79,69 +85,107 @@ while code lt 64
   meas tran width trig v(out) val=$&half rise=1 targ v(out) val=$&half fall=1
   meas tran outrise when v(out)=$&half rise=1
   meas tran outfall when v(out)=$&half fall=1
-  meas tran top max v(out) from=$&outrise to=$&outfall
-  meas tran bottom min v(out) from=$&outfall to=$&stop
+  if outrise gt 0
+    if outfall gt outrise
+      meas tran top max v(out) from=$&outrise to=$&outfall
+      meas tran bottom min v(out) from=$&outfall to=$&stop
+    end
+  end
 
-  * keep both delays, and check the first pulse and the swing
-  setplot const
-  let rise[code] = {$run}.tdr
-  let fall[code] = {$run}.tdf
-  let shift_now = 1e12 * ({$run}.first - rise[code])
-  let width_now = 1e12 * {$run}.width
-  let top_now = {$run}.top / high
-  let bottom_now = {$run}.bottom / high
-  if rise[code] lt 0
-    let failures = failures + 1
+  * check every measure
+  let lost = 0
+  if tdr le 0
+    let lost = lost + 1
+    echo code $&code: second rising edge not found before $&stop s
   end
-  if fall[code] lt 0
-    let failures = failures + 1
+  if tdf le 0
+    let lost = lost + 1
+    echo code $&code: first falling edge not found before $&stop s
   end
+  if first le 0
+    let lost = lost + 1
+    echo code $&code: first rising edge not found
+  end
+  if outrise le 0
+    let lost = lost + 1
+    echo code $&code: output never rises
+  end
+  if outfall le outrise
+    let lost = lost + 1
+    echo code $&code: output never falls after its first rise
+  end
+  let width_now = 1e12 * width
   if abs(width_now - 500) gt 50
-    let failures = failures + 1
+    let lost = lost + 1
+    echo code $&code: first pulse $&width_now ps wide
   end
+  let shift_check = 1e12 * abs(first - tdr)
+  if shift_check gt 100
+    let lost = lost + 1
+    echo code $&code: first and second rising delays differ by $&shift_check ps
+  end
+  let top_now = top / high
+  let bottom_now = bottom / high
   if top_now lt 0.95
-    let failures = failures + 1
+    let lost = lost + 1
+    echo code $&code: first pulse reaches only $&top_now of VDD
   end
   if bottom_now gt 0.05
-    let failures = failures + 1
+    let lost = lost + 1
+    echo code $&code: low level $&bottom_now of VDD
   end
-  let last = rise[code] + 40e-12
-  if fall[code] gt rise[code]
-    let last = fall[code] + 40e-12
-  end
-  let rise_now = 1e12 * rise[code]
-  let fall_now = 1e12 * fall[code]
+
+  * keep both delays
+  let rise_now = 1e12 * tdr
+  let fall_now = 1e12 * tdf
+  let shift_now = 1e12 * (first - tdr)
   echo code $&code rise $&rise_now ps fall $&fall_now ps, first edge $&shift_now ps late, first pulse $&width_now ps
+  setplot const
+  let failures = failures + {$run}.lost
+  let rise[code] = {$run}.tdr
+  let fall[code] = {$run}.tdf
   destroy $run
   let code = code + 1
 end
 
-* summarise
-let step_rise = rise[1,63] - rise[0,62]
-let step_fall = fall[1,63] - fall[0,62]
-let range_ps = 1e12 * (rise[63] - rise[0])
-if fall[63] - fall[0] lt rise[63] - rise[0]
-  let range_ps = 1e12 * (fall[63] - fall[0])
-end
-let max_step_ps = 1e12 * vecmax(step_rise)
-if vecmax(step_fall) gt vecmax(step_rise)
-  let max_step_ps = 1e12 * vecmax(step_fall)
-end
-let min_step_ps = 1e12 * vecmin(step_rise)
-if vecmin(step_fall) lt vecmin(step_rise)
-  let min_step_ps = 1e12 * vecmin(step_fall)
-end
-let duty_error_ps = 1e12 * vecmax(abs(rise - fall))
+* Print the step figures only when every measure held, so a lost edge shows as a missing figure and never as a number.
+echo "failed_measures = $&failures"
 if failures gt 0
-  echo delay measurement failed $&failures times
-  let range_ps = -1
-  let max_step_ps = 1000
-  let min_step_ps = -1000
-  let duty_error_ps = 1000
+  echo delay measures failed $&failures times, no step figures printed
+else
+  let step_rise = rise[1,63] - rise[0,62]
+  let step_fall = fall[1,63] - fall[0,62]
+  let range_ps = 1e12 * (rise[63] - rise[0])
+  if fall[63] - fall[0] lt rise[63] - rise[0]
+    let range_ps = 1e12 * (fall[63] - fall[0])
+  end
+  let max_step_ps = 1e12 * vecmax(step_rise)
+  if vecmax(step_fall) gt vecmax(step_rise)
+    let max_step_ps = 1e12 * vecmax(step_fall)
+  end
+  let min_step_ps = 1e12 * vecmin(step_rise)
+  if vecmin(step_fall) lt vecmin(step_rise)
+    let min_step_ps = 1e12 * vecmin(step_fall)
+  end
+  let duty_error_ps = 1e12 * vecmax(abs(rise - fall))
+
+  * name the code that ends the smallest step
+  let code = 1
+  while code lt 64
+    let step_now = 1e12 * (rise[code] - rise[code - 1])
+    if 1e12 * (fall[code] - fall[code - 1]) lt step_now
+      let step_now = 1e12 * (fall[code] - fall[code - 1])
+    end
+    if step_now le min_step_ps + 1e-6
+      let previous = code - 1
+      echo smallest step $&step_now ps, from code $&previous to code $&code
+    end
+    let code = code + 1
+  end
+  echo "range_ps = $&range_ps"
+  echo "max_step_ps = $&max_step_ps"
+  echo "min_step_ps = $&min_step_ps"
+  echo "duty_error_ps = $&duty_error_ps"
 end
-echo "range_ps = $&range_ps"
-echo "max_step_ps = $&max_step_ps"
-echo "min_step_ps = $&min_step_ps"
-echo "duty_error_ps = $&duty_error_ps"
 .endc
 .end

@@ -8,16 +8,16 @@ The fine cells were first whole units on the same set as coarse group 0. At the 
 
 ## Bench time
 
-The first cut's 64-code run took 417 CPU seconds at typical, and its 63 static decoder gates took most of each time step. The bench now measures the first falling and the second rising edge of a 1 GHz input that starts low, and stops each transient just past the second rising edge at `out`. The first edge after the static input is at most 18 ps late (slow, code 63). The time step limit is 15 ps, and against a 5 ps limit it moved the delays by about 2 ps and the steps by under 0.4 ps in a scratch run at slow.
+The first cut's 64-code run took 417 CPU seconds at typical, and its 63 static decoder gates took most of each time step. The bench measures the first falling and the second rising edge of a strobe that starts low, and every code now runs to the same fixed stop time (see Delay bench: lost edges read as a sentinel). The first edge after the static input is at most 18 ps late (slow, code 63). The time step limit is 15 ps, and against a 5 ps limit it moved the delays by about 2 ps and the steps by under 0.4 ps in a scratch run at slow.
 
 ## Results
 
-These are the full 64-code runs of `bench/delay.sp` on the line in this state, each in one ngspice process with one thread.
+These are `signoff sim signoff/heiss.toml delay --corner NAME` runs of `bench/delay.sp` with its fixed stop time, on the line in this state. They agree with the runs of the earlier deck to 0.3 ps.
 
-| Corner | Code 0 rise/fall (ps) | range_ps | max_step_ps | min_step_ps | duty_error_ps | CPU (s) |
-|---|---|---|---|---|---|---|
-| typical | 843.5 / 846.7 | 968.8 | 20.4 | 11.6 | 5.4 | 111 |
-| slow | 1128.6 / 1132.7 | 1477.5 | 25.3 | 21.2 | 5.3 | 111 |
-| fast | 641.8 / 643.8 | 612.4 | 15.9 | 7.5 | 3.5 | 97 |
+| Corner | Code 0 rise/fall (ps) | range_ps | max_step_ps | min_step_ps | duty_error_ps |
+|---|---|---|---|---|---|
+| typical | 843.5 / 846.7 | 968.8 | 20.4 | 11.6 | 5.4 |
+| slow | 1128.6 / 1132.7 | 1477.5 | 25.3 | 21.2 | 5.3 |
+| fast | 641.8 / 643.8 | 612.4 | 15.9 | 7.5 | 3.5 |
 
 The first output pulse after the static input stays within 13 ps of 500 ps at every code and corner.
