@@ -14,7 +14,11 @@ Rsrcc srcc dqs_c 50
 Rtermt dqs_t 0 50
 Rtermc dqs_c 0 50
 
-Xdut dqs_t dqs_c out outb vdd 0 heiss_dqsrx
+* read enable, low through the first strobe cycle and raised while dqs_t is low
+Ven sen 0 dc 0 pwl(0 0 2.7n 0 2.8n {vdd})
+Ren sen en 100
+
+Xdut dqs_t dqs_c en out outb vdd 0 heiss_dqsrx
 
 * delay line input and wire
 XNL load out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,14 +29,19 @@ Cwire out 0 5f
 set num_threads=1
 let half = @vdd[dc] / 2
 
-* undriven pair
+* undriven pair, disabled and enabled
 alter vcommon dc = 0
 alter vdiff dc = 0
+op
+let disabled = max(v(out), v(outb))
+set disabled = "$&disabled"
+let enable = @vdd[dc]
+alter ven dc = $&enable
 op
 let undriven = v(out)
 set undriven = "$&undriven"
 
-* built-in offset, slow sweep at 0.1 V common mode
+* offset, slow sweep at 0.1 V common mode, enabled
 * A sweep that never trips reports 1000 mV.
 alter vcommon dc = 0.2
 dc vdiff -0.06 0.06 0.0002
@@ -45,19 +54,26 @@ if trip gt -1
   set tripvalue = "$&trip"
 end
 
-* strobe at 0.1 V common mode, cycles 3 and 4 measured
-* A missing edge reports 1000 ps.
+* strobe at 0.1 V common mode, en raised at 2.75 ns, cycles 3 and 4 measured
+* They start 1.3 and 2.3 ns after en rises. A missing edge reports 1000 ps.
 tran 1p 7n
 let vin = v(dqs_t) - v(dqs_c)
 let rise1 = 1
 let rise2 = 1
 let fall1 = 1
 let fall2 = 1
-meas tran rise1 trig vin val=0 rise=3 targ v(out) val=half rise=3
-meas tran rise2 trig vin val=0 rise=4 targ v(out) val=half rise=4
-meas tran fall1 trig vin val=0 fall=3 targ v(out) val=half fall=3
-meas tran fall2 trig vin val=0 fall=4 targ v(out) val=half fall=4
+let blocked = 1000
+meas tran rise1 trig vin val=0 rise=1 td=3.9n targ v(out) val=half rise=1 td=3.9n
+meas tran rise2 trig vin val=0 rise=1 td=4.9n targ v(out) val=half rise=1 td=4.9n
+meas tran fall1 trig vin val=0 fall=1 td=4.4n targ v(out) val=half fall=1 td=4.4n
+meas tran fall2 trig vin val=0 fall=1 td=5.4n targ v(out) val=half fall=1 td=5.4n
+meas tran blocked max v(out) from=0.5n to=3n
+set blocked = "$&blocked"
 meas tran current avg i(vdd) from=4n to=6n
+let idle = 0
+meas tran idle avg i(vdd) from=1n to=2.5n
+let idlema = -idle * 1000
+set idlema = "$&idlema"
 let risedelay = (rise1 + rise2) / 2
 let falldelay = (fall1 + fall2) / 2
 let delay = (risedelay + falldelay) / 2 * 1e12
@@ -98,7 +114,7 @@ foreach level 0.06 0.4
   set corner = high
 end
 
-* strobe at 0.1 V common mode with the built-in offset cancelled at the source
+* strobe at 0.1 V common mode with the offset cancelled at the source
 * Cancel the measured offset at the source to leave the receiver's own duty error. A missing edge or a failed offset sweep reports 1000 ps.
 set nulled = 1000
 if $tripvalue lt 1
@@ -112,10 +128,10 @@ if $tripvalue lt 1
   let rise4 = 1
   let fall3 = 1
   let fall4 = 1
-  meas tran rise3 trig vin val=$tripvalue rise=3 targ v(out) val=half rise=3
-  meas tran rise4 trig vin val=$tripvalue rise=4 targ v(out) val=half rise=4
-  meas tran fall3 trig vin val=$tripvalue fall=3 targ v(out) val=half fall=3
-  meas tran fall4 trig vin val=$tripvalue fall=4 targ v(out) val=half fall=4
+  meas tran rise3 trig vin val=$tripvalue rise=1 td=3.9n targ v(out) val=half rise=1 td=3.9n
+  meas tran rise4 trig vin val=$tripvalue rise=1 td=4.9n targ v(out) val=half rise=1 td=4.9n
+  meas tran fall3 trig vin val=$tripvalue fall=1 td=4.4n targ v(out) val=half fall=1 td=4.4n
+  meas tran fall4 trig vin val=$tripvalue fall=1 td=5.4n targ v(out) val=half fall=1 td=5.4n
   let risenulled = (rise3 + rise4) / 2
   let fallnulled = (fall3 + fall4) / 2
   if risenulled lt 0.5e-9
@@ -128,11 +144,14 @@ end
 
 * report
 echo "offset_mv = $offset"
+echo "disabled_out_v = $disabled"
+echo "disabled_pulse_v = $blocked"
 echo "undriven_out_v = $undriven"
 echo "delay_ps = $delay"
 echo "duty_error_ps = $dutyerror"
 echo "duty_error_nulled_ps = $nulled"
 echo "ivdd_ma = $ivdd"
+echo "ivdd_disabled_ma = $idlema"
 echo "cm_low_ok = $cm_low"
 echo "cm_high_ok = $cm_high"
 .endc
