@@ -1,4 +1,4 @@
-* heiss_drv impedance, pad capacitance and gate edges
+* heiss_drv impedance, trim steps, tap 5 share, gate edges and pin current slope
 
 * Supplies
 * The supply nets carry other names than vdd and vddq, because ngspice replaces a node past the 99th of an instance line by the parameter of the same name.
@@ -6,36 +6,32 @@ Vvddq vddq_drv 0 {vddq}
 Vvdd vdd_drv 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* Tap drivers
-* Kit inverters stand in for the predriver's last stage and give the taps real edges.
-Vpuin puin 0 dc {vdd} pulse({vdd} 0 0.3n 40p 40p 1n 2n)
-Vpdin pdin 0 dc {vdd} pulse(0 {vdd} 0.3n 40p 40p 1n 2n)
-Rpuin puin puinr 200
-Rpdin pdin pdinr 200
-XPput0 put0 puinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNput0 put0 puinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPput1 put1 puinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNput1 put1 puinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPput2 put2 puinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNput2 put2 puinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPput3 put3 puinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNput3 put3 puinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPput4 put4 puinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNput4 put4 puinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPput5 put5 puinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNput5 put5 puinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPpdt0 pdt0 pdinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNpdt0 pdt0 pdinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPpdt1 pdt1 pdinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNpdt1 pdt1 pdinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPpdt2 pdt2 pdinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNpdt2 pdt2 pdinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPpdt3 pdt3 pdinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNpdt3 pdt3 pdinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPpdt4 pdt4 pdinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNpdt4 pdt4 pdinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
-XPpdt5 pdt5 pdinr vbench vbench sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XNpdt5 pdt5 pdinr 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
+* Tap sources
+* Each tap steps 45 ps after the one before with a 45 ps edge, pull-up taps rising while pull-down taps fall, through 200 ohm.
+Vput0 puts0 0 dc 0 pulse(0 {vdd} 300p 45p 45p 955p 2n)
+Rput0 puts0 put0 200
+Vput1 puts1 0 dc 0 pulse(0 {vdd} 345p 45p 45p 955p 2n)
+Rput1 puts1 put1 200
+Vput2 puts2 0 dc 0 pulse(0 {vdd} 390p 45p 45p 955p 2n)
+Rput2 puts2 put2 200
+Vput3 puts3 0 dc 0 pulse(0 {vdd} 435p 45p 45p 955p 2n)
+Rput3 puts3 put3 200
+Vput4 puts4 0 dc 0 pulse(0 {vdd} 480p 45p 45p 955p 2n)
+Rput4 puts4 put4 200
+Vput5 puts5 0 dc 0 pulse(0 {vdd} 525p 45p 45p 955p 2n)
+Rput5 puts5 put5 200
+Vpdt0 pdts0 0 dc 0 pulse({vdd} 0 300p 45p 45p 955p 2n)
+Rpdt0 pdts0 pdt0 200
+Vpdt1 pdts1 0 dc 0 pulse({vdd} 0 345p 45p 45p 955p 2n)
+Rpdt1 pdts1 pdt1 200
+Vpdt2 pdts2 0 dc 0 pulse({vdd} 0 390p 45p 45p 955p 2n)
+Rpdt2 pdts2 pdt2 200
+Vpdt3 pdts3 0 dc 0 pulse({vdd} 0 435p 45p 45p 955p 2n)
+Rpdt3 pdts3 pdt3 200
+Vpdt4 pdts4 0 dc 0 pulse({vdd} 0 480p 45p 45p 955p 2n)
+Rpdt4 pdts4 pdt4 200
+Vpdt5 pdts5 0 dc 0 pulse({vdd} 0 525p 45p 45p 955p 2n)
+Rpdt5 pdts5 pdt5 200
 
 * Code bits
 Vpuc0 pucs0 0 dc 0
@@ -232,49 +228,57 @@ Vpdc47 pdcs47 0 dc 0
 Rpdc47 pdcs47 pdc47 1k
 
 * Pad hold and termination
-* The pad is held at VDDQ/2 through 1 mohm for the DC and AC runs, and the transient alters it to 50 ohm to ground.
+* The pad is held at VDDQ/2 through 1 mohm for the operating points and the AC run, and the transient alters the hold to 0 V behind 50 ohm.
 Vhold hold 0 dc {vddq/2} ac 1
-Rterm hold pad 1m
+Rterm hold load 1m
+Vload load pad 0
 Vsense pad padd 0
 Xpad pad vddq_drv 0 heiss_pad
 
 * Driver
-Xdrv put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5 puc0 puc1 puc2
-+ puc3 puc4 puc5 puc6 puc7 puc8 puc9 puc10 puc11 puc12 puc13 puc14 puc15 puc16
-+ puc17 puc18 puc19 puc20 puc21 puc22 puc23 puc24 puc25 puc26 puc27 puc28 puc29
-+ puc30 puc31 puc32 puc33 puc34 puc35 puc36 puc37 puc38 puc39 puc40 puc41 puc42
-+ puc43 puc44 puc45 puc46 puc47 pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 pdc6 pdc7 pdc8
-+ pdc9 pdc10 pdc11 pdc12 pdc13 pdc14 pdc15 pdc16 pdc17 pdc18 pdc19 pdc20 pdc21
-+ pdc22 pdc23 pdc24 pdc25 pdc26 pdc27 pdc28 pdc29 pdc30 pdc31 pdc32 pdc33 pdc34
-+ pdc35 pdc36 pdc37 pdc38 pdc39 pdc40 pdc41 pdc42 pdc43 pdc44 pdc45 pdc46 pdc47
-+ padd vddq_drv vdd_drv 0 heiss_drv
+Xdrv put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5 puc0 puc1 puc2 puc3
++ puc4 puc5 puc6 puc7 puc8 puc9 puc10 puc11 puc12 puc13 puc14 puc15 puc16 puc17 puc18
++ puc19 puc20 puc21 puc22 puc23 puc24 puc25 puc26 puc27 puc28 puc29 puc30 puc31 puc32
++ puc33 puc34 puc35 puc36 puc37 puc38 puc39 puc40 puc41 puc42 puc43 puc44 puc45 puc46
++ puc47 pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 pdc6 pdc7 pdc8 pdc9 pdc10 pdc11 pdc12 pdc13
++ pdc14 pdc15 pdc16 pdc17 pdc18 pdc19 pdc20 pdc21 pdc22 pdc23 pdc24 pdc25 pdc26 pdc27
++ pdc28 pdc29 pdc30 pdc31 pdc32 pdc33 pdc34 pdc35 pdc36 pdc37 pdc38 pdc39 pdc40 pdc41
++ pdc42 pdc43 pdc44 pdc45 pdc46 pdc47 padd vddq_drv vdd_drv 0 heiss_drv
 
 .control
 set num_threads=1
 setplot const
 let purohm = vector(49)
 let pdrohm = vector(49)
+let share = vector(4)
+let capac = vector(2)
+let vhi = 0
+let vq = 0
 
 * Read the rails
 op
-let vhi = v(vdd_drv)
+let const.vhi = v(vdd_drv)
+let const.vq = v(vddq_drv)
 set vhigh = $&vhi
-let const.vhi = vhi
 
-* Sweep the pull-up code
-alter vpuin dc = 0
+* Sweep the pull-up code with the pull-up taps high
+foreach tap 0 1 2 3 4 5
+  alter vput$tap dc = $vhigh
+end
 op
-let const.purohm[0] = (v(vddq_drv) - v(pad)) / (-i(vsense))
+let const.purohm[0] = (v(vddq_drv) - v(pad)) / (0 - i(vsense))
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47
   alter vpuc$bit dc = $vhigh
   op
   let code = $bit + 1
-  let const.purohm[code] = (v(vddq_drv) - v(pad)) / (-i(vsense))
+  let const.purohm[code] = (v(vddq_drv) - v(pad)) / (0 - i(vsense))
 end
 
-* Sweep the pull-down code
-alter vpuin dc = $vhigh
-alter vpdin dc = 0
+* Sweep the pull-down code with the pull-down taps high
+foreach tap 0 1 2 3 4 5
+  alter vput$tap dc = 0
+  alter vpdt$tap dc = $vhigh
+end
 op
 let const.pdrohm[0] = v(pad) / i(vsense)
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47
@@ -295,16 +299,14 @@ while k < 49
 end
 
 * Reduce to figures
-let pu_ohm_code0 = purohm[0]
-let pu_ohm_full = purohm[48]
-let pd_ohm_code0 = pdrohm[0]
-let pd_ohm_full = pdrohm[48]
 let pu_dist = abs(purohm - 50)
 let pd_dist = abs(pdrohm - 50)
 let pu_code_50 = 0
 let pd_code_50 = 0
-let pu_step_max_pct = 0
-let pd_step_max_pct = 0
+let pu_step_max = 0
+let pd_step_max = 0
+let pu_step_min = 100
+let pd_step_min = 100
 let k = 1
 while k < 49
   if pu_dist[k] < pu_dist[pu_code_50]
@@ -314,178 +316,244 @@ while k < 49
     let pd_code_50 = k
   end
   let step = 100 * (purohm[k-1] / purohm[k] - 1)
-  if step > pu_step_max_pct
-    let pu_step_max_pct = step
+  if step > pu_step_max
+    let pu_step_max = step
+  end
+  if step < pu_step_min
+    let pu_step_min = step
   end
   let step = 100 * (pdrohm[k-1] / pdrohm[k] - 1)
-  if step > pd_step_max_pct
-    let pd_step_max_pct = step
+  if step > pd_step_max
+    let pd_step_max = step
+  end
+  if step < pd_step_min
+    let pd_step_min = step
   end
   let k = k + 1
 end
-set pu_ohm_code0 = $&pu_ohm_code0
-set pu_ohm_full = $&pu_ohm_full
-set pd_ohm_code0 = $&pd_ohm_code0
-set pd_ohm_full = $&pd_ohm_full
-set pu_code_50 = $&pu_code_50
-set pd_code_50 = $&pd_code_50
-set pu_step_max_pct = $&pu_step_max_pct
-set pd_step_max_pct = $&pd_step_max_pct
+let pu_ohm_code0 = purohm[0]
+let pu_ohm_full = purohm[48]
+let pu_ohm_50 = purohm[pu_code_50]
+let pd_ohm_code0 = pdrohm[0]
+let pd_ohm_full = pdrohm[48]
+let pd_ohm_50 = pdrohm[pd_code_50]
+
+* Set both codes to the code nearest 50 ohm
+let k = 0
+while k < 48
+  set bit = $&k
+  if k < pd_code_50
+    alter vpdc$bit dc = $vhigh
+  else
+    alter vpdc$bit dc = 0
+  end
+  if k < pu_code_50
+    alter vpuc$bit dc = $vhigh
+  else
+    alter vpuc$bit dc = 0
+  end
+  let k = k + 1
+end
+
+* Measure tap 5's share of the pull-down drive at that code
+op
+let const.share[0] = i(vsense)
+foreach tap 0 1 2 3 4
+  alter vpdt$tap dc = 0
+end
+op
+let const.share[1] = i(vsense)
+setplot const
+let pd_tap5_share_pct = 100 * share[1] / share[0]
+
+* Measure tap 5's share of the pull-up drive at that code
+alter vpdt5 dc = 0
+alter vput5 dc = $vhigh
+op
+let const.share[2] = 0 - i(vsense)
+foreach tap 0 1 2 3 4
+  alter vput$tap dc = $vhigh
+end
+op
+let const.share[3] = 0 - i(vsense)
+setplot const
+let pu_tap5_share_pct = 100 * share[2] / share[3]
 
 * Measure pad capacitance with every leg off
-alter vpdin dc = $vhigh
+foreach tap 0 1 2 3 4 5
+  alter vput$tap dc = 0
+end
 ac lin 1 100meg 100meg
 let cpad = abs(imag(i(vsense))) / (2 * pi * 100e6 * abs(v(pad))) * 1e15
-set pad_cap_ff = $&cpad
+let const.capac[0] = cpad
+setplot const
 
-* Switch the taps with the full code on
+* Drive the tap sequence into 50 ohm
+foreach tap 0 1 2 3 4 5
+  alter vpdt$tap dc = $vhigh
+end
 alter vhold dc = 0
 alter rterm 50
-tran 5p 2.4n
-let lo = 0.2 * $vhigh
-let hi = 0.8 * $vhigh
-let edge = 0
-let misses = 0
-let rise_pufg0 = -1
-meas tran rise_pufg0 trig v(xdrv.pufg0) val=$&lo rise=1 targ v(xdrv.pufg0) val=$&hi rise=1 > /dev/null
-if rise_pufg0 > 0
-  let edge = max(edge, rise_pufg0)
-else
-  let misses = misses + 1
-end
-let fall_pufg0 = -1
-meas tran fall_pufg0 trig v(xdrv.pufg0) val=$&hi fall=1 targ v(xdrv.pufg0) val=$&lo fall=1 > /dev/null
-if fall_pufg0 > 0
-  let edge = max(edge, fall_pufg0)
-else
-  let misses = misses + 1
-end
-let rise_pug0 = -1
-meas tran rise_pug0 trig v(xdrv.pug0) val=$&lo rise=1 targ v(xdrv.pug0) val=$&hi rise=1 > /dev/null
-if rise_pug0 > 0
-  let edge = max(edge, rise_pug0)
-else
-  let misses = misses + 1
-end
-let fall_pug0 = -1
-meas tran fall_pug0 trig v(xdrv.pug0) val=$&hi fall=1 targ v(xdrv.pug0) val=$&lo fall=1 > /dev/null
-if fall_pug0 > 0
-  let edge = max(edge, fall_pug0)
-else
-  let misses = misses + 1
-end
-let rise_pug23 = -1
-meas tran rise_pug23 trig v(xdrv.pug23) val=$&lo rise=1 targ v(xdrv.pug23) val=$&hi rise=1 > /dev/null
-if rise_pug23 > 0
-  let edge = max(edge, rise_pug23)
-else
-  let misses = misses + 1
-end
-let fall_pug23 = -1
-meas tran fall_pug23 trig v(xdrv.pug23) val=$&hi fall=1 targ v(xdrv.pug23) val=$&lo fall=1 > /dev/null
-if fall_pug23 > 0
-  let edge = max(edge, fall_pug23)
-else
-  let misses = misses + 1
-end
-let rise_pug47 = -1
-meas tran rise_pug47 trig v(xdrv.pug47) val=$&lo rise=1 targ v(xdrv.pug47) val=$&hi rise=1 > /dev/null
-if rise_pug47 > 0
-  let edge = max(edge, rise_pug47)
-else
-  let misses = misses + 1
-end
-let fall_pug47 = -1
-meas tran fall_pug47 trig v(xdrv.pug47) val=$&hi fall=1 targ v(xdrv.pug47) val=$&lo fall=1 > /dev/null
-if fall_pug47 > 0
-  let edge = max(edge, fall_pug47)
-else
-  let misses = misses + 1
-end
-let rise_pdfg0 = -1
-meas tran rise_pdfg0 trig v(xdrv.pdfg0) val=$&lo rise=1 targ v(xdrv.pdfg0) val=$&hi rise=1 > /dev/null
-if rise_pdfg0 > 0
-  let edge = max(edge, rise_pdfg0)
-else
-  let misses = misses + 1
-end
-let fall_pdfg0 = -1
-meas tran fall_pdfg0 trig v(xdrv.pdfg0) val=$&hi fall=1 targ v(xdrv.pdfg0) val=$&lo fall=1 > /dev/null
-if fall_pdfg0 > 0
-  let edge = max(edge, fall_pdfg0)
-else
-  let misses = misses + 1
-end
-let rise_pdg0 = -1
-meas tran rise_pdg0 trig v(xdrv.pdg0) val=$&lo rise=1 targ v(xdrv.pdg0) val=$&hi rise=1 > /dev/null
-if rise_pdg0 > 0
-  let edge = max(edge, rise_pdg0)
-else
-  let misses = misses + 1
-end
-let fall_pdg0 = -1
-meas tran fall_pdg0 trig v(xdrv.pdg0) val=$&hi fall=1 targ v(xdrv.pdg0) val=$&lo fall=1 > /dev/null
-if fall_pdg0 > 0
-  let edge = max(edge, fall_pdg0)
-else
-  let misses = misses + 1
-end
-let rise_pdg23 = -1
-meas tran rise_pdg23 trig v(xdrv.pdg23) val=$&lo rise=1 targ v(xdrv.pdg23) val=$&hi rise=1 > /dev/null
-if rise_pdg23 > 0
-  let edge = max(edge, rise_pdg23)
-else
-  let misses = misses + 1
-end
-let fall_pdg23 = -1
-meas tran fall_pdg23 trig v(xdrv.pdg23) val=$&hi fall=1 targ v(xdrv.pdg23) val=$&lo fall=1 > /dev/null
-if fall_pdg23 > 0
-  let edge = max(edge, fall_pdg23)
-else
-  let misses = misses + 1
-end
-let rise_pdg47 = -1
-meas tran rise_pdg47 trig v(xdrv.pdg47) val=$&lo rise=1 targ v(xdrv.pdg47) val=$&hi rise=1 > /dev/null
-if rise_pdg47 > 0
-  let edge = max(edge, rise_pdg47)
-else
-  let misses = misses + 1
-end
-let fall_pdg47 = -1
-meas tran fall_pdg47 trig v(xdrv.pdg47) val=$&hi fall=1 targ v(xdrv.pdg47) val=$&lo fall=1 > /dev/null
-if fall_pdg47 > 0
-  let edge = max(edge, fall_pdg47)
-else
-  let misses = misses + 1
-end
-if misses > 0
-  echo "error: $&misses gate edge measurements failed"
-end
-let edge = edge * 1e12
-set gate_edge_ps = $&edge
-
-* Integrate the final gates' charge over one rise and one fall
+tran 2p 2.6n
+let ipin = i(vload)
 let qvdd = 0
-meas tran qvdd integ i(vvdd) from=0.2n to=2.2n > /dev/null
-if qvdd = 0
-  echo "error: supply charge measurement failed"
+meas tran qvdd integ i(vvdd) from=0.25n to=2.25n > /dev/null
+let gate_energy_fj = -1
+if qvdd ne 0
+  let gate_energy_fj = abs(qvdd) * const.vhi / 2 * 1e15
 end
-let energy = abs(qvdd) * $vhigh / 2 * 1e15
-set gate_energy_fj = $&energy
+let misses = 0
+
+* Integrate each tap's input charge over its rising edge
+let putcap = vector(6)
+let pdtcap = vector(6)
+foreach tap 0 1 2 3 4 5
+  let qtap = 0
+  meas tran qtap integ i(vput$tap) from=0.25n to=0.9n > /dev/null
+  if qtap = 0
+    let misses = misses + 1
+  end
+  let putcap[$tap] = abs(qtap) / const.vhi * 1e15
+  let qtap = 0
+  meas tran qtap integ i(vpdt$tap) from=1.25n to=1.9n > /dev/null
+  if qtap = 0
+    let misses = misses + 1
+  end
+  let pdtcap[$tap] = abs(qtap) / const.vhi * 1e15
+end
+let tap_cap_max_ff = vecmax(putcap)
+let tap_cap_min_ff = vecmin(putcap)
+if vecmax(pdtcap) > tap_cap_max_ff
+  let tap_cap_max_ff = vecmax(pdtcap)
+end
+if vecmin(pdtcap) < tap_cap_min_ff
+  let tap_cap_min_ff = vecmin(pdtcap)
+end
+
+* Measure the leg gate edges, 20-80%
+let lo = 0.2 * const.vhi
+let hi = 0.8 * const.vhi
+let edge_max = 0
+let edge_min = 1
+let lastu = const.pu_code_50 - 1
+let lastd = const.pd_code_50 - 1
+set gates = ( xdrv.pufg0 xdrv.pufg5 xdrv.pdfg0 xdrv.pdfg5 )
+if lastu >= 0
+  set gates = ( $gates xdrv.pug0 xdrv.pug$&lastu )
+end
+if lastd >= 0
+  set gates = ( $gates xdrv.pdg0 xdrv.pdg$&lastd )
+end
+foreach node $gates
+  let edge = -1
+  meas tran edge trig v($node) val=$&lo rise=1 targ v($node) val=$&hi rise=1 > /dev/null
+  if edge > 0
+    let ps = edge * 1e12
+    echo "$node edge $&ps ps"
+    if edge > edge_max
+      let edge_max = edge
+    end
+    if edge < edge_min
+      let edge_min = edge
+    end
+  else
+    let misses = misses + 1
+  end
+  let edge = -1
+  meas tran edge trig v($node) val=$&hi fall=1 targ v($node) val=$&lo fall=1 > /dev/null
+  if edge > 0
+    let ps = edge * 1e12
+    echo "$node edge $&ps ps"
+    if edge > edge_max
+      let edge_max = edge
+    end
+    if edge < edge_min
+      let edge_min = edge
+    end
+  else
+    let misses = misses + 1
+  end
+end
+let gate_edge_ps = edge_max * 1e12
+let gate_edge_min_ps = edge_min * 1e12
+
+* Compare the pin current's peak slope with its mean over the 10-90% span
+let slope = abs(deriv(ipin))
+let ratios = vector(2)
+let starts = vector(2)
+let starts[0] = 0.28e-9
+let starts[1] = 1.28e-9
+let k = 0
+while k < 2
+  let t0 = starts[k]
+  let t1 = t0 + 0.97e-9
+  let ia = 0
+  let ib = 0
+  meas tran ia find ipin at=$&t0 > /dev/null
+  meas tran ib find ipin at=$&t1 > /dev/null
+  let swing = ib - ia
+  let i10 = ia + 0.1 * swing
+  let i90 = ia + 0.9 * swing
+  let t10 = -1
+  let t90 = -1
+  if swing > 0
+    meas tran t10 when ipin=$&i10 rise=1 from=$&t0 to=$&t1 > /dev/null
+    meas tran t90 when ipin=$&i90 rise=1 from=$&t0 to=$&t1 > /dev/null
+  else
+    meas tran t10 when ipin=$&i10 fall=1 from=$&t0 to=$&t1 > /dev/null
+    meas tran t90 when ipin=$&i90 fall=1 from=$&t0 to=$&t1 > /dev/null
+  end
+  let peak = -1
+  if t10 > 0 & t90 > t10
+    meas tran peak max slope from=$&t10 to=$&t90 > /dev/null
+  end
+  if peak > 0
+    let ratios[k] = peak / (0.8 * abs(swing) / (t90 - t10))
+    let ramp = (t90 - t10) * 1e12
+    echo "edge $&k pin current $&ia to $&ib A, 10-90% in $&ramp ps"
+  else
+    let misses = misses + 1
+  end
+  let k = k + 1
+end
+let peak_slope_ratio_rise = ratios[0]
+let peak_slope_ratio_fall = ratios[1]
 
 * Print figures
-echo "code range and steps at VDDQ/2, pad capacitance with every leg off, gate edges 20-80% and energy per data transition"
-echo "pu_ohm_code0 = $pu_ohm_code0"
-echo "pu_ohm_full = $pu_ohm_full"
-echo "pd_ohm_code0 = $pd_ohm_code0"
-echo "pd_ohm_full = $pd_ohm_full"
-echo "pu_code_50 = $pu_code_50"
-echo "pd_code_50 = $pd_code_50"
-echo "pu_step_max_pct = $pu_step_max_pct"
-echo "pd_step_max_pct = $pd_step_max_pct"
-echo "pad_cap_ff = $pad_cap_ff"
-echo "gate_edge_ps = $gate_edge_ps"
-echo "gate_energy_fj = $gate_energy_fj"
+if misses > 0
+  echo "error: $&misses transient measurements failed"
+end
+echo "impedance at VDDQ/2, trim steps, tap 5 share at the code nearest 50 ohm, pad capacitance with every leg off, tap sequence into 50 ohm"
+echo "pu_ohm_code0 = $&const.pu_ohm_code0"
+echo "pu_ohm_full = $&const.pu_ohm_full"
+echo "pu_code_50 = $&const.pu_code_50"
+echo "pu_ohm_50 = $&const.pu_ohm_50"
+echo "pd_ohm_code0 = $&const.pd_ohm_code0"
+echo "pd_ohm_full = $&const.pd_ohm_full"
+echo "pd_code_50 = $&const.pd_code_50"
+echo "pd_ohm_50 = $&const.pd_ohm_50"
+echo "pu_step_max_pct = $&const.pu_step_max"
+echo "pu_step_min_pct = $&const.pu_step_min"
+echo "pd_step_max_pct = $&const.pd_step_max"
+echo "pd_step_min_pct = $&const.pd_step_min"
+echo "pu_tap5_share_pct = $&const.pu_tap5_share_pct"
+echo "pd_tap5_share_pct = $&const.pd_tap5_share_pct"
+let pad_cap_ff = const.capac[0]
+echo "pad_cap_ff = $&pad_cap_ff"
+echo "tap_cap_max_ff = $&tap_cap_max_ff"
+echo "tap_cap_min_ff = $&tap_cap_min_ff"
+echo "gate_edge_ps = $&gate_edge_ps"
+echo "gate_edge_min_ps = $&gate_edge_min_ps"
+echo "peak_slope_ratio_rise = $&peak_slope_ratio_rise"
+echo "peak_slope_ratio_fall = $&peak_slope_ratio_fall"
+echo "gate_energy_fj = $&gate_energy_fj"
+let k = 0
+while k < 6
+  let cu = putcap[k]
+  let cd = pdtcap[k]
+  echo "tap $&k input pull-up $&cu fF pull-down $&cd fF"
+  let k = k + 1
+end
 .endc
 
 .end

@@ -6,7 +6,7 @@ from lane_decks import UI, LaneError
 from model import measure
 
 EYE_ROW = 0.110               # height at which the write eye's width is also printed
-RCLK_LEAD = 100e-12           # words are stable from 1.27 ns before rclk rises to 1.02 ns after
+RCLK_LEAD = 100e-12           # words are stable from at least 530 ps before rclk rises at every corner
 READ_SLIP = 40
 
 

@@ -224,11 +224,7 @@ def choose_delay(rise, fall, target):
 
 
 def word_phase(k):
-    """Deserialiser word phase for a strobe path k whole UIs long.
-
-    Placeholder mapping (wp = k). It must follow the word-phase preset of
-    ip/heiss_deser8.sp, which is being reworked.
-    """
+    """Deserialiser word phase for a strobe path k whole UIs long: k in binary on wp2 wp1 wp0."""
     if not 0 <= k <= 4:
         raise LaneError(f"strobe path of {k} UI has no word phase")
     return int(k)
