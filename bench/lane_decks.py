@@ -366,6 +366,8 @@ def lane_deck(corner, timeline, settings, neighbours, name, options):
             + stimulus(corner, timeline)
             + "\n* clock buffer, DQ slice, strobe pair and Vref\n"
             + "Xclock ph250 ph500 ph1g ck250 ck250b ck500 ck500b ck1g ck1gb vddck vss heiss_clkbuf\n"
+            + "* wire estimate, 1 GHz clocks routed to the strobe generators\n"
+            + "Cwire_ck1g ck1g vss 15f\nCwire_ck1gb ck1gb vss 15f\n"
             + f"Xdq ck250 ck250b ck500 ck500b ck1g ck1gb {bus('d', 8)} wr_en odt_en {ties['emph']}\n"
             + f"+ {ties['stagger']} {ties['trim']}\n"
             + f"+ vref rck rckb rst {ties['word_phase']} pad_dq {bus('q', 8)} rclk vddq_dq vddtx_dq vddrx vss heiss_dq\n"

@@ -1,31 +1,27 @@
-* Predriver tap sequence, edges and supply current
+* Predriver tap sequence and edges on the real driver
 
 .csparam vddv = {vdd}
 
-* supplies, the loads on their own rail
+* Supplies
+* The driver's supply nets carry other names than vdd and vddq, because ngspice replaces a
+* node past the 99th of an instance line by the parameter of the same name.
 Vdd vdd 0 {vdd}
-Vload vload 0 {vdd}
+Vdrv vdd_drv 0 {vdd}
+Vdrvq vddq_drv 0 {vddq}
 
-* data, PRBS7 from all ones behind three zeros, dind one UI later
-Vdin dins 0 PWL(
-+ 0p 0 2500p 0 2550p {vdd} 6000p {vdd} 6050p 0 9000p 0
-+ 9050p {vdd} 9500p {vdd} 9550p 0 12000p 0 12050p {vdd} 13000p {vdd}
-+ 13050p 0 15000p 0 15050p {vdd} 15500p {vdd} 15550p 0 16000p 0
-+ 16050p {vdd} 16500p {vdd} 16550p 0 18000p 0 18050p {vdd} 20000p {vdd}
-+ 20050p 0)
+* Data
+* din runs 1 1 1 0 1 0 from 0.3 ns at 2 Gb/s, dind one UI later, 50 ps edges
+Vdin dins 0 PWL(0p 0 275p 0 325p {vdd} 1775p {vdd} 1825p 0 2275p 0 2325p {vdd} 2775p {vdd} 2825p 0)
 Rdin dins din 200
-Vdind dinds 0 PWL(
-+ 0p 0 3000p 0 3050p {vdd} 6500p {vdd} 6550p 0 9500p 0
-+ 9550p {vdd} 10000p {vdd} 10050p 0 12500p 0 12550p {vdd} 13500p {vdd}
-+ 13550p 0 15500p 0 15550p {vdd} 16000p {vdd} 16050p 0 16500p 0
-+ 16550p {vdd} 17000p {vdd} 17050p 0 18500p 0 18550p {vdd} 20500p {vdd}
-+ 20550p 0)
+Vdind dinds 0 PWL(0p 0 775p 0 825p {vdd} 2275p {vdd} 2325p 0 2775p 0 2825p {vdd} 3275p {vdd} 3325p 0)
 Rdind dinds dind 200
 
-* static controls, changed by the control block between runs
-Vwr wrs 0 {vdd}
+* Controls
+* wr_en falls and odt_en rises at 4.6 ns and odt_en falls at 5.9 ns, past the end of the
+* sequence runs, so only the function check sees them. The code and emph are set between runs.
+Vwr wrs 0 PWL(0 {vdd} 4600p {vdd} 4650p 0)
 Rwr wrs wr_en 1k
-Vodt odts 0 0
+Vodt odts 0 PWL(0 0 4600p 0 4650p {vdd} 5900p {vdd} 5950p 0)
 Rodt odts odt_en 1k
 Vemph emphs 0 0
 Remph emphs emph 1k
@@ -33,206 +29,191 @@ Vstg0 stg0s 0 0
 Rstg0 stg0s stg0 1k
 Vstg1 stg1s 0 0
 Rstg1 stg1s stg1 1k
+Vstg2 stg2s 0 0
+Rstg2 stg2s stg2 1k
 
-Xdut din dind wr_en odt_en emph stg0 stg1
+Xdut din dind wr_en odt_en emph stg0 stg1 stg2
 + put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5 vdd 0 heiss_predrv
 
-* nine final-gate inputs and their wire on every tap
-.subckt predrv_gate_load in vload vss
-* nine inverter inputs as one device pair of mult 9
-Xn out in vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 mult=9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xp out in vload vload sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire estimate to the driver legs
-Cwire in vss 10f
-.ends
-
-XLU0 put0 vload 0 predrv_gate_load
-XLU1 put1 vload 0 predrv_gate_load
-XLU2 put2 vload 0 predrv_gate_load
-XLU3 put3 vload 0 predrv_gate_load
-XLU4 put4 vload 0 predrv_gate_load
-XLU5 put5 vload 0 predrv_gate_load
-XLD0 pdt0 vload 0 predrv_gate_load
-XLD1 pdt1 vload 0 predrv_gate_load
-XLD2 pdt2 vload 0 predrv_gate_load
-XLD3 pdt3 vload 0 predrv_gate_load
-XLD4 pdt4 vload 0 predrv_gate_load
-XLD5 pdt5 vload 0 predrv_gate_load
+* Driver at trim code 24 on both sides, pad into the 50 ohm of the DRAM model
+Vcon cons 0 {vdd}
+Rcon cons con 1k
+Vcoff coffs 0 0
+Rcoff coffs coff 1k
+Xdrv put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5
++ con con con con con con con con con con con con con con con con con con con con con con con con
++ coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff
++ con con con con con con con con con con con con con con con con con con con con con con con con
++ coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff
++ pad vddq_drv vdd_drv 0 heiss_drv
+Xpad pad vddq_drv 0 heiss_pad
+Rterm pad 0 50
 
 .control
 set num_threads=1
 let half = vddv/2
 let lo = 0.2*vddv
 let hi = 0.8*vddv
-let best = -1
-let bestdist = 1e9
-let ivbest = 0
+let win = 0
+let ratio = 1
+let longest = 0
+let spread = 0
+let sidespread = 0
+let isi = 0
+let edgemin = 1
+let edgemax = 0
+let failed = 0
+let sur = vector(8)
+let suf = vector(8)
+let sdr = vector(8)
+let sdf = vector(8)
+let valid = vector(8)
+let fit = 0
+let c0 = 0
 
-* run every stagger code on the same PRBS burst
-foreach code 0 1 2 3
-  let s0 = vddv*(($code eq 1) + ($code eq 3))
-  let s1 = vddv*($code ge 2)
-  alter @vstg0[dc] = s0
-  alter @vstg1[dc] = s1
-  tran 10p 21.8n
-  echo "stagger code $code simulated"
+* Run every stagger code on the same burst
+let code = 0
+while code lt 8
+  alter @vstg0[dc] = vddv*(code % 2)
+  alter @vstg1[dc] = vddv*(floor(code/2) % 2)
+  alter @vstg2[dc] = vddv*floor(code/4)
+  tran 10p 4n
+  echo "stagger code $&code simulated"
 
-  let seq = 0
-  let spmin = 1
-  let spmax = 0
-  let edge = 0
-  let skew = 0
+  * Take tap crossings of the settled edges (1) and of the isolated ones (2)
+* Tap 5 is taken at its first crossing after tap 0, so a code whose sequence exceeds a UI
+* loses its isolated pulses on tap 5 and is left out of the pattern figure.
   let bad = 0
-  foreach dir rise fall
-    strcmp isfall $dir fall
-    if $isfall eq 0
-      set back = rise
-      let va = hi
-      let vb = lo
-      let vc = lo
-      let vd = hi
-    else
-      set back = fall
-      let va = lo
-      let vb = hi
-      let vc = hi
-      let vd = lo
-    end
-    let e = 1
-    while e le 6
-      foreach k 0 1 2 3 4 5
-
-        * find put edge e and the opposite pdt edge
+  let eminc = 1
+  let emaxc = 0
+  foreach side put pdt
+    foreach dir rise fall
+      foreach n 1 2
         let tx = -1
-        meas tran tx when v(put$k)=$&half $dir=$&e
-        let tu$k = tx
+        meas tran tx when v({$side}0)=$&half $dir=$n
+        let first = tx
         let bad = bad + (tx lt 0)
-        let tx = -1
-        meas tran tx when v(pdt$k)=$&half $back=$&e
-        let td$k = tx
-        let bad = bad + (tx lt 0)
-        let skew = max(skew, abs(tu$k - td$k))
-
-        * measure 20-80 edges of both taps
-        let tx = -1
-        meas tran tx trig v(put$k) val=$&va $dir=$&e targ v(put$k) val=$&vb $dir=$&e
-        let bad = bad + (tx lt 0)
-        let edge = max(edge, tx)
-        let tx = -1
-        meas tran tx trig v(pdt$k) val=$&vc $back=$&e targ v(pdt$k) val=$&vd $back=$&e
-        let bad = bad + (tx lt 0)
-        let edge = max(edge, tx)
+        let s_{$side}_{$dir}_$n = -1
+        if first gt 0
+          let tx = -1
+          meas tran tx when v({$side}5)=$&half $dir=1 td=$&first
+          let s_{$side}_{$dir}_$n = tx - first
+          let bad = bad + (tx lt 0)*($n eq 1)
+        end
       end
-
-      * spread and spacing of this edge
-      let seq = max(seq, max(tu5 - tu0, td5 - td0))
-      let spmin = min(spmin, min(min(min(tu1 - tu0, tu2 - tu1), min(tu3 - tu2, tu4 - tu3)), tu5 - tu4))
-      let spmin = min(spmin, min(min(min(td1 - td0, td2 - td1), min(td3 - td2, td4 - td3)), td5 - td4))
-      let spmax = max(spmax, max(max(max(tu1 - tu0, tu2 - tu1), max(tu3 - tu2, tu4 - tu3)), tu5 - tu4))
-      let spmax = max(spmax, max(max(max(td1 - td0, td2 - td1), max(td3 - td2, td4 - td3)), td5 - td4))
-      let e = e + 1
+      strcmp isfall $dir fall
+      foreach k 0 1 2 3 4 5
+        let tx = -1
+        if $isfall ne 0
+          meas tran tx trig v({$side}$k) val=$&lo rise=1 targ v({$side}$k) val=$&hi rise=1
+        else
+          meas tran tx trig v({$side}$k) val=$&hi fall=1 targ v({$side}$k) val=$&lo fall=1
+        end
+        let bad = bad + (tx lt 0)
+        let eminc = min(eminc, tx)
+        let emaxc = max(emaxc, tx)
+      end
     end
   end
-
-  let iv = 1
-  meas tran iv avg i(vdd) from=1n to=21n
-  let iv = -iv*1000
-
   if bad gt 0
-    echo "stagger code $code: $&bad measurements failed"
+    echo "stagger code $&code: $&bad measurements failed"
   end
-  let seq = seq*1e12
-  let edge = edge*1e12
-  let spmin = spmin*1e12
-  let spmax = spmax*1e12
-  let skew = skew*1e12
-  echo "seq_ps_stg$code = $&seq"
-  echo "edge_ps_stg$code = $&edge"
-  echo "spacing_min_ps_stg$code = $&spmin"
-  echo "spacing_max_ps_stg$code = $&spmax"
-  echo "skew_ps_stg$code = $&skew"
-  echo "ivdd_ma_stg$code = $&iv"
-  if abs(seq - 225) lt const.bestdist
-    let const.bestdist = abs(seq - 225)
-    let const.best = $code
-    let const.ivbest = iv
-  end
-end
-echo "stg_best = $&const.best"
-echo "ivdd_ma = $&const.ivbest"
+  let failed = failed + bad
 
-* check emphasis at the best code, tap 5 must follow !dind
-let s0 = vddv*((const.best eq 1) + (const.best eq 3))
-let s1 = vddv*(const.best ge 2)
-alter @vstg0[dc] = s0
-alter @vstg1[dc] = s1
+  * Print this code's sequences and edges
+  let ur = s_put_rise_1
+  let uf = s_put_fall_1
+  let dr = s_pdt_rise_1
+  let df = s_pdt_fall_1
+  echo "seq_c{$&code}_up_rise = $&ur"
+  echo "seq_c{$&code}_up_fall = $&uf"
+  echo "seq_c{$&code}_dn_rise = $&dr"
+  echo "seq_c{$&code}_dn_fall = $&df"
+  echo "edge_c{$&code}_min = $&eminc"
+  echo "edge_c{$&code}_max = $&emaxc"
+  let sur[code] = ur
+  let suf[code] = uf
+  let sdr[code] = dr
+  let sdf[code] = df
+
+  * Collect the summary figures
+  * A code whose sequence exceeds one UI swallows single bits on tap 5, so it is
+  * left out of the summary, and so is its step from the code below.
+  let smin = min(min(ur, uf), min(dr, df))
+  let smax = max(max(ur, uf), max(dr, df))
+  let inui = (smin gt 0)*(smax le 500e-12)
+  let valid[code] = inui
+  let fit = fit + inui
+  let win = win + (smin ge 200e-12)*(smax le 250e-12)
+  let longest = max(longest, inui*smax)
+  let spread = max(spread, inui*max(abs(ur - uf), abs(dr - df)))
+  let sidespread = max(sidespread, inui*max(abs(ur - dr), abs(uf - df)))
+  let usable = (smax le 300e-12)*(min(min(s_put_rise_2, s_put_fall_2), min(s_pdt_rise_2, s_pdt_fall_2)) gt 0)
+  let isi = max(isi, usable*max(abs(s_put_rise_2 - ur), abs(s_put_fall_2 - uf)))
+  let isi = max(isi, usable*max(abs(s_pdt_rise_2 - dr), abs(s_pdt_fall_2 - df)))
+  if usable gt 0
+    let edgemin = min(edgemin, eminc)
+    let edgemax = max(edgemax, emaxc)
+  end
+  if code gt 0
+    let c0 = code - 1
+  end
+  if (code gt 0)*inui*valid[c0] gt 0
+    let ratio = max(ratio, max(max(sur[code]/sur[c0], sur[c0]/sur[code]), max(suf[code]/suf[c0], suf[c0]/suf[code])))
+    let ratio = max(ratio, max(max(sdr[code]/sdr[c0], sdr[c0]/sdr[code]), max(sdf[code]/sdf[c0], sdf[c0]/sdf[code])))
+  end
+  let code = code + 1
+end
+
+* Check the taps at code 0 with emph set, then in termination and idle
+* At 4.5 ns din has been low for 1.7 ns and dind for 1.2 ns, so only tap 5 is asserted.
+alter @vstg0[dc] = 0
+alter @vstg1[dc] = 0
+alter @vstg2[dc] = 0
 alter @vemph[dc] = vddv
-tran 10p 14n
-echo "emphasis simulated"
-compose bits values 0 0 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0
-let tx = -1
-meas tran tx when v(put0)=$&half rise=1
-let lat0 = tx - 2.525e-9
-let tx = -1
-meas tran tx when v(put5)=$&half fall=1
-let lat5 = tx - 3.025e-9
-let good = 0
-let i = 4
-while i lt 24
-  let ts = 1e-9 + i*500e-12 + lat0 + 250e-12
-  let tq = 1e-9 + i*500e-12 + lat5 + 250e-12
-  let now = bits[$&i]
-  let prev = bits[$&i - 1]
-  foreach k 0 4
-    let vs = -1
-    meas tran vs find v(put$k) at=$&ts
-    let good = good + now*(vs gt hi) + (1 - now)*(vs lt lo)*(vs gt -0.5)
-    let vs = -1
-    meas tran vs find v(pdt$k) at=$&ts
-    let good = good + now*(vs lt lo)*(vs gt -0.5) + (1 - now)*(vs gt hi)
-  end
-  let vs = -1
-  meas tran vs find v(put5) at=$&tq
-  let good = good + prev*(vs lt lo)*(vs gt -0.5) + (1 - prev)*(vs gt hi)
-  let vs = -1
-  meas tran vs find v(pdt5) at=$&tq
-  let good = good + prev*(vs gt hi) + (1 - prev)*(vs lt lo)*(vs gt -0.5)
-  let i = i + 1
-end
-let emph_ok = (good eq 120)*(lat0 gt 0)*(lat5 gt 0)
-echo "emph_ok = $&emph_ok"
-
-* check termination, every pdt high and every put low
-alter @vemph[dc] = 0
-alter @vwr[dc] = 0
-alter @vodt[dc] = vddv
-tran 10p 5n
-echo "termination simulated"
+tran 10p 7.2n
+echo "function check simulated"
 let good = 0
 foreach k 0 1 2 3 4 5
-  let vs = 9
-  meas tran vs max v(put$k) from=2n to=5n
-  let good = good + (vs lt lo)
-  let vs = -9
-  meas tran vs min v(pdt$k) from=2n to=5n
+  let level = ($k eq 5)
+  let vs = -1
+  meas tran vs find v(put$k) at=4.5n
+  let good = good + level*(vs gt hi) + (1 - level)*(vs lt lo)*(vs gt -0.5)
+  let vs = -1
+  meas tran vs find v(pdt$k) at=4.5n
+  let good = good + level*(vs lt lo)*(vs gt -0.5) + (1 - level)*(vs gt hi)
+  let vs = -1
+  meas tran vs find v(put$k) at=5.8n
+  let good = good + (vs lt lo)*(vs gt -0.5)
+  let vs = -1
+  meas tran vs find v(pdt$k) at=5.8n
   let good = good + (vs gt hi)
+  let vs = -1
+  meas tran vs find v(put$k) at=7.1n
+  let good = good + (vs lt lo)*(vs gt -0.5)
+  let vs = -1
+  meas tran vs find v(pdt$k) at=7.1n
+  let good = good + (vs lt lo)*(vs gt -0.5)
 end
-let odt_ok = (good eq 12)
-echo "odt_ok = $&odt_ok"
+let function_ok = (good eq 36)
 
-* check idle, every tap low
-alter @vodt[dc] = 0
-tran 10p 5n
-echo "idle simulated"
-let good = 0
-foreach k 0 1 2 3 4 5
-  let vs = 9
-  meas tran vs max v(put$k) from=2n to=5n
-  let good = good + (vs lt lo)
-  let vs = 9
-  meas tran vs max v(pdt$k) from=2n to=5n
-  let good = good + (vs lt lo)
-end
-let idle_ok = (good eq 12)
-echo "idle_ok = $&idle_ok"
+* Print the summary, figures in ps carry it in their name
+* The pattern and edge figures cover the codes up to 300 ps, which the stagger table may pick.
+let longest = longest*1e12
+let spread = spread*1e12
+let sidespread = sidespread*1e12
+let isi = isi*1e12
+let edgemin = edgemin*1e12
+let edgemax = edgemax*1e12
+echo "window_codes = $&win"
+echo "codes_within_ui = $&fit"
+echo "max_step_ratio = $&ratio"
+echo "longest_sequence_ps = $&longest"
+echo "rise_fall_spread_ps = $&spread"
+echo "up_down_spread_ps = $&sidespread"
+echo "pattern_spread_ps = $&isi"
+echo "edge_min_ps = $&edgemin"
+echo "edge_max_ps = $&edgemax"
+echo "failed_measures = $&failed"
+echo "function_ok = $&function_ok"
 .endc
