@@ -8,7 +8,21 @@ are tied together by 1.9 nF of decoupling, and the whole die rang on the three
 bench ground through the pads and channel. The leads had only 0.1 ohm of loss, so
 every fast edge of the clock buffers rang them.
 
-A real lead loses energy far below 30 GHz. Each lead now carries a 50 ohm loss
-resistor across its inductance, which damps that ring and changes the lead's
-impedance at 1 GHz (3.1 ohm) by about 0.2%. In a 12 ns scratch run of the same
-slice, the VSS swing fell from 44 to 20 mV.
+## First fix, since removed
+
+Each lead was given a 50 ohm resistor across its inductance, which damped the ring
+and changed the lead's impedance at 1 GHz (3.1 ohm) by about 0.2%. In a 12 ns
+scratch run of the same slice at typical, the VSS swing fell from 44 to 20 mV.
+
+A real lead has no such shunt, and the shunt hid about 10 mV of rail noise. The
+design review of the first lane read 65.1 and 61.9 mV on the rails without it (the
+review does not name the corner of that run). Rail figures taken with the shunt
+are therefore low by about that much.
+
+## Present leads
+
+The lane's leads carry only the loss that a real lead has. Each is 0.5 nH in series
+with 0.1 ohm of DC resistance and a skin branch of 0.05 nH in parallel with 0.5 ohm
+(`package` in `bench/lane_decks.py`). The lead's resistance is then about 0.24 ohm
+at 1 GHz and rises towards 0.6 ohm well above 2 GHz. No lane figure with these leads
+is recorded in this note.
