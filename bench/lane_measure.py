@@ -61,7 +61,13 @@ def worse(first, second):
     return max(first, second)
 
 
-def source_difference(data):
-    """Largest difference between the PWL and grid-table copies on either rail, in volts."""
-    return max(float(np.max(np.abs(data[f"v({rail}_pwl)"] - data[f"v({rail}_table)"])))
+SOURCE_SETTLE = 1e-9          # both copies start from an operating point at the window's first value
+
+
+def source_difference(data, settle=SOURCE_SETTLE):
+    """Largest difference between the PWL and grid-table copies on either rail after `settle`, in volts."""
+    after = data["time"] >= settle
+    if not after.any():
+        raise LaneError("source check ended before its copies settled")
+    return max(float(np.max(np.abs(data[f"v({rail}_pwl)"][after] - data[f"v({rail}_table)"][after])))
                for rail in ("vddq_die", "vss"))

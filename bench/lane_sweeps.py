@@ -74,14 +74,15 @@ def sweep_stagger(corner, trim):
              f"{code_ties(CODES, trim_down)} pad vddq_die vdd_die 0 heiss_drv",
              "Xpad pad vddq_die 0 heiss_pad",
              "Rload pad 0 50",
-             ".control", "set num_threads=1"]
+             ".control", "set num_threads=1", "option klu"]
     half = corner.vdd / 2
     marks = [f"{tap}{k}{edge}" for tap in ("put", "pdt") for edge in ("rise", "fall") for k in (0, 5)]
     for code in range(STAGGER_CODES):
         lines += [f"alter Vstg{bit} dc = {corner.vdd * ((code >> bit) & 1)}" for bit in range(3)]
         # a failed meas keeps the old value, so every mark restarts at -1
         lines += [f"let {mark} = -1" for mark in marks]
-        lines.append("tran 2p 5.5n")
+        # a 5 ps step places a 40 ps tap edge's crossing within a picosecond
+        lines.append("tran 2p 5.5n 0 5p")
         for tap in ("put", "pdt"):
             for edge in ("rise", "fall"):
                 for k in (0, 5):
@@ -171,7 +172,7 @@ def sweep_strobe(corner, codes, name):
     for code in codes:
         lines += [f"alter Vdc{k} dc = {corner.vdd * ((code >> k) & 1)}" for k in range(6)]
         lines += [f"let {mark} = -1" for mark in marks]
-        lines += ["tran 2p 6n",
+        lines += ["tran 2p 6n 0 5p",
                   "meas tran pads when v(pad_t)=v(pad_c) rise=1",
                   "meas tran padsf when v(pad_t)=v(pad_c) fall=1",
                   f"meas tran clock when v(rck)={half} rise=1",

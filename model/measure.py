@@ -231,7 +231,8 @@ def crossing_phase(time, value, level, start, stop, ui):
 def locate_stream(time, value, bits, start, stop, ui):
     """Centre instant of bit 0 of `bits` in a waveform, and how many UIs follow it before `stop`.
 
-    The stream must appear within one PRBS7 period of `start`, and at most a
+    The stream must appear within one PRBS7 period of `start` (or within the
+    window less its own length, if shorter), and at most a
     quarter of the bits may differ where it is found.
     """
     time, value = _checked(time, value)
@@ -244,7 +245,7 @@ def locate_stream(time, value, bits, start, stop, ui):
     first = phase + ui / 2 + np.ceil((start - phase) / ui) * ui
     instants = np.arange(first, stop - ui / 2, ui)
     received = decide(sample_at(time, value, instants), middle)
-    shift, errors, count = align_bits(received, bits, max(received.size - 127, 0))
+    shift, errors, count = align_bits(received, bits, max(received.size - min(len(bits), 127), 0))
     if errors > count // 4:
         raise MeasureError(f"stream not found: {errors} of {count} bits differ at the best shift")
     return float(instants[shift]), int((stop - instants[shift]) // ui)
