@@ -139,8 +139,11 @@ def run_lane():
         write_tables = {mode: tables_for(records[mode], write, write) for mode in modes}
         read_tables = tables_for(records["on"], write, read, picks.termination)
         grid, tables = write_tables["on"]
-        corner.simulate("source_check", neighbours.source_check_deck(corner, grid, tables, write.burst_start))
-        source_difference = lane_measure.source_difference(read_raw(corner.folder / "source_check.raw"))
+        for copy in ("pwl", "table"):
+            corner.simulate(f"source_check_{copy}",
+                            neighbours.source_check_deck(corner, grid, tables, write.burst_start, copy))
+        source_difference = lane_measure.source_difference(read_raw(corner.folder / "source_check_pwl.raw"),
+                                                           read_raw(corner.folder / "source_check_table.raw"))
         log(f"PWL against grid tables: {source_difference * 1e3:.2f} mV at most")
 
         # run the write and read transients, two at a time
@@ -150,7 +153,7 @@ def run_lane():
         order = ["write_emph_on", "read"] + [name for name in jobs if name not in ("write_emph_on", "read")]
         running = {name: pool.submit(corner.simulate, name,
                                      lane_deck(corner, jobs[name][0], jobs[name][1],
-                                               neighbours.pwl_sources(*jobs[name][2]), name, options))
+                                               neighbours.table_sources(*jobs[name][2]), name, options))
                    for name in order}
         for job in running.values():
             job.result()

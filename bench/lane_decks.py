@@ -70,6 +70,9 @@ class Options:
         self.bypass = environment_number("HEISS_LANE_BYPASS", 0, int)
         self.reltol = environment_number("HEISS_LANE_RELTOL", 2e-3)
         self.burst_words = environment_number("HEISS_LANE_WORDS", BURST_WORDS, int)
+        self.method = os.environ.get("HEISS_LANE_METHOD", "gear")
+        if self.method not in ("gear", "trap"):
+            raise LaneError(f"HEISS_LANE_METHOD must be gear or trap, not {self.method}")
         if not 4 <= self.burst_words <= BURST_WORDS:
             raise LaneError(f"HEISS_LANE_WORDS must lie between 4 and {BURST_WORDS}")
 
@@ -316,7 +319,7 @@ def pin(side):
             f"Xdram_{side} dram_{side} dram_{side}_source heiss_dram\n")
 
 
-def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS)):
+def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), method="trap"):
     """Transient control block; a cold start skips the operating point.
 
     The whole lane's operating point fails to converge, so it starts from the rails
@@ -333,6 +336,8 @@ def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS)):
     lines.append(".save " + " ".join(vectors))
     if options.bypass:
         lines.append(".option bypass=1")
+    if method == "gear":
+        lines.append(".option method=gear")
     lines += [".control", "set num_threads=1", f"option klu reltol={options.reltol:g}",
               f"tran 1p {stop:.6e} 0 {options.max_step:.3e}" + (" uic" if cold else ""),
               f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
@@ -375,7 +380,8 @@ def lane_deck(corner, timeline, settings, neighbours, name, options):
             + f"+ {ties['delay']} pad_t pad_c rck rckb vddq_dqs vddtx_dqs vddrx vss heiss_dqs\n"
             + f"Xvref {ties['vref']} vref vddq_die vddrx vss heiss_vref\n"
             + pin("dq") + pin("t") + pin("c")
-            + transient(name, vectors, timeline.stop, options, cold=(corner.vdd, corner.vddq)))
+            + transient(name, vectors, timeline.stop, options, cold=(corner.vdd, corner.vddq),
+                        method=options.method))
 
 
 # Records for the neighbours and the read eye

@@ -64,10 +64,11 @@ def worse(first, second):
 SOURCE_SETTLE = 1e-9          # both copies start from an operating point at the window's first value
 
 
-def source_difference(data, settle=SOURCE_SETTLE):
+def source_difference(pwl, table, settle=SOURCE_SETTLE):
     """Largest difference between the PWL and grid-table copies on either rail after `settle`, in volts."""
-    after = data["time"] >= settle
-    if not after.any():
+    after = pwl["time"] >= settle
+    if not after.any() or table["time"][-1] < pwl["time"][-1]:
         raise LaneError("source check ended before its copies settled")
-    return max(float(np.max(np.abs(data[f"v({rail}_pwl)"][after] - data[f"v({rail}_table)"][after])))
+    return max(float(np.max(np.abs(pwl[f"v({rail}_pwl)"][after]
+                                   - np.interp(pwl["time"][after], table["time"], table[f"v({rail}_table)"]))))
                for rail in ("vddq_die", "vss"))

@@ -245,25 +245,30 @@ def supply_copy(corner, copy):
     return text + f"Xdecap_{copy} vddq_die_{copy} vdd_die_{copy} vss_{copy} heiss_decap\n"
 
 
-def source_check_deck(corner, grid, tables, start):
-    """The package and decoupling under the neighbours alone, once with PWL sources and once with grid tables.
+def source_check_deck(corner, grid, tables, start, copy):
+    """The package and decoupling under the neighbours alone, as PWL sources or as grid tables.
 
-    Gear integration keeps the grid tables from ringing, so the two copies differ
-    only by the PWL simplification.
+    The grid tables run under gear integration, which keeps them from ringing, and
+    the PWL sources under the trapezoidal rule, so the two copies differ by the PWL
+    simplification and the integration method that the lane's own tables use.
     """
     stop = start + CHECK_WINDOW
-    vectors = [f"v({rail}_{copy})" for rail in ("vddq_die", "vss") for copy in ("pwl", "table")]
+    vectors = [f"v(vddq_die_{copy})", f"v(vss_{copy})"]
+    if copy == "pwl":
+        sources = pwl_sources(grid, tables, start, stop, "Ineighbour", renamed(copy))
+        method = []
+    else:
+        sources = table_sources(grid, tables, start, stop, "Bneighbour", renamed(copy))
+        method = [".option method=gear"]
     return "\n".join([
-        "* HEISS lane neighbour source check",
+        f"* HEISS lane neighbour source check, {copy} copy",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        supply_copy(corner, "pwl"),
-        pwl_sources(grid, tables, start, stop, "Ineighbour", renamed("pwl")),
-        supply_copy(corner, "table"),
-        table_sources(grid, tables, start, stop, "Bneighbour", renamed("table")),
-        ".option method=gear",
+        supply_copy(corner, copy),
+        sources,
+        *method,
         ".save " + " ".join(vectors),
         ".control", "set num_threads=1", "option klu",
         f"tran 1p {CHECK_WINDOW:.4e} 0 5p",
-        f"write source_check.raw {' '.join(vectors)}",
+        f"write source_check_{copy}.raw {' '.join(vectors)}",
         ".endc", ".end", ""])

@@ -466,17 +466,25 @@ def test_source_difference_skips_the_start_and_takes_the_worse_rail():
     time = np.linspace(0, 10e-9, 1001)
     start = time < 0.5e-9
     quiet = np.zeros(time.size)
-    data = {"time": time,
-            "v(vddq_die_pwl)": np.where(start, 0.04, 0.003), "v(vddq_die_table)": quiet,
-            "v(vss_pwl)": quiet, "v(vss_table)": np.where(start, 0.0, 0.002)}
-    assert lane_measure.source_difference(data) == pytest.approx(0.003)
-    data["v(vss_table)"] = np.where(start, 0.0, -0.005)
-    assert lane_measure.source_difference(data) == pytest.approx(0.005)
+    pwl = {"time": time, "v(vddq_die_pwl)": np.where(start, 0.04, 0.003), "v(vss_pwl)": quiet}
+    table = {"time": time, "v(vddq_die_table)": quiet, "v(vss_table)": np.where(start, 0.0, 0.002)}
+    assert lane_measure.source_difference(pwl, table) == pytest.approx(0.003)
+    table["v(vss_table)"] = np.where(start, 0.0, -0.005)
+    assert lane_measure.source_difference(pwl, table) == pytest.approx(0.005)
 
 
 def test_source_difference_fails_on_a_check_that_never_settles():
     time = np.linspace(0, 0.5e-9, 51)
-    data = {"time": time, **{f"v({rail}_{copy})": np.zeros(time.size)
-                             for rail in ("vddq_die", "vss") for copy in ("pwl", "table")}}
+    pwl = {"time": time, "v(vddq_die_pwl)": np.zeros(time.size), "v(vss_pwl)": np.zeros(time.size)}
+    table = {"time": time, "v(vddq_die_table)": np.zeros(time.size), "v(vss_table)": np.zeros(time.size)}
     with pytest.raises(lane_decks.LaneError):
-        lane_measure.source_difference(data)
+        lane_measure.source_difference(pwl, table)
+
+
+def test_source_difference_fails_on_a_table_copy_cut_short():
+    time = np.linspace(0, 10e-9, 1001)
+    pwl = {"time": time, "v(vddq_die_pwl)": np.zeros(time.size), "v(vss_pwl)": np.zeros(time.size)}
+    short = time[:500]
+    table = {"time": short, "v(vddq_die_table)": np.zeros(short.size), "v(vss_table)": np.zeros(short.size)}
+    with pytest.raises(lane_decks.LaneError):
+        lane_measure.source_difference(pwl, table)
