@@ -153,7 +153,8 @@ def run_lane():
         order = ["write_emph_on", "read"] + [name for name in jobs if name not in ("write_emph_on", "read")]
         running = {name: pool.submit(corner.simulate, name,
                                      lane_deck(corner, jobs[name][0], jobs[name][1],
-                                               neighbours.table_sources(*jobs[name][2]), name, options))
+                                               neighbours.table_sources(*jobs[name][2]), name, options),
+                                     whole_lane=True)
                    for name in order}
         for job in running.values():
             job.result()

@@ -1,8 +1,12 @@
 """Lane timeline and deck writers"""
 
+import fcntl
 import os
 import sys
+import tempfile
 import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -112,16 +116,67 @@ class Corner:
             "",
         ])
 
-    def simulate(self, name, body, measures_may_fail=False):
+    def simulate(self, name, body, measures_may_fail=False, whole_lane=False):
         deck = self.folder / f"{name}.sp"
         deck.write_text(body)
-        log(f"running {name}")
         usage = {}
-        output = run(deck, self.folder, measures_may_fail=measures_may_fail, usage=usage)
+        with memory_slot(name) if whole_lane else nullslot():
+            log(f"running {name}")
+            output = run(deck, self.folder, measures_may_fail=measures_may_fail, usage=usage)
         with self.lock:
             self.usage[name] = usage
         log(f"finished {name} in {usage['cpu_s']:.0f} CPU-s, peak {usage['peak_mb']:.0f} MB")
         return output
+
+
+# Memory slots
+# Every corner runs at once under signoff, and each whole-lane transient holds about
+# 3.5 GB, so the transients of all corners share slots sized from the machine's memory.
+SLOT_GB = 4.5
+RESERVE_GB = 5.0
+SLOT_POLL = 5.0
+
+
+def slot_count(meminfo="/proc/meminfo"):
+    """Whole-lane transients that fit in this machine's memory beside the block benches."""
+    with open(meminfo) as handle:
+        for line in handle:
+            if line.startswith("MemTotal:"):
+                total_gb = int(line.split()[1]) / 1e6
+                return max(1, int((total_gb - RESERVE_GB) // SLOT_GB))
+    raise LaneError(f"{meminfo} gives no MemTotal")
+
+
+@contextmanager
+def nullslot():
+    yield
+
+
+@contextmanager
+def memory_slot(name, folder=None):
+    """Hold one of the machine's lane slots while a whole-lane transient runs."""
+    folder = Path(folder or Path(tempfile.gettempdir()) / "heiss-lane-slots")
+    folder.mkdir(parents=True, exist_ok=True)
+    count = slot_count()
+    waited = False
+    while True:
+        for slot in range(count):
+            handle = open(folder / f"slot{slot}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield slot
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        if not waited:
+            log(f"{name} waits for one of {count} memory slots")
+            waited = True
+        time.sleep(SLOT_POLL)
 
 
 # Sources

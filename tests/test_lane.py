@@ -488,3 +488,25 @@ def test_source_difference_fails_on_a_table_copy_cut_short():
     table = {"time": short, "v(vddq_die_table)": np.zeros(short.size), "v(vss_table)": np.zeros(short.size)}
     with pytest.raises(lane_decks.LaneError):
         lane_measure.source_difference(pwl, table)
+
+
+def test_slot_count_leaves_room_for_the_block_benches(tmp_path):
+    meminfo = tmp_path / "meminfo"
+    meminfo.write_text("MemTotal:       24000000 kB\nMemFree:        1000 kB\n")
+    assert lane_decks.slot_count(meminfo) == 4
+    meminfo.write_text("MemTotal:        6000000 kB\n")
+    assert lane_decks.slot_count(meminfo) == 1
+    meminfo.write_text("MemFree:        1000 kB\n")
+    with pytest.raises(lane_decks.LaneError):
+        lane_decks.slot_count(meminfo)
+
+
+def test_memory_slots_are_not_shared(tmp_path):
+    count = lane_decks.slot_count()
+    held = []
+    with lane_decks.memory_slot("first", tmp_path) as first:
+        held.append(first)
+        if count > 1:
+            with lane_decks.memory_slot("second", tmp_path) as second:
+                held.append(second)
+    assert len(set(held)) == len(held)
