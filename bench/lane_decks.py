@@ -71,7 +71,7 @@ class Options:
 
     def __init__(self):
         self.max_step = environment_number("HEISS_LANE_MAX_STEP", 10e-12)
-        self.bypass = environment_number("HEISS_LANE_BYPASS", 0, int)
+        self.bypass = environment_number("HEISS_LANE_BYPASS", 1, int)
         self.reltol = environment_number("HEISS_LANE_RELTOL", 2e-3)
         self.burst_words = environment_number("HEISS_LANE_WORDS", BURST_WORDS, int)
         self.method = os.environ.get("HEISS_LANE_METHOD", "gear")

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, with concrete
 cases worked through it. Each fault below has a failing case, the fix that the plan
 took, and the test or run that covers it. A run that belongs to a part not built yet
-is named as such. The lane runs by ``make lane`` and is not in CI yet, so the rows
-that it covers stand in the pending list.
+is named as such. The first lane was then read block by block and bench by bench,
+and the revised plan was read once more. Those findings follow the plan review.
 
 Plan review
 -----------
@@ -137,11 +137,13 @@ Second review
        strobe stops before the third word completes and the deserialiser has no
        slip port.
      - medium
-     - The DRAM model sends eight postamble strobe cycles, which flushes a slip of
-       up to four samples and the deserialiser's word. The 8:16 stage and FIFO
-       need the same rule when they are built.
-     - ``read_bits`` counts every bit of the burst that reaches the deserialiser
-       output. The isolated-burst bench at the FIFO output comes with the logic.
+     - The deserialiser's word phase is preset from the strobe path's delay, so
+       every word completes within the burst's own edges and a one-cycle
+       postamble, which the DRAM model now sends. The 8:16 stage and FIFO need the
+       same rule when they are built.
+     - The ``deser8`` bench of isolated 16-bit bursts at every word phase
+       (``read_burst_errors``, ``read_burst_bits``), and ``read_bits`` over every bit
+       of the lane's burst. The bench at the FIFO output comes with the logic.
    * - S2
      - At fast the delay sweep can hold no whole passing window, and wrapping
        needs the UI in codes, which is never measured.
@@ -155,5 +157,195 @@ Second review
      - high
      - Each neighbour also draws its measured VDDQ current less its pin current
        from die VDDQ to die VSS.
-     - The lane builds all three neighbour sources from the slice's own record at
-       the same corner.
+     - The lane builds every neighbour source from the slice's own record at the
+       same corner and fails a run whose source means differ from the slice's
+       (``test_neighbour_vddq_to_vss_table_carries_the_rest_of_the_vddq_current``).
+
+First lane review
+-----------------
+
+The first lane was read part by part (write path, read path, lane bench and checks,
+simulation cost, channel ceiling) with short benches at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The lane costs 78 CPU-min and 4.2 GB a corner, so CI judges none of its rows.
+       The strobe pair's write paths take 71% of the write window's CPU.
+     - high
+     - Strobe generators in place of the strobe's serialisers, one clock buffer,
+       the gated strobe receiver, quiet off legs, merged load units, and write and
+       read as two transients at once.
+     - The ``lane`` bench of ``signoff/heiss.toml`` at three corners, which prints
+       ``lane_cpu_s`` and ``lane_peak_mb``. The README records them with CI's wall
+       time.
+   * - 15
+     - With a one-cycle postamble the last word of a 16-bit burst never completes,
+       and the lane hid it with eight postamble cycles.
+     - high
+     - Word-phase preset in the deserialiser. The DRAM model sends one postamble
+       cycle.
+     - The ``deser8`` bench of isolated 16-bit bursts at every k (``read_burst_errors``,
+       ``read_burst_bits``), and ``read_bits`` over all 136 bits.
+   * - 16
+     - At fast two passing windows overlap by about 2 ps between typical and fast,
+       so some die has no whole window.
+     - high
+     - Centring knows one UI in codes and joins a window split across the range
+       ends.
+     - A logic bench case with the gap at every phase. Comes with the logic.
+   * - 17
+     - The strobe sweep read delays modulo 1 ns, so interpolation invented a falling
+       ramp at fast.
+     - medium
+     - Delays are measured from the first pad crossing and unwrapped first.
+     - ``test_wrapped_strobe_sweep_is_unwrapped_before_interpolation``;
+       ``prbs7_read`` at fast.
+   * - 18
+     - The sampler has memory at fast, its aperture is 36 to 62 ps, kickback moves
+       Vref by 2 LSB and the ladder settles in 35 ns.
+     - high
+     - Sampler reset, aperture, kickback and settling within budget as rows of the
+       project's own.
+     - Sampler and Vref benches with rows at three corners. Comes with the read
+       path; the crossed-corner runs are recorded in the crossed-corners note.
+   * - 19
+     - The strobe receiver's duty error is 18.7 ps per edge at slow, and its
+       built-in offset is below its mismatch offset.
+     - medium
+     - The read enable gates the receiver, which drops its built-in offset.
+     - The read enable is built and the ``dqsrx`` bench prints the duty error. The
+       10 ps row with the channel's edges and mismatch comes with the read path.
+   * - 20
+     - The predriver bench loaded each tap with ``mult=9``, which scales only
+       mismatch, so the tap edges were judged on one gate.
+     - medium
+     - Devices are multiplied with ``m``. Tap edges are judged on the real driver.
+     - The ``predrv`` bench, loaded by ``heiss_drv``.
+   * - 21
+     - The stagger bank stepped by 1.59 from code 0 to code 1 against a window of
+       1.25, and its NMOS switches spread rising and falling sequences by 60 ps.
+     - high
+     - A 3-bit bank behind CMOS switches with steps of 1.2 or less.
+     - ``stagger_window`` and ``stagger_step`` rows of the ``predrv`` bench at three
+       corners; the crossed-corner runs in the predriver's note, whose misses are
+       listed.
+   * - 22
+     - Leg gate edges of 12 to 21 ps against a 40 to 46 ps spacing make a staircase
+       whose peak slope is 1.5 to 1.7 times its mean.
+     - high
+     - Leg gate edges about as long as the tap spacing, peak slope within 1.2 of
+       the mean.
+     - ``pin_current_slope_rise`` and ``pin_current_slope_fall`` rows of the ``drv``
+       bench, which miss at slow and fast and stand in the pending list;
+       ``peak_slope_ratio`` printed by the lane; ``vddq_noise`` and ``vss_noise``.
+   * - 23
+     - A 50 ohm shunt across each lead hid about 10 mV, and B-source neighbour tables
+       rang under trapezoidal integration.
+     - high
+     - Leads with a DC resistance and a skin branch only. Neighbours as PWL sources
+       with vertices where the current bends, checked against grid tables.
+     - The lane's source check (``neighbour_source_diff_mv``); the rail rows.
+   * - 24
+     - The idle replay repeated the turnaround word, the receiver current was
+       missing on reads, and the de-emphasis-off run replayed the other mode.
+     - medium
+     - Idle replay from a settled word, receiver current on reads, one slice record
+       per mode, DRAM strobe sources at 0 V on writes.
+     - ``test_idle_replay_repeats_the_settled_word_not_the_turnaround`` and the
+       lane's per-source mean check.
+   * - 25
+     - A de-emphasis weight of 1/6 costs 1.2 mV where 0.12 gains 8.9 mV.
+     - high
+     - De-emphasis weight 0.11 to 0.13.
+     - ``write_eye_height`` at slow with de-emphasis on and off; ``make ceiling``.
+   * - 26
+     - The lane charged the DQ path and the whole strobe pair to one DQ bit.
+     - medium
+     - The row takes the byte's energy per bit, and one pin's figure is printed
+       beside it.
+     - ``write_energy`` at typical; ``test_write_energy_is_the_bytes_and_one_pins``.
+   * - 27
+     - Six one-line mutants of the lane script passed every test.
+     - medium
+     - Known-answer tests for each, in both orders where a worst is picked.
+     - ``tests/test_lane.py``, which each mutant fails.
+   * - 28
+     - The delay line's fault failed its row through a lost-measure sentinel, not
+       through the measured step.
+     - medium
+     - Fixed stop times, every measure checked, the real smallest step printed.
+     - The ``dly_coarse_bit_order`` fault, whose figure is the negative step.
+   * - 29
+     - The write eye width was taken at zero height, where an ideal driver's
+       110 mV opening is only 0.30 UI wide.
+     - low
+     - The row keeps the width at the threshold, and the width at 110 mV is printed.
+     - ``write_eye_width_at_110mv_ui`` printed by the lane.
+   * - 30
+     - The ceiling was called the best any driver can give, but PRBS7 misses the
+       channel's long tail.
+     - low
+     - The ceiling is stated for PRBS7 and any data, sharp and with a ramp.
+     - ``make ceiling`` and the channel ceiling note.
+   * - 31
+     - Neighbours shifted by 16 bits reach a 10-pin swing, other alignments 15.
+     - medium
+     - The rows keep the plan's shifts, and the model reports the worst alignment.
+     - The model's worst-alignment figure. Comes with the model.
+
+Revised plan review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Dividers released in the preamble leave bits 134 and 135 in a word whose
+       ``rclk`` never comes at fast.
+     - high
+     - Word-phase preset ``wp0..wp2`` set from k.
+     - The ``deser8`` bench at every k from 0 to 4; ``read_bits`` at fast.
+   * - 33
+     - Six equal taps give tap 5 16 to 17% of the drive, too much for a de-emphasis
+       weight of 0.11 to 0.13.
+     - high
+     - Tap 5's fixed leg shrinks to about 5% of the fixed drive.
+     - ``tap5_share_slow_pu`` and ``tap5_share_slow_pd`` rows of the ``drv`` bench;
+       ``write_eye_height`` at slow.
+   * - 34
+     - Leg gate edges from fixed buffers scale by 2.3 from fast to slow while the
+       spacing does not.
+     - high
+     - The leg gate edge is set by a kit resistor into the gate.
+     - The ``pin_current_slope`` rows at fast (pending, see finding 22); the rail
+       rows.
+   * - 35
+     - The first cost cap cannot hold with two whole transients at once.
+     - high
+     - The cap is 30 CPU-min a corner, no process over 5 GB, three corners within
+       15 GB, transients one after the other where memory requires.
+     - ``lane_cpu_s`` and ``lane_peak_mb`` of each corner, recorded with CI's wall
+       time.
+   * - 36
+     - The stagger code from the pull-up code can miss the window at sf and fs.
+     - medium
+     - The crossed-corner runs print the sequence at the looked-up code there, and
+       a miss is listed.
+     - The predriver's crossed-corner note. The looked-up code misses the window at
+       six crossed corners, which stand in the pending list. The stagger table
+       itself comes with the logic.
+

@@ -96,7 +96,7 @@ def test_short_timeline_comes_only_from_the_environment(monkeypatch):
     monkeypatch.delenv("HEISS_LANE_BYPASS", raising=False)
     monkeypatch.delenv("HEISS_LANE_RELTOL", raising=False)
     options = lane_decks.Options()
-    assert (options.burst_words, options.max_step, options.bypass, options.reltol) == (17, 10e-12, 0, 2e-3)
+    assert (options.burst_words, options.max_step, options.bypass, options.reltol) == (17, 10e-12, 1, 2e-3)
     monkeypatch.setenv("HEISS_LANE_WORDS", "5")
     monkeypatch.setenv("HEISS_LANE_BYPASS", "1")
     monkeypatch.setenv("HEISS_LANE_MAX_STEP", "25e-12")

@@ -9,42 +9,51 @@ about 225 ps while each leg's own edge stays sharp. That spreads the byte's curr
 step and keeps the on-die rails quiet.
 
 This release holds every block of the data path in hand-written SPICE on the kit's
-devices, the channel and DRAM model, and the lane script that carries a PRBS7 write
-and read at 2 Gb/s through pads, package, channel and DRAM model. The lane runs by
-`make lane`. It needs over an hour of CPU a corner, far beyond CI's 30-minute aim, so
-CI does not run it yet and its rows stand in `signoff/pending`. The ZQ block, the logic, the link
-model and the layout are not built yet.
+devices, the channel and DRAM model, and the lane that carries a PRBS7 write and read
+at 2 Gb/s through pads, package, channel and DRAM model at the typical, slow and fast
+corners in CI. The ZQ block, the logic, the link model and the layout are not built
+yet.
 
 ## Block diagram
 
 ```
- bench clocks ph250/ph500/ph1g --> clkbuf --+
+ bench clocks ph250/ph500/ph1g --> clkbuf --+-------------------+
  d0..d7 (250 MHz words) -----------> ser8 --q,qd--> predrv --6+6 taps--> drv --> pad --+--> channel --> DRAM model
-                                              stg1 stg0, emph     puc/pdc codes        |   (package,     50 ohm // 1 pF,
+                                       stg2..stg0, emph     puc/pdc codes              |   (package,     50 ohm // 1 pF,
                                                                                        |    60 mm trace,  read source
                                   vref --------------------------> sampler x2 <--------+    package)      50 ohm, 80 ps
                                                                        ^
- q0..q7, rclk <-- deser8 <-- sampler outputs           rck, rckb <-- clkbuf <-- dly <-- dqsrx <-- DQS pads <-- channel x2
+ q0..q7, rclk <-- deser8 (wp) <-- sampler outputs      rck, rckb <-- clkbuf <-- dly <-- dqsrx (rd_en) <-- DQS pads <-- channel x2
+                                                                                           ^
+ wr_en --> dqsgen x2 (ck1g, ck1gb from the one clkbuf) --> predrv x2 --> drv x2 --> DQS pads
 ```
 
 VDDQ, VDD and VSS each return to the bench through 0.5 nH. The strobe pair is sent
-by two copies of the DQ write path. Seven neighbouring bits are bench sources that
+by two strobe generators, each the serialiser's last stage between fixed levels,
+through two copies of the DQ predriver and driver. One clock buffer serves the DQ
+serialiser and both strobe generators. Seven neighbouring bits are bench sources that
 replay the slice's measured currents with PRBS7 shifted by 16, 32, .. 112 bits.
 
 | Block | File | Function |
 |---|---|---|
 | `heiss_clkbuf` | `ip/heiss_clkbuf.sp` | complementary clocks from the bench phases, and the read clocks from the delay line |
 | `heiss_ser8` | `ip/heiss_ser8.sp` | 8:1 latch-mux tree, `q` and `qd` one UI later |
-| `heiss_predrv` | `ip/heiss_predrv.sp` | six pull-up and six pull-down taps staggered by switched load banks, de-emphasis on tap 5 |
-| `heiss_drv` | `ip/heiss_drv.sp` | six fixed and 48 geometric trim legs per side, each with its own final gate |
+| `heiss_dqsgen` | `ip/heiss_dqsgen.sp` | strobe bits, 1010 at 2 Gb/s while `en` is high, with the serialiser's latency and edge |
+| `heiss_predrv` | `ip/heiss_predrv.sp` | six pull-up and six pull-down taps staggered by a decoded 3-bit bank of switched MIM plates, de-emphasis on tap 5 |
+| `heiss_drv` | `ip/heiss_drv.sp` | six fixed and 48 geometric trim legs per side behind per-tap buffers, each leg gate fed through a kit poly resistor, tap 5's fixed leg small for the de-emphasis weight |
 | `heiss_pad` | `ip/heiss_pad.sp` | 250 fF pad metal and ESD diodes |
 | `heiss_decap` | `ip/heiss_decap.sp` | damped MIM on VDDQ, MOS decoupling on VDD |
 | `heiss_vref` | `ip/heiss_vref.sp` | 64-step ladder from 0.05 to 0.45 VDDQ with a switch tree and MIM filter |
 | `heiss_sampler` | `ip/heiss_sampler.sp` | PMOS-input StrongARM and SR latch |
-| `heiss_dqsrx` | `ip/heiss_dqsrx.sp` | PMOS-input strobe receiver with a built-in offset |
+| `heiss_dqsrx` | `ip/heiss_dqsrx.sp` | PMOS-input strobe receiver with a matched pair, whose outputs the read enable holds low |
 | `heiss_dly` | `ip/heiss_dly.sp` | 64-code switched-capacitor strobe delay line |
-| `heiss_deser8` | `ip/heiss_deser8.sp` | 1:8 latch deserialiser on the delayed strobe |
+| `heiss_deser8` | `ip/heiss_deser8.sp` | 1:8 latch deserialiser on the delayed strobe, with the word phase preset while `rst` is high |
 | `heiss_dq`, `heiss_dqs` | `ip/heiss_dq.sp`, `ip/heiss_dqs.sp` | the pin and strobe-pair levels, included by the lane deck |
+
+The deserialiser's word phase `wp2 wp1 wp0` is k in binary, where strobe edge n
+(counted from the first toggling preamble edge) samples data bit n - 4 + k, so k is
+the strobe path's delay in whole UIs. The first `rclk` word after the reset release
+holds preamble samples.
 
 ## Results
 
@@ -84,47 +93,71 @@ ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending` with its reason.
 
-On a fresh machine, this runs the lane at the typical corner and prints its figures
-(over an hour of CPU):
-
-    make setup lane
-
-and this installs the Python packages and runs the tests, which is the test command
-that CI calls:
+This installs the Python packages and runs the tests, which is the test command that
+CI calls:
 
     make setup test
 
 `make test` runs the unit tests (`pytest`) and then `signoff run signoff/heiss.toml`
-whole, at the typical, slow and fast corners. `make lane` runs the transistor lane
-through `bench/lane.toml`, a configuration that only `make lane` uses, and leaves its
-run folder in `build/signoff/heiss-lane.sim.lane/`. `make ceiling` measures the
+whole, at the typical, slow and fast corners, the lane included. While you design,
+`make lane` runs the lane at the typical corner alone and leaves its run folder in
+`build/signoff/heiss.sim.lane/spec/lane/typical/`, and `make ceiling` measures the
 channel's own limit with an ideal 50 ohm driver.
+
+The lane reads four settings from the environment, each with the default that CI
+uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (2e-3), `HEISS_LANE_BYPASS`
+(1) and `HEISS_LANE_METHOD` (gear). `HEISS_LANE_WORDS` shortens the compared bursts
+for a quick look, and a run with it proves nothing.
 
 ## How the lane works
 
 The `lane` bench (`bench/lane.py`) runs once per corner. It first sweeps blocks in
 short ngspice decks at that corner: the driver impedance at every trim code (the code
-nearest 50 ohm is kept), the Vref ladder, the predriver's tap sequence at each
-stagger code (the code nearest 225 ps is kept), and the strobe path's delay from the
-pads to the sampler clock. A record of the read termination gives the read eye at the
-pad, from which the Vref code and the delay code that centres the samplers are
-picked. A record of the DQ write path alone gives the currents that the neighbours
-replay. The lane itself is one transient with the write burst, the turnaround
-(`wr_en` falls, `odt_en` rises 4 ns before the DRAM's preamble), and the read burst.
+nearest 50 ohm is kept), the Vref ladder, the predriver's tap sequence at each of the
+eight stagger codes (the code whose worst sequence lies nearest 225 ps is kept), and
+the strobe path's delay from the pads' first crossing to the sampler clock, unwrapped
+before any interpolation. A record of the read termination with the samplers and the
+deserialiser gives the read eye at the pad, from which the Vref code and the delay
+code that centres the samplers are picked, and the word phase follows from the strobe
+path's delay at that code. A record of the DQ write path alone, in the run's own
+de-emphasis mode, gives the currents that the neighbours replay. Until the logic is
+built the lane picks these codes itself, and prints them.
 
-Each neighbour draws its pin current from die VDDQ to bench ground, the rest of its
-VDDQ current from die VDDQ to die VSS, and its core current from die VDD to die VSS.
-The lane stops with an error when the mean current through the package leads differs
-from the sum of all pin currents by more than 2%.
+The lane then runs two transients, each with every block of the data path in
+transistors. The write transient carries two start-up words and the 136-bit PRBS7
+burst. The read transient starts two words before the end of the write, so the
+turnaround (`wr_en` falls, `odt_en` rises at least 4 ns before the DRAM's preamble,
+`rd_en` opens the strobe receiver in the static preamble) lies inside it, and then
+takes the DRAM's 136-bit burst with a one-cycle postamble. At the slow corner a
+second write runs with de-emphasis off. The transients of every corner share memory
+slots sized from the machine's memory, so they run at once where memory allows and
+one after the other where it does not.
 
-The write eye is measured at the DRAM-model pin over the compared bits, with the
-height taken at the best phase and the width as the open span at zero height. The
-bits are decided at the eye centre against the midpoint of the one and zero levels.
-Read bits are the deserialiser words taken on `rclk`, aligned to the DRAM's PRBS7 by
-a bit-slip search. Rail noise is the peak-to-peak of on-die VDDQ and VSS against
-bench ground over one PRBS7 period of the write. Write energy counts every write path
-(DQ and both strobe copies, with their clock buffers) from VDD and VDDQ over the
-same period, per DQ bit.
+The package leads are 0.5 nH each, with a 0.1 ohm DC resistance and a skin branch
+(0.05 nH in parallel with 0.5 ohm). Seven neighbours replay the slice with PRBS7
+shifted by 16, 32, .. 112 bits, summed into one source each: the pin current from die
+VDDQ to bench ground, the rest of the VDDQ current from die VDDQ to die VSS, the
+termination current on reads from bench ground into die VSS, and the core current
+(serialiser, predriver and, on reads, receiver) from die VDD to die VSS. The idle
+replay starts from a word after ODT has settled. The sources are grid tables under
+gear integration, which set no breakpoints and do not ring. A short deck replays the
+same tables as PWL sources under the trapezoidal rule on the bare supply network,
+and the lane prints the largest difference (`neighbour_source_diff_mv`). The lane
+stops with an error when the mean current through the package leads differs from the
+sum of all pin currents by more than 2%, or when a neighbour source's mean differs
+from the slice's own.
+
+The write eye is measured at the DRAM-model pin over every bit of the write burst,
+with the height taken at the best phase and the width as the open span at the
+decision threshold. The width at 110 mV is printed beside it. Read bits are the
+deserialiser words taken 100 ps before `rclk` rises, aligned to the DRAM's PRBS7 by a
+slip search, and a bit that never arrives counts as an error. Rail noise is the
+peak-to-peak of on-die VDDQ and VSS against bench ground, the worse of the write's
+PRBS7 period and the read burst. Write energy is the byte's: eight DQ write paths,
+the strobe pair and the clock buffer from VDD and VDDQ over one PRBS7 period, per bit
+of the byte's 16 Gb/s (`write_energy_pj`). One DQ path with the whole pair and clock
+buffer charged to it is printed beside it (`write_energy_pin_pj`). Each transient's
+CPU time and peak memory are printed too.
 
 Note that ngspice devices are silent in a transient, so a short run proves no low
 error rate: the lane gives the count of bits compared.

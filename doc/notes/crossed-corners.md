@@ -95,3 +95,22 @@ The network depends on the passives corner and barely on the devices. With low p
 - Clock buffer: the `ck1g` high time at ss_passives_low (488.3 ps) misses the buffer's own 8 ps aim, with no bit error in the serialiser.
 
 The serialiser, the delay line and the supply network meet their budgets at all four crossed corners.
+
+## Every block at the crossed corners
+
+The blocks that were reworked for the lane were run at the crossed corners by their own benches, and their notes hold the tables: "Predriver at the crossed corners" (also sf and fs, with the stagger code that the pull-up code would select), "Driver at the crossed corners", "Strobe receiver: read enable and matched pair", "Strobe generator: the fixed zero must look like the serialiser's data driver", "deser8 word phase" and "Clock buffer: 1 GHz phase on the shared load". No locked corner was changed. What failed, and where it stands:
+
+| Block | Crossed corner | Miss | Where it stands |
+|---|---|---|---|
+| `heiss_sampler` | slow_cold | reads -2 mV high, fails the common-mode checks at 0.02 and 0.28 V | listed (`crossed_sampler`), with the read path |
+| `heiss_sampler` | ff_passives_high | a decision after an opposite one is wrong | listed (`crossed_sampler`) |
+| `heiss_sampler` | all four | aperture 36 to 77 ps against 30 ps, kickback 3.2 to 4.9 mV against 1 LSB | listed (`crossed_sampler`) |
+| `heiss_vref` | all four | settling and ripple miss, as at the sign-off corners | listed (`crossed_vref`) |
+| `heiss_dqsrx` | slow_cold, fast_hot_low | duty error -24.0 and 16.5 ps against 10 ps | listed (`crossed_dqsrx`) |
+| `heiss_predrv` | slow_cold, fast_hot_low, ff_passives_high, ss_passives_low, sf_cold, fs_hot | the stagger code looked up from the pull-up code misses 200 to 250 ps, although some code lies in the window at every corner | listed (`crossed_stagger_lookup`) |
+| `heiss_predrv` | ff_passives_high, fast_hot_low, sf_cold, slow_cold | a step between consecutive codes of 1.20 to 1.22 | listed (`crossed_stagger_step`) |
+| `heiss_drv` | slow_cold, ff_passives_high, ss_passives_low | pin-current peak slope 1.21 to 1.26 times its mean | listed with the same miss at slow and fast (`pin_current_slope_rise`, `pin_current_slope_fall`) |
+| `heiss_drv` | slow_cold, fast_hot_low | tap 5 carries 8.4 to 10.5% at the codes that these corners train to | listed (`crossed_tap5_share`) |
+| `heiss_clkbuf` | ss_passives_low | `ck1g` high time 488.3 ps against its own 8 ps aim (old 1 GHz stage); the serialiser still sends every bit | listed (`crossed_clkbuf`) |
+
+The serialiser, the delay line, the strobe generator, the deserialiser and the supply network passed at every crossed corner that they were run at.
