@@ -1,25 +1,40 @@
 # Lane run time against CI
 
-After the fixes in the lane simulation cost note, the whole lane still runs far
-longer than CI can take. In the run of `bash .ci/run` on commit 64ad92e (the last
-one that held the lane), every corner's sweeps and records finished within 17
-minutes of wall time, but the lane transient at the slow corner with de-emphasis off,
-which stops after the write burst at 82 ns, had not finished after 38 CPU-min. The
-whole 168 ns lane is therefore well over an hour of CPU a corner. Each lane process
-also held 4.2 GB of memory from its start, and four of them at once (three corners
-and the slow corner's second write) filled 17 GB of the machine's 24 GB. An earlier
-run, before the lane kept only its measured vectors, was stopped by the kernel for
-lack of memory.
+## First lane
 
-The lane now runs by `make lane` and through `bench/lane.toml`, and
-`signoff/heiss.toml` does not list it, so its rows stand in `signoff/pending`. The
-next levers, in order of gain:
+The first lane ran as one 168 ns transient with the write burst, the turnaround and
+the read burst. At the typical corner it took 78 CPU-min and held 4.2 GB from its
+start (run of `bash .ci/run` on commit 64ad92e), and 95 CPU-min in a later rerun of
+the same commit. Its slow corner had not finished after 38 CPU-min of the write alone,
+so the lane left CI and ran only by `make lane`.
 
-- The three driver instances hold a third of the lane's devices. A final gate built
-  as a NOR of the inverted tap and the inverted code bit needs four devices instead
-  of six, which removes about 190 devices from each driver.
-- The neighbours' B-source tables are the likely cause of the 4.2 GB start. A
-  coarser table where the neighbour current is smooth would cut it.
-- The lane's write and read bursts can be run as two transients at once. That
-  halves the wall time, but it loses the turnaround inside one transient, which
-  the lane must keep.
+## Revised lane
+
+The revised lane runs in `signoff/heiss.toml` at every corner. It has about 3,900 MOS
+devices against 5,800, because the strobe pair's serialisers and two clock buffers
+gave way to two strobe generators (86 MOS against 752), the predrivers share their
+tap gates and the drivers lost a device a leg. The write and the read are two
+transients that run at once, and the transients of all corners share memory slots
+(four on a 24 GB machine), so a corner waits for a slot where memory is short.
+
+Measured at the typical corner, on a scratch run of `bench/lane.py` with the
+commit's netlists and CI's settings (10 ps maximum step, reltol 2e-3, gear, bypass
+on):
+
+| Part | CPU | Peak memory |
+|---|---|---|
+| Block sweeps and records, two at a time | about 19 CPU-min | 1.5 GB |
+| Write transient, 85 ns | 31.7 CPU-min | 3.44 GB |
+| Read transient, 100 ns | 30.5 CPU-min | 3.45 GB |
+| Whole lane (`lane_cpu_s`) | 80 CPU-min | 3.45 GB |
+
+Each process stays under the 5 GB cap, and four slots hold 14 GB. The 30 CPU-min cap
+a corner is not met. The write transient took 11,348 time points, about 7.5 ps
+apart, so the step sits near its 10 ps maximum, and each point cost about 43 us for
+each MOS device, which is what the first lane cost without bypass. Bypass therefore
+gave far less here than the 0.61 that it gave on the first lane.
+
+The lever that is left is the maximum step: 25 ps took the first lane's CPU to 0.45,
+with its rail figures about 6 mV low against a 10 ps run, so it needs a reference
+run of its own before it is used. The sweeps are the next lever (the stagger sweep
+alone took 270 CPU-s).
