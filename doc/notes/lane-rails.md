@@ -19,10 +19,10 @@ it in the review's supply-network bench.
 ## Cause
 
 VDDQ and VSS move together, so most of the swing is the whole die moving against
-bench ground. The die's rails are tied together by about 2.9 nF of decoupling, and
+bench ground. The die's rails are tied together by about 1.9 nF of decoupling, and
 the die reaches bench ground only through the three 0.5 nH leads in parallel
-(0.17 nH) and through the pads and channels (about 1 pF). That loop resonates near
-12 GHz and its only damping is the leads' skin branch. Every current that leaves or
+(0.17 nH) and through the pads and channels (about 1 pF by estimate). That loop resonates near
+12 GHz by the same estimate, and its only damping is the leads' skin branch. Every current that leaves or
 enters the die through a pin excites it: on writes the neighbours' pin currents, and
 on reads the DRAM's 80 ps edges arriving through eight terminated pins into die VSS.
 
