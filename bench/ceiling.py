@@ -72,13 +72,7 @@ def worst_case_eye(response):
     closure = np.abs(response).sum(axis=0)
     opening = response - (closure - np.abs(response))
     flat = opening.ravel()
-    best = int(np.argmax(flat))
-    low = best
-    while low > 0 and flat[low - 1] > 0:
-        low -= 1
-    high = best
-    while high < flat.size - 1 and flat[high + 1] > 0:
-        high += 1
+    best, low, high = measure.open_span(flat)
     width = (high - low + 1) / PHASES if flat[best] > 0 else 0.0
     return float(flat[best]), width
 

@@ -174,36 +174,34 @@ def continued(pairs, per_line=6):
     return "\n+ ".join(rows)
 
 
-def pwl_sources(grid, tables, start=0.0, stop=None, prefix="Ineighbour", rename=None):
-    """PWL current sources with vertices only where each table bends, from `start`, shifted to 0."""
+def windowed(grid, tables, start, stop, rename):
+    """Each source's nodes, times from `start` and values up to `stop`, leaving out empty tables."""
     rename = rename or {}
     stop = grid[-1] if stop is None else stop
     window = (grid >= start) & (grid <= stop)
-    text = "\n* seven neighbours replaying the slice\n"
     for name, nodes in SOURCES.items():
         values = tables[name][window]
-        times = grid[window] - start
-        if not np.any(values):
-            continue
+        if np.any(values):
+            yield name, rename.get(nodes, nodes), grid[window] - start, values
+
+
+def pwl_sources(grid, tables, start=0.0, stop=None, prefix="Ineighbour", rename=None):
+    """PWL current sources with vertices only where each table bends, from `start`, shifted to 0."""
+    text = "\n* seven neighbours replaying the slice\n"
+    for name, nodes, times, values in windowed(grid, tables, start, stop, rename):
         vertices = simplify(times, values, tolerance_of(values))
         pairs = [f"{times[k]:.4e} {values[k]:.5e}" for k in vertices]
-        text += f"{prefix}_{name} {rename.get(nodes, nodes)} PWL(\n+ {continued(pairs)})\n"
+        text += f"{prefix}_{name} {nodes} PWL(\n+ {continued(pairs)})\n"
     return text
 
 
 def table_sources(grid, tables, start=0.0, stop=None, prefix="Bneighbour", rename=None):
     """The same tables as B-source pwl(time) tables on the whole grid."""
-    rename = rename or {}
-    stop = grid[-1] if stop is None else stop
-    window = (grid >= start) & (grid <= stop)
     text = "\n* seven neighbours as grid tables\n"
-    for name, nodes in SOURCES.items():
-        values = tables[name][window]
-        if not np.any(values):
-            continue
-        pairs = [f"{time:.4e}, {value:.5e}," for time, value in zip(grid[window] - start, values)]
+    for name, nodes, times, values in windowed(grid, tables, start, stop, rename):
+        pairs = [f"{time:.4e}, {value:.5e}," for time, value in zip(times, values)]
         pairs[-1] = pairs[-1].rstrip(",")
-        text += f"{prefix}_{name} {rename.get(nodes, nodes)} I = pwl(time,\n+ {continued(pairs)})\n"
+        text += f"{prefix}_{name} {nodes} I = pwl(time,\n+ {continued(pairs)})\n"
     return text
 
 

@@ -65,17 +65,25 @@ def eye_height_width(eye, pattern):
     The span stops at the fold's ends, so fold the eye centred (see `centred_eye`).
     """
     opening = eye_opening(eye, pattern)
-    best = int(np.argmax(opening))
+    best, low, high = open_span(opening)
     height = float(opening[best])
     if height <= 0:
         return height, 0.0, best
-    low = best
+    return height, (high - low + 1) / opening.size, best
+
+
+def open_span(opening):
+    """Index of the largest opening, and the first and last index of the open run around it."""
+    opening = np.asarray(opening)
+    best = int(np.argmax(opening))
+    low = high = best
+    if opening[best] <= 0:
+        return best, low, high
     while low > 0 and opening[low - 1] > 0:
         low -= 1
-    high = best
     while high < opening.size - 1 and opening[high + 1] > 0:
         high += 1
-    return height, (high - low + 1) / opening.size, best
+    return best, low, high
 
 
 def width_at(opening, level):

@@ -294,3 +294,9 @@ def test_peak_slope_ratio_of_a_ramp_and_of_a_staircase():
     stairs = sum(np.clip((phase - 0.5e-9 - k * 45e-12) / 10e-12, 0, 1) - np.clip((phase - 1.5e-9 - k * 45e-12) / 10e-12, 0, 1)
                  for k in range(6)) / 6
     assert measure.peak_slope_ratio(time, stairs, 1e-9, 19e-9) > 2
+
+
+def test_open_span_takes_the_run_around_the_largest_opening():
+    assert measure.open_span([-1, 2, 3, -1, 5, 4, -2]) == (4, 4, 5)
+    assert measure.open_span([5, 4, -2, 1, 2, 3]) == (0, 0, 1)
+    assert measure.open_span([-3, -1, -2]) == (1, 1, 1)
