@@ -36,6 +36,22 @@ VSS by 280 mV peak-to-peak in a 10 ns window, and as grid tables under gear by
 sets a breakpoint at every vertex, so its figure is the accurate one for those
 tables, and the grid tables that the lane uses to stay fast read higher.
 
+A scratch run on the same 10 ns window of the typical write tables (the lane's
+source-check deck with its PWL sources rewritten, trapezoidal rule, one run each)
+shows how much of the swing sits above a few gigahertz. Over the last 9 ns the die
+VSS swings by:
+
+| Neighbour sources | Die VSS peak-to-peak | Die VDDQ peak-to-peak |
+|---|---|---|
+| the tables on a 20 ps PWL grid | 83.8 mV | 79.8 mV |
+| the same through two 10 GHz poles | 43.4 mV | 38.6 mV |
+| the same through two 5 GHz poles | 41.7 mV | 37.2 mV |
+| the same through two 3 GHz poles | 38.1 mV | 34.0 mV |
+
+So about half of the bare network's swing comes from content above 10 GHz in the
+replayed currents, which is the slice's own die ring and the grid's aliasing rather
+than the driver's staggered edges.
+
 ## Where it stands
 
 `vddq_noise` and `vss_noise` stand in the pending list with these figures. Nothing
