@@ -69,15 +69,18 @@ def run(deck, folder, log_name=None, measures_may_fail=False, usage=None):
     env = dict(os.environ, OMP_NUM_THREADS="1")
 
     # wait on this child alone, so its own rusage is read even when others run beside it
-    with open(log, "w") as output_file:
+    # Keep stderr in a file of its own: ngspice buffers stdout, so its unbuffered notes
+    # would otherwise land in the middle of a printed figure.
+    errors = log.with_suffix(".err")
+    with open(log, "w") as output_file, open(errors, "w") as error_file:
         process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=folder, env=env,
-                                   stdout=output_file, stderr=subprocess.STDOUT)
+                                   stdout=output_file, stderr=error_file)
         _, status, resources = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     if usage is not None:
         usage["cpu_s"] = resources.ru_utime + resources.ru_stime
         usage["peak_mb"] = resources.ru_maxrss / 1024
-    output = log.read_text(errors="replace")
+    output = log.read_text(errors="replace") + errors.read_text(errors="replace")
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited {process.returncode} on {deck.name}, see {log}")
     for line in output.splitlines():
