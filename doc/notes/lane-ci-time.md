@@ -38,3 +38,18 @@ The lever that is left is the maximum step: 25 ps took the first lane's CPU to 0
 with its rail figures about 6 mV low against a 10 ps run, so it needs a reference
 run of its own before it is used. The sweeps are the next lever (the stagger sweep
 alone took 270 CPU-s).
+
+## Bypass without its reference run
+
+The lane runs with BSIM4 bypass, because without it the slowest corner's transients
+would not finish within CI's 120 minutes. The plan allows bypass only where a
+reference run at typical (10 ps maximum step, reltol 1e-3) holds the rail and eye
+figures within 2 mV, and that comparison has not been made:
+
+- The reference write transient at reltol 1e-3 under gear integration stopped at
+  1 ps with a time step too small (node `d0`), on the cold start from the rails.
+- A run without bypass at reltol 2e-3 reached 18 CPU-min of its transients and was
+  then stopped, to leave the machine's memory slots to the CI run.
+
+The item stands in the pending list until a reference run that starts, and a run
+without bypass, are compared.
