@@ -58,33 +58,49 @@ holds preamble samples.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet). The CI run is
-`bash .ci/run` on a clean clone of commit 917893c on 2026-12-20, which took about
-5.5 minutes of wall time on 8 cores.
+`bash .ci/run` on a clean clone of commit d89ea5a on 2026-12-20, with an empty HOME,
+started at 12:23. Its fast corner's write transient was still running after 54 CPU-min
+(at 13:58, 95 minutes into the run) when this table was written, so the fast write
+figures below are not filled in, and the run's verdict and wall time were not seen
+here. Lane figures name the corner's run of the `lane` bench in it, block figures the
+named bench in it.
 
 | Row | Limit | Corner | Figure | Run |
 |---|---|---|---|---|
-| Channel insertion loss at 1 GHz | 4.9 to 5.1 dB | typical | 5.00 dB (bench model) | CI run, `channel` |
-| Strobe delay range | at least 500 ps | fast | 612 ps | CI run, `delay` |
-| Largest strobe delay step | at most 32 ps | slow | 25.3 ps | CI run, `delay` |
-| Smallest strobe delay step | at least 1 ps | typical, slow, fast | 11.6, 21.2, 7.5 ps | CI run, `delay` |
-| PRBS7 write, errors of bits compared | 0 | typical, fast | 0 of 136, 0 of 137 | lane of commit 64ad92e |
-| PRBS7 read, errors of bits compared | 0 | typical, fast | 0 of 136, 0 of 136 | lane of commit 64ad92e |
-| Write eye at the DRAM-model pin | at least 110 mV, 0.6 UI | slow | 108.1 mV, 0.84 UI (de-emphasis off) | lane of commit 64ad92e |
-| On-die VDDQ / VSS peak-to-peak | at most 50 mV | typical | 49.5 / 51.5 mV | lane of commit 64ad92e |
-| On-die VDDQ / VSS peak-to-peak | at most 50 mV | fast | 52.7 / 55.8 mV | lane of commit 64ad92e |
-| Write energy per DQ bit | at most 10 pJ | typical | 10.24 pJ | lane of commit 64ad92e |
+| Channel insertion loss at 1 GHz | 4.9 to 5.1 dB | typical | 5.00 dB (bench model) | `channel` |
+| Strobe delay range | at least 500 ps | fast | 612 ps | `delay` |
+| Largest strobe delay step | at most 32 ps | slow | 25.3 ps | `delay` |
+| Smallest strobe delay step | at least 1 ps | typical, slow, fast | 11.6, 21.2, 7.5 ps | `delay` |
+| PRBS7 write, errors of bits compared | 0 | typical, slow, fast | 0 of 136, 0 of 136, not seen | `lane` |
+| PRBS7 read, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
+| Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 124.3 mV, 0.89 UI (0.26 UI wide at 110 mV) | `lane` |
+| Write eye, de-emphasis off (printed only) | | slow | 111.0 mV, 0.85 UI | `lane` |
+| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 109.2 / 108.1, 102.5 / 103.4 mV, fast not seen | `lane` |
+| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 266.1 / 267.1, 407.8 / 409.1, 236.0 / 237.1 mV | `lane` |
+| Write energy per bit of the byte | at most 10 pJ | typical | 4.55 pJ (one pin with the whole pair: 14.4 pJ) | `lane` |
+| Some stagger code within 200 to 250 ps | at least 1 code | typical, slow, fast | 2, 1, 1 codes | `predrv` |
+| Pin-current peak slope over its mean | at most 1.2 | typical, slow, fast | rising 1.19, 1.24, 1.27 | `drv` |
+| Isolated 16-bit bursts at every word phase | 0 errors, 80 bits | typical, slow, fast | 0 of 80 at each | `deser8` |
 | Impedance, training, model, logic, flow | see `signoff/pending` | all | not built yet | |
 
-The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver with 20 ps
-edges and ideal rails at the slow corner's VDDQ of 0.475 V, 160 bits), is a write eye
-of 128.2 mV by 0.87 UI, or 115.8 mV by 0.93 UI with one-sixth de-emphasis.
+The rail rows miss by far (see the note on the lane's rails), and they and every
+other figure not met stand in `signoff/pending` with their reasons. The lane's codes
+at typical, slow and fast were trim 22/21, 41/40 and 6/6, stagger 3, 0 and 5, and delay code 5,
+29 and 37.
 
-The lane rows come from the `lane` bench of `bash .ci/run` on commit 64ad92e, the last
-configuration that held it, and are not judged by CI now (see the lane notes in
-`doc/notes/`). `doc/eyes_typical.png` shows that run's typical eyes.
+The lane took 80 and 109 CPU-min at typical and slow (three transients), and its fast
+read transient alone 41.6 CPU-min, with 3.45 GB in its largest ngspice process, against the plan's 30 CPU-min a
+corner and 5 GB a process. The note on the lane's run time has the split and the
+lever that is left.
+
+The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver at the slow
+corner's VDDQ of 0.475 V), is 128.2 mV on PRBS7 and 121.1 mV for any data with sharp
+edges, and 116.7 and 107.8 mV with a 225 ps ramp, or 127.2 and 122.0 mV with the ramp
+and a de-emphasis weight of 0.12 (see the note on the channel ceiling).
 
 Block benches in `bench/` print each block's own figures. Their results at the three
-corners are in the design notes under `doc/notes/`, each naming the deck that gave it.
+corners and at the crossed corners are in the design notes under `doc/notes/`, each
+naming the deck that gave it.
 
 ## Running it
 
