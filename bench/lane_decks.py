@@ -132,8 +132,8 @@ class Corner:
 # Memory slots
 # Every corner runs at once under signoff, and each whole-lane transient holds about
 # 3.5 GB, so the transients of all corners share slots sized from the machine's memory.
-SLOT_GB = 4.5
-RESERVE_GB = 5.0
+SLOT_GB = 4.0
+RESERVE_GB = 4.0
 SLOT_POLL = 5.0
 
 

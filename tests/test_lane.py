@@ -493,7 +493,7 @@ def test_source_difference_fails_on_a_table_copy_cut_short():
 def test_slot_count_leaves_room_for_the_block_benches(tmp_path):
     meminfo = tmp_path / "meminfo"
     meminfo.write_text("MemTotal:       24000000 kB\nMemFree:        1000 kB\n")
-    assert lane_decks.slot_count(meminfo) == 4
+    assert lane_decks.slot_count(meminfo) == 5
     meminfo.write_text("MemTotal:        6000000 kB\n")
     assert lane_decks.slot_count(meminfo) == 1
     meminfo.write_text("MemFree:        1000 kB\n")

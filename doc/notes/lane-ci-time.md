@@ -15,7 +15,7 @@ devices against 5,800, because the strobe pair's serialisers and two clock buffe
 gave way to two strobe generators (86 MOS against 752), the predrivers share their
 tap gates and the drivers lost a device a leg. The write and the read are two
 transients that run at once, and the transients of all corners share memory slots
-(four on a 24 GB machine), so a corner waits for a slot where memory is short.
+(five on a 24 GB machine, about 17 GB of transients), so a corner waits for a slot where memory is short. The CI run of commit d89ea5a had four slots, and its fast corner waited about 20 minutes for them.
 
 Measured at the typical corner, on a scratch run of `bench/lane.py` with the
 commit's netlists and CI's settings (10 ps maximum step, reltol 2e-3, gear, bypass
@@ -28,7 +28,7 @@ on):
 | Read transient, 100 ns | 30.5 CPU-min | 3.45 GB |
 | Whole lane (`lane_cpu_s`) | 80 CPU-min | 3.45 GB |
 
-Each process stays under the 5 GB cap, and four slots hold 14 GB. The 30 CPU-min cap
+Each process stays under the 5 GB cap. Five slots hold about 17 GB, over the plan's 15 GB for three corners at once, which four slots (14 GB) kept but at the cost of CI time. The 30 CPU-min cap
 a corner is not met. The write transient took 11,348 time points, about 7.5 ps
 apart, so the step sits near its 10 ps maximum, and each point cost about 43 us for
 each MOS device, which is what the first lane cost without bypass. Bypass therefore
