@@ -6,7 +6,7 @@ import sys
 import tempfile
 import threading
 import time
-from contextlib import contextmanager
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,7 +120,7 @@ class Corner:
         deck = self.folder / f"{name}.sp"
         deck.write_text(body)
         usage = {}
-        with memory_slot(name) if whole_lane else nullslot():
+        with memory_slot(name) if whole_lane else nullcontext():
             log(f"running {name}")
             output = run(deck, self.folder, measures_may_fail=measures_may_fail, usage=usage)
         with self.lock:
@@ -145,11 +145,6 @@ def slot_count(meminfo="/proc/meminfo"):
                 total_gb = int(line.split()[1]) / 1e6
                 return max(1, int((total_gb - RESERVE_GB) // SLOT_GB))
     raise LaneError(f"{meminfo} gives no MemTotal")
-
-
-@contextmanager
-def nullslot():
-    yield
 
 
 @contextmanager
