@@ -198,15 +198,15 @@ def steps(levels, times, edge):
     return points
 
 
-def driven(name, node, points):
-    """A bench signal behind the real source impedance."""
-    return (f"V{name} {node}_source 0 {pwl(points)}\n"
+def driven(name, node, points, ref="0"):
+    """A bench signal behind the real source impedance, its source returned to `ref`."""
+    return (f"V{name} {node}_source {ref} {pwl(points)}\n"
             f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
-def clock(name, node, period, vdd):
+def clock(name, node, period, vdd, ref="0"):
     half = period / 2
-    return (f"V{name} {node}_source 0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {period})\n"
+    return (f"V{name} {node}_source {ref} PULSE(0 {vdd} 0 {EDGE} {EDGE} {half - EDGE} {period})\n"
             f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
@@ -254,25 +254,25 @@ class Timeline:
         self.rd_en_fall = self.postamble_end + RD_EN_HOLD
         self.stop = self.postamble_end + TAIL
 
-    def data_sources(self, vdd):
+    def data_sources(self, vdd, ref="0"):
         """Words on d0..d7, zeros after the last."""
         text = ""
         words = self.bits.reshape(-1, 8)
         times = [0.0] + self.launch + [self.data_end]
         for k in range(8):
             levels = [0.0] + [vdd * b for b in words[:, k]] + [0.0]
-            text += driven(f"d{k}", f"d{k}", steps(levels, times, EDGE))
+            text += driven(f"d{k}", f"d{k}", steps(levels, times, EDGE), ref)
         return text
 
-    def control_sources(self, vdd):
+    def control_sources(self, vdd, ref="0"):
         text = driven("wr_en", "wr_en", [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd),
-                                          (self.wr_en_fall, vdd), (self.wr_en_fall + EDGE, 0)])
-        text += driven("odt_en", "odt_en", [(0, 0), (self.odt_rise, 0), (self.odt_rise + EDGE, vdd)])
+                                          (self.wr_en_fall, vdd), (self.wr_en_fall + EDGE, 0)], ref)
+        text += driven("odt_en", "odt_en", [(0, 0), (self.odt_rise, 0), (self.odt_rise + EDGE, vdd)], ref)
         if self.read_bits is None:
-            return text + driven("rd_en", "rd_en", [(0, 0)]) + driven("rst", "rst", [(0, vdd)])
+            return text + driven("rd_en", "rd_en", [(0, 0)], ref) + driven("rst", "rst", [(0, vdd)], ref)
         text += driven("rd_en", "rd_en", [(0, 0), (self.rd_en_rise, 0), (self.rd_en_rise + EDGE, vdd),
-                                          (self.rd_en_fall, vdd), (self.rd_en_fall + EDGE, 0)])
-        text += driven("rst", "rst", [(0, vdd), (self.rst_release, vdd), (self.rst_release + EDGE, 0)])
+                                          (self.rd_en_fall, vdd), (self.rd_en_fall + EDGE, 0)], ref)
+        text += driven("rst", "rst", [(0, vdd), (self.rst_release, vdd), (self.rst_release + EDGE, 0)], ref)
         return text
 
     def dram_sources(self, vddq, sides=("dq", "t", "c")):
@@ -348,17 +348,42 @@ Rtie0 tie0 vss 100
 {neighbours}"""
 
 
+def ideal_rails(corner, meters=tuple(METERS)):
+    """Bench supplies straight onto the die rails, with the same decoupling, meters and code ties."""
+    metered = "".join(f"Vmeter_{name} {METERS[name]} 0\n" for name in meters)
+    return f"""
+* ideal die rails: no leads, so the record holds no ring of the die on the package
+Vbench_vdd vdd_die 0 {corner.vdd}
+Vbench_vddq vddq_die 0 {corner.vddq}
+Vbench_vss vss 0 0
+Xdecap vddq_die vdd_die vss heiss_decap
+
+* metered supplies
+{metered}
+* code ties
+Rtie1 vdd_die tie1 100
+Rtie0 tie0 vss 100
+"""
+
+
 RAIL_NODES = ("vdd_die", "vdd_lead", "vdd_skin", "tie1")
 QRAIL_NODES = ("vddq_die", "vddq_lead", "vddq_skin")
+IDEAL_RAIL_NODES = ("tie1",)
 
 
 def stimulus(corner, timeline, sides=("dq", "t", "c")):
-    text = "\n* bench clocks, data and controls\n"
-    text += clock("ph250", "ph250", WORD, corner.vdd)
-    text += clock("ph500", "ph500", WORD / 2, corner.vdd)
-    text += clock("ph1g", "ph1g", WORD / 4, corner.vdd)
-    text += timeline.data_sources(corner.vdd)
-    text += timeline.control_sources(corner.vdd)
+    """Clocks, data and controls, and the DRAM's sources.
+
+    The clocks, data and controls come from the die's own logic in the product, so
+    their sources return to die VSS: their charging currents close on the die and
+    do not pass through the leads. The DRAM's sources return to bench ground.
+    """
+    text = "\n* bench clocks, data and controls, returned to die VSS like the logic that drives them\n"
+    text += clock("ph250", "ph250", WORD, corner.vdd, "vss")
+    text += clock("ph500", "ph500", WORD / 2, corner.vdd, "vss")
+    text += clock("ph1g", "ph1g", WORD / 4, corner.vdd, "vss")
+    text += timeline.data_sources(corner.vdd, "vss")
+    text += timeline.control_sources(corner.vdd, "vss")
     text += "\n* DRAM model\n" + timeline.dram_sources(corner.vddq, sides)
     return text
 
@@ -369,19 +394,26 @@ def pin(side):
             f"Xdram_{side} dram_{side} dram_{side}_source heiss_dram\n")
 
 
-def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), method="trap"):
+FIRST_STEP = "0.05p"
+
+
+def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), method="trap", leads=True):
     """Transient control block; a cold start skips the operating point.
 
     The whole lane's operating point fails to converge, so it starts from the rails
     alone: die rails, metered supplies and leads at their values and every other
-    node at 0 V, which the circuits leave within a nanosecond.
+    node at 0 V, which the circuits leave within a nanosecond. The first step is
+    0.05 ps, because from 1 ps gear integration at reltol 1e-3 finds no step on
+    that start.
     """
     lines = []
     if cold:
         vdd, vddq = cold
         supplied = [METERS[name].split()[1] for name in meters]
-        lines.append(".ic " + " ".join([f"v({node})={vdd}" for node in RAIL_NODES + tuple(supplied) if "vddq" not in node]
-                                       + [f"v({node})={vddq}" for node in QRAIL_NODES + tuple(supplied) if "vddq" in node]))
+        rails = RAIL_NODES + QRAIL_NODES if leads else IDEAL_RAIL_NODES
+        nodes = rails + tuple(supplied)
+        lines.append(".ic " + " ".join([f"v({node})={vdd}" for node in nodes if "vddq" not in node]
+                                       + [f"v({node})={vddq}" for node in nodes if "vddq" in node]))
     # keep only the written vectors: a whole lane saving every node fills the memory
     lines.append(".save " + " ".join(vectors))
     if options.bypass:
@@ -389,7 +421,7 @@ def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), met
     if method == "gear":
         lines.append(".option method=gear")
     lines += [".control", "set num_threads=1", f"option klu reltol={options.reltol:g}",
-              f"tran 1p {stop:.6e} 0 {options.max_step:.3e}" + (" uic" if cold else ""),
+              f"tran {FIRST_STEP} {stop:.6e} 0 {options.max_step:.3e}" + (" uic" if cold else ""),
               f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -442,11 +474,14 @@ TERMINATION_VECTORS = ["v(pad_dq)", "i(vpin_dq)", "i(vmeter_q)", "i(vmeter_rx)"]
 def slice_deck(corner, timeline, settings, name, options):
     """The DQ write path alone through the write and into the settled idle, for the neighbours.
 
-    The clock buffer has its own meter because the byte has only one.
+    The slice sits on ideal die rails, so that its record carries its own currents and
+    not the ring of its die on the leads, which seven aligned copies would drive into
+    the lane's die. It runs under the lane's integration method. The clock buffer has
+    its own meter because the byte has only one.
     """
     ties = settings_ties(settings)
     stop = timeline.idle_start + WORD + 0.5e-9
-    return (corner.preamble(f"HEISS lane slice record {name}") + package(corner, meters=("ck", "tx", "q"))
+    return (corner.preamble(f"HEISS lane slice record {name}") + ideal_rails(corner, meters=("ck", "tx", "q"))
             + stimulus(corner, timeline, ("dq",))
             + "\n* DQ write path\n"
             + "Xclock ph250 ph500 ph1g ck250 ck250b ck500 ck500b ck1g ck1gb vddck vss heiss_clkbuf\n"
@@ -456,7 +491,8 @@ def slice_deck(corner, timeline, settings, name, options):
             + f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {ties['trim']} pad_dq vddq_dq vddtx_dq vss heiss_drv\n"
             + "Xpad pad_dq vddq_dq vss heiss_pad\n"
             + pin("dq")
-            + transient(name, SLICE_VECTORS, stop, options, cold=(corner.vdd, corner.vddq), meters=("ck", "tx", "q")))
+            + transient(name, SLICE_VECTORS, stop, options, cold=(corner.vdd, corner.vddq), meters=("ck", "tx", "q"),
+                        method=options.method, leads=False))
 
 
 def termination_deck(corner, timeline, settings, options):

@@ -139,6 +139,28 @@ def test_lane_deck_has_one_clock_buffer_on_its_own_meter(timelines):
     assert re.search(r"rst tie0 tie1 tie0 pad_dq", deck)
 
 
+
+def test_logic_inputs_return_to_die_vss_and_the_dram_to_bench_ground(timelines):
+    write, read = timelines
+    deck = lane_decks.lane_deck(FakeCorner(), read, SETTINGS, "", "read", lane_decks.Options())
+    sources = {line.split()[0]: line.split()[2] for line in deck.splitlines()
+               if re.match(r"V(ph|d\d|wr_en|odt_en|rd_en|rst|dram_)", line)}
+    logic = [name for name in sources if not name.startswith("Vdram_")]
+    assert len(logic) == 3 + 8 + 4
+    assert all(sources[name] == "vss" for name in logic)
+    assert [sources[f"Vdram_{side}"] for side in ("dq", "t", "c")] == ["0", "0", "0"]
+
+
+def test_slice_record_sits_on_ideal_rails_under_the_lanes_method(timelines):
+    write, _ = timelines
+    options = lane_decks.Options()
+    deck = lane_decks.slice_deck(FakeCorner(), write, SETTINGS, "slice", options)
+    assert not re.search(r"^L", deck, re.M)
+    assert "Vbench_vdd vdd_die 0 1.8" in deck and "Vbench_vss vss 0 0" in deck
+    assert f".option method={options.method}" in deck
+    ic = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    assert "lead" not in ic and "skin" not in ic
+
 # Neighbours
 def test_neighbours_replay_the_slice_shifted_by_16_bits_each(timelines):
     write, _ = timelines

@@ -21,7 +21,19 @@ The buffer's own aim is a `ck1g` high time within 8 ps of 500 ps from ss to ff. 
 | ck1g low time (ps) | 492 to 508 | 502.4 | 500.6 | 497.8 | **512.4** |
 | ck1g against ck1gb (ps) | | 6.1 | -4.4 | 0.0 | 1.0 |
 
-At ss_passives_low the high time is 11.7 ps short, which misses the 8 ps aim. The serialiser still sends every bit right there, with a crossing spread of 9.6 ps. Note that a change to the buffer's 1 GHz output stage (sized for about 75 fF) was in the work tree after these runs, so these figures hold for the committed buffer and must be repeated on the new one.
+At ss_passives_low the high time is 11.7 ps short, which misses the 8 ps aim. The serialiser still sends every bit right there, with a crossing spread of 9.6 ps. Note that a change to the buffer's 1 GHz output stage (sized for about 75 fF) was in the work tree after these runs, so these figures hold for the committed buffer and were repeated on the new one, below.
+
+The new cell (`heiss_clkbuf_split_1g` on the 1 GHz phase) was run at the two corners whose high time the shared-load note does not give, on the shared load: a scratch copy of `bench/ser8.sp` with both strobe generators, their 11 fF output loads and the 15 fF route on each clock net, the `ip/` files of commit 6184324 and the same two measures of the 10th cycle.
+
+| Figure | Aim | ff_passives_high | ss_passives_low |
+|---|---|---|---|
+| ck1g high time (ps) | 492 to 508 | 503.4 | 494.8 |
+| ck1g low time (ps) | 492 to 508 | 496.9 | 505.4 |
+| ck1g against ck1gb (ps) | | 1.7 | -2.5 |
+| q crossing spread (ps) | | 5.6 | 10.2 |
+| errors, q and qd (of 48 each) | 0 | 0 | 0 |
+
+The new cell meets the 8 ps aim at both. At slow_cold and fast_hot_low its high time is within 2.7 ps of 500 ps on the same load (the shared-load note's `ck_duty_ps`).
 
 ## Serialiser (`bench/ser8.sp`)
 
@@ -92,7 +104,7 @@ The network depends on the passives corner and barely on the devices. With low p
 
 - Sampler: the 2 mV decision at slow_cold (offset) and at ff_passives_high (memory of the previous decision), both common-mode checks at slow_cold, the aperture (36 to 77 ps against 30) and the kickback (3.2 to 4.9 mV against one LSB) at every crossed corner.
 - Vref: settling (34 to 35 ns against 20 ns) and ripple (4.1 to 7.0 mV against one LSB) at every crossed corner.
-- Clock buffer: the `ck1g` high time at ss_passives_low (488.3 ps) misses the buffer's own 8 ps aim, with no bit error in the serialiser.
+- Clock buffer: the `ck1g` high time at ss_passives_low (488.3 ps) missed the buffer's own 8 ps aim on the old 1 GHz stage, with no bit error in the serialiser; the new stage reads 494.8 ps there.
 
 The serialiser, the delay line and the supply network meet their budgets at all four crossed corners.
 
@@ -111,6 +123,6 @@ The blocks that were reworked for the lane were run at the crossed corners by th
 | `heiss_predrv` | ff_passives_high, fast_hot_low, sf_cold, slow_cold | a step between consecutive codes of 1.20 to 1.22 | listed (`crossed_stagger_step`) |
 | `heiss_drv` | slow_cold, ff_passives_high, ss_passives_low | pin-current peak slope 1.21 to 1.26 times its mean | listed with the same miss at slow and fast (`pin_current_slope_rise`, `pin_current_slope_fall`) |
 | `heiss_drv` | slow_cold, fast_hot_low | tap 5 carries 8.4 to 10.5% at the codes that these corners train to | listed (`crossed_tap5_share`) |
-| `heiss_clkbuf` | ss_passives_low | `ck1g` high time 488.3 ps against its own 8 ps aim (old 1 GHz stage); the serialiser still sends every bit | listed (`crossed_clkbuf`) |
+| `heiss_clkbuf` | ss_passives_low | `ck1g` high time 488.3 ps against its own 8 ps aim (old 1 GHz stage); the serialiser still sends every bit | fixed by the wider 1 GHz stage: 494.8 ps on the shared load |
 
 The serialiser, the delay line, the strobe generator, the deserialiser and the supply network passed at every crossed corner that they were run at.
