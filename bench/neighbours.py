@@ -10,6 +10,11 @@ GRID_STEP = 5e-12
 TOLERANCE = 0.005              # of each table's peak-to-peak, for the PWL vertices
 LEAST_TOLERANCE = 20e-6
 REPLAY_MARGIN = 9              # bits of the burst kept out of the periodic window
+# Where the replay changes from one stretch of the record to another, the
+# neighbours' currents are cross-faded over a nanosecond. Switched at once, seven
+# neighbours would step their current together with no edge at all, which rings
+# the die far harder than any pattern of the real byte.
+SEAM = 1e-9
 
 # Each source: nodes it draws from and to, so positive current leaves the first node
 SOURCES = {
@@ -29,29 +34,42 @@ def replay_period(bits):
     return min(PRBS_PERIOD, bits - REPLAY_MARGIN) * UI
 
 
-def slice_instants(grid, write, timeline, shift):
-    """Instants of the slice record that a neighbour shifted by `shift` replays at each grid time.
+def slice_mappings(grid, write, timeline, shift):
+    """Instants of the slice record that a neighbour shifted by `shift` replays, one mapping per stretch.
 
-    The burst maps periodically onto the record's steady window, the turnaround
-    onto itself, and everything after ODT has settled onto the settled idle word.
+    Each entry is the grid time at which a mapping takes over and its instants. The
+    burst maps periodically onto the record's steady window, the turnaround onto
+    itself, and everything after ODT has settled onto the settled idle word.
     """
+    offset = record_offset(write, timeline)
+    moment = grid + offset
     period = replay_period(write.burst_bits)
-    moment = grid + record_offset(write, timeline)
-    instants = moment.copy()
-    burst = (moment >= write.launch[0]) & (moment < write.wr_en_fall)
-    instants[burst] = periodic_map(moment[burst], write.burst_start, period, shift)
-    idle = moment >= write.idle_start
-    instants[idle] = write.idle_start + np.mod(moment[idle] - write.idle_start, WORD)
-    return instants
+    idle = write.idle_start + np.mod(moment - write.idle_start, WORD)
+    return [(None, moment),
+            (write.launch[0] - offset, periodic_map(moment, write.burst_start, period, shift)),
+            (write.wr_en_fall - offset, moment),
+            (write.idle_start - offset, idle)]
 
 
-def read_instants(grid, timeline, shift):
+def read_mappings(grid, timeline, shift):
     """Instants of the termination record that a neighbour replays, periodic in the read burst."""
-    instants = grid.copy()
-    burst = (grid >= timeline.read_start) & (grid < timeline.read_end)
     start = timeline.read_start + 4 * UI
-    instants[burst] = periodic_map(grid[burst], start, replay_period(timeline.read_bits.size), shift)
-    return instants
+    return [(None, grid),
+            (timeline.read_start, periodic_map(grid, start, replay_period(timeline.read_bits.size), shift)),
+            (timeline.read_end, grid)]
+
+
+def takeover(grid, seam):
+    """Share of the mapping that takes over at `seam`, rising linearly across SEAM."""
+    return np.clip((grid - seam) / SEAM + 0.5, 0.0, 1.0)
+
+
+def replayed(grid, mappings, record_time, values):
+    """A record's current under each mapping in turn, cross-faded at every change of mapping."""
+    current = np.interp(mappings[0][1], record_time, values)
+    for seam, instants in mappings[1:]:
+        current = current + takeover(grid, seam) * (np.interp(instants, record_time, values) - current)
+    return current
 
 
 def neighbour_tables(slice_record, write, timeline, termination=None):
@@ -63,26 +81,27 @@ def neighbour_tables(slice_record, write, timeline, termination=None):
     """
     grid = np.arange(0.0, timeline.stop + GRID_STEP, GRID_STEP)
     tables = {name: np.zeros(grid.size) for name in SOURCES}
-    reading = grid >= timeline.idle_start if termination is not None else np.zeros(grid.size, dtype=bool)
+    reading = takeover(grid, timeline.idle_start) if termination is not None else np.zeros(grid.size)
     record_time = slice_record["time"]
     for neighbour in range(1, NEIGHBOURS + 1):
         shift = NEIGHBOUR_SHIFT * neighbour * UI
-        instants = slice_instants(grid, write, timeline, shift)
-        pin = np.interp(instants, record_time, slice_record["i(vpin_dq)"])
-        vddq = np.interp(instants, record_time, slice_record["i(vmeter_q)"])
-        core = np.interp(instants, record_time, slice_record["i(vmeter_tx)"])
+        mappings = slice_mappings(grid, write, timeline, shift)
+        pin = replayed(grid, mappings, record_time, slice_record["i(vpin_dq)"])
+        vddq = replayed(grid, mappings, record_time, slice_record["i(vmeter_q)"])
+        core = replayed(grid, mappings, record_time, slice_record["i(vmeter_tx)"])
+        rest = vddq - pin
         if termination is not None:
-            later = read_instants(grid, timeline, shift)
+            later = read_mappings(grid, timeline, shift)
             term_time = termination["time"]
-            term_pin = np.interp(later, term_time, termination["i(vpin_dq)"])
-            pin = np.where(reading, 0.0, pin)
-            vddq_read = np.interp(later, term_time, termination["i(vmeter_q)"])
-            tables["term"] += np.where(reading, -term_pin, 0.0)
-            tables["rest"] += np.where(reading, vddq_read, vddq - pin)
-            core = core + np.where(reading, np.interp(later, term_time, termination["i(vmeter_rx)"]), 0.0)
-        else:
-            tables["rest"] += vddq - pin
+            term_pin = replayed(grid, later, term_time, termination["i(vpin_dq)"])
+            vddq_read = replayed(grid, later, term_time, termination["i(vmeter_q)"])
+            receiver = replayed(grid, later, term_time, termination["i(vmeter_rx)"])
+            tables["term"] -= reading * term_pin
+            pin = (1.0 - reading) * pin
+            rest = rest + reading * (vddq_read - rest)
+            core = core + reading * receiver
         tables["pin"] += pin
+        tables["rest"] += rest
         tables["core"] += core
     return grid, tables
 

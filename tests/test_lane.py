@@ -228,6 +228,23 @@ def test_idle_replay_repeats_the_settled_word_not_the_turnaround(timelines):
     assert np.diff(ticks) == pytest.approx(WORD, abs=2 * neighbours.GRID_STEP)
 
 
+def test_replay_crosses_from_one_stretch_to_the_next_without_a_step(timelines, monkeypatch):
+    write, read = timelines
+    # a core current that climbs through the burst and falls back over 2 ns, with no step of its own
+    length = write.wr_en_fall - write.launch[0]
+    climb = lambda t: 5e-3 * np.clip((t - write.launch[0]) / length, 0, 1) * np.clip(
+        1 - (t - write.wr_en_fall) / 2e-9, 0, 1)
+    record = slice_record(write, core=climb)
+    seam = write.wr_en_fall - lane_decks.record_offset(write, read)
+    grid, tables = neighbours.neighbour_tables(record, write, read)
+    near = np.abs(grid - seam) < neighbours.SEAM
+    assert np.max(np.abs(np.diff(tables["core"][near]))) < 7 * 5e-3 * 2 * neighbours.GRID_STEP / neighbours.SEAM
+    # switched at once, the same replay steps by several milliamperes at the seam
+    monkeypatch.setattr(neighbours, "SEAM", 1e-15)
+    grid, tables = neighbours.neighbour_tables(record, write, read)
+    assert np.max(np.abs(np.diff(tables["core"][near]))) > 5e-3
+
+
 def test_source_mean_check_fails_where_a_table_differs_from_the_slice(timelines):
     write, read = timelines
     record = slice_record(write, pin=lambda t: 1e-3 + pulse(write.burst_start + 30 * UI)(t),

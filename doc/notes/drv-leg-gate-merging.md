@@ -1,6 +1,6 @@
 # Merging the leg current steps
 
-Each tap of `heiss_drv` now has its own buffer (a 10/5 um inverter that loads the tap with about 27 fF, then an 8/4 um stage) that drives a shared node for the tap's nine legs. Every leg gate sits behind its own xhigh_po resistor sized for about 28 ps with that leg's gate, and a trim leg reaches the shared node through a minimum transmission gate that its code bit opens. A code inverter drives the gate's PMOS and a clamp that holds the gate of an off leg at ground, so an off leg never switches. A trim leg costs six MOS devices (seven before) and the driver 636 (736 before).
+Each tap of `heiss_drv` now has its own buffer (a 10/5 um inverter that loads the tap with about 27 fF, then an 8/4 um stage) that drives a shared node for the tap's nine legs. Every leg gate sits behind its own xhigh_po resistor sized for about 28 ps with that leg's gate, and a trim leg reaches the shared node through a 1 um transmission gate that its code bit opens. A code inverter drives the gate's PMOS and a clamp that holds the gate of an off leg at ground, so an off leg never switches. A trim leg costs six MOS devices (seven before). The driver has 641 MOS devices and 131 resistors (736 MOS devices before the shared nodes, and 636 MOS devices and 126 resistors before the further attempts below).
 
 ## What failed
 
@@ -20,6 +20,55 @@ The tap buffer now discharges its legs through a shared high_po resistor (4.5 ko
 
 The limit of 1.2 is met at typical only. The rising edge misses by 3% at slow and 6% at fast.
 
+The resistor values were changed later, and the present figures are in the last table below.
+
+## Further attempts
+
+Three more schemes were tried for the three misses. Each was run first in a scratch copy of the driver with a scratch transient deck that carries the tap sources, load and pad of `bench/drv.sp` at the code the corner trains to (pull-up 22 and pull-down 21 at typical, 41 and 40 at slow, 6 and 6 at fast). That deck takes the slope ratio from its written waveform and reads within 0.005 of the bench (1.236 and 1.229 at slow and 1.268 and 1.101 at fast for the committed driver). Its figures are marked "scratch" below. Resistor values are the kit's at the typical corner.
+
+### Discharge that follows the code
+
+The first scheme was the lever named in the old known limits, a discharge resistance that scales with the number of legs that are on. Any such network gives one resistance at each corner's trained code, so it was bounded in the scratch copy by setting the shared resistors per corner instead of building per-leg resistors (which would also have cost about 100 resistors). The slow corner got the lower values that its code 40 would give, and the fast corner a higher and, for comparison, a lower pull-down discharge.
+
+| Corner | Pull-up discharge | Pull-down charge | Pull-down discharge | Rising (scratch) | Falling (scratch) |
+|---|---|---|---|---|---|
+| slow | 4.5 kohm | 1.5 kohm | 2.5 kohm | 1.236 | 1.229 |
+| slow | 2.95 kohm | 1.26 kohm | 1.86 kohm | 1.238 | 1.209 |
+| slow | 2.16 kohm | 1.06 kohm | 1.46 kohm | 1.228 | 1.227 |
+| slow | 1.56 kohm | 1.16 kohm | 1.06 kohm | 1.265 | 1.205 |
+| fast | 4.5 kohm | 1.5 kohm | 1.76 kohm | 1.362 | 1.101 |
+| fast | 4.5 kohm | 1.5 kohm | 3.94 kohm | 1.304 | 1.102 |
+
+No value brings the slow rising edge under 1.2. At fast the committed 2.5 kohm is already the best pull-down discharge for the rising edge, and the longer release that the code scaling gives makes it worse. The rising edge follows the pull-up legs as they engage rather than any release. Moving the pull-down taps 20 ps earlier or later in the scratch deck changed the slow rising ratio by 0.013 at most (1.249 and 1.244), and per-leg gate resistors 0.6 to 1.5 times as long, or a 1.26 kohm pull-up charge resistor, left it between 1.228 and 1.296. The scheme was dropped.
+
+### Wider trim switches and a late third on each fixed pull-up leg
+
+At slow, a trim leg's gate reached 50% of its swing 32 ps after the fixed leg's gate on the same tap, and 80% 51 ps after it. The minimum PMOS of the transmission gate passes the top of the swing weakly at 125 C and 1.71 V, and a pull-up leg conducts only near the top because its source is the pad. At code 41 the trim legs carry about 60% of the drive, so the trim current of every tap came late and the slope bunched in the second half. At fast the fixed legs carry most of the drive, each fixed leg's current rose in about 25 ps, and the slope rippled at the 45 ps tap pitch.
+
+The second scheme widened both devices of every trim leg's transmission gate to 1 um. It split each fixed pull-up leg on taps 0 to 4 into two thirds with the old gate RC and one third with twice that RC, which engages about half a tap later. It also lowered the pull-up discharge resistor to 2.95 kohm and the pull-down charge resistor to about 1 kohm (high_po, 0.69 um wide in the driver). The wider switches alone gave 1.165 rising but 1.276 falling at slow (scratch), because the trim gates now discharge with the shared node as one load on the shared resistor, and the lower discharge resistor recovers most of that. Removing the pull-down charge resistor, tried later with the grading below, gave 1.372 falling at fast (scratch), because the pull-down legs then engage as sharply as the pull-ups.
+
+| Corner | Rising (scratch) | Falling (scratch) |
+|---|---|---|
+| typical | 1.171 | 1.170 |
+| slow | 1.159 | 1.200 |
+| fast | 1.210 | 1.109 |
+
+The fast rising edge still missed, with the slope growing from 0.98 to 1.21 times its mean across the edge, and the slow falling edge sat on the limit.
+
+### Graded fixed legs
+
+The legs of the other side are still on while the first taps switch. In the middle of the rising edge at fast the fixed pull-down legs carried up to 1 mA of the pull-up current, so the first taps add less to the pin current than the last ones and the slope grows across the edge. The third scheme keeps the second and grades the fixed legs of taps 0 to 4 on both sides from 110% to 90% of their former width in steps of 5%, with each gate resistor scaled to keep its RC. The total width is unchanged, so the impedance rows hold. A step of 4% gave 1.167 rising and 1.135 falling at fast (scratch), and 5% was kept for the margin on the slow falling edge.
+
+This is the driver in `ip/heiss_drv.sp` now. `signoff sim signoff/heiss.toml drv` gives the figures below at each corner.
+
+| Corner | Rising | Falling | Leg gate 20-80 edge | Code 0 pull-up/pull-down | Full code pull-up/pull-down | Tap 5 share pull-up/pull-down |
+|---|---|---|---|---|---|---|
+| typical | 1.147 | 1.167 | 47 to 169 ps | 85.3/85.0 ohm | 26.1/26.0 ohm | 8.96/8.86% |
+| slow | 1.148 | 1.186 | 68 to 283 ps | 135.3/132.9 ohm | 41.7/41.4 ohm | 11.18/11.15% |
+| fast | 1.174 | 1.152 | 35 to 93 ps | 57.7/58.6 ohm | 17.5/17.7 ohm | 7.23/6.88% |
+
+The wider switches add gate and junction charge. The gate energy per cycle went from 1042 to 1263 fJ at typical (1134 to 1445 fJ at slow, 980 to 1124 fJ at fast), and the pad capacitance with every leg off went from 84.1 to 86.3 fF at typical. The tap input capacitance is unchanged at 26.8 fF.
+
 ## Known limits
 
-The gate edge is no longer 40 to 50 ps. The shared resistor sees every leg that is on, so the turn-off lengthens with the code, and the slow corner, which trains to code 40 or so, has the longest edges (286 ps on a pull-up gate). The edge follows the code rather than the MOS corner, but you should not read `gate_edge_ps` as a per-leg RC figure. The tap buffers are MOS, so at fast the shared node is sharper, which is why the fast rising edge misses most. A discharge resistance that scales with the number of legs on would keep the edge independent of the code. It was not tried.
+The slow falling edge has the least margin (1.186). The shared resistors still see every leg that is on, so the turn-off still lengthens with the code (283 ps on a pull-up gate at slow), and you should not read `gate_edge_ps` as a per-leg RC figure. The first scheme above shows that a discharge that follows the code would not have helped. Only the typical, slow and fast corners were run, and the crossed corners were not.
