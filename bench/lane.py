@@ -39,9 +39,10 @@ def pick_codes(corner, pool, read, options):
                               termination_deck(corner, read, dict(settings, stagger=0), options))
     coarse_sweep = pool.submit(lane_sweeps.sweep_strobe, corner, lane_sweeps.COARSE_CODES, "sweep_strobe")
     sequences = stagger.result()
-    settings["stagger"] = lane_sweeps.pick_stagger(sequences)
+    target = lane_sweeps.stagger_target(settings["pu_code"])
+    settings["stagger"] = lane_sweeps.pick_stagger(sequences, target)
     shown = ", ".join("none" if not np.isfinite(value) else f"{value * 1e12:.0f}" for value in sequences)
-    log(f"stagger code {settings['stagger']}, sequences {shown} ps")
+    log(f"stagger code {settings['stagger']} for a {target * 1e12:.0f} ps target, sequences {shown} ps")
 
     # pick Vref from the read eye at the pad, and sweep the strobe path around the eye centre
     vref = vref_sweep.result()

@@ -6,6 +6,9 @@ from lane_decks import CODES, DRAM_EDGE, EDGE, SOURCE_OHMS, UI, LaneError, bus, 
 from model.spice import figures
 
 STAGGER_TARGET = 225e-12
+# trained pull-up codes of the slow and fast corners, and the sequence each aims at
+STAGGER_SLOW = (41, 225e-12)
+STAGGER_FAST = (6, 300e-12)
 STAGGER_CODES = 8
 DELAY_CODES = 64
 COARSE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
@@ -90,7 +93,18 @@ def sweep_stagger(corner, trim):
                     lines.append(f"echo \"stagger_{code}_{tap}{k}{edge} = $&{tap}{k}{edge}\"")
     lines += [".endc", ".end", ""]
     found = figures(corner.simulate("sweep_stagger", "\n".join(lines), measures_may_fail=True))
-    return stagger_sequences(found)
+    return stagger_sequences(found, stagger_target(trim_up))
+
+
+def stagger_target(pull_up_code):
+    """Tap sequence that the stagger pick aims at for a trained pull-up code.
+
+    The slow corner's write eye needs a sequence near 225 ps. The fast corner has
+    eye to spare and the sharpest edges, so its sequence is stretched to about
+    300 ps to quiet the rails. Codes between take a straight line in the code.
+    """
+    codes, targets = zip(STAGGER_FAST, STAGGER_SLOW)
+    return float(np.interp(pull_up_code, codes, targets))
 
 
 def stagger_sequences(found, target=STAGGER_TARGET):

@@ -1,24 +1,31 @@
 # Driver at the crossed corners
 
-`bench/drv.sp` was run once at each crossed corner as a scratch deck (the kit header of the corner, `ip/heiss_pad.sp` and `ip/heiss_drv.sp` included ahead of the bench), outside CI. The table gives the figures that bear on the driver's rules. The code nearest 50 ohm is the bench's own pick at that corner, and the slope ratio and tap 5's share are taken at that code.
+`bench/drv.sp` was run once at each crossed corner as a scratch deck (the kit header of the corner, `ip/heiss_pad.sp` and `ip/heiss_drv.sp` included ahead of the bench), outside CI. The driver is the one with graded fixed legs and 1 um trim switches described under "Further attempts" in `drv-leg-gate-merging.md`, as committed in 67399ef. The same scratch deck at slow and fast gives the figures that `signoff sim signoff/heiss.toml drv` gives there (slope ratios 1.148 and 1.186 at slow, 1.174 and 1.152 at fast), so it reads as the bench does.
+
+The table gives the figures that bear on the driver's rules. The code nearest 50 ohm is the bench's own pick at that corner, and the slope ratio and tap 5's share are taken at that code.
 
 | Figure | slow_cold | fast_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|
 | Process, passives, temperature, VDD, VDDQ | ss, high, -40 C, 1.71, 0.475 V | ff, low, 125 C, 1.71, 0.475 V | ff, high, -40 C, 1.89, 0.525 V | ss, low, 125 C, 1.71, 0.475 V |
-| Pull-up code 0 / full (ohm) | 90.9 / 28.4 | 99.2 / 29.7 | 57.9 / 17.5 | 134.1 / 41.6 |
+| Pull-up code 0 / full (ohm) | 91.8 / 28.5 | 98.5 / 29.6 | 57.7 / 17.5 | 135.3 / 41.7 |
 | Pull-down code 0 / full (ohm) | 84.6 / 26.4 | 99.7 / 29.9 | 58.6 / 17.7 | 132.9 / 41.4 |
 | Code nearest 50 ohm, pull-up / pull-down | 25 / 22 | 27 / 27 | 6 / 6 | 41 / 40 |
-| Trim step, smallest to largest (%) | 2.22 to 2.54 | 2.42 to 2.77 | 2.43 to 2.65 | 2.18 to 2.54 |
-| Tap 5 share, pull-up / pull-down (%) | 10.5 / 8.4 | 10.4 / 10.1 | 7.3 / 6.9 | 11.1 / 11.1 |
-| Peak slope ratio, rising / falling | 1.253 / 1.263 | 1.189 / 1.168 | 1.252 / 1.136 | 1.244 / 1.211 |
-| Leg gate 20-80 edge (ps) | 47 to 218 | 38 to 177 | 38 to 131 | 45 to 221 |
+| Trim step, smallest to largest (%) | 2.24 to 2.55 | 2.42 to 2.75 | 2.43 to 2.65 | 2.18 to 2.54 |
+| Tap 5 share, pull-up / pull-down (%) | 10.6 / 8.4 | 10.3 / 10.1 | 7.2 / 6.9 | 11.2 / 11.1 |
+| Peak slope ratio, rising / falling | 1.1888 / 1.1898 | 1.1658 / 1.1737 | 1.1919 / 1.1996 | 1.1391 / 1.1692 |
+| Leg gate 20-80 edge (ps) | 59 to 207 | 46 to 178 | 42 to 121 | 61 to 221 |
 | Tap input (fF) | 25.5 | 28.0 | 27.0 | 27.0 |
+| Pad capacitance, every leg off (fF) | 92.5 | 80.1 | 76.8 | 96.1 |
+| Gate energy per cycle (fJ) | 1156 | 1252 | 1128 | 1438 |
+
+The peak slope ratio now meets 1.2 on both edges at every crossed corner. Before the change it read 1.253 and 1.263 at slow_cold, 1.252 rising at ff_passives_high, and 1.244 and 1.211 at ss_passives_low. The falling edge at ff_passives_high went the other way, from 1.136 to 1.1996, and it meets the limit with no margin. The shortest leg gate edge at fast_hot_low and ff_passives_high moved from 38 ps into the 40 to 50 ps aim, but the longest still lies far above it. No other figure crossed a limit.
 
 ## What missed
 
-- The peak slope ratio exceeds 1.2 at slow_cold (both edges), ff_passives_high (rising) and ss_passives_low (both edges). The cause is the one described in `drv-leg-gate-merging.md`, and it misses at slow and fast as well.
-- The leg gate edge is outside 40 to 50 ps at every crossed corner, because the shared turn-off resistor of each tap sees every leg that is on.
-- Tap 5 carries 10.1 to 10.5% at fast_hot_low and 8.4 to 10.5% at slow_cold, below 11 to 13%. Both corners train to codes between 22 and 27, where the trim legs carry less of the drive. The rule is stated for the slow corner's codes (about 40), where tap 5 carries 11.1%.
-- The trim step reaches 2.77% at fast_hot_low and falls to 2.18% at ss_passives_low (the pull-down trim legs drawn at 0.42 um with a longer channel lose more at ss).
+- The leg gate edge is outside 40 to 50 ps at every crossed corner, because the shared turn-off resistor of each tap sees every leg that is on. At slow_cold and ss_passives_low even the shortest edge (59 and 61 ps) is longer than 50 ps.
+- Tap 5 carries 10.1 to 10.3% at fast_hot_low and 8.4 to 10.6% at slow_cold, below 11 to 13%. Both corners train to codes between 22 and 27, where the trim legs carry less of the drive. The rule is stated for the slow corner's codes (about 40), where tap 5 carries 11.2 and 11.1% (and so does ss_passives_low). The 6.9 to 7.2% at ff_passives_high is the fast corner's own figure at code 6, which the rule does not cover.
+- The trim step reaches 2.75% at fast_hot_low and falls to 2.18% at ss_passives_low (the pull-down trim legs drawn at 0.42 um with a longer channel lose more at ss).
 
 Code 0 and the full code were checked against their own corners only (55 to 60 ohm at fast, below 45 ohm at slow). Every crossed corner keeps 50 ohm inside the code range.
+
+Only these four crossed corners were run, once each, with every figure that the bench prints. The sf and fs corners were not run for the driver, and no mismatch sample was run.

@@ -26,3 +26,11 @@ with 0.1 ohm of DC resistance and a skin branch of 0.05 nH in parallel with 0.5 
 (`package` in `bench/lane_decks.py`). The lead's resistance is then about 0.24 ohm
 at 1 GHz and rises towards 0.6 ohm well above 2 GHz. No lane figure with these leads
 is recorded in this note.
+
+## What drove the ring
+
+The ring's drive was found later in the bench itself. The bench clocks, data and
+controls returned to bench ground, so each of their edges pushed its gate-charging
+current from bench ground into the die and out through the leads. They now return
+to die VSS, as the logic that drives them in the product does. The note on the
+lane's rails has the figures.

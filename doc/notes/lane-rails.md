@@ -1,66 +1,76 @@
-# Rail noise of the revised lane
+# Rail noise of the lane
+
+The lane reads on-die VDDQ and VSS against bench ground. The write figure is the
+peak-to-peak over one PRBS7 period of the write burst, and the read figure the
+peak-to-peak from the last write word of the read transient to the end of the read
+postamble, so it holds the end of the write, the turnaround, the read burst and the
+end of the read. The row takes the worse of the two.
 
 ## Failure
 
-The revised lane at the typical corner (scratch run of `bench/lane.py` with CI's
-settings, the same netlists as the commit that first listed the lane in
-`signoff/heiss.toml`) wrote and read all 136 bits without error, with a 133.9 mV by
-0.89 UI write eye, but its rails miss the 50 mV row by far:
+The lane at typical in the CI run of commit d89ea5a wrote and read all 136 bits, but
+its rails missed the 50 mV row by far:
 
 | Window | On-die VDDQ peak-to-peak | On-die VSS peak-to-peak |
 |---|---|---|
 | Write, one PRBS7 period | 109.2 mV | 108.1 mV |
-| Read burst | 266.1 mV | 267.1 mV |
+| Read transient | 266.1 mV | 267.1 mV |
 
-The first lane read 49.5 and 51.5 mV at typical over the write, with a 50 ohm shunt
-across each lead that the specification's lead does not have, and about 65 mV without
-it in the review's supply-network bench.
+VDDQ and VSS moved together, so the swing was the whole die moving against bench
+ground. Its rails are tied together by about 1.9 nF of decoupling, and the die
+reaches bench ground through the three leads in parallel (0.17 nH) and through
+the pads and channels. That loop rings between 12 and 20 GHz, and only the leads'
+skin branch damps it.
 
-## Cause
+## Causes
 
-VDDQ and VSS move together, so most of the swing is the whole die moving against
-bench ground. The die's rails are tied together by about 1.9 nF of decoupling, and
-the die reaches bench ground only through the three 0.5 nH leads in parallel
-(0.17 nH) and through the pads and channels (about 1 pF by estimate). That loop resonates near
-12 GHz by the same estimate, and its only damping is the leads' skin branch. Every current that leaves or
-enters the die through a pin excites it: on writes the neighbours' pin currents, and
-on reads the DRAM's 80 ps edges arriving through eight terminated pins into die VSS.
+Three faults of the bench drove that ring, none of them a property of the design.
 
-The neighbour sources sharpen this. They replay the slice's recorded currents on a
-5 ps grid, and those records carry the slice's own die ring, so seven aligned copies
-of that ring drive the die. The lane's source check shows the size of the effect on
-the bare supply network: the same tables as PWL sources under the trapezoidal rule
-(which gave the same swing under gear, so the rule is not the cause) swing the die
-VSS by 280 mV peak-to-peak in a 10 ns window, and as grid tables under gear by
-410 mV, a difference of 255 mV (`neighbour_source_diff_mv`). The PWL copy
-sets a breakpoint at every vertex, so its figure is the accurate one for those
-tables, and the grid tables that the lane uses to stay fast read higher.
+- The bench clocks, data and controls returned to bench ground. Each drives a die
+  gate through 100 ohm with a 40 ps edge, so every edge pushed up to 18 mA from
+  bench ground into the die and out through the VSS lead. At every fourth
+  nanosecond the three clock phases rise together, and the die rang with 60 to
+  100 mV spikes there. On the read, `wr_en` falling and `rd_en` falling gave spikes
+  of 200 mV. In the product these inputs come from logic on the same die, so their
+  sources now return to die VSS.
+- The neighbours replayed the slice's record, and that record carried its own die
+  ring and, under the trapezoidal rule, a point-to-point ripple of about 1 mA on the
+  supply currents. Seven aligned copies of it drove the lane's die. The slice is now
+  recorded on ideal die rails under gear, like the lane.
+- Where the replay changed from one stretch of the record to another (the start and
+  end of the read burst and the end of the write burst), seven neighbours stepped
+  their currents at once with no edge, which rang the die by about 300 mV in the
+  read transient. The replay now cross-fades over 1 ns at each such change.
 
-A scratch run on the same 10 ns window of the typical write tables (the lane's
-source-check deck with its PWL sources rewritten, trapezoidal rule, one run each)
-shows how much of the swing sits above a few gigahertz. Over the last 9 ns the die
-VSS swings by:
+## Attempts
 
-| Neighbour sources | Die VSS peak-to-peak | Die VDDQ peak-to-peak |
-|---|---|---|
-| the tables on a 20 ps PWL grid | 83.8 mV | 79.8 mV |
-| the same through two 10 GHz poles | 43.4 mV | 38.6 mV |
-| the same through two 5 GHz poles | 41.7 mV | 37.2 mV |
-| the same through two 3 GHz poles | 38.1 mV | 34.0 mV |
+Each attempt was a scratch run of the lane's decks at typical, with the codes of the
+CI run of commit d89ea5a (trim 22/21, Vref 30, delay 5, word phase 2) and the lane's
+settings (10 ps maximum step, reltol 2e-3, gear, bypass) unless noted, from the
+netlists of commit 6184324 and the bench of the commit named.
 
-So about half of the bare network's swing comes from content above 10 GHz in the
-replayed currents, which is the slice's own die ring and the grid's aliasing rather
-than the driver's staggered edges.
+| Attempt | Write VDDQ / VSS | Read VDDQ / VSS | Write eye | Energy (byte) |
+|---|---|---|---|---|
+| none (CI run of d89ea5a) | 109.2 / 108.1 mV | 266.1 / 267.1 mV | 133.9 mV | 4.55 pJ |
+| 1. logic returned to die VSS, slice on ideal rails under gear (d8ced5d) | 40.3 / 45.1 mV | 299.5 / 300.4 mV | 134.0 mV | 4.55 pJ |
+| 2. replay cross-faded at its seams (67399ef) | as attempt 1 | 48.6 / 56.0 mV | as attempt 1 | as attempt 1 |
+| 3. stagger code 5 (317 ps) in place of code 3 (234 ps), bench of attempt 1 | 33.2 / 34.2 mV | not run | 126.3 mV | 4.99 pJ |
+
+The seams of the write burst lie outside the write's window, so attempt 2 leaves the
+write figures alone. After attempt 2 the read burst itself swings 41.8 / 40.8 mV. The
+read figure's extremes are a 35 mV rise on VSS at the end of the write data, where
+the neighbours' pin current falls from 33 to 4 mA within 400 ps, and a 21 mV dip at
+the end of the read burst, where eight terminations let go together. Both are steps
+of the byte's own traffic through the 0.5 nH VSS lead.
+
+Attempt 3 shows that a longer sequence lowers the write rails by about 7 mV at the
+cost of 8 mV of eye at typical. The slow corner's eye needs a sequence near 225 ps,
+and the fast corner has the sharpest edges and about 30 mV of eye to spare, so the
+lane's stagger pick now aims at 225 ps at the slow corner's trim code (41) and
+300 ps at the fast corner's (6), on a straight line in the code between them. At
+typical that picks code 4 (271 ps).
 
 ## Where it stands
 
-`vddq_noise` and `vss_noise` stand in the pending list with these figures. Nothing
-was changed to meet them yet. The next steps, in order:
-
-- Replay the neighbours with the bandwidth of the slice's pin current and not its
-  die ring, by recording the slice with its pin into the channel and its die held by
-  ideal bench rails, so that only the lane's own die rings.
-- Put the neighbour sources on one coarse grid (about 20 ps) as PWL sources, which
-  keeps breakpoints apart and removes the table's aliasing.
-- Judge the read window against the same row only once the above is done, because
-  the read's swing is set by the DRAM's edges rather than by the slice.
+The figures of the lane at each corner with all of the above are in the README's
+results. Any rail figure over 50 mV stands in `signoff/pending` with its corner.
