@@ -121,8 +121,8 @@ The blocks that were reworked for the lane were run at the crossed corners by th
 | `heiss_dqsrx` | slow_cold, fast_hot_low | duty error -24.0 and 16.5 ps against 10 ps | listed (`crossed_dqsrx`) |
 | `heiss_predrv` | slow_cold, fast_hot_low, ff_passives_high, ss_passives_low, sf_cold, fs_hot | the stagger code looked up from the pull-up code misses 200 to 250 ps, although some code lies in the window at every corner | listed (`crossed_stagger_lookup`) |
 | `heiss_predrv` | ff_passives_high, fast_hot_low, sf_cold, slow_cold | a step between consecutive codes of 1.20 to 1.22 | listed (`crossed_stagger_step`) |
-| `heiss_drv` | slow_cold, ff_passives_high, ss_passives_low | pin-current peak slope 1.21 to 1.26 times its mean | listed with the same miss at slow and fast (`pin_current_slope_rise`, `pin_current_slope_fall`) |
-| `heiss_drv` | slow_cold, fast_hot_low | tap 5 carries 8.4 to 10.5% at the codes that these corners train to | listed (`crossed_tap5_share`) |
+| `heiss_drv` | slow_cold, ff_passives_high, ss_passives_low | pin-current peak slope 1.21 to 1.26 times its mean | fixed by the split and stepped fixed legs of commit 67399ef: 1.14 to 1.20 at all four crossed corners |
+| `heiss_drv` | slow_cold, fast_hot_low | tap 5 carries 8.4 to 10.6% at the codes that these corners train to | listed (`crossed_tap5_share`) |
 | `heiss_clkbuf` | ss_passives_low | `ck1g` high time 488.3 ps against its own 8 ps aim (old 1 GHz stage); the serialiser still sends every bit | fixed by the wider 1 GHz stage: 494.8 ps on the shared load |
 
 The serialiser, the delay line, the strobe generator, the deserialiser and the supply network passed at every crossed corner that they were run at.

@@ -45,4 +45,4 @@ The same deck at the crossed corners, in scratch copies that include the model h
 
 The setup margin is set by the last `dr` bit of a word (`q6` for even k, `q7` for odd k), which passes the delayed input latches. The hold margin is set by the next word, whose first bits reach `q0` to `q3`, `q6` and `q7` when `pb` rises. The block holds 342 MOS devices, up from 242.
 
-The timing note `deser8-timing.md` describes the block before this change. Its reset and word alignment section and its figures no longer apply.
+The note "deser8 timing" describes the block before this change. Its reset and word alignment section and its figures no longer apply.

@@ -34,7 +34,7 @@ Figures from `bench/dqsrx.sp`, run as scratch decks with the corner headers (the
 | cm_low_ok | 1 | 1 | 1 | 1 | 1 |
 | cm_high_ok | 1 | 1 | 1 | 1 | 1 |
 
-The duty error at typical, slow and fast is smaller than before the change, which gave 7.0, 18.7 and 5.2 ps with the built-in offset (see `dqsrx-trip-point.md`).
+The duty error at typical, slow and fast is smaller than before the change, which gave 7.0, 18.7 and 5.2 ps with the built-in offset (see "Strobe receiver redesign around the inverter trip point").
 
 ## Misses at the crossed corners
 

@@ -1,6 +1,6 @@
 # Driver at the crossed corners
 
-`bench/drv.sp` was run once at each crossed corner as a scratch deck (the kit header of the corner, `ip/heiss_pad.sp` and `ip/heiss_drv.sp` included ahead of the bench), outside CI. The driver is the one with graded fixed legs and 1 um trim switches described under "Further attempts" in `drv-leg-gate-merging.md`, as committed in 67399ef. The same scratch deck at slow and fast gives the figures that `signoff sim signoff/heiss.toml drv` gives there (slope ratios 1.148 and 1.186 at slow, 1.174 and 1.152 at fast), so it reads as the bench does.
+`bench/drv.sp` was run once at each crossed corner as a scratch deck (the kit header of the corner, `ip/heiss_pad.sp` and `ip/heiss_drv.sp` included ahead of the bench), outside CI. The driver is the one with graded fixed legs and 1 um trim switches described under "Further attempts" in "Merging the leg current steps", as committed in 67399ef. The same scratch deck at slow and fast gives the figures that `signoff sim signoff/heiss.toml drv` gives there (slope ratios 1.148 and 1.186 at slow, 1.174 and 1.152 at fast), so it reads as the bench does.
 
 The table gives the figures that bear on the driver's rules. The code nearest 50 ohm is the bench's own pick at that corner, and the slope ratio and tap 5's share are taken at that code.
 

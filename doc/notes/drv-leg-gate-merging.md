@@ -71,4 +71,4 @@ The wider switches add gate and junction charge. The gate energy per cycle went 
 
 ## Known limits
 
-The slow falling edge has the least margin (1.186). The shared resistors still see every leg that is on, so the turn-off still lengthens with the code (283 ps on a pull-up gate at slow), and you should not read `gate_edge_ps` as a per-leg RC figure. The first scheme above shows that a discharge that follows the code would not have helped. Only the typical, slow and fast corners were run, and the crossed corners were not.
+Of the sign-off corners the slow falling edge has the least margin (1.186), and of the crossed corners ff_passives_high's falling edge (1.1996, see "Driver at the crossed corners"). The shared resistors still see every leg that is on, so the turn-off still lengthens with the code (283 ps on a pull-up gate at slow), and you should not read `gate_edge_ps` as a per-leg RC figure. The first scheme above shows that a discharge that follows the code would not have helped.

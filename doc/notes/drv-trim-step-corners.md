@@ -8,4 +8,4 @@ The fixed legs were then drawn in two fingers each, which brought their corner s
 
 The legs have since been redrawn for the leg-gate rework (see "Merging the leg current steps"). The fixed legs of taps 0 to 4 are three fingers each (2.91 um on the pull-up, 2.325 um on the pull-down), and tap 5's fixed leg is one finger (0.865 and 0.645 um), so that tap 5 carries 11 to 13% of the drive at the slow corner's codes. Every leg sits behind its own gate resistor and its tap's buffer. The trim legs are 0.42 to 1.2 um wide. Pull-down trim legs 0 to 8, which would be narrower than 0.42 um at minimum length, are drawn at 0.42 um with a longer channel, which sets their conductance but not their corner spread.
 
-The leg-only deck was not repeated on these legs. `bench/drv.sp` at typical (`signoff sim signoff/heiss.toml drv --corner typical`) gives steps of 2.48 to 2.51% on the pull-up and 2.47 to 2.55% on the pull-down, with code 0 at 85.3 and 85.1 ohm and the full code at 26.1 and 26.0 ohm. The crossed corners give 2.18 to 2.77% (see "Driver at the crossed corners"). The trim step of the present driver at slow and fast is not recorded.
+The leg-only deck was not repeated on these legs. `bench/drv.sp` at typical (`signoff sim signoff/heiss.toml drv --corner typical`) gives steps of 2.48 to 2.51% on the pull-up and 2.47 to 2.55% on the pull-down, with code 0 at 85.3 and 85.1 ohm and the full code at 26.1 and 26.0 ohm. The crossed corners give 2.18 to 2.75% on the driver of commit 67399ef (see "Driver at the crossed corners"). The trim step of the present driver at slow and fast is not recorded.
