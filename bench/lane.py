@@ -14,13 +14,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane_measure  # noqa: E402
 import lane_sweeps  # noqa: E402
 import neighbours  # noqa: E402
-from lane_decks import (UI, Corner, LaneError, Options, lane_deck, lane_timelines, log,  # noqa: E402
-                        slice_deck, termination_deck)
+from lane_decks import (PAIR, UI, Corner, LaneError, Options, lane_deck, lane_registration, lane_timelines,  # noqa: E402
+                        log, slice_deck, termination_deck)
 from model import measure  # noqa: E402
 from model.spice import SpiceError, read_raw  # noqa: E402
 
-# two ngspice processes at most, each a whole transient's memory
-PROCESSES = 2
 
 
 def pick_codes(corner, pool, read, options):
@@ -123,7 +121,7 @@ def run_lane():
         f" {options.burst_words} burst words")
     modes = {"on": 1, "off": 0} if corner.name == "slow" else {"on": 1}
 
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    with lane_registration(), ThreadPoolExecutor(max_workers=PAIR) as pool:
         picks = pick_codes(corner, pool, read, options)
         settings = picks.settings
 

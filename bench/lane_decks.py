@@ -67,12 +67,17 @@ def environment_number(name, default, kind=float):
 
 
 class Options:
-    """Simulation settings that a reference run and a relaxed run compare."""
+    """Simulation settings that a reference run and a relaxed run compare.
+
+    The defaults are the reference's. Bypass at the same reltol read the VDDQ row
+    2.3 mV low against it at typical, outside the 2 mV that a relaxed setting may
+    move a rail or eye figure, so the lane runs without it.
+    """
 
     def __init__(self):
         self.max_step = environment_number("HEISS_LANE_MAX_STEP", 10e-12)
-        self.bypass = environment_number("HEISS_LANE_BYPASS", 1, int)
-        self.reltol = environment_number("HEISS_LANE_RELTOL", 2e-3)
+        self.bypass = environment_number("HEISS_LANE_BYPASS", 0, int)
+        self.reltol = environment_number("HEISS_LANE_RELTOL", 1e-3)
         self.burst_words = environment_number("HEISS_LANE_WORDS", BURST_WORDS, int)
         self.method = os.environ.get("HEISS_LANE_METHOD", "gear")
         if self.method not in ("gear", "trap"):
@@ -147,24 +152,104 @@ def slot_count(meminfo="/proc/meminfo"):
     raise LaneError(f"{meminfo} gives no MemTotal")
 
 
+SLOT_FOLDER = Path(tempfile.gettempdir()) / "heiss-lane-slots"
+PAIR = 2                      # transients that one corner runs at once
+
+
+def lock_free(handle):
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return False
+    return True
+
+
 @contextmanager
-def memory_slot(name, folder=None):
-    """Hold one of the machine's lane slots while a whole-lane transient runs."""
-    folder = Path(folder or Path(tempfile.gettempdir()) / "heiss-lane-slots")
+def lane_registration(folder=None, owner=None):
+    """Announce a corner's lane to the others from its start until its transients are done.
+
+    A corner that already runs a transient leaves enough free slots for a pair to
+    every other announced corner that runs none yet, so that the corners which
+    reach their transients last, being the slowest, do not wait for the fastest.
+    """
+    folder = Path(folder or SLOT_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)
-    count = slot_count()
+    handle = open(folder / f"lane-{owner or os.getpid()}", "a+")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    try:
+        yield
+    finally:
+        os.unlink(handle.name)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def slot_owners(folder, count):
+    """Owner of every slot that is held, and the slots that are free."""
+    owners, free = [], []
+    for slot in range(count):
+        with open(folder / f"slot{slot}", "a+") as handle:
+            if lock_free(handle):
+                free.append(slot)
+                fcntl.flock(handle, fcntl.LOCK_UN)
+            else:
+                handle.seek(0)
+                owners.append(handle.read().strip())
+    return owners, free
+
+
+def others_demand(folder, owner, owners):
+    """Slots for a pair of transients for each announced corner other than `owner` that holds none."""
+    demand = 0
+    for path in folder.glob("lane-*"):
+        other = path.name[len("lane-"):]
+        if other == owner:
+            continue
+        try:
+            handle = open(path, "a+")
+        except FileNotFoundError:
+            continue
+        with handle:
+            if lock_free(handle):
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                continue
+        if other not in owners:
+            demand += PAIR
+    return demand
+
+
+def open_slots(folder, owner, count):
+    """Free slots that `owner` may take: any while it holds none, else those beyond the waiting corners' pairs."""
+    owners, free = slot_owners(folder, count)
+    if owners.count(owner) == 0 or len(free) > others_demand(folder, owner, owners):
+        return free
+    return []
+
+
+@contextmanager
+def memory_slot(name, folder=None, owner=None, count=None):
+    """Hold one of the machine's lane slots while a whole-lane transient runs."""
+    folder = Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    owner = str(owner or os.getpid())
+    count = count or slot_count()
     waited = False
     while True:
-        for slot in range(count):
-            handle = open(folder / f"slot{slot}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
+        for slot in open_slots(folder, owner, count):
+            handle = open(folder / f"slot{slot}", "a+")
+            if not lock_free(handle):
                 handle.close()
                 continue
+            handle.seek(0)
+            handle.truncate()
+            handle.write(owner)
+            handle.flush()
             try:
                 yield slot
             finally:
+                handle.seek(0)
+                handle.truncate()
+                handle.flush()
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 handle.close()
             return

@@ -96,7 +96,9 @@ def test_short_timeline_comes_only_from_the_environment(monkeypatch):
     monkeypatch.delenv("HEISS_LANE_BYPASS", raising=False)
     monkeypatch.delenv("HEISS_LANE_RELTOL", raising=False)
     options = lane_decks.Options()
-    assert (options.burst_words, options.max_step, options.bypass, options.reltol) == (17, 10e-12, 1, 2e-3)
+    assert (options.burst_words, options.max_step, options.bypass, options.reltol) == (17, 10e-12, 0, 1e-3)
+    deck = lane_decks.transient("x", ["v(a)"], 1e-9, options)
+    assert "bypass" not in deck and "reltol=0.001" in deck
     monkeypatch.setenv("HEISS_LANE_WORDS", "5")
     monkeypatch.setenv("HEISS_LANE_BYPASS", "1")
     monkeypatch.setenv("HEISS_LANE_MAX_STEP", "25e-12")
@@ -560,3 +562,24 @@ def test_memory_slots_are_not_shared(tmp_path):
             with lane_decks.memory_slot("second", tmp_path) as second:
                 held.append(second)
     assert len(set(held)) == len(held)
+
+
+def test_a_corner_with_a_slot_leaves_room_for_the_pair_of_an_announced_corner_with_none(tmp_path):
+    with lane_decks.lane_registration(tmp_path, owner="fast"):
+        with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=3):
+            # two slots are free, and the fast corner still lacks its pair
+            assert lane_decks.open_slots(tmp_path, "typical", 3) == []
+            assert len(lane_decks.open_slots(tmp_path, "fast", 3)) == 2
+            with lane_decks.memory_slot("fast write", tmp_path, owner="fast", count=3):
+                # both have started, so the last slot goes to whichever asks first
+                assert len(lane_decks.open_slots(tmp_path, "typical", 3)) == 1
+                assert len(lane_decks.open_slots(tmp_path, "fast", 3)) == 1
+    # once the fast corner has finished, the typical corner may take its second slot
+    with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=3):
+        assert len(lane_decks.open_slots(tmp_path, "typical", 3)) == 2
+
+
+def test_a_corner_that_exited_without_leaving_its_announcement_holds_no_room(tmp_path):
+    (tmp_path / "lane-gone").write_text("")
+    with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=2):
+        assert len(lane_decks.open_slots(tmp_path, "typical", 2)) == 1

@@ -39,17 +39,50 @@ with its rail figures about 6 mV low against a 10 ps run, so it needs a referenc
 run of its own before it is used. The sweeps are the next lever (the stagger sweep
 alone took 270 CPU-s).
 
-## Bypass without its reference run
+## Reference run and bypass
 
-The lane runs with BSIM4 bypass, because without it the slowest corner's transients
-would not finish within CI's 120 minutes. The plan allows bypass only where a
-reference run at typical (10 ps maximum step, reltol 1e-3) holds the rail and eye
-figures within 2 mV, and that comparison has not been made:
+The plan allows BSIM4 bypass or a longer maximum step only where a reference run at
+typical (10 ps maximum step, reltol 1e-3) holds the rail and eye figures within
+2 mV. The reference at first stopped at 1 ps on the cold start from the rails
+(time step too small at node `d0`), because gear integration at reltol 1e-3 found
+no step from a first step of 1 ps. From a first step of 0.05 ps it starts at
+typical, slow and fast (scratch starts of 0.5 ns).
 
-- The reference write transient at reltol 1e-3 under gear integration stopped at
-  1 ps with a time step too small (node `d0`), on the cold start from the rails.
-- A run without bypass at reltol 2e-3 reached 18 CPU-min of its transients and was
-  then stopped, to leave the machine's memory slots to the CI run.
+The comparison used one set of decks for every setting: the lane's write and read
+decks at typical with the codes of the CI run of commit d89ea5a, the bench of commit
+d8ced5d for the write and of commit 67399ef for the read (whose replay seams the
+later commit cross-fades), and the netlists of commit 6184324. Gear integration
+throughout:
 
-The item stands in the pending list until a reference run that starts, and a run
-without bypass, are compared.
+| Setting | Write eye | Write VDDQ / VSS | Read VDDQ / VSS | CPU, write + read |
+|---|---|---|---|---|
+| reference: reltol 1e-3, no bypass | 133.0 mV | 44.3 / 46.7 mV | 50.9 / 53.1 mV | 34.4 + 35.4 min |
+| bypass, reltol 1e-3 | 134.0 mV | 42.3 / 45.8 mV | 48.6 / 53.1 mV | 27.7 + 29.7 min |
+| bypass, reltol 2e-3 (the lane before) | 134.0 mV | 40.3 / 45.1 mV | 48.6 / 56.0 mV | 23.7 + 26.6 min |
+| bypass, reltol 2e-3, 20 ps step (write only) | 133.8 mV | 43.1 / 46.6 mV | not run | 25.9 min |
+
+With bypass the read's VDDQ figure, which is the VDDQ row at typical, reads 2.3 mV
+below the reference, outside the 2 mV allowed, so the lane now runs at the
+reference's own settings (reltol 1e-3, no bypass, 10 ps maximum step, gear). A 20 ps
+step held the write figures within 2 mV here, but on top of reltol 2e-3 and bypass,
+and it took more CPU than the 10 ps step, so it is no lever at this corner. Each
+setting moves the rail figures by 2 to 4 mV against another, because a peak-to-peak
+turns on a few sharp extremes, and that is the size of the numerical error that
+every rail figure of the lane carries.
+
+The reference settings cost about 30% more CPU than the lane's old ones at typical,
+70 CPU-min for the two transients. The fast corner's write transient took 48 CPU-min
+at the old settings (scratch run at fast with the codes of the CI run of d89ea5a and
+the bench of commit d8ced5d), twice the typical corner's, because each time point
+takes more Newton iterations at -40 C.
+
+## Memory slots between corners
+
+Each corner runs two transients at once, and the slow corner three in all. Five slots
+leave one corner a single slot when all three reach their transients. The corners
+reach them in the order of their speed, so the fastest corner used to take a pair
+and the slowest waited for it. A corner now announces itself when its lane starts,
+and a corner that already runs a transient leaves enough free slots for a pair to
+every other announced corner that runs none yet. Because the fastest corner reaches its
+transients first, it then usually runs them one after the other, while the slow and
+fast corners each run a pair.
