@@ -244,8 +244,9 @@ simulation cost, channel ceiling) with short benches at one corner.
      - Leg gate edges about as long as the tap spacing, peak slope within 1.2 of
        the mean.
      - ``pin_current_slope_rise`` and ``pin_current_slope_fall`` rows of the ``drv``
-       bench, which miss at slow and fast and stand in the pending list;
-       ``peak_slope_ratio`` printed by the lane; ``vddq_noise`` and ``vss_noise``.
+       bench, met at every corner since the driver's fixed pull-up legs were split
+       and stepped; ``peak_slope_ratio`` printed by the lane; ``vddq_noise`` and
+       ``vss_noise``.
    * - 23
      - A 50 ohm shunt across each lead hid about 10 mV, and B-source neighbour tables
        rang under trapezoidal integration.
@@ -331,7 +332,7 @@ Revised plan review
        spacing does not.
      - high
      - The leg gate edge is set by a kit resistor into the gate.
-     - The ``pin_current_slope`` rows at fast (pending, see finding 22); the rail
+     - The ``pin_current_slope`` rows at every corner (see finding 22); the rail
        rows.
    * - 35
      - The first cost cap cannot hold with two whole transients at once.

@@ -121,21 +121,26 @@ whole, at the typical, slow and fast corners, the lane included. While you desig
 channel's own limit with an ideal 50 ohm driver.
 
 The lane reads four settings from the environment, each with the default that CI
-uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (2e-3), `HEISS_LANE_BYPASS`
-(1) and `HEISS_LANE_METHOD` (gear). `HEISS_LANE_WORDS` shortens the compared bursts
-for a quick look, and a run with it proves nothing.
+uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (1e-3), `HEISS_LANE_BYPASS`
+(0) and `HEISS_LANE_METHOD` (gear). These defaults are the reference settings. A
+relaxed setting is used only where a run at typical holds every rail and eye figure
+within 2 mV of them, and none has so far (see the note on the lane's run time).
+`HEISS_LANE_WORDS` shortens the compared bursts for a quick look, and a run with it
+proves nothing.
 
 ## How the lane works
 
 The `lane` bench (`bench/lane.py`) runs once per corner. It first sweeps blocks in
 short ngspice decks at that corner: the driver impedance at every trim code (the code
 nearest 50 ohm is kept), the Vref ladder, the predriver's tap sequence at each of the
-eight stagger codes (the code whose worst sequence lies nearest 225 ps is kept), and
+eight stagger codes (the code whose worst sequence lies nearest the target is kept;
+the target runs from 225 ps at the slow corner's trim code to 300 ps at the fast
+corner's, on a straight line in the code), and
 the strobe path's delay from the pads' first crossing to the sampler clock, unwrapped
 before any interpolation. A record of the read termination with the samplers and the
 deserialiser gives the read eye at the pad, from which the Vref code and the delay
 code that centres the samplers are picked, and the word phase follows from the strobe
-path's delay at that code. A record of the DQ write path alone, in the run's own
+path's delay at that code. A record of the DQ write path alone on ideal die rails, in the run's own
 de-emphasis mode, gives the currents that the neighbours replay. Until the logic is
 built the lane picks these codes itself, and prints them.
 
@@ -147,7 +152,11 @@ turnaround (`wr_en` falls, `odt_en` rises at least 4 ns before the DRAM's preamb
 takes the DRAM's 136-bit burst with a one-cycle postamble. At the slow corner a
 second write runs with de-emphasis off. The transients of every corner share memory
 slots sized from the machine's memory, so they run at once where memory allows and
-one after the other where it does not.
+one after the other where it does not. A corner that already runs a transient leaves
+free slots for a pair to every corner that runs none yet.
+
+The bench clocks, data and controls come from the die's own logic in the product, so
+their sources return to die VSS. The DRAM's sources return to bench ground.
 
 The package leads are 0.5 nH each, with a 0.1 ohm DC resistance and a skin branch
 (0.05 nH in parallel with 0.5 ohm). Seven neighbours replay the slice with PRBS7
@@ -155,7 +164,9 @@ shifted by 16, 32, .. 112 bits, summed into one source each: the pin current fro
 VDDQ to bench ground, the rest of the VDDQ current from die VDDQ to die VSS, the
 termination current on reads from bench ground into die VSS, and the core current
 (serialiser, predriver and, on reads, receiver) from die VDD to die VSS. The idle
-replay starts from a word after ODT has settled. The sources are grid tables under
+replay starts from a word after ODT has settled. Where the replay changes from one
+stretch of the record to another, it cross-fades over 1 ns, so that seven neighbours
+never step their current together. The sources are grid tables under
 gear integration, which set no breakpoints and do not ring. A short deck replays the
 same tables as PWL sources under the trapezoidal rule on the bare supply network,
 and the lane prints the largest difference (`neighbour_source_diff_mv`). The lane
@@ -169,7 +180,8 @@ decision threshold. The width at 110 mV is printed beside it. Read bits are the
 deserialiser words taken 100 ps before `rclk` rises, aligned to the DRAM's PRBS7 by a
 slip search, and a bit that never arrives counts as an error. Rail noise is the
 peak-to-peak of on-die VDDQ and VSS against bench ground, the worse of the write's
-PRBS7 period and the read burst. Write energy is the byte's: eight DQ write paths,
+PRBS7 period and the read transient from the last write word to the end of the
+postamble. Write energy is the byte's: eight DQ write paths,
 the strobe pair and the clock buffer from VDD and VDDQ over one PRBS7 period, per bit
 of the byte's 16 Gb/s (`write_energy_pj`). One DQ path with the whole pair and clock
 buffer charged to it is printed beside it (`write_energy_pin_pj`). Each transient's
