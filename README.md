@@ -58,12 +58,10 @@ holds preamble samples.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet). The CI run is
-`bash .ci/run` on a clean clone of commit d89ea5a on 2026-12-20, with an empty HOME,
-started at 12:23. Its fast corner's write transient was still running after 54 CPU-min
-(at 13:58, 95 minutes into the run) when this table was written, so the fast write
-figures below are not filled in, and the run's verdict and wall time were not seen
-here. Lane figures name the corner's run of the `lane` bench in it, block figures the
-named bench in it.
+`bash .ci/run` on a clean clone of commit 4771cc9 on 2026-12-20, with an empty HOME,
+on an 8-core, 24 GB machine. It took 71 minutes and ended SIGNOFF OPEN with every open
+item listed in `signoff/pending`. Lane figures name the corner's run of the `lane`
+bench in it, block figures the named bench in it.
 
 | Row | Limit | Corner | Figure | Run |
 |---|---|---|---|---|
@@ -71,27 +69,36 @@ named bench in it.
 | Strobe delay range | at least 500 ps | fast | 612 ps | `delay` |
 | Largest strobe delay step | at most 32 ps | slow | 25.3 ps | `delay` |
 | Smallest strobe delay step | at least 1 ps | typical, slow, fast | 11.6, 21.2, 7.5 ps | `delay` |
-| PRBS7 write, errors of bits compared | 0 | typical, slow, fast | 0 of 136, 0 of 136, not seen | `lane` |
+| PRBS7 write, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
 | PRBS7 read, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
-| Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 124.3 mV, 0.89 UI (0.26 UI wide at 110 mV) | `lane` |
-| Write eye, de-emphasis off (printed only) | | slow | 111.0 mV, 0.85 UI | `lane` |
-| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 109.2 / 108.1, 102.5 / 103.4 mV, fast not seen | `lane` |
-| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 266.1 / 267.1, 407.8 / 409.1, 236.0 / 237.1 mV | `lane` |
-| Write energy per bit of the byte | at most 10 pJ | typical | 4.55 pJ (one pin with the whole pair: 14.4 pJ) | `lane` |
+| Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 122.4 mV, 0.88 UI (0.23 UI wide at 110 mV) | `lane` |
+| Write eye, de-emphasis off (printed only) | | slow | 109.3 mV, 0.84 UI | `lane` |
+| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 38.6 / 40.6, 38.1 / 42.8, 43.0 / 44.0 mV | `lane` |
+| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 46.2 / 48.8, 41.5 / 44.2, **53.0 / 56.2** mV | `lane` |
+| Write energy per bit of the byte | at most 10 pJ | typical | 4.92 pJ (one pin with the whole pair: 15.7 pJ) | `lane` |
 | Some stagger code within 200 to 250 ps | at least 1 code | typical, slow, fast | 2, 1, 1 codes | `predrv` |
-| Pin-current peak slope over its mean | at most 1.2 | typical, slow, fast | rising 1.19, 1.24, 1.27 | `drv` |
+| Largest step between stagger codes | at most 1.2 | typical, slow, fast | 1.195, 1.173, 1.198 | `predrv` |
+| Pin-current peak slope over its mean, rising / falling | at most 1.2 | typical, slow, fast | 1.147 / 1.167, 1.148 / 1.186, 1.174 / 1.152 | `drv` |
+| Tap 5 share of the drive, pull-up / pull-down | 11 to 13% | slow | 11.18 / 11.15% | `drv` |
 | Isolated 16-bit bursts at every word phase | 0 errors, 80 bits | typical, slow, fast | 0 of 80 at each | `deser8` |
 | Impedance, training, model, logic, flow | see `signoff/pending` | all | not built yet | |
 
-The rail rows miss by far (see the note on the lane's rails), and they and every
-other figure not met stand in `signoff/pending` with their reasons. The lane's codes
-at typical, slow and fast were trim 22/21, 41/40 and 6/6, stagger 3, 0 and 5, and delay code 5,
-29 and 37.
+The rail rows miss at fast, over the read transient, and stand in `signoff/pending`
+with that figure (see the note on the lane's rails). The lane's codes at typical,
+slow and fast were trim 22/21, 41/40 and 6/6, stagger 4 (271 ps), 0 (231 ps) and
+7 (314 ps), Vref 30, 31 and 29, and delay code 5, 29 and 37 with word phase 2, 4 and 2.
+The lane also prints the peak slope of its own slice record's pin current, which
+holds the serialiser's and predriver's real edges and the corner's stagger code:
+1.12, 1.32 and 1.27 at typical, slow and fast. The row is judged on the `drv` bench.
 
-The lane took 80 and 109 CPU-min at typical and slow (three transients), and its fast
-read transient alone 41.6 CPU-min, with 3.45 GB in its largest ngspice process, against the plan's 30 CPU-min a
-corner and 5 GB a process. The note on the lane's run time has the split and the
-lever that is left.
+The write and read eyes of the typical and slow corners' lane runs are plotted in
+`doc/eyes_typical.png` and `doc/eyes_slow.png`, made by `model/plot_eyes.py` from the
+same CI run's records.
+
+The lane ran at its reference settings (10 ps maximum step, reltol 1e-3, no bypass)
+and took 82.9, 91.4 and 93.2 CPU-min at typical, slow and fast, with 3.46 GB in its
+largest ngspice process, against the plan's 30 CPU-min a corner and 5 GB a process.
+The note on the lane's run time has the split and the levers that are left.
 
 The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver at the slow
 corner's VDDQ of 0.475 V), is 128.2 mV on PRBS7 and 121.1 mV for any data with sharp

@@ -34,10 +34,9 @@ apart, so the step sits near its 10 ps maximum, and each point cost about 43 us 
 each MOS device, which is what the first lane cost without bypass. Bypass therefore
 gave far less here than the 0.61 that it gave on the first lane.
 
-The lever that is left is the maximum step: 25 ps took the first lane's CPU to 0.45,
-with its rail figures about 6 mV low against a 10 ps run, so it needs a reference
-run of its own before it is used. The sweeps are the next lever (the stagger sweep
-alone took 270 CPU-s).
+At that point the maximum step looked like the lever that was left: 25 ps took the
+first lane's CPU to 0.45, with its rail figures about 6 mV low against a 10 ps run.
+The reference run below shows that it is not one.
 
 ## Reference run and bypass
 
@@ -79,10 +78,33 @@ takes more Newton iterations at -40 C.
 ## Memory slots between corners
 
 Each corner runs two transients at once, and the slow corner three in all. Five slots
-leave one corner a single slot when all three reach their transients. The corners
-reach them in the order of their speed, so the fastest corner used to take a pair
-and the slowest waited for it. A corner now announces itself when its lane starts,
-and a corner that already runs a transient leaves enough free slots for a pair to
-every other announced corner that runs none yet. Because the fastest corner reaches its
-transients first, it then usually runs them one after the other, while the slow and
-fast corners each run a pair.
+leave one corner a single slot when all three reach their transients. A corner now
+announces itself when its lane starts, and a corner that already runs a transient
+leaves enough free slots for a pair to every other announced corner that runs none
+yet. Which corner then runs alone depends on the order in which they arrive. In the
+CI run below the slow corner arrived first and ran its three transients one at a
+time, while typical and fast each ran a pair. The slow corner's transients are the
+cheapest (hot devices), so this order happened to suit the run.
+
+## CI run at the reference settings
+
+The CI run of commit 4771cc9 (`bash .ci/run` on a clean clone with an empty HOME, on
+this 8-core, 24 GB machine) took 71 minutes from start to its last line, with
+SIGNOFF OPEN and every open item listed. The lane's figures per corner:
+
+| Corner | Sweeps and records | Write | Read | Write, de-emphasis off | Whole lane | Peak process |
+|---|---|---|---|---|---|---|
+| typical | 16.6 CPU-min | 31.0 CPU-min | 35.3 CPU-min | | 82.9 CPU-min | 3.46 GB |
+| slow | 21.4 CPU-min | 22.9 CPU-min | 25.7 CPU-min | 21.4 CPU-min | 91.4 CPU-min | 3.46 GB |
+| fast | 21.9 CPU-min | 38.1 CPU-min | 33.2 CPU-min | | 93.2 CPU-min | 3.46 GB |
+
+Every corner is about three times the plan's 30 CPU-min, and each transient alone
+takes 21 to 38 CPU-min. Each process stays under 5 GB, but five slots hold about
+17.3 GB of transients against the plan's 15 GB for three corners. On a 2-core
+machine the lane's 268 CPU-min of all three corners cannot fit CI's 120 minutes.
+
+The levers that are left, none of them tried here: fewer devices in the strobe pair's
+write path (its predrivers and drivers are about half of the lane's MOS devices, and
+the DRAM model does not take the write strobe), a shorter write transient (it runs
+6 ns past the last bit that the eye needs), and a relaxed setting that a reference
+run at typical holds within 2 mV, which none of the settings above did.

@@ -72,5 +72,23 @@ typical that picks code 4 (271 ps).
 
 ## Where it stands
 
-The figures of the lane at each corner with all of the above are in the README's
-results. Any rail figure over 50 mV stands in `signoff/pending` with its corner.
+The CI run of commit 4771cc9 (`bash .ci/run` on a clean clone, empty HOME) ran the
+lane with all of the above at the reference settings (see the note on the lane's run
+time):
+
+| Corner | Stagger code | Write VDDQ / VSS | Read VDDQ / VSS | Row VDDQ / VSS |
+|---|---|---|---|---|
+| typical | 4 (271 ps) | 38.6 / 40.6 mV | 46.2 / 48.8 mV | 46.2 / 48.8 mV |
+| slow | 0 (231 ps) | 38.1 / 42.8 mV | 41.5 / 44.2 mV | 41.5 / 44.2 mV |
+| fast | 7 (314 ps) | 43.0 / 44.0 mV | 53.0 / 56.2 mV | 53.0 / 56.2 mV |
+
+Both rows are met at typical and slow and missed at fast, where the read transient
+sets them. Read from the same run's records, the fast read burst alone swings 42.4 /
+40.6 mV. The read figure's maximum lies at 11.2 ns, while the last two write words
+are on the pads, and its minimum at the end of the read burst. At 10.8 ns the slice's
+pad falls into a run of zeros, and at the same maximum at typical the scratch run of
+attempt 2 shows the neighbours' pin current falling from 33 to 4 mA, so it is a step
+of the byte's own PRBS traffic through the VSS lead. The neighbours replay the burst
+until `wr_en` falls, and the slice's last bit leaves its pad at about the same time
+(its last pad crossing is at 16.3 ns at fast, with `wr_en` falling at 17 ns), so the
+two end together. The rows stay in the pending list with the fast corner's figures.
