@@ -20,7 +20,6 @@ from model import measure  # noqa: E402
 from model.spice import SpiceError, read_raw  # noqa: E402
 
 
-
 def pick_codes(corner, pool, read, options):
     """Trim, stagger, Vref, delay and word phase from the corner's own block sweeps."""
     impedance = pool.submit(lane_sweeps.sweep_impedance, corner)

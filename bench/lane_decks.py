@@ -169,8 +169,8 @@ def lane_registration(folder=None, owner=None):
     """Announce a corner's lane to the others from its start until its transients are done.
 
     A corner that already runs a transient leaves enough free slots for a pair to
-    every other announced corner that runs none yet, so that the corners which
-    reach their transients last, being the slowest, do not wait for the fastest.
+    every other announced corner that runs none yet, so that a corner which reaches
+    its transients late does not wait behind another corner's pair.
     """
     folder = Path(folder or SLOT_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)
@@ -403,7 +403,6 @@ METERS = {"ck": "vdd_die vddck", "tx": "vdd_die vddtx_dq", "txs": "vdd_die vddtx
 
 def package(corner, neighbours="", meters=tuple(METERS)):
     """Bench supplies, package leads, on-die decoupling, meters and code ties."""
-    metered = "".join(f"Vmeter_{name} {METERS[name]} 0\n" for name in meters)
     return f"""
 * package leads, 0.5 nH each, with a real lead's loss and no other damping
 * 0.1 ohm DC, and skin effect as 0.05 nH of inner inductance behind 0.5 ohm:
@@ -423,25 +422,23 @@ Lvss vss_bench vss_lead 0.5n
 Rskin_vss vss_lead vss_skin 0.5
 Lskin_vss vss_lead vss_skin 0.05n
 Rvss vss_skin vss 0.1
-Xdecap vddq_die vdd_die vss heiss_decap
-
-* metered supplies
-{metered}
-* code ties
-Rtie1 vdd_die tie1 100
-Rtie0 tie0 vss 100
-{neighbours}"""
+{die_loads(meters)}{neighbours}"""
 
 
 def ideal_rails(corner, meters=tuple(METERS)):
     """Bench supplies straight onto the die rails, with the same decoupling, meters and code ties."""
-    metered = "".join(f"Vmeter_{name} {METERS[name]} 0\n" for name in meters)
     return f"""
 * ideal die rails: no leads, so the record holds no ring of the die on the package
 Vbench_vdd vdd_die 0 {corner.vdd}
 Vbench_vddq vddq_die 0 {corner.vddq}
 Vbench_vss vss 0 0
-Xdecap vddq_die vdd_die vss heiss_decap
+{die_loads(meters)}"""
+
+
+def die_loads(meters):
+    """On-die decoupling, metered supplies and code ties."""
+    metered = "".join(f"Vmeter_{name} {METERS[name]} 0\n" for name in meters)
+    return f"""Xdecap vddq_die vdd_die vss heiss_decap
 
 * metered supplies
 {metered}
