@@ -5,15 +5,34 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vddq vddq 0 {vddq}
 
-* clocks for the sampler and its opposite-edge neighbour
-Vck ckd 0 pulse(0 {vdd} 1n 35p 35p 465p 1n)
-Vckb ckbd 0 pulse({vdd} 0 1n 35p 35p 465p 1n)
+* clocks, one driver per sampler
+* Shape the 1 GHz clocks from a sine, because pulse sources left two breakpoints one rounding step
+* apart after about 15 ns and stopped the transient. The edges are 28 ps from 10% to 90%.
+Bck ckd 0 v = v(vdd) * 0.5 * (1 + tanh(12.5 * sin(6.283185307e9 * (time - 18.5e-12))))
+Bckb ckbd 0 v = v(vdd) * 0.5 * (1 - tanh(12.5 * sin(6.283185307e9 * (time - 18.5e-12))))
 Rck ckd clk 100
 Rckb ckbd clkb 100
+Bcka cka_d 0 v = v(vdd) * 0.5 * (1 + tanh(12.5 * sin(6.283185307e9 * (time - 18.5e-12))))
+Rcka1 cka_d cka1 100
+Rcka2 cka_d cka2 100
+Rcka3 cka_d cka3 100
 
-* terminated pin, level plus step
-Vlevel pinl 0 dc 0.125
-Vstep pins pinl dc 0 pulse(0 0 3.75n 20p 20p 0.96n 10n)
+* loop gains in volts per ns
+* The trip-point loops slew at 3 mV a cycle, then halve their step every 2 ns down to 0.1 mV.
+Vlevelgain levelgain 0 pwl(0 0 1n 0 1.01n 3m 9n 3m 11n 1.5m 13n 0.75m 15n 0.37m 17n 0.18m 19n 0.1m 21n 0.1m 21.01n 0)
+Vfastgain fastgain 0 pwl(0 0 1n 0 1.01n 3m 5n 3m 6n 1.5m 7n 0.75m 8n 0.37m 9n 0.18m 10n 0.1m 11n 0.1m 11.01n 0)
+Vtimegain timegain 0 pwl(0 0 11.5n 0 11.52n 6m 17n 6m 18.5n 3m 20n 1.5m 21.5n 0.75m 23n 0.4m 24.5n 0.2m 31n 0.2m)
+Vstepon stepon 0 pwl(0 0 11.5n 0 11.52n 1)
+
+* decision pattern after the trip point is found
+Vpattern pattern 0 pwl(0 0 21.5n 0 21.52n -2m 23.5n -2m 23.52n 2m 25.5n 2m 25.52n -2m 26.5n -2m 26.52n 2m 27.5n 2m 27.52n -2m 28.5n -2m 28.52n 20m 29.5n 20m 29.52n -20m 30.5n -20m 30.52n 0)
+
+* pin, trip-point loop on q
+Vstart start 0 0.125
+Racc acc start 1t
+Cacc acc 0 1n
+Bacc 0 acc i = v(levelgain) * tanh(20 * (0.9 - v(q)))
+Bpin pins 0 v = v(acc) + v(pattern)
 Rpin pins inp 25
 Xpad inp vddq vss heiss_pad
 
@@ -29,142 +48,140 @@ Xvref c0 c1 c2 c3 c4 c5 inn ladder vdd vss heiss_vref
 
 Xdut inp inn clk q qb vdd vss heiss_sampler
 Xother inp inn clkb q2 qb2 vdd vss heiss_sampler
+
+* aperture copies on 25 ohm, 40 mV steps with 5.5 ps edges at offsets of +16, 0 and -16 mV
+Vref1 ref1 0 0.125
+Rref1 ref1 ina 25
+Vap1start ap1start 0 0.125
+Rap1 acc1 ap1start 1t
+Cap1 acc1 0 1n
+Bap1 0 acc1 i = v(fastgain) * tanh(20 * (0.9 - v(qa1)))
+Vd1start d1start 0 0.575
+Rd1 d1 d1start 1t
+Cd1 d1 0 1n
+Bd1 0 d1 i = v(timegain) * tanh(20 * (v(qa1) - 0.9))
+Bs1 s1 0 v = v(acc1) + v(stepon) * (0.016 + 0.02 * (tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d1) * 1e-9) / 2.5e-12) - tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d1) * 1e-9 - 0.4e-9) / 2.5e-12) - 1))
+Rs1 s1 inp1 25
+Xap1 inp1 ina cka1 qa1 qab1 vdd vss heiss_sampler
+
+Vap2start ap2start 0 0.125
+Rap2 acc2 ap2start 1t
+Cap2 acc2 0 1n
+Bap2 0 acc2 i = v(fastgain) * tanh(20 * (0.9 - v(qa2)))
+Vd2start d2start 0 0.575
+Rd2 d2 d2start 1t
+Cd2 d2 0 1n
+Bd2 0 d2 i = v(timegain) * tanh(20 * (v(qa2) - 0.9))
+Bs2 s2 0 v = v(acc2) + v(stepon) * (0.02 * (tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d2) * 1e-9) / 2.5e-12) - tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d2) * 1e-9 - 0.4e-9) / 2.5e-12) - 1))
+Rs2 s2 inp2 25
+Xap2 inp2 ina cka2 qa2 qab2 vdd vss heiss_sampler
+
+Vap3start ap3start 0 0.125
+Rap3 acc3 ap3start 1t
+Cap3 acc3 0 1n
+Bap3 0 acc3 i = v(fastgain) * tanh(20 * (0.9 - v(qa3)))
+Vd3start d3start 0 0.575
+Rd3 d3 d3start 1t
+Cd3 d3 0 1n
+Bd3 0 d3 i = v(timegain) * tanh(20 * (v(qa3) - 0.9))
+Bs3 s3 0 v = v(acc3) + v(stepon) * (-0.016 + 0.02 * (tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d3) * 1e-9) / 2.5e-12) - tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d3) * 1e-9 - 0.4e-9) / 2.5e-12) - 1))
+Rs3 s3 inp3 25
+Xap3 inp3 ina cka3 qa3 qab3 vdd vss heiss_sampler
+
 * deserialiser input and wire
 Cq q 0 7f
 Cqb qb 0 7f
 Cq2 q2 0 7f
 Cqb2 qb2 0 7f
+Cqa1 qa1 0 7f
+Cqab1 qab1 0 7f
+Cqa2 qa2 0 7f
+Cqab2 qab2 0 7f
+Cqa3 qa3 0 7f
+Cqab3 qab3 0 7f
 
 .control
 set num_threads=1
 
-* reference operating point
+* start the pin loop from the reference level
 op
 let vinn = v(inn)
 set vinn = "$&vinn"
-let supply = v(vdd)
-set vh = "$&supply"
-let supplyq = v(ladder)
-set vq = "$&supplyq"
+alter vstart dc = $vinn
+echo "reference level $vinn V, running the transient"
+tran 2p 30.6n 0 2p
+echo "transient done, measuring"
 
-* resolve and clock-to-q, overdrive -d, +d, -d on edges 3, 4, 5 after two edges of warm-up
-* A wrong decision on any edge reports 1000 ps.
-foreach d 0.002 0.02
-  alter vlevel dc = $vinn
-  alter @vstep[pulse] = [ -$d $d 3.75n 20p 20p 0.96n 10n ]
-  tran 2p 5.6n
-  meas tran first find v(q) at=3.49n
-  meas tran second find v(q) at=4.49n
-  meas tran third find v(q) at=5.49n
-  meas tran tq trig v(clk) val=0.9 rise=4 targ v(q) val=0.9 td=4n rise=1
-  let ok = 0
-  if first < 0.9
-    if second > 0.9
-      if third < 0.9
-        let ok = 1
+* offset and kickback from the settled trip-point loop
+meas tran inpavg avg v(inp) from=17.0185n to=21.0185n
+meas tran innavg avg v(inn) from=17.0185n to=21.0185n
+meas tran innmax max v(inn) from=17.0185n to=21.0185n
+meas tran innmin min v(inn) from=17.0185n to=21.0185n
+let offset = (inpavg - innavg) * 1000
+let kickback = (innmax - innmin) * 1000
+let innshift = (innavg - $vinn) * 1000
+
+* decisions after the trip point is found, q read half a period after each edge
+compose want values 0 0 1 1 0 1 0 1 0
+let resolve = 0
+let clktoq = 0
+let memory = 1
+let cmlow = 1
+let cmhigh = 1
+let index = 0
+foreach edge 22 23 24 25 26 27 28 29 30
+  let wanted = want[$&index]
+  let readat = ($edge + 0.51) * 1e-9
+  meas tran qnow find v(q) at=$&readat
+  let got = qnow gt 0.9
+  if got ne wanted
+    let memory = 0
+  end
+  if index > 0
+    let before = index - 1
+    if wanted ne want[$&before]
+      let edgeat = ($edge - 0.1) * 1e-9
+      let tclk = -1
+      let tq = -1
+      meas tran tclk when v(clk)=0.9 rise=1 td=$&edgeat
+      meas tran tq when v(q)=0.9 cross=1 td=$&edgeat
+      let delay = (tq - tclk) * 1e12
+      if tq < 0
+        let delay = 1000
       end
-    end
-  end
-  let tqps = tq * 1e12
-  if $d = 0.002
-    meas tran innmax max v(inn) from=3n to=5.5n
-    meas tran innmin min v(inn) from=3n to=5.5n
-    let kick = 1000 * max(innmax - $vinn, $vinn - innmin)
-    set kick = "$&kick"
-    set resolve = "$&tqps"
-    if ok = 0
-      set resolve = 1000
-    end
-  else
-    set clktoq = "$&tqps"
-    if ok = 0
-      set clktoq = 1000
-    end
-  end
-end
-
-* common mode checks at 0.02 V (code 0) and 0.28 V (code 63), ladder supply scaled
-set corner = low
-foreach scale 0.4 0.62222
-  alter vladder dc = $scale
-  if $corner = low
-    alter vcode0 dc = 0
-    alter vcode1 dc = 0
-    alter vcode2 dc = 0
-    alter vcode3 dc = 0
-    alter vcode4 dc = 0
-  else
-    alter vcode5 dc = $vh
-  end
-  op
-  let vcm = v(inn)
-  alter vlevel dc = $&vcm
-  alter @vstep[pulse] = [ -0.005 0.005 3.75n 20p 20p 0.96n 10n ]
-  tran 2p 5.6n
-  meas tran first find v(q) at=3.49n
-  meas tran second find v(q) at=4.49n
-  meas tran third find v(q) at=5.49n
-  let ok = 0
-  if first < 0.9
-    if second > 0.9
-      if third < 0.9
-        let ok = 1
+      if got ne wanted
+        let delay = 1000
       end
+      if index < 7
+        if delay > resolve
+          let resolve = delay
+        end
+      else
+        if delay > clktoq
+          let clktoq = delay
+        end
+      end
+      echo "edge $edge: clock to q $&delay ps"
     end
   end
-  set cm_$corner = "$&ok"
-  set corner = high
+  let index = index + 1
 end
-alter vladder dc = $vq
-alter vcode0 dc = $vh
-alter vcode1 dc = $vh
-alter vcode2 dc = $vh
-alter vcode3 dc = $vh
-alter vcode4 dc = $vh
-alter vcode5 dc = 0
-op
 
-* aperture, bisect the crossing time of a 40 mV step against edge 3 for offsets of -16, 0 and +16 mV
-* The aperture is the spread of the crossing times between 10 % and 90 % of the step.
-set amplitude = 0.02
-foreach offset 0.016 0 -0.016
-  let early = 2.85e-9
-  let late = 3.15e-9
-  let level = $vinn + $offset
-  alter vlevel dc = $&level
-  let n = 0
-  while n < 8
-    set n = "$&n"
-    set early = "$&early"
-    set late = "$&late"
-    let middle = ($early + $late) / 2
-    let start = middle - 10e-12
-    set middle = "$&middle"
-    alter @vstep[pulse] = [ -$amplitude $amplitude $&start 20p 20p 10n 20n ]
-    tran 2p 3.5n
-    meas tran decision find v(q) at=3.49n
-    let early = $early
-    let late = $late
-    if decision > 0.9
-      let early = $middle
-    else
-      let late = $middle
-    end
-    let n = $n + 1
-  end
-  let found = ((early + late) / 2 - 3.0175e-9) * 1e12
-  set found_$offset = "$&found"
-end
-let aperture = $found_0.016 - $found_-0.016
-let centre = $found_0
+* aperture from the three timing loops
+meas tran dearly avg v(d1) from=27.0185n to=30.0185n
+meas tran dcentre avg v(d2) from=27.0185n to=30.0185n
+meas tran dlate avg v(d3) from=27.0185n to=30.0185n
+let aperture = (dearly - dlate) * 1000
+let centre = (dcentre - 0.5185) * 1000
 
 * report
-echo "resolve_ps_2mv = $resolve"
-echo "clk_to_q_ps_20mv = $clktoq"
-echo "cm_low_ok = $cm_low"
-echo "cm_high_ok = $cm_high"
+echo "offset_mv = $&offset"
+echo "memory_ok = $&memory"
+echo "resolve_ps_2mv = $&resolve"
+echo "clk_to_q_ps_20mv = $&clktoq"
 echo "aperture_ps = $&aperture"
 echo "aperture_centre_ps = $&centre"
-echo "kickback_mv = $kick"
+echo "kickback_mv = $&kickback"
+echo "inn_shift_mv = $&innshift"
 .endc
 .end

@@ -1,17 +1,18 @@
 * heiss_vref testbench
 
-* supplies
+* supplies, the block's VDD on its own source
 Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
 Vddq vddq 0 {vddq}
 Vss vss 0 0
 
-* code bits step from code 0 to code 63 at 5 ns
-Vc0 c0d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 1 2)
-Vc1 c1d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 1 2)
-Vc2 c2d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 1 2)
-Vc3 c3d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 1 2)
-Vc4 c4d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 1 2)
-Vc5 c5d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 1 2)
+* code bits step from code 0 to code 63 at 5 ns and back at 30 ns
+Vc0 c0d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 25n 200n)
+Vc1 c1d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 25n 200n)
+Vc2 c2d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 25n 200n)
+Vc3 c3d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 25n 200n)
+Vc4 c4d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 25n 200n)
+Vc5 c5d 0 dc 0 pulse(0 {vdd} 5n 50p 50p 25n 200n)
 Rc0 c0d c0 200
 Rc1 c1d c1 200
 Rc2 c2d c2 200
@@ -19,9 +20,9 @@ Rc3 c3d c3 200
 Rc4 c4d c4 200
 Rc5 c5d c5 200
 
-Xvref c0 c1 c2 c3 c4 c5 vref vddq vdd vss heiss_vref
+Xvref c0 c1 c2 c3 c4 c5 vref vddq vddr vss heiss_vref
 
-* both samplers of the pin clock on inn
+* both samplers of the pin clock on vref
 Vck ckd 0 pulse(0 {vdd} 1n 35p 35p 465p 1n)
 Vckb ckbd 0 pulse({vdd} 0 1n 35p 35p 465p 1n)
 Rck ckd ck1g 100
@@ -31,6 +32,7 @@ Rpin pind pin 25
 Xpad pin vddq vss heiss_pad
 Xrise pin vref ck1g qr qrb vdd vss heiss_sampler
 Xfall pin vref ck1gb qf qfb vdd vss heiss_sampler
+
 * deserialiser input and wire
 Cqr qr 0 7f
 Cqrb qrb 0 7f
@@ -41,14 +43,15 @@ Cqfb qfb 0 7f
 set num_threads=1
 
 * sweep every code at DC
+echo sweeping 64 codes at DC
 op
 let supply = v(vdd)
 set vh = "$&supply"
-set lsbmin = 1
-set lsbmax = 0
+set stepmin = 1
+set stepmax = 0
 set previous = 0
-set code0 = 0
-set code63 = 0
+set final0 = 0
+set final63 = 0
 let code = 0
 while code < 64
   set codenow = "$&code"
@@ -61,50 +64,71 @@ while code < 64
   op
   let now = v(vref)
   let step = now - $previous
-  let lsbmin = $lsbmin
-  let lsbmax = $lsbmax
+  let stepmin = $stepmin
+  let stepmax = $stepmax
   if $codenow = 0
-    set code0 = "$&now"
+    set final0 = "$&now"
   else
-    if step < lsbmin
-      set lsbmin = "$&step"
+    if step < stepmin
+      set stepmin = "$&step"
     end
-    if step > lsbmax
-      set lsbmax = "$&step"
+    if step > stepmax
+      set stepmax = "$&step"
     end
-  end
-  if $codenow = 63
-    set code63 = "$&now"
   end
   set previous = "$&now"
   let code = $codenow + 1
 end
-let code0mv = $code0 * 1000
-let code63mv = $code63 * 1000
-let stepminmv = $lsbmin * 1000
-let stepmaxmv = $lsbmax * 1000
+set final63 = "$previous"
+let lsb = ($final63 - $final0) / 63
+set lsbnow = "$&lsb"
+let code0mv = $final0 * 1000
+let code63mv = $final63 * 1000
+let stepminmv = $stepmin * 1000
+let stepmaxmv = $stepmax * 1000
 echo "vref_code0_mv = $&code0mv"
 echo "vref_code63_mv = $&code63mv"
 echo "step_min_mv = $&stepminmv"
 echo "step_max_mv = $&stepmaxmv"
 
-* step from code 0 to code 63 with the samplers clocking
+* static currents at code 63
+let ivddq = -@vddq[i] * 1e6
+let ivdd = -@vddr[i] * 1e6
+echo "ladder_ua = $&ivddq"
+echo "vref_vdd_ua = $&ivdd"
+
+* step up and down with both samplers clocking
 foreach src vc0 vc1 vc2 vc3 vc4 vc5
   alter $src dc = 0
 end
-let lsb = ($code63 - $code0) / 63
-let target = $code63 - lsb
-set target = "$&target"
-tran 10p 40n
-meas tran tcross when v(vref)=$target cross=last
-meas tran ripplemax max v(vref) from=35n to=40n
-meas tran ripplemin min v(vref) from=35n to=40n
-meas tran iladder avg i(vddq) from=35n to=40n
-let settle = (tcross - 5e-9) * 1e9
-echo "settle_ns = $&settle"
+echo stepping code 0 to 63 at 5 ns and back at 30 ns
+tran 10p 40n 0 5p
+
+* check that the transient ran to the end
+let failures = 0
+if vecmax(time) lt 39.99n
+  let failures = failures + 1
+  echo transient stopped early
+end
+
+* ripple from 25 to 30 ns at code 63
+let window = (time ge 25n) * (time le 30n)
+let ripplemax = vecmax(v(vref) * window)
+let ripplemin = vecmin(v(vref) + (1 - window))
+
+* take the last sample outside 1 LSB of each final level
+let outup = (abs(v(vref) - $final63) gt $lsbnow) * (time lt 30n)
+let outdown = (abs(v(vref) - $final0) gt $lsbnow) * (time gt 30n)
+let settleup = (vecmax(time * outup) - 5n) * 1e9
+let settledown = (vecmax(time * outdown) - 30n) * 1e9
+if vecmax(time * outdown) ge 39.9n
+  let failures = failures + 1
+  echo vref never settles after the step down
+end
 let ripple = (ripplemax - ripplemin) * 1000
-let ladderua = -iladder * 1e6
+echo "settle_ns = $&settleup"
+echo "settle_down_ns = $&settledown"
 echo "vref_ripple_mv = $&ripple"
-echo "ladder_ua = $&ladderua"
+echo "failed_measures = $&failures"
 .endc
 .end

@@ -1,20 +1,19 @@
-# Sampler and Vref items still open
+# Sampler items still open
 
-`bench/sampler.sp` with the reworked sampler and a real `heiss_vref` at code 31 decides +-2 mV and passes both common-mode checks at the typical and slow corners. At the fast corner the -2 mV decision that follows a +2 mV decision reads high, while the first -2 mV and the +2 mV decisions are right, so the error depends on the previous decision. The likely cause is charge left on the pair drains or the latch nodes from the previous cycle, and the reset switches (1 um) are the first thing to enlarge. This is open.
+`bench/sampler.sp` runs one transient of 30.6 ns. A loop on `q` moves the pin level until the sampler's decisions split, and the mean of `inp` minus `inn` over the last four cycles is `offset_mv`. The loop then freezes, and a -2, -2, +2, +2, -2, +2, -2 mV pattern around the trip point gives `memory_ok` and `resolve_ps_2mv`, followed by +20 and -20 mV for `clk_to_q_ps_20mv`. `kickback_mv` is the peak-to-peak of `inn` over the same four cycles, with both samplers clocking on `heiss_vref` at code 31. Three copies on 25 ohm give `aperture_ps` (see "Sampler aperture"). The clocks are shaped from a sine because pulse sources stopped long transients on two breakpoints one rounding step apart.
 
-A scratch copy of `bench/sampler.sp` at typical (the corner's model header, `ip/heiss_pad.sp`, `ip/heiss_vref.sp` and `ip/heiss_sampler.sp` included) and one of `bench/vref.sp` at typical gave these figures against the budgets:
+These figures are from `signoff sim signoff/heiss.toml sampler --corner NAME` on the sampler with reset equalisers:
 
-| Figure | Budget | typical | Met |
-|---|---|---|---|
-| `resolve_ps_2mv` | right, within 500 ps | 316.2 | yes |
-| `clk_to_q_ps_20mv` | | 269.4 | |
-| `cm_low_ok`, `cm_high_ok` | 1 | 1, 1 | yes |
-| `aperture_ps` | at most 30 | 42.2 | no |
-| `kickback_mv` on `inn` | below 1 LSB (3.1 mV) | 3.16 | no, by 0.06 mV |
-| offset, 3 sigma | at most 5 mV | not simulated | no, by estimate |
-| `settle_ns` (`bench/vref.sp`) | within 20 | 34.57 | no |
-| `vref_ripple_mv` (`bench/vref.sp`) | below 1 LSB (3.1 mV) | 5.55 | no |
+| Figure | Budget | typical | slow | fast | Met |
+|---|---|---|---|---|---|
+| `memory_ok` | 1 | 1 | 1 | 1 | yes |
+| `resolve_ps_2mv` | at most 500 | 377.0 | 472.9 | 299.9 | yes |
+| `clk_to_q_ps_20mv` | | 324.7 | 410.1 | 258.8 | |
+| `aperture_ps` | at most 30 | 34.4 | 33.6 | 27.9 | no at typical and slow |
+| `kickback_mv` (peak to peak on `inn`) | below 3.1 | 2.0 | 3.7 | 2.6 | no at slow |
+| `offset_mv`, corner run | | -1.59 | -0.46 | -1.57 | |
+| `offset_mv`, 3 sigma of mismatch samples | at most 5 | not run | | | no result |
 
-The aperture is the spread of the 10% to 90% crossing times of a 40 mV step with 20 ps edges, taken through the 25 ohm source and the pad. Earlier runs of the same deck on the same sampler gave 62 ps at slow and 36 ps at fast, and `bench/vref.sp` gave 34.7 ns of settling at slow. The offset was not simulated, and the Pelgrom estimate of 11.6 mV at 3 sigma misses (see "Sampler kickback neutralisation and the offset trade"). The settling figure is set by the ripple, not by the ladder's RC settling (see "Vref settling and ripple"). A larger filter lowers the ripple and lengthens the settling, so the two cannot both be met with this ladder and the present residual kickback.
+The offset with mismatch was not simulated, because no `--samples` run was made. The Pelgrom estimate for the 24 x 0.2 um pair is still 11.6 mV at 3 sigma (see "Sampler kickback neutralisation and the offset trade"), and a mismatch run is the next step. Note that `bench/sampler.sp` includes whatever `heiss_vref` is in the tree, so its kickback figure moves with the ladder.
 
-The crossed corners miss more, including wrong 2 mV decisions at slow_cold and ff_passives_high (see "Crossed corners of the clock, serialiser, delay, sampler, Vref and supply blocks").
+The common-mode checks of the old bench (`cm_low_ok`, `cm_high_ok`) are not in the present bench. The first attempt at copies with their reference at 0 and 0.3 V stopped on the same breakpoint fault as the clocks and was dropped before the clocks were fixed.
