@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/heiss.toml
 
-.PHONY: setup test unit signoff lane ceiling plots clean
+.PHONY: setup test unit signoff lane train logic rtl model-cases ceiling plots clean
 
 # Python packages into the interpreter that python3 names
 setup:
@@ -21,6 +21,22 @@ signoff:
 # the lane at the typical corner, while designing
 lane:
 	signoff sim signoff/heiss.toml lane --corner typical
+
+# blocks, model and logic training at the typical corner, without mismatch samples
+train:
+	signoff sim signoff/heiss.toml train --corner typical --samples 0
+
+# the logic's cocotb cases against the committed corner models, and its reset test
+logic:
+	$(PYTHON) bench/logic.py build/logic
+
+# lint, synthesis and reset test of the SystemVerilog
+rtl:
+	bash rtl/check.sh
+
+# the committed corner models, regenerated from the three corners' block decks
+model-cases:
+	$(PYTHON) model/cases.py
 
 # the channel's ceiling: an ideal 50 ohm driver at the slow corner's VDDQ
 ceiling:

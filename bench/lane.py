@@ -12,71 +12,39 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lane_measure  # noqa: E402
-import lane_sweeps  # noqa: E402
+import training  # noqa: E402
 import neighbours  # noqa: E402
 from lane_decks import (PAIR, UI, Corner, LaneError, Options, lane_deck, lane_registration, lane_timelines,  # noqa: E402
                         log, slice_deck, termination_deck)
 from model import measure  # noqa: E402
+from model.link import ModelError  # noqa: E402
 from model.spice import SpiceError, read_raw  # noqa: E402
 
 
-def pick_codes(corner, pool, read, options):
-    """Trim, stagger, Vref, delay and word phase from the corner's own block sweeps."""
-    impedance = pool.submit(lane_sweeps.sweep_impedance, corner)
-    vref_sweep = pool.submit(lane_sweeps.sweep_vref, corner)
-    pull_up, pull_down = impedance.result()
-    settings = {"pu_code": lane_sweeps.nearest_code(pull_up), "pd_code": lane_sweeps.nearest_code(pull_down),
-                "emph": 1}
-    log(f"trim codes {settings['pu_code']} ({pull_up[settings['pu_code']]:.1f} ohm)"
-        f" and {settings['pd_code']} ({pull_down[settings['pd_code']]:.1f} ohm)")
+def lane_codes(corner, pool, read, options):
+    """Codes that the logic trained on the corner's model, and the read termination at them."""
+    model, registers, failures, settings = training.train(corner)
+    if failures:
+        raise LaneError(f"training failed ({', '.join(failures)}), so the lane has no codes")
+    termination = pool.submit(corner.simulate, "termination", termination_deck(corner, read, settings, options))
 
-    # sweep the stagger bank and record the read termination
-    stagger = pool.submit(lane_sweeps.sweep_stagger, corner, (settings["pu_code"], settings["pd_code"]))
-    termination = pool.submit(corner.simulate, "termination",
-                              termination_deck(corner, read, dict(settings, stagger=0), options))
-    coarse_sweep = pool.submit(lane_sweeps.sweep_strobe, corner, lane_sweeps.COARSE_CODES, "sweep_strobe")
-    sequences = stagger.result()
-    target = lane_sweeps.stagger_target(settings["pu_code"])
-    settings["stagger"] = lane_sweeps.pick_stagger(sequences, target)
-    shown = ", ".join("none" if not np.isfinite(value) else f"{value * 1e12:.0f}" for value in sequences)
-    log(f"stagger code {settings['stagger']} for a {target * 1e12:.0f} ps target, sequences {shown} ps")
+    # the trained strobe path, for the record
+    delay = model.delay_ui(settings["delay_code"]) * UI
+    settings["strobe_ps"] = delay * 1e12
+    settings["vref_mv"] = model.vref_v[settings["vref_code"]] * 1e3
+    log(f"delay code {settings['delay_code']} ({settings['strobe_ps']:.0f} ps in the model), word phase"
+        f" {settings['word_phase']}, Vref code {settings['vref_code']} ({settings['vref_mv']:.1f} mV)")
 
-    # pick Vref from the read eye at the pad, and sweep the strobe path around the eye centre
-    vref = vref_sweep.result()
+    # read eye at the pad, for the plots
     termination.result()
     record = read_raw(corner.folder / "termination.raw")
     pad = (record["time"], record["v(pad_dq)"])
     window = (read.read_start, read.read_end + 1e-9)
     zero, available = measure.locate_stream(*pad, read.read_bits, *window, UI)
     eye = measure.stream_eye(*pad, read.read_bits, zero, available, UI)
-    settings["vref_code"] = int(np.argmin(np.abs(vref - (eye["high"] + eye["low"]) / 2)))
-    settings["vref_mv"] = vref[settings["vref_code"]] * 1e3
-    log(f"read levels {eye['low'] * 1e3:.0f} to {eye['high'] * 1e3:.0f} mV,"
-        f" Vref code {settings['vref_code']} ({settings['vref_mv']:.1f} mV)")
-    target = np.mod(eye["centre"] - measure.crossing_phase(*pad, eye["threshold"], *window, UI), UI)
-    coarse = dict(zip(lane_sweeps.COARSE_CODES, zip(*coarse_sweep.result())))
-    codes, rise, fall = lane_sweeps.strobe_plan(coarse, {})
-    every = np.arange(lane_sweeps.DELAY_CODES)
-    guess = every[lane_sweeps.choose_delay(np.interp(every, codes, rise), np.interp(every, codes, fall), target)]
-    fine_codes = [code for code in range(guess - 2, guess + 3) if 0 <= code < lane_sweeps.DELAY_CODES]
-    fine = pool.submit(lane_sweeps.sweep_strobe, corner, fine_codes, "sweep_strobe_fine")
-    return SimpleNamespace(settings=settings, sequences=sequences, ohms=(pull_up, pull_down), termination=record,
-                           read_zero=zero, read_eye=eye, target=target, coarse=coarse, fine_codes=fine_codes,
-                           fine=fine)
-
-
-def finish_delay(picks):
-    """Delay code and word phase from the coarse and fine strobe sweeps."""
-    settings = picks.settings
-    fine = dict(zip(picks.fine_codes, zip(*picks.fine.result())))
-    codes, rise, fall = lane_sweeps.strobe_plan(picks.coarse, fine)
-    chosen = [list(codes).index(code) for code in picks.fine_codes]
-    pick = chosen[lane_sweeps.choose_delay(rise[chosen], fall[chosen], picks.target)]
-    settings["delay_code"] = int(codes[pick])
-    settings["strobe_ps"] = rise[pick] * 1e12
-    settings["word_phase"] = lane_sweeps.word_phase(int(np.floor(rise[pick] / UI)))
-    log(f"eye centre {picks.target * 1e12:.0f} ps after the crossing, delay code {settings['delay_code']}"
-        f" ({rise[pick] * 1e12:.0f} ps), word phase {settings['word_phase']}")
+    log(f"read levels at the pad {eye['low'] * 1e3:.0f} to {eye['high'] * 1e3:.0f} mV")
+    return SimpleNamespace(settings=settings, model=model, registers=registers, termination=record,
+                           read_zero=zero, read_eye=eye)
 
 
 def tables_for(slice_record, write, timeline, termination=None):
@@ -102,13 +70,37 @@ def write_figures(data, corner, write, grid, tables):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="HEISS transistor lane at the signoff corner")
-    parser.parse_args()
+    parser = argparse.ArgumentParser(description="HEISS training and transistor lane at the signoff corner")
+    parser.add_argument("bench", nargs="?", choices=("train", "lane"), default="lane",
+                        help="train: blocks, model and logic only; lane: the same, then the transistor lane")
+    arguments = parser.parse_args()
     try:
-        return run_lane()
-    except (LaneError, SpiceError, measure.MeasureError) as exc:
+        return run_training() if arguments.bench == "train" else run_lane()
+    except (LaneError, SpiceError, measure.MeasureError, ModelError) as exc:
         print(f"lane: failed: {exc}", file=sys.stderr, flush=True)
         return 1
+
+
+def model_error_pct(model, transistors):
+    """Model eye height against the transistor lane's, in percent of the lane's."""
+    if transistors <= 0:
+        raise LaneError(f"the transistor write eye is closed ({transistors * 1e3:.1f} mV)")
+    return abs(model - transistors) / transistors * 100
+
+
+def show(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def run_training():
+    corner = Corner()
+    log(f"corner {corner.name}, VDD {corner.vdd} V, VDDQ {corner.vddq} V, work in {corner.folder}")
+    model, registers, failures, settings = training.train(corner)
+    results = training.figures(model, registers, failures, settings)
+    results["train_cpu_s"] = sum(usage["cpu_s"] for usage in corner.usage.values())
+    show(results)
+    return 0
 
 
 def run_lane():
@@ -121,14 +113,13 @@ def run_lane():
     modes = {"on": 1, "off": 0} if corner.name == "slow" else {"on": 1}
 
     with lane_registration(), ThreadPoolExecutor(max_workers=PAIR) as pool:
-        picks = pick_codes(corner, pool, read, options)
+        picks = lane_codes(corner, pool, read, options)
         settings = picks.settings
 
         # record the slice in each mode while the codes around the delay pick are swept
         slices = {mode: pool.submit(corner.simulate, f"slice_emph_{mode}",
                                     slice_deck(corner, write, dict(settings, emph=value), f"slice_emph_{mode}", options))
                   for mode, value in modes.items()}
-        finish_delay(picks)
         for job in slices.values():
             job.result()
         records = {mode: read_raw(corner.folder / f"slice_emph_{mode}.raw") for mode in modes}
@@ -185,12 +176,15 @@ def run_lane():
                         read_bits=read.read_bits, ui=UI)
 
     eye = main_write["eye"]
+    model_eye = picks.model.write_eye()["height_v"]
     results = {
         "write_errors": eye["errors"],
         "write_bits": eye["bits"],
         "read_errors": read_errors,
         "read_bits": read_count,
         "write_eye_height_mv": eye["height"] * 1e3,
+        "model_write_eye_height_mv": model_eye * 1e3,
+        "eye_model_error_pct": model_error_pct(model_eye, eye["height"]),
         "write_eye_width_ui": eye["width"],
         "write_eye_width_at_110mv_ui": eye["width_at"],
         "vddq_noise_mv": lane_measure.worse(main_write["vddq"], read_vddq) * 1e3,
@@ -204,8 +198,8 @@ def run_lane():
         "peak_slope_ratio": slope,
         "neighbour_source_diff_mv": source_difference * 1e3,
         "pu_code": settings["pu_code"], "pd_code": settings["pd_code"],
-        "pu_code_ohm": picks.ohms[0][settings["pu_code"]], "pd_code_ohm": picks.ohms[1][settings["pd_code"]],
-        "stagger_code": settings["stagger"], "stagger_seq_ps": picks.sequences[settings["stagger"]] * 1e12,
+        "pu_code_ohm": picks.model.pu_ohm(settings["pu_code"]), "pd_code_ohm": picks.model.pd_ohm(settings["pd_code"]),
+        "stagger_code": settings["stagger"],
         "vref_code": settings["vref_code"], "delay_code": settings["delay_code"],
         "strobe_delay_ps": settings["strobe_ps"], "word_phase": settings["word_phase"],
         "read_slip": slip, "emph": settings["emph"],
@@ -220,8 +214,7 @@ def run_lane():
     for name in running:
         results[f"{name}_cpu_s"] = corner.usage[name]["cpu_s"]
         results[f"{name}_peak_mb"] = corner.usage[name]["peak_mb"]
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    show(results)
     return 0
 
 

@@ -61,8 +61,8 @@ def nearest_code(ohms, target=50.0):
 
 
 # Stagger
-def sweep_stagger(corner, trim):
-    """Tap 0 to tap 5 sequences of the predriver at every stagger code, driving a real driver."""
+def sweep_stagger(corner, trim, codes=range(STAGGER_CODES)):
+    """Tap 0 to tap 5 sequences of the predriver at the given stagger codes, driving a real driver."""
     trim_up, trim_down = trim
     lines = [corner.preamble("HEISS predriver stagger sweep"),
              "Vdd vdd_die 0 {vdd}", "Vq vddq_die 0 {vddq}",
@@ -80,7 +80,8 @@ def sweep_stagger(corner, trim):
              ".control", "set num_threads=1", "option klu"]
     half = corner.vdd / 2
     marks = [f"{tap}{k}{edge}" for tap in ("put", "pdt") for edge in ("rise", "fall") for k in (0, 5)]
-    for code in range(STAGGER_CODES):
+    codes = list(codes)
+    for code in codes:
         lines += [f"alter Vstg{bit} dc = {corner.vdd * ((code >> bit) & 1)}" for bit in range(3)]
         # a failed meas keeps the old value, so every mark restarts at -1
         lines += [f"let {mark} = -1" for mark in marks]
@@ -93,7 +94,7 @@ def sweep_stagger(corner, trim):
                     lines.append(f"echo \"stagger_{code}_{tap}{k}{edge} = $&{tap}{k}{edge}\"")
     lines += [".endc", ".end", ""]
     found = figures(corner.simulate("sweep_stagger", "\n".join(lines), measures_may_fail=True))
-    return stagger_sequences(found, stagger_target(trim_up))
+    return stagger_sequences(found, stagger_target(trim_up), codes)
 
 
 def stagger_target(pull_up_code):
@@ -107,13 +108,13 @@ def stagger_target(pull_up_code):
     return float(np.interp(pull_up_code, codes, targets))
 
 
-def stagger_sequences(found, target=STAGGER_TARGET):
+def stagger_sequences(found, target=STAGGER_TARGET, codes=range(STAGGER_CODES)):
     """Each code's sequence furthest from the target, of rising and falling, pull-up and pull-down.
 
     A code whose sequence does not complete is infinite, so it is never picked.
     """
     worst = []
-    for code in range(STAGGER_CODES):
+    for code in codes:
         sequences = []
         for tap in ("put", "pdt"):
             for edge in ("rise", "fall"):

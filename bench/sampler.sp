@@ -18,14 +18,16 @@ Rcka2 cka_d cka2 100
 Rcka3 cka_d cka3 100
 
 * loop gains in volts per ns
+* Give every stimulus as a B-source table of time, which sets no breakpoints, and end each table
+* flat at 40 ns, because such a table extends its last segment and a loop then runs away.
 * The trip-point loops slew at 3 mV a cycle, then halve their step every 2 ns down to 0.1 mV.
-Vlevelgain levelgain 0 pwl(0 0 1n 0 1.01n 3m 9n 3m 11n 1.5m 13n 0.75m 15n 0.37m 17n 0.18m 19n 0.1m 21n 0.1m 21.01n 0)
-Vfastgain fastgain 0 pwl(0 0 1n 0 1.01n 3m 5n 3m 6n 1.5m 7n 0.75m 8n 0.37m 9n 0.18m 10n 0.1m 11n 0.1m 11.01n 0)
-Vtimegain timegain 0 pwl(0 0 11.5n 0 11.52n 6m 17n 6m 18.5n 3m 20n 1.5m 21.5n 0.75m 23n 0.4m 24.5n 0.2m 31n 0.2m)
-Vstepon stepon 0 pwl(0 0 11.5n 0 11.52n 1)
+Blevelgain levelgain 0 v = pwl(time, 0, 0, 1n, 0, 1.01n, 3m, 9n, 3m, 11n, 1.5m, 13n, 0.75m, 15n, 0.37m, 17n, 0.18m, 19n, 0.1m, 21n, 0.1m, 21.01n, 0, 40n, 0)
+Bfastgain fastgain 0 v = pwl(time, 0, 0, 1n, 0, 1.01n, 3m, 5n, 3m, 6n, 1.5m, 7n, 0.75m, 8n, 0.37m, 9n, 0.18m, 10n, 0.1m, 11n, 0.1m, 11.01n, 0, 40n, 0)
+Btimegain timegain 0 v = pwl(time, 0, 0, 11.5n, 0, 11.52n, 6m, 17n, 6m, 18.5n, 3m, 20n, 1.5m, 21.5n, 0.75m, 23n, 0.4m, 24.5n, 0.2m, 31n, 0.2m, 40n, 0.2m)
+Bstepon stepon 0 v = pwl(time, 0, 0, 11.5n, 0, 11.52n, 1, 40n, 1)
 
 * decision pattern after the trip point is found
-Vpattern pattern 0 pwl(0 0 21.5n 0 21.52n -2m 23.5n -2m 23.52n 2m 25.5n 2m 25.52n -2m 26.5n -2m 26.52n 2m 27.5n 2m 27.52n -2m 28.5n -2m 28.52n 20m 29.5n 20m 29.52n -20m 30.5n -20m 30.52n 0)
+Bpattern pattern 0 v = pwl(time, 0, 0, 21.5n, 0, 21.52n, -2m, 23.5n, -2m, 23.52n, 2m, 25.5n, 2m, 25.52n, -2m, 26.5n, -2m, 26.52n, 2m, 27.5n, 2m, 27.52n, -2m, 28.5n, -2m, 28.52n, 20m, 29.5n, 20m, 29.52n, -20m, 30.5n, -20m, 30.52n, 0, 40n, 0)
 
 * pin, trip-point loop on q
 Vstart start 0 0.125
@@ -50,6 +52,8 @@ Xdut inp inn clk q qb vdd vss heiss_sampler
 Xother inp inn clkb q2 qb2 vdd vss heiss_sampler
 
 * aperture copies on 25 ohm, 40 mV steps with 5.5 ps edges at offsets of +16, 0 and -16 mV
+* Each 0.4 ns step is the part of a 1 GHz sine above 0.309, so the source stays smooth wherever
+* the timing loop moves it.
 Vref1 ref1 0 0.125
 Rref1 ref1 ina 25
 Vap1start ap1start 0 0.125
@@ -60,7 +64,7 @@ Vd1start d1start 0 0.575
 Rd1 d1 d1start 1t
 Cd1 d1 0 1n
 Bd1 0 d1 i = v(timegain) * tanh(20 * (v(qa1) - 0.9))
-Bs1 s1 0 v = v(acc1) + v(stepon) * (0.016 + 0.02 * (tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d1) * 1e-9) / 2.5e-12) - tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d1) * 1e-9 - 0.4e-9) / 2.5e-12) - 1))
+Bs1 s1 0 v = v(acc1) + v(stepon) * (0.016 + 0.02 * tanh(67 * (sin(6.283185307e9 * (time - v(d1) * 1e-9 + 0.55e-9)) - 0.309017)))
 Rs1 s1 inp1 25
 Xap1 inp1 ina cka1 qa1 qab1 vdd vss heiss_sampler
 
@@ -72,7 +76,7 @@ Vd2start d2start 0 0.575
 Rd2 d2 d2start 1t
 Cd2 d2 0 1n
 Bd2 0 d2 i = v(timegain) * tanh(20 * (v(qa2) - 0.9))
-Bs2 s2 0 v = v(acc2) + v(stepon) * (0.02 * (tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d2) * 1e-9) / 2.5e-12) - tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d2) * 1e-9 - 0.4e-9) / 2.5e-12) - 1))
+Bs2 s2 0 v = v(acc2) + v(stepon) * (0.02 * tanh(67 * (sin(6.283185307e9 * (time - v(d2) * 1e-9 + 0.55e-9)) - 0.309017)))
 Rs2 s2 inp2 25
 Xap2 inp2 ina cka2 qa2 qab2 vdd vss heiss_sampler
 
@@ -84,7 +88,7 @@ Vd3start d3start 0 0.575
 Rd3 d3 d3start 1t
 Cd3 d3 0 1n
 Bd3 0 d3 i = v(timegain) * tanh(20 * (v(qa3) - 0.9))
-Bs3 s3 0 v = v(acc3) + v(stepon) * (-0.016 + 0.02 * (tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d3) * 1e-9) / 2.5e-12) - tanh(((time + 0.5e-9 - 1e-9 * floor(time * 1e9 + 0.5)) - v(d3) * 1e-9 - 0.4e-9) / 2.5e-12) - 1))
+Bs3 s3 0 v = v(acc3) + v(stepon) * (-0.016 + 0.02 * tanh(67 * (sin(6.283185307e9 * (time - v(d3) * 1e-9 + 0.55e-9)) - 0.309017)))
 Rs3 s3 inp3 25
 Xap3 inp3 ina cka3 qa3 qab3 vdd vss heiss_sampler
 
@@ -100,6 +104,8 @@ Cqab2 qab2 0 7f
 Cqa3 qa3 0 7f
 Cqab3 qab3 0 7f
 
+.option klu
+
 .control
 set num_threads=1
 
@@ -111,6 +117,7 @@ alter vstart dc = $vinn
 echo "reference level $vinn V, running the transient"
 tran 2p 30.6n 0 2p
 echo "transient done, measuring"
+let tend = time[length(time) - 1]
 
 * offset and kickback from the settled trip-point loop
 meas tran inpavg avg v(inp) from=17.0185n to=21.0185n
@@ -173,6 +180,16 @@ meas tran dcentre avg v(d2) from=27.0185n to=30.0185n
 meas tran dlate avg v(d3) from=27.0185n to=30.0185n
 let aperture = (dearly - dlate) * 1000
 let centre = (dcentre - 0.5185) * 1000
+
+* fail every figure of a transient that stopped early
+if tend < 30.5e-9
+  echo "transient stopped at $&tend s"
+  let offset = 1000
+  let memory = 0
+  let resolve = 1000
+  let aperture = 1000
+  let kickback = 1000
+end
 
 * report
 echo "offset_mv = $&offset"

@@ -28,7 +28,9 @@ Plan review
        sequence at 200 to 250 ps at every corner.
      - The lane's stagger sweep prints the sequence of every code at each corner
        and picks the code; ``vddq_noise`` and ``vss_noise`` at fast, the write eye
-       rows at slow. The code from the trained pull-up code comes with the logic.
+       rows at slow. The logic looks the stagger code up from the trained pull-up
+       code in its register table, and the training bench prints the sequence at
+       that code (``stagger_seq_ps``).
    * - 2
      - The rail budget took one edge of a peak-to-peak limit. Shifted PRBS7 steps
        +4 then -6 pins in consecutive UIs, so ten pins set the swing.
@@ -58,32 +60,34 @@ Plan review
      - 48 geometric thermometer legs per side at 2.5% a step. Code 0 at 55 to 60
        ohm at fast, the full code below 45 ohm at slow.
      - The driver bench prints both code ends. The lane's impedance sweep prints
-       the chosen codes at each corner. ``pu_impedance`` and ``pd_impedance`` come
-       with the training bench, which is not built yet.
+       the chosen codes at each corner. ``pu_impedance`` and ``pd_impedance`` on
+       the training bench at every corner.
    * - 6
      - A shift-register search overshoots by a step, the pull-down inherits the
        pull-up's error, and two samplers add opposite offsets (39.7 to 63 ohm).
      - high
      - One sampler with a node select and an input swap, mean of the straight and
        swapped codes, a half-step leg in the replicas.
-     - The six-sample mismatch rows and a model test with a 5 mV sampler offset.
-       Not built yet (ZQ block, logic, model).
+     - The six-sample mismatch rows of the training bench. The ZQ compare's
+       trip sits a few millivolts above the divider with either input order, a
+       shift that the swap does not cancel (see the ZQ notes).
    * - 7
      - The Vref mid code sits above the read eye at slow, so the first delay sweep
        passes nowhere and training reports success with arbitrary codes.
      - high
      - Ladder from 0.05 to 0.45 VDDQ, first sweep at VDDQ/4, a sweep with fewer
        than 8 passing codes retried once and then counted as a failure.
-     - The Vref bench prints both ladder ends. The closed-eye logic case and
-       ``training_complete`` come with the logic.
+     - The Vref bench prints both ladder ends. The logic bench's closed-eye
+       case, and ``training_complete`` on the training bench.
    * - 8
      - A ratiometric compare converges at any bench VDDQ, so the low-VDDQ failure
        case cannot be produced that way.
      - medium
      - The pull-up strengthens as VDDQ falls, so at fast the search leaves through
        code 0 near 0.35 to 0.40 V. The replica is characterised there.
-     - Logic bench cases at both code ends and with the counter expiring. Not
-       built yet.
+     - Logic bench cases at the fast corner's replica characterised at 0.30,
+       0.35 and 0.40 V (the search leaves through code 0 at 0.35 V), at the other
+       code end, and with the counter expiring.
    * - 9
      - With no absolute strobe-path delay in the model, the lane would sample about
        200 ps off the model's centre at slow.
@@ -112,7 +116,7 @@ Plan review
        split across the range ends.
      - medium
      - Centring works modulo one UI with a bit-slip.
-     - A logic bench case with a split eye. Not built yet.
+     - The logic bench's eye gap at 16 phases, split windows included.
    * - 13
      - The CPU caps give about 252 CPU-min and a 37-minute critical path on 8 cores.
      - medium
@@ -139,18 +143,24 @@ Second review
      - medium
      - The deserialiser's word phase is preset from the strobe path's delay, so
        every word completes within the burst's own edges and a one-cycle
-       postamble, which the DRAM model now sends. The 8:16 stage and FIFO need the
-       same rule when they are built.
+       postamble, which the DRAM model now sends. The 8:16 stage drops the
+       preamble word and writes each pair into the FIFO on the ``rclk`` edge that
+       brings its second half, so no later edge is needed.
      - The ``deser8`` bench of isolated 16-bit bursts at every word phase
-       (``read_burst_errors``, ``read_burst_bits``), and ``read_bits`` over every bit
-       of the lane's burst. The bench at the FIFO output comes with the logic.
+       (``read_burst_errors``, ``read_burst_bits``), ``read_bits`` over every bit
+       of the lane's burst, and the logic bench's isolated bursts at the FIFO
+       output at every k from 0 to 4 (``logic_failures``).
    * - S2
      - At fast the delay sweep can hold no whole passing window, and wrapping
        needs the UI in codes, which is never measured.
      - medium
-     - Open. The read centring must measure one UI in delay codes, or the line
-       must span one UI plus the eye at fast.
-     - A logic bench case with the failing gap at every phase. Not built yet.
+     - The training bench fits the strobe path's delay against code at the
+       corner and writes one UI in codes and the delay of code 0 into the logic's
+       registers. Read centring folds the passing codes onto one UI, joins a
+       window split across the range ends, and keeps k between 0 and 4.
+     - The logic bench's eye gap placed at 16 phases across the delay range,
+       split windows included, each centred within 2 codes
+       (``logic_failures``).
    * - S3
      - The neighbour sources leave out the driver's VDDQ-to-VSS current (crowbar
        and de-emphasis), so the rails read low.
@@ -200,7 +210,7 @@ simulation cost, channel ceiling) with short benches at one corner.
      - high
      - Centring knows one UI in codes and joins a window split across the range
        ends.
-     - A logic bench case with the gap at every phase. Comes with the logic.
+     - The logic bench's eye gap at 16 phases across the delay range.
    * - 17
      - The strobe sweep read delays modulo 1 ns, so interpolation invented a falling
        ramp at fast.
@@ -214,15 +224,18 @@ simulation cost, channel ceiling) with short benches at one corner.
      - high
      - Sampler reset, aperture, kickback and settling within budget as rows of the
        project's own.
-     - Sampler and Vref benches with rows at three corners. Comes with the read
-       path; the crossed-corner runs are recorded in the crossed-corners note.
+     - The ``sampler`` and ``vref`` benches with rows at three corners. Memory,
+       kickback and the Vref rows are met. The aperture (34.4 ps at typical) and
+       the sampler's mismatch offset (23.2 mV at 3 sigma) miss and are listed.
    * - 19
      - The strobe receiver's duty error is 18.7 ps per edge at slow, and its
        built-in offset is below its mismatch offset.
      - medium
      - The read enable gates the receiver, which drops its built-in offset.
-     - The read enable is built and the ``dqsrx`` bench prints the duty error. The
-       10 ps row with the channel's edges and mismatch comes with the read path.
+     - The ``dqsrx_channel`` bench through the channel (``strobe_receiver_duty``)
+       at three corners and the ``dqsrx`` bench's ten-sample offset
+       (``strobe_receiver_offset``). The whole strobe path still differs by up to
+       79 ps between its rising and falling delays at slow, which is listed.
    * - 20
      - The predriver bench loaded each tap with ``mult=9``, which scales only
        mismatch, so the tap edges were judged on one gate.
@@ -347,6 +360,7 @@ Revised plan review
      - The crossed-corner runs print the sequence at the looked-up code there, and
        a miss is listed.
      - The predriver's crossed-corner note. The looked-up code misses the window at
-       six crossed corners, which stand in the pending list. The stagger table
-       itself comes with the logic.
+       six crossed corners, which stand in the pending list. The logic's stagger
+       table is fitted to the three sign-off corners (see the note on the model's
+       stagger table).
 

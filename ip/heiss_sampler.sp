@@ -16,8 +16,8 @@ XINN xn inn tail vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=6 ad=3.48 as=4.64 pd=
 * kickback neutralisation
 * Each input also drives a dummy channel whose source and drain fall when the tail rises, so
 * the charge that the pair's channel pulls from the input is returned at the same edge.
-XDMP kn inp kn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=6 ad=2.32 as=3.0933 pd=17.74 ps=23.6533 ; same gate area as INP
-XDMN kn inn kn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=6 ad=2.32 as=3.0933 pd=17.74 ps=23.6533 ; same gate area as INN
+XDMP kn inp kn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=6 ad=2.32 as=3.0933 pd=17.74 ps=23.6533 ; two thirds of INP, its ends swing the whole rail
+XDMN kn inn kn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=6 ad=2.32 as=3.0933 pd=17.74 ps=23.6533 ; matched to DMP
 
 * regenerative latch
 XLP1 an ap xp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; small so the latch nodes stay light

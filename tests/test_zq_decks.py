@@ -1,0 +1,109 @@
+"""Impedance calibration deck and its figures"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+import zq_decks  # noqa: E402
+from lane_decks import CODES, LaneError  # noqa: E402
+
+VDDQ = 0.5
+VDD = 1.8
+ROWS = CODES + 1
+
+
+class FakeCorner:
+    name = "typical"
+    vdd = VDD
+    vddq = VDDQ
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+
+def conductances(start, step=1.025):
+    return (1 / start) * step ** np.arange(ROWS)
+
+
+def printed_figures():
+    """Solver points of a linear replica: pull-up G(VDDQ - V) against pull-down G V."""
+    up = conductances(60.0)
+    down = conductances(62.0)
+    found = {"divider": 0.2501, "cmp_before_straight": 0.0, "cmp_before_swapped": VDD,
+             "trip_straight": 0.2504, "trip_swapped": 0.2498}
+    n = 0
+    for segment in range(2 * ROWS):
+        pull_up = up[segment] if segment < ROWS else up[0]
+        pull_down = down[0] if segment < ROWS else down[segment - ROWS]
+        pad = VDDQ / 2 * pull_up if segment < ROWS else -VDDQ / 2 * pull_down
+        (start, low), (end, high) = zq_decks.node_ramp(segment, VDDQ)
+        for time in np.linspace(start - zq_decks.CODE_EDGE, end, 24)[1:]:
+            level = low + (high - low) * max(time - start, 0) / (end - start)
+            found[f"time_{n}"] = time
+            found[f"level_{n}"] = level
+            found[f"node_amps_{n}"] = pull_up * (VDDQ - level) - pull_down * level
+            found[f"pad_amps_{n}"] = pad
+            found[f"zq_pin_{n}"] = VDDQ * 50 * pull_up / (1 + 50 * pull_up)
+            n += 1
+    return found, up, down
+
+
+def test_known_answer():
+    print("checking the trim figures of a linear replica")
+    found, up, down = printed_figures()
+    result = zq_decks.trim_figures(found, VDDQ, VDD)
+    assert result["pu_ohm"][0] == pytest.approx(60.0)
+    assert result["pd_ohm"][48] == pytest.approx(62.0 / 1.025 ** 48)
+    assert result["zq_pin_v"][10] == pytest.approx(VDDQ * 50 * up[10] / (1 + 50 * up[10]))
+    node = np.array(result["node_v"])
+    assert node.shape == (ROWS, ROWS)
+    expected = VDDQ * up[:, None] / (up[:, None] + down[None, :])
+    assert np.max(np.abs(node - expected)) < 1e-9
+    assert result["trip_v_straight"] == 0.2504
+    assert result["trip_v_swapped"] == 0.2498
+    assert result["divider_v"] == 0.2501
+    assert result["vddq"] == VDDQ
+
+
+@pytest.mark.parametrize("key", ["pad_amps_3", "zq_pin_48", "node_amps_700", "level_1000", "divider",
+                                 "trip_swapped", "cmp_before_straight"])
+def test_missing_figure_fails(key):
+    print(f"dropping {key}")
+    found, _, _ = printed_figures()
+    del found[key]
+    with pytest.raises(LaneError):
+        zq_decks.trim_figures(found, VDDQ, VDD)
+
+
+@pytest.mark.parametrize("key, value", [("pad_amps_21", -1e-3), ("pad_amps_1401", 1e-3),
+                                        ("cmp_before_swapped", 0.0), ("trip_straight", -1.0),
+                                        ("zq_pin_21", 0.7), ("node_amps_30", float("nan")),
+                                        ("level_40", 0.9)])
+def test_garbled_figure_fails(key, value):
+    print(f"setting {key} to {value}")
+    found, _, _ = printed_figures()
+    found[key] = value
+    with pytest.raises(LaneError):
+        zq_decks.trim_figures(found, VDDQ, VDD)
+
+
+def test_node_current_without_zero_fails():
+    print("checking a node current that never crosses zero")
+    with pytest.raises(LaneError):
+        zq_decks.node_voltage(lambda level: 1e-3 + 0 * level, 0.05, 0.45)
+
+
+def test_deck_holds_one_block_of_each():
+    print("writing the trim deck")
+    deck = zq_decks.trim_deck(FakeCorner())
+    assert deck.startswith("* HEISS impedance calibration characterisation")
+    instances = [line.split()[-1] for line in deck.splitlines() if line.startswith("X")]
+    assert instances.count("heiss_zq") == 1
+    assert instances.count("heiss_drv") == 1
+    assert ".include" not in deck
+    low_vddq = zq_decks.trim_deck(FakeCorner(), vddq=0.35)
+    assert "Vq vddq_die 0 0.35" in low_vddq

@@ -8,11 +8,13 @@ whose delays differ only by their switched load, so the legs switch in sequence 
 about 225 ps while each leg's own edge stays sharp. That spreads the byte's current
 step and keeps the on-die rails quiet.
 
-This release holds every block of the data path in hand-written SPICE on the kit's
-devices, the channel and DRAM model, and the lane that carries a PRBS7 write and read
-at 2 Gb/s through pads, package, channel and DRAM model at the typical, slow and fast
-corners in CI. The ZQ block, the logic, the link model and the layout are not built
-yet.
+This release holds every block of the data path and the ZQ calibration block in
+hand-written SPICE on the kit's devices, the byte logic in SystemVerilog, a
+bit-by-bit link model with the rails in Python, the channel and DRAM model, and the
+lane that carries a PRBS7 write and read at 2 Gb/s through pads, package, channel and
+DRAM model at the typical, slow and fast corners in CI, with the codes that the logic
+trained on each corner's model. The layout and the logic's OpenROAD flow are not
+built yet.
 
 ## Block diagram
 
@@ -43,11 +45,12 @@ replay the slice's measured currents with PRBS7 shifted by 16, 32, .. 112 bits.
 | `heiss_drv` | `ip/heiss_drv.sp` | six fixed and 48 geometric trim legs per side behind per-tap buffers, each leg gate fed through a kit poly resistor, tap 5's fixed leg small for the de-emphasis weight |
 | `heiss_pad` | `ip/heiss_pad.sp` | 250 fF pad metal and ESD diodes |
 | `heiss_decap` | `ip/heiss_decap.sp` | damped MIM on VDDQ, MOS decoupling on VDD |
-| `heiss_vref` | `ip/heiss_vref.sp` | 64-step ladder from 0.05 to 0.45 VDDQ with a switch tree and MIM filter |
+| `heiss_vref` | `ip/heiss_vref.sp` | 64-step ladder from 0.05 to 0.45 VDDQ with a two-level tap select and a MIM filter |
 | `heiss_sampler` | `ip/heiss_sampler.sp` | PMOS-input StrongARM and SR latch |
 | `heiss_dqsrx` | `ip/heiss_dqsrx.sp` | PMOS-input strobe receiver with a matched pair, whose outputs the read enable holds low |
 | `heiss_dly` | `ip/heiss_dly.sp` | 64-code switched-capacitor strobe delay line |
 | `heiss_deser8` | `ip/heiss_deser8.sp` | 1:8 latch deserialiser on the delayed strobe, with the word phase preset while `rst` is high |
+| `heiss_zq` | `ip/heiss_zq.sp` | pull-up replica on the ZQ pin, pull-up over pull-down replica, each with a half-step leg, one sampler with node select and input swap against a VDDQ/2 divider |
 | `heiss_dq`, `heiss_dqs` | `ip/heiss_dq.sp`, `ip/heiss_dqs.sp` | the pin and strobe-pair levels, included by the lane deck |
 
 The deserialiser's word phase `wp2 wp1 wp0` is k in binary, where strobe edge n
@@ -124,8 +127,11 @@ CI calls:
 `make test` runs the unit tests (`pytest`) and then `signoff run signoff/heiss.toml`
 whole, at the typical, slow and fast corners, the lane included. While you design,
 `make lane` runs the lane at the typical corner alone and leaves its run folder in
-`build/signoff/heiss.sim.lane/spec/lane/typical/`, and `make ceiling` measures the
-channel's own limit with an ideal 50 ohm driver.
+`build/signoff/heiss.sim.lane/spec/lane/typical/`, `make train` runs the training
+bench there, `make logic` the logic's cocotb cases, `make rtl` the SystemVerilog's
+lint, synthesis and reset test, and `make ceiling` measures the channel's own limit
+with an ideal 50 ohm driver. The Python packages are numpy, scipy, numba, matplotlib,
+pytest and cocotb (with Icarus 13 on the PATH).
 
 The lane reads four settings from the environment, each with the default that CI
 uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (1e-3), `HEISS_LANE_BYPASS`
@@ -135,21 +141,46 @@ within 2 mV of them, and none has so far (see the note on the lane's run time).
 `HEISS_LANE_WORDS` shortens the compared bursts for a quick look, and a run with it
 proves nothing.
 
+## Training on the model
+
+The `train` bench (`bench/lane.py train`) runs once per corner and per mismatch
+sample. It characterises the blocks in short ngspice decks at that corner
+(`bench/train_blocks.py`): the ZQ block's replicas and the driver at every trim code
+with the ZQ sampler's trip points, all in one deck so that they share one mismatch
+draw (`bench/zq_decks.py`), the Vref of every code, the strobe path's delay at nine
+codes, the read sampler's offset and aperture, and the read channel's transfer. These
+become the corner's link model (`model/link.py`). The byte logic (`rtl/`) then runs in
+Icarus under cocotb against that model (`tests/logic/train_case.py`): the ZQ search
+answers from the model's compares and the read centring from its bit-by-bit read
+stream. With the trained codes, one more deck records the write path's edges and
+supply currents for the model's write eye and rails (`bench/train_write.py`,
+`model/write.py`), and one deck gives the tap sequence at the trained stagger code.
+
+The bench prints the trained codes, the transistor driver's impedance at them
+(`pu_ohm`, `pd_ohm`, from the same deck as the replicas), `training_failures`,
+`training_clocks`, the model's write eye and rails (at the plan's neighbour shifts and
+at the worst alignment of the neighbours), and `read_margin_ui`, the read timing
+margin at an estimated 1e-12 error rate from a dual-Dirac bathtub, with the jitter and
+noise that it assumes printed beside it (`read_margin_*`). The `lane` bench adds
+`eye_model_error_pct`, the model's write eye height against the transistor lane's.
+
+The logic's own bench (`bench/logic.py`, `make logic`) runs the cocotb cases of
+`tests/logic/` against the committed corner models in `tests/cases/`, which
+`make model-cases` regenerates (`model/cases.py`): training at each corner's model, a
+low VDDQ where calibration cannot reach its window, the other code end, the ZQ
+counter expiring, a closed read eye, the eye's failing gap at 16 phases across the
+delay range, isolated 16-bit bursts through the FIFO at every word phase, the write
+gearbox, and the reset test in Icarus. The logic is described in `doc/logic.md`.
+
 ## How the lane works
 
-The `lane` bench (`bench/lane.py`) runs once per corner. It first sweeps blocks in
-short ngspice decks at that corner: the driver impedance at every trim code (the code
-nearest 50 ohm is kept), the Vref ladder, the predriver's tap sequence at each of the
-eight stagger codes (the code whose worst sequence lies nearest the target is kept;
-the target runs from 225 ps at the slow corner's trim code to 300 ps at the fast
-corner's, on a straight line in the code), and
-the strobe path's delay from the pads' first crossing to the sampler clock, unwrapped
-before any interpolation. A record of the read termination with the samplers and the
-deserialiser gives the read eye at the pad, from which the Vref code and the delay
-code that centres the samplers are picked, and the word phase follows from the strobe
-path's delay at that code. A record of the DQ write path alone on ideal die rails, in the run's own
-de-emphasis mode, gives the currents that the neighbours replay. Until the logic is
-built the lane picks these codes itself, and prints them.
+The `lane` bench (`bench/lane.py lane`) runs once per corner. It first trains the
+slice exactly as the `train` bench does (see the next section) and takes the codes
+that the logic found on the corner's model: trim, stagger, Vref, delay and word
+phase. A record of the read termination at those codes gives the read eye at the pad
+for the plots and the termination current that the neighbours replay. A record of
+the DQ write path alone on ideal die rails, in the run's own de-emphasis mode, gives
+the currents that the neighbours replay.
 
 The lane then runs two transients, each with every block of the data path in
 transistors. The write transient carries two start-up words and the 136-bit PRBS7
