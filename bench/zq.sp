@@ -246,6 +246,8 @@ let half = v(vddq_zq) / 2
 let divider_error = 100 * (v(xzq.half) - half) / half
 echo "divider_error_pct = $&divider_error"
 set half_value = "$&half"
+let divider = v(xzq.half)
+set divider_value = "$&divider"
 let supply = v(vdd_zq)
 set vdd_level = "$&supply"
 
@@ -297,7 +299,6 @@ let flip_swapped = -1
 let trip_straight = -1
 let trip_swapped = -1
 tran 20p 2.2000e-06 0 2n
-meas tran divider find v(xzq.half) at=7.2000e-08
 meas tran before_straight find v(cmp) at=7.2000e-08
 meas tran before_swapped find v(cmp) at=1.1600e-06
 meas tran flip_straight when v(cmp)=0.9 rise=1 td=7.2000e-08
@@ -307,8 +308,10 @@ let edge = 1.6000e-08 + floor((flip_straight - 1.6000e-08) / 3.2000e-08) * 3.200
 meas tran trip_straight find v(zq) at=$&edge
 let edge = 1.6000e-08 + floor((flip_swapped - 1.6000e-08) / 3.2000e-08) * 3.2000e-08
 meas tran trip_swapped find v(zq) at=$&edge
-let offset_straight = 1000 * (trip_straight - divider)
-let offset_swapped = 1000 * (trip_swapped - divider)
+* Take the trips against the divider's operating point, as the trim deck does, because the
+* clocked divider still carries the last reset edge's kickback when it is read.
+let offset_straight = 1000 * (trip_straight - $divider_value)
+let offset_swapped = 1000 * (trip_swapped - $divider_value)
 let offset_mean = (offset_straight + offset_swapped) / 2
 * A ramp that starts on the wrong side or never flips reports 1000 mV.
 if before_straight > 0.9 | flip_straight < 0 | trip_straight < 0
@@ -341,11 +344,12 @@ foreach level 0 1
   tran 20p 1.4400e-07 0 2n
   meas tran pin_cmp find v(cmp) at=5.6000e-08
   meas tran node_cmp find v(cmp) at=1.2000e-07
-  let wrong = abs((pin_cmp gt 0.9) - $level) + (pin_cmp lt 0)
+  * A low cmp can settle a few microvolts below ground, so only the -1 of a missed measure counts.
+  let wrong = abs((pin_cmp gt 0.9) - $level) + (pin_cmp lt -0.5)
   if wrong > 0
     set resolve_sel0 = 0
   end
-  let wrong = abs((node_cmp gt 0.9) - $level) + (node_cmp lt 0)
+  let wrong = abs((node_cmp gt 0.9) - $level) + (node_cmp lt -0.5)
   if wrong > 0
     set resolve_sel1 = 0
   end

@@ -11,13 +11,12 @@ ZQ_OHMS = 50.0
 WORD_CLOCK = 8e-9
 COMPARE = 4 * WORD_CLOCK
 CODE_EDGE = 1e-9
-SEGMENT = 32e-9               # one code setting of the grid
-SETTLE = 2e-9                 # points this soon after a code edge are not used
-MAX_STEP = 1.5e-9
-NODE_LOW, NODE_HIGH = 0.1, 0.9
-RAMP_SPAN = 20e-3             # the forced pin sweeps this far either side of VDDQ/2
-RAMP_COMPARES = 40
-WARM_COMPARES = 2
+SEGMENT = 12e-9               # one code setting of the grid
+SETTLE = 2e-9                 # the node ramp starts this long after a code edge
+MAX_STEP = 1.2e-9
+NODE_LOW, NODE_HIGH = 0.04, 0.96
+SEARCH_SPAN = 20e-3           # the trip search covers this far either side of VDDQ/2
+SEARCH_STEPS = 6
 
 
 def log(message):
@@ -27,7 +26,7 @@ def log(message):
 def node_ramp(segment, vddq):
     """Forced node level of a grid segment, (time, volts) at the ramp's ends."""
     start = segment * SEGMENT
-    return [(start + CODE_EDGE, NODE_LOW * vddq), (start + SEGMENT, NODE_HIGH * vddq)]
+    return [(start + CODE_EDGE + SETTLE, NODE_LOW * vddq), (start + SEGMENT, NODE_HIGH * vddq)]
 
 
 def code_source(name, node, codes, vdd, bit):
@@ -41,13 +40,50 @@ def code_source(name, node, codes, vdd, bit):
     return f"V{name} {node}_source 0 {pwl(points)}\nR{name} {node}_source {node} {SOURCE_OHMS}"
 
 
-def trip_times():
-    """Ramp start and end of the straight and the swapped trip, and the first clock edge."""
-    first_edge = COMPARE / 2
-    straight = first_edge + WARM_COMPARES * COMPARE - COMPARE / 4
-    swapped = straight + (RAMP_COMPARES + WARM_COMPARES) * COMPARE
-    ramp = RAMP_COMPARES * COMPARE
-    return (straight, straight + ramp), (swapped, swapped + ramp), first_edge
+def trip_search(name, swapped, half, vdd):
+    """Control lines that bisect the sampler trip on the forced pin, one transient a step.
+
+    Each step warms the sampler with one compare at its level and reads the second,
+    so that the latch starts from a decision and not from the operating point.
+    """
+    read = COMPARE / 2 + COMPARE + COMPARE / 8
+    # straight, a high cmp puts the pin above the trip, and swapped below it
+    above, below = ("top", "bottom") if not swapped else ("bottom", "top")
+    steps = " ".join(str(step) for step in range(SEARCH_STEPS))
+    # Keep the search state in shell variables, because every tran opens a new plot
+    # and hides the vectors of the one before.
+    return [f"alter @vswap[pwl] = [ 0 {vdd if swapped else 0} 1 {vdd if swapped else 0} ]",
+            f"set bottom = {half - SEARCH_SPAN:.6g}",
+            f"set top = {half + SEARCH_SPAN:.6g}",
+            "set count = 0",
+            f"foreach step {steps}",
+            "  let level = ($bottom + $top) / 2",
+            "  set level_value = \"$&level\"",
+            "  alter vforce dc = $level_value",
+            f"  tran 20p {read + EDGE:.6g} 0 2n",
+            "  let decision = -10",
+            "  let drop = 0",
+            f"  meas tran decision find v(cmp) at={read:.6g}",
+            f"  meas tran drop find v(zq) at={read:.6g}",
+            "  if decision gt -1",
+            "    let count = $count + 1",
+            "    set count = \"$&count\"",
+            "  end",
+            f"  if decision gt {vdd / 2}",
+            f"    set {above} = $level_value",
+            "  else",
+            f"    set {below} = $level_value",
+            "  end",
+            "  let drop = drop - $level_value",
+            "  set drop_value = \"$&drop\"",
+            f"  echo \"level_{name}_$step = $level_value\"",
+            f"  echo \"decision_{name}_$step = $&decision\"",
+            "end",
+            "* the forced pin sits below the source by the drop across Rforce",
+            "let trip = ($bottom + $top) / 2 + $drop_value",
+            f"echo \"decisions_{name} = $count\"",
+            f"echo \"drop_{name} = $drop_value\"",
+            f"echo \"trip_{name} = $&trip\""]
 
 
 def trim_deck(corner, vddq=None):
@@ -66,8 +102,6 @@ def trim_deck(corner, vddq=None):
     up_codes = list(range(rows)) + [0] * rows
     down_codes = [0] * rows + list(range(rows))
     grid_end = 2 * rows * SEGMENT
-    (straight, straight_end), (swapped, swapped_end), first_edge = trip_times()
-    stop = swapped_end + COMPARE / 2
     lines = [corner.preamble("HEISS impedance calibration characterisation"),
              "Vdd vdd_die 0 {vdd}", f"Vq vddq_die 0 {supply}",
              "Cvdd vdd_die 0 1p", "Cvddq vddq_die 0 1p"]
@@ -88,23 +122,18 @@ def trim_deck(corner, vddq=None):
     # internal node forced along a ramp in every segment, falling back with the code edge
     points = [(0.0, NODE_LOW * level)]
     for segment in range(2 * rows):
-        points += node_ramp(segment, level)
+        points += [(segment * SEGMENT + CODE_EDGE, NODE_LOW * level)] + node_ramp(segment, level)
     lines += [f"Vnode node_force 0 {pwl(points)}",
               "* the node sits inside heiss_zq, so the bench reaches it by its flattened name",
               "Rnode node_force xzq.mid 1m"]
 
     # calibration block on its pin and bench resistor
-    low = level / 2 - RAMP_SPAN
-    high = level / 2 + RAMP_SPAN
-    force = [(0.0, low), (straight, low), (straight_end, high), (straight_end + COMPARE / 2, low),
-             (swapped, low), (swapped_end, high)]
-    swap = [(0.0, 0.0), (straight_end + COMPARE / 2, 0.0), (straight_end + COMPARE / 2 + EDGE, vdd)]
     lines += [f"Rzq zq 0 {ZQ_OHMS}",
               "Xzq_pad zq vddq_die 0 heiss_pad",
-              f"Vforce force 0 {pwl(force)}",
+              f"Vforce force 0 {level / 2}",
               "Rforce force zq 1e12",
               "Vsel sel_source 0 0", f"Rsel sel_source sel {SOURCE_OHMS}",
-              f"Vswap swap_source 0 {pwl(swap)}", f"Rswap swap_source swap {SOURCE_OHMS}",
+              "Vswap swap_source 0 PWL(0 0 1 0)", f"Rswap swap_source swap {SOURCE_OHMS}",
               # the clock waits a second in the grid, so that it sets no breakpoints there
               f"Vclk clk_source 0 PULSE(0 {vdd} 1 {EDGE} {EDGE} {COMPARE / 2 - EDGE} {COMPARE})",
               f"Rclk clk_source clk {SOURCE_OHMS}",
@@ -135,26 +164,16 @@ def trim_deck(corner, vddq=None):
               "  let n = n + 1",
               "end"]
 
-    # run the sampler trips on the forced pin, straight then swapped
+    # search the sampler trips on the forced pin, straight then swapped
+    first_edge = COMPARE / 2
     lines += [f"alter @vclk[pulse] = [ 0 {vdd} {first_edge - EDGE / 2} {EDGE} {EDGE} {COMPARE / 2 - EDGE} {COMPARE} ]",
               "alter rforce = 1", "alter rnode = 1e12",
               # the replicas and driver sit still through the trips, so bypass skips them
               "option bypass=1"]
     lines += [f"alter @v{code}{k}[pwl] = [ 0 0 1 0 ]" for code in ("puc", "pdc") for k in range(CODES)]
     lines += [f"alter @v{tap}{k}[pwl] = [ 0 0 1 0 ]" for tap in ("put", "pdt") for k in range(6)]
-    lines += ["let before_straight = -1", "let before_swapped = -1", "let flip_straight = -1",
-              "let flip_swapped = -1", "let trip_straight = -1", "let trip_swapped = -1",
-              f"tran 20p {stop} 0 2n",
-              f"meas tran before_straight find v(cmp) at={straight}",
-              f"meas tran before_swapped find v(cmp) at={swapped}",
-              f"meas tran flip_straight when v(cmp)={vdd / 2} rise=1 td={straight}",
-              f"meas tran flip_swapped when v(cmp)={vdd / 2} fall=1 td={swapped}"]
-    for name in ("straight", "swapped"):
-        # read the pin at the clock edge that made the decision
-        lines += [f"let edge = {first_edge} + floor((flip_{name} - {first_edge}) / {COMPARE}) * {COMPARE}",
-                  f"meas tran trip_{name} find v(zq) at=$&edge",
-                  f"echo \"cmp_before_{name} = $&before_{name}\"",
-                  f"echo \"trip_{name} = $&trip_{name}\""]
+    lines += trip_search("straight", False, level / 2, vdd)
+    lines += trip_search("swapped", True, level / 2, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -245,15 +264,18 @@ def trim_figures(found, vddq, vdd):
         if np.min(values) <= 0 or np.max(values) >= vddq:
             raise LaneError(f"trim characterisation puts the {label} outside 0 to VDDQ")
 
-    # check each trip left the state that its swap sets
+    # check every search step decided and each trip lies inside the span
+    # A search whose decisions all go one way ends next to a span end, so a trip there is an error.
     trips = {}
-    for name, start_high in (("straight", False), ("swapped", True)):
-        before = figure(found, f"cmp_before_{name}")
+    edge = SEARCH_SPAN * (1 - 2.0 ** -SEARCH_STEPS) - 1e-7
+    for name in ("straight", "swapped"):
+        decisions = figure(found, f"decisions_{name}")
         trip = figure(found, f"trip_{name}")
-        if (before > vdd / 2) != start_high:
-            raise LaneError(f"cmp starts the {name} ramp at {before:.2f} V, the wrong side")
-        if abs(trip - half) >= RAMP_SPAN:
-            raise LaneError(f"the {name} trip at {trip:.4f} V lies outside the forced ramp")
+        drop = figure(found, f"drop_{name}")
+        if decisions != SEARCH_STEPS:
+            raise LaneError(f"{SEARCH_STEPS - decisions:.0f} steps of the {name} trip search read no decision")
+        if abs(trip - drop - half) >= edge:
+            raise LaneError(f"the {name} trip at {trip:.4f} V lies outside the search span")
         trips[name] = trip
     return {"pu_ohm": [float(value) for value in pull_up],
             "pd_ohm": [float(value) for value in pull_down],

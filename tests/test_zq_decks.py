@@ -33,7 +33,8 @@ def printed_figures():
     """Solver points of a linear replica: pull-up G(VDDQ - V) against pull-down G V."""
     up = conductances(60.0)
     down = conductances(62.0)
-    found = {"divider": 0.2501, "cmp_before_straight": 0.0, "cmp_before_swapped": VDD,
+    found = {"divider": 0.2501, "decisions_straight": zq_decks.SEARCH_STEPS,
+             "decisions_swapped": zq_decks.SEARCH_STEPS, "drop_straight": -0.001, "drop_swapped": -0.001,
              "trip_straight": 0.2504, "trip_swapped": 0.2498}
     n = 0
     for segment in range(2 * ROWS):
@@ -70,7 +71,7 @@ def test_known_answer():
 
 
 @pytest.mark.parametrize("key", ["pad_amps_3", "zq_pin_48", "node_amps_700", "level_1000", "divider",
-                                 "trip_swapped", "cmp_before_straight"])
+                                 "trip_swapped", "decisions_straight", "drop_swapped"])
 def test_missing_figure_fails(key):
     print(f"dropping {key}")
     found, _, _ = printed_figures()
@@ -80,7 +81,8 @@ def test_missing_figure_fails(key):
 
 
 @pytest.mark.parametrize("key, value", [("pad_amps_21", -1e-3), ("pad_amps_1401", 1e-3),
-                                        ("cmp_before_swapped", 0.0), ("trip_straight", -1.0),
+                                        ("decisions_swapped", zq_decks.SEARCH_STEPS - 1),
+                                        ("trip_straight", -1.0), ("trip_swapped", 0.25 + 0.0188),
                                         ("zq_pin_21", 0.7), ("node_amps_30", float("nan")),
                                         ("level_40", 0.9)])
 def test_garbled_figure_fails(key, value):
@@ -107,3 +109,11 @@ def test_deck_holds_one_block_of_each():
     assert ".include" not in deck
     low_vddq = zq_decks.trim_deck(FakeCorner(), vddq=0.35)
     assert "Vq vddq_die 0 0.35" in low_vddq
+
+
+def test_deck_searches_both_trips():
+    print("checking the trip searches")
+    deck = zq_decks.trim_deck(FakeCorner())
+    for name in ("straight", "swapped"):
+        assert f"echo \"trip_{name} = $&trip\"" in deck
+    assert deck.count("foreach step ") == 2
