@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from lane_decks import (EDGE, SOURCE_OHMS, UI, Corner, LaneError, bus, driven, ideal_rails, pin,  # noqa: E402
+from lane_decks import (EDGE, FIRST_STEP, SOURCE_OHMS, UI, Corner, LaneError, bus, driven, ideal_rails, pin,  # noqa: E402
                         settings_ties, steps)
 from model.spice import SpiceError, read_raw  # noqa: E402
 
@@ -40,7 +40,8 @@ LOW_FREQUENCY = 10e6          # decoupling capacitance is read here
 HIGH_FREQUENCY = 5e9          # and the damping resistance and undamped MIM here
 
 RECORD_VECTORS = ["v(dram_dq)", "v(pad_dq)", "i(vpin_dq)", "i(vmeter_q)", "i(vmeter_tx)", "i(vbench_vss)"]
-AC_VECTORS = ["v(ac_far)", "i(vac_q)", "i(vac_d)"]
+CHANNEL_VECTORS = ["v(ac_far)"]
+DECOUPLING_VECTORS = ["i(vac_q)", "i(vac_d)"]
 
 # Package leads of the lane, each from bench to die
 LEAD = {"inductance_h": 0.5e-9, "resistance_ohm": 0.1, "skin_inductance_h": 0.05e-9, "skin_resistance_ohm": 0.5}
@@ -92,20 +93,33 @@ def record_deck(corner, settings):
             + "Xchannel_ac ac_near ac_far heiss_channel\n"
             + "Xdram_ac ac_far ac_source heiss_dram\n"
             + "Vac_source ac_source 0 0\n"
-            + "\n* decoupling copies for the .ac, one rail swept in each\n"
+            + f".save {' '.join(RECORD_VECTORS + CHANNEL_VECTORS)}\n"
+            + ".option method=gear\n"
+            + ".control\nset num_threads=1\noption klu\n"
+            + f"tran {FIRST_STEP} {stop:.6e} 0 {MAX_STEP:.3e}\n"
+            + f"write write_record.raw {' '.join(RECORD_VECTORS)}\n"
+            + f"ac lin {AC_POINTS} {AC_START:.4e} {AC_STOP:.4e}\n"
+            + f"write write_ac.raw {' '.join(CHANNEL_VECTORS)}\n"
+            + ".endc\n.end\n")
+
+
+def decoupling_deck(corner):
+    """Two copies of the die decoupling, one rail swept in each.
+
+    The copies sit in a deck of their own because sources straight across them
+    stopped the record's first time step under mismatch.
+    """
+    return (corner.preamble("HEISS decoupling impedance")
             + "Vac_q acq_vddq 0 DC {vddq} AC 1\n"
             + "Vac_qd acq_vdd 0 {vdd}\n"
             + "Xdecap_q acq_vddq acq_vdd 0 heiss_decap\n"
             + "Vac_dq acd_vddq 0 {vddq}\n"
             + "Vac_d acd_vdd 0 DC {vdd} AC 1\n"
             + "Xdecap_d acd_vddq acd_vdd 0 heiss_decap\n"
-            + f".save {' '.join(RECORD_VECTORS + AC_VECTORS)}\n"
-            + ".option method=gear\n"
-            + ".control\nset num_threads=1\noption klu\n"
-            + f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}\n"
-            + f"write write_record.raw {' '.join(RECORD_VECTORS)}\n"
+            + f".save {' '.join(DECOUPLING_VECTORS)}\n"
+            + ".control\nset num_threads=1\n"
             + f"ac lin {AC_POINTS} {AC_START:.4e} {AC_STOP:.4e}\n"
-            + f"write write_ac.raw {' '.join(AC_VECTORS)}\n"
+            + f"write decoupling_ac.raw {' '.join(DECOUPLING_VECTORS)}\n"
             + ".endc\n.end\n")
 
 
@@ -203,8 +217,13 @@ def characterise_write(corner, pu_code, pd_code, stagger, emph):
     settings = {"pu_code": int(pu_code), "pd_code": int(pd_code), "stagger": int(stagger), "emph": int(emph)}
     log(f"corner {corner.name}: trim {pu_code}/{pd_code}, stagger {stagger}, de-emphasis {emph}")
     corner.simulate("write_record", record_deck(corner, settings))
+    corner.simulate("decoupling_ac", decoupling_deck(corner))
     record = read_raw(corner.folder / "write_record.raw")
     ac = read_raw(corner.folder / "write_ac.raw")
+    decoupling_ac = read_raw(corner.folder / "decoupling_ac.raw")
+    if not np.allclose(decoupling_ac["frequency"], ac["frequency"]):
+        raise LaneError("the decoupling and channel sweeps do not share their frequencies")
+    ac = dict(ac, **{name: decoupling_ac[name] for name in DECOUPLING_VECTORS})
 
     # measure the edges, the decoupling and the channel
     responses, levels = edges_of(record)

@@ -15,7 +15,7 @@ Every parameter comes from one deck of `bench/train_blocks.py` at the corner, ru
 | `read` | `sweep_read_transfer` | pad voltage per volt of the DRAM source, 20 MHz to 20 GHz |
 | `sampler` | `sweep_sampler` | offset at VDDQ/4, aperture and its centre after the clock's mid crossing |
 | `stagger` | `lane_sweeps.sweep_stagger` | see the note on the stagger table |
-| `write` | `bench/train_write.py` | see the write model's notes |
+| `write` | `bench/train_write.py` | see the write model's notes; each training run measures it at its trained codes, and the committed case files leave it out |
 
 The ZQ compare is `zq_pin_v` (select 0) or `node_v` (select 1) against the trip voltage, above `trip_v_straight` with the inputs straight and below `trip_v_swapped` with them swapped.
 
@@ -63,3 +63,5 @@ At fast with VDDQ at 0.30 V the ZQ pin already sits at 159.5 mV at code 0, above
 The figures are from scratch runs of `characterise` with the scratch model headers (seed 1), in which each deck was run once and reused while the trim data was swapped in. The trim sections at typical, slow and fast are the ZQ deck's own runs of `zq_decks.characterise_trim`, and the fast case's sections at 0.30, 0.35 and 0.40 V are runs of the same function at those supplies. The case files were assembled from these runs by `add_stagger_table` and `write_cases` of `model/cases.py`, and the write sections come from `bench/train_write.py` at the same codes. `model/cases.py` itself was not run from end to end, because the ZQ deck landed late and costs about 10 CPU-min a supply.
 
 A corner costs more than the aim of 3 CPU-min. At slow the block decks took 359 CPU-s, of which the stagger sweep took 259 CPU-s and the strobe sweep 58 CPU-s, and the ZQ deck adds about 510 to 590 CPU-s at every supply. At fast the stagger sweep took 429 CPU-s on a loaded machine.
+
+The trip shift has since been traced to the divider's shorter switch path and fixed in the block (see the note on the ZQ trip shift), so the trips now lie within 1 mV of the divider at every corner. The training bench characterises the block afresh in every run, so its codes follow the fixed block. The committed case files in `tests/cases/` still hold the trips above, and the figures in this note are from them.
