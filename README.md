@@ -61,10 +61,14 @@ holds preamble samples.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet). The CI run is
-`bash .ci/run` on a clean clone of commit 4771cc9 on 2026-12-20, with an empty HOME,
-on an 8-core, 24 GB machine. It took 71 minutes and ended SIGNOFF OPEN with every open
-item listed in `signoff/pending`. Lane figures name the corner's run of the `lane`
-bench in it, block figures the named bench in it.
+`bash .ci/run` on a clean clone of commit af14e66 on 2026-12-20, with an empty HOME,
+on an 8-core, 24 GB machine. It took 93 minutes and ended SIGNOFF FAIL, because the
+training bench's six mismatch samples stopped in the write record's first time step
+(`pu_impedance_mismatch`, `pd_impedance_mismatch` and `training_complete_mismatch`
+got no value). Commit 6f55781 moves the decoupling copies out of that deck, and CI has
+not been run on it yet. Every other item that failed is listed in `signoff/pending`.
+Lane and training figures name the corner's run of the `lane` or `train` bench in it,
+block figures the named bench in it. Model figures are marked as such.
 
 | Row | Limit | Corner | Figure | Run |
 |---|---|---|---|---|
@@ -74,34 +78,52 @@ bench in it, block figures the named bench in it.
 | Smallest strobe delay step | at least 1 ps | typical, slow, fast | 11.6, 21.2, 7.5 ps | `delay` |
 | PRBS7 write, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
 | PRBS7 read, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
-| Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 122.4 mV, 0.88 UI (0.23 UI wide at 110 mV) | `lane` |
-| Write eye, de-emphasis off (printed only) | | slow | 109.3 mV, 0.84 UI | `lane` |
-| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 38.6 / 40.6, 38.1 / 42.8, 43.0 / 44.0 mV | `lane` |
-| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 46.2 / 48.8, 41.5 / 44.2, **53.0 / 56.2** mV | `lane` |
-| Write energy per bit of the byte | at most 10 pJ | typical | 4.92 pJ (one pin with the whole pair: 15.7 pJ) | `lane` |
+| Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 122.1 mV, 0.88 UI (0.23 UI wide at 110 mV) | `lane` |
+| Write eye, de-emphasis off (printed only) | | slow | 109.1 mV, 0.84 UI | `lane` |
+| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 38.1 / 40.4, 38.0 / 42.7, 42.6 / 44.1 mV | `lane` |
+| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 47.6 / **50.2**, 41.6 / 43.4, **53.9 / 57.3** mV | `lane` |
+| Write energy per bit of the byte | at most 10 pJ | typical | 4.90 pJ (one pin with the whole pair: 15.6 pJ) | `lane` |
+| Model write eye against the lane's | within 20% | typical, slow, fast | 2.8, 3.8, 2.8% (131.2, 126.6, 130.4 mV, model) | `lane` |
+| Pull-up / pull-down after training | 45 to 55 ohm | typical, slow, fast | 50.8 / 50.6, 49.6 / 49.2, 50.9 / 50.2 ohm | `train` |
+| Training steps failed, model and logic | 0 | typical, slow, fast | 0 at each | `train` |
+| Training time, model and logic | at most 4096 word clocks | typical, slow, fast | 2316, 2588, 2140 | `train` |
+| Read timing margin at an estimated 1e-12 (stretch) | at least 0.3 UI | typical, slow, fast | 0.654, 0.567, 0.669 UI (model) | `train` |
+| Logic bench failures, tests, unknown outputs after reset | 0, at least 5, 0 | typical | 0, 31, 0 | `logic` |
 | Some stagger code within 200 to 250 ps | at least 1 code | typical, slow, fast | 2, 1, 1 codes | `predrv` |
 | Largest step between stagger codes | at most 1.2 | typical, slow, fast | 1.195, 1.173, 1.198 | `predrv` |
 | Pin-current peak slope over its mean, rising / falling | at most 1.2 | typical, slow, fast | 1.147 / 1.167, 1.148 / 1.186, 1.174 / 1.152 | `drv` |
 | Tap 5 share of the drive, pull-up / pull-down | 11 to 13% | slow | 11.18 / 11.15% | `drv` |
 | Isolated 16-bit bursts at every word phase | 0 errors, 80 bits | typical, slow, fast | 0 of 80 at each | `deser8` |
-| Impedance, training, model, logic, flow | see `signoff/pending` | all | not built yet | |
+| Sampler memory, resolve time of 2 mV | right, at most 500 ps | typical, slow, fast | right at each, 377, 468, 300 ps | `sampler` |
+| Sampler aperture | at most 30 ps | typical, slow, fast | **34.4, 33.6**, 27.9 ps | `sampler` |
+| Sampler offset, 3 sigma of 10 samples about the mean | at most 5 mV | typical | mean less and plus 3 sigma -21.0 and **23.2 mV** | `sampler` |
+| Vref settling, ripple with both samplers clocking | at most 20 ns, 3.1 mV | typical, slow, fast | 13.6, 17.1, 11.1 ns; 2.1, 1.9, 2.6 mV | `vref` |
+| Strobe receiver duty error through the channel | within 10 ps per edge | typical, slow, fast | -3.1, 7.3, -7.0 ps | `dqsrx_channel` |
+| Strobe receiver offset, 3 sigma of 10 samples about the mean | at most 15 mV | typical | mean less and plus 3 sigma -12.5 and 10.2 mV | `dqsrx` |
+| ZQ compare trip against the divider, straight and swapped | within 1 mV | typical, slow, fast | -0.55, -0.01, 0.93 mV | `zq` |
+| Logic flow | see `signoff/pending` | | not built yet | |
 
-The rail rows miss at fast, over the read transient, and stand in `signoff/pending`
-with that figure (see the note on the lane's rails). The lane's codes at typical,
-slow and fast were trim 22/21, 41/40 and 6/6, stagger 4 (271 ps), 0 (231 ps) and
-7 (314 ps), Vref 30, 31 and 29, and delay code 5, 29 and 37 with word phase 2, 4 and 2.
-The lane also prints the peak slope of its own slice record's pin current, which
-holds the serialiser's and predriver's real edges and the corner's stagger code:
-1.12, 1.32 and 1.27 at typical, slow and fast. The row is judged on the `drv` bench.
+The items in `signoff/pending` are the rail rows over the read, the sampler's aperture
+and offset, the whole strobe path's duty error at slow, the crossed corners, the lane's
+and the training bench's CPU time, and the parts of later releases. The three planted
+faults (the delay line's coarse bit order, a driver whose upper trim legs take their
+enable from the last code bit, and a ZQ time-out counter that is cleared at every
+compare) were each caught in the same run. The trained codes at typical, slow and fast
+were trim 21/21, 41/41 and 5/6, stagger 4 (271 ps), 0 (231 ps) and 7 (314 ps), Vref
+31 at each, and delay code 31, 24 and 29 with word phase 3, 4 and 2. The model's rails
+at the plan's neighbour shifts were 38.3 / 40.7, 42.7 / 46.2 and 48.2 / 50.8 mV over
+the write, and at the worst alignment of the neighbours 71.5 / 69.0, 71.4 / 72.8 and
+83.1 / 82.8 mV, so the plan's shifts do not hold the worst byte pattern.
 
-The write and read eyes of the typical and slow corners' lane runs are plotted in
-`doc/eyes_typical.png` and `doc/eyes_slow.png`, made by `model/plot_eyes.py` from the
-same CI run's records.
+The write and read eyes of the typical and slow corners' lane runs of commit 4771cc9
+are plotted in `doc/eyes_typical.png` and `doc/eyes_slow.png`, made by
+`model/plot_eyes.py` from that CI run's records.
 
 The lane ran at its reference settings (10 ps maximum step, reltol 1e-3, no bypass)
-and took 82.9, 91.4 and 93.2 CPU-min at typical, slow and fast, with 3.46 GB in its
-largest ngspice process, against the plan's 30 CPU-min a corner and 5 GB a process.
-The note on the lane's run time has the split and the levers that are left.
+and took 80.9, 100.9 and 99.4 CPU-min at typical, slow and fast with its training,
+with 3.52 GB in its largest ngspice process, against the plan's 30 CPU-min a corner and
+5 GB a process. The training bench took 7.9, 7.6 and 9.7 CPU-min against 5. The note
+on the lane's run time has the split and the levers that are left.
 
 The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver at the slow
 corner's VDDQ of 0.475 V), is 128.2 mV on PRBS7 and 121.1 mV for any data with sharp

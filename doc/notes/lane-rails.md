@@ -92,3 +92,7 @@ of the byte's own PRBS traffic through the VSS lead. The neighbours replay the b
 until `wr_en` falls, and the slice's last bit leaves its pad at about the same time
 (its last pad crossing is at 16.3 ns at fast, with `wr_en` falling at 17 ns), so the
 two end together. The rows stay in the pending list with the fast corner's figures.
+
+## With the trained codes
+
+The CI run of commit af14e66 is the first in which the lane takes its codes from the logic trained on the model, with the rebuilt Vref block and the strobe receiver sized for the channel's edges. Its rails over the write are 38.1 / 40.4, 38.0 / 42.7 and 42.6 / 44.1 mV (VDDQ / VSS) at typical, slow and fast. Over the read they are 47.6 / 50.2, 41.6 / 43.4 and 53.9 / 57.3 mV, so VSS now also misses at typical, by 0.2 mV, where the run of commit 4771cc9 read 48.8 mV. The read path's changes between the two runs have not been separated, so the cause of the 1.4 mV is not known yet.
