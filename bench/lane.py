@@ -116,7 +116,7 @@ def run_lane():
         picks = lane_codes(corner, pool, read, options)
         settings = picks.settings
 
-        # record the slice in each mode while the codes around the delay pick are swept
+        # record the slice in each mode
         slices = {mode: pool.submit(corner.simulate, f"slice_emph_{mode}",
                                     slice_deck(corner, write, dict(settings, emph=value), f"slice_emph_{mode}", options))
                   for mode, value in modes.items()}

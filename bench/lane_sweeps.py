@@ -1,4 +1,4 @@
-"""Block sweeps that pick the lane's codes"""
+"""Block sweeps of the training characterisation"""
 
 import numpy as np
 
@@ -16,46 +16,6 @@ STROBE_PERIOD = 2 * UI
 
 
 # Impedance
-def sweep_impedance(corner):
-    """Pull-up and pull-down ohms of every trim code, pad held at VDDQ/2."""
-    lines = [corner.preamble("HEISS driver impedance sweep"),
-             "Vdd vdd_die 0 {vdd}", "Vq vddq_die 0 {vddq}", "Vpad pad 0 {vddq/2}"]
-    for tap in ("put", "pdt"):
-        lines += [f"V{tap}{k} {tap}{k} 0 0" for k in range(6)]
-    for code in ("puc", "pdc"):
-        lines += [f"V{code}{k} {code}{k} 0 0" for k in range(CODES)]
-    lines.append(f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {bus('puc', CODES)} {bus('pdc', CODES)}"
-                 " pad vddq_die vdd_die 0 heiss_drv")
-    lines += [".control", "set num_threads=1"]
-    for side in ("pu", "pd"):
-        lines += [f"alter V{side}t{k} dc = {corner.vdd}" for k in range(6)]
-        for code in range(CODES + 1):
-            if code:
-                lines.append(f"alter V{side}c{code - 1} dc = {corner.vdd}")
-            lines += ["op", "let ipad = i(vpad)", f"echo \"{side}_amps_{code} = $&ipad\""]
-        lines += [f"alter V{side}t{k} dc = 0" for k in range(6)]
-        lines += [f"alter V{side}c{code} dc = 0" for code in range(CODES)]
-    lines += [".endc", ".end", ""]
-    found = figures(corner.simulate("sweep_impedance", "\n".join(lines)))
-    return impedances(found, corner.vddq / 2)
-
-
-def impedances(found, half):
-    pull_up, pull_down = [], []
-    for code in range(CODES + 1):
-        try:
-            up = found[f"pu_amps_{code}"]
-            down = found[f"pd_amps_{code}"]
-        except KeyError as exc:
-            raise LaneError(f"impedance sweep lost code {code}") from exc
-        # the pull-up drives current into Vpad, the pull-down draws it out
-        if up <= 0 or down >= 0:
-            raise LaneError(f"impedance sweep has the wrong current sign at code {code}")
-        pull_up.append(half / up)
-        pull_down.append(half / -down)
-    return np.array(pull_up), np.array(pull_down)
-
-
 def nearest_code(ohms, target=50.0):
     return int(np.argmin(np.abs(np.asarray(ohms) - target)))
 
@@ -221,29 +181,6 @@ def unwrap_delays(codes, delays):
     unwrapped = np.empty(len(codes))
     unwrapped[order] = np.unwrap(np.asarray(delays, dtype=float)[order], period=STROBE_PERIOD)
     return unwrapped
-
-
-def delay_error(delay, target):
-    """Distance of a strobe edge from the eye centre, modulo one UI."""
-    return np.abs(np.mod(np.asarray(delay) - target + UI / 2, UI) - UI / 2)
-
-
-def choose_delay(rise, fall, target):
-    """Index of the code whose worse edge lands nearest the eye centre, with k = floor(D / UI) in 0..4."""
-    rise = np.asarray(rise)
-    worst = np.maximum(delay_error(rise, target), delay_error(fall, target))
-    k = np.floor(rise / UI)
-    worst = np.where((k >= 0) & (k <= 4), worst, np.inf)
-    if not np.isfinite(worst).any():
-        raise LaneError("no delay code keeps the strobe within 0 to 4 UI of its pads")
-    return int(np.argmin(worst))
-
-
-def word_phase(k):
-    """Deserialiser word phase for a strobe path k whole UIs long: k in binary on wp2 wp1 wp0."""
-    if not 0 <= k <= 4:
-        raise LaneError(f"strobe path of {k} UI has no word phase")
-    return int(k)
 
 
 def strobe_plan(coarse, fine):

@@ -312,22 +312,6 @@ def test_trim_pick_is_the_nearest_code():
     assert lane_sweeps.nearest_code([30.0, 47.0, 51.5, 62.0, 80.0]) == 2
 
 
-@pytest.mark.parametrize("order", ["rise first", "fall first"])
-def test_delay_pick_takes_the_worse_edge_in_either_order(order):
-    target = 200e-12
-    # code 0: one edge on target, the other 150 ps off; code 1: both 60 ps off
-    good = np.array([target, target + 60e-12])
-    bad = np.array([target + 150e-12, target - 60e-12])
-    rise, fall = (good, bad) if order == "rise first" else (bad, good)
-    assert lane_sweeps.choose_delay(rise + UI, fall + UI, target) == 1
-
-
-def test_delay_pick_keeps_the_strobe_within_four_ui():
-    target = 100e-12
-    rise = np.array([5 * UI + target, 2 * UI + target + 50e-12])
-    assert lane_sweeps.choose_delay(rise, rise, target) == 1
-
-
 def test_wrapped_strobe_sweep_is_unwrapped_before_interpolation():
     codes = [0, 8, 16, 24]
     wrapped = np.array([885e-12, 963e-12, 44e-12, 123e-12])
@@ -391,12 +375,6 @@ def test_stagger_code_that_never_completes_is_never_picked():
     worst = lane_sweeps.stagger_sequences(stagger_found(sequences))
     assert np.isinf(worst[3])
     assert lane_sweeps.pick_stagger(worst) != 3
-
-
-def test_word_phase_is_defined_for_k_from_0_to_4():
-    assert [lane_sweeps.word_phase(k) for k in range(5)] == [0, 1, 2, 3, 4]
-    with pytest.raises(lane_decks.LaneError):
-        lane_sweeps.word_phase(5)
 
 
 # Figures
