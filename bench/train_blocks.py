@@ -181,6 +181,13 @@ def sweep_strobe_path(corner):
 
 
 # Stagger
+def stagger_table():
+    """The committed stagger table alone, for a run that does not sweep the bank."""
+    if not STAGGER_TABLE.is_file():
+        raise LaneError(f"{STAGGER_TABLE} is missing")
+    return {"limits": json.loads(STAGGER_TABLE.read_text())["limits"]}
+
+
 def sweep_stagger_codes(corner, pu_code, pd_code):
     """The corner's worst tap sequence at every stagger code, and the code nearest its target."""
     sequences = lane_sweeps.sweep_stagger(corner, (pu_code, pd_code))
@@ -191,7 +198,7 @@ def sweep_stagger_codes(corner, pu_code, pd_code):
 
     # take the limits from the committed table, which only all three corners together can give
     if STAGGER_TABLE.is_file():
-        limits = json.loads(STAGGER_TABLE.read_text())["limits"]
+        limits = stagger_table()["limits"]
         found["limits"] = limits
         found["table_code"] = sum(1 for limit in limits if pu_code < limit)
         if found["table_code"] != code:
@@ -202,13 +209,6 @@ def sweep_stagger_codes(corner, pu_code, pd_code):
 
 
 # Characterisation
-def stagger_table():
-    """The committed stagger table alone, for a run that does not sweep the bank."""
-    if not STAGGER_TABLE.is_file():
-        raise LaneError(f"{STAGGER_TABLE} is missing")
-    return {"limits": json.loads(STAGGER_TABLE.read_text())["limits"]}
-
-
 def characterise(corner, vddq_points=(), trim=zq_trim, sweep_stagger=True):
     """The link model's parameters at one corner, from the corner's block decks.
 
