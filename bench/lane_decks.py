@@ -479,6 +479,15 @@ def pin(side):
 FIRST_STEP = "0.05p"
 
 
+def cold_start(vdd, vddq, meters=tuple(METERS), leads=True):
+    """The .ic line of a cold start: rails and metered supplies at their values, every other node at 0 V."""
+    supplied = [METERS[name].split()[1] for name in meters]
+    rails = RAIL_NODES + QRAIL_NODES if leads else IDEAL_RAIL_NODES
+    nodes = rails + tuple(supplied)
+    return ".ic " + " ".join([f"v({node})={vdd}" for node in nodes if "vddq" not in node]
+                             + [f"v({node})={vddq}" for node in nodes if "vddq" in node])
+
+
 def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), method="trap", leads=True):
     """Transient control block; a cold start skips the operating point.
 
@@ -490,12 +499,7 @@ def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), met
     """
     lines = []
     if cold:
-        vdd, vddq = cold
-        supplied = [METERS[name].split()[1] for name in meters]
-        rails = RAIL_NODES + QRAIL_NODES if leads else IDEAL_RAIL_NODES
-        nodes = rails + tuple(supplied)
-        lines.append(".ic " + " ".join([f"v({node})={vdd}" for node in nodes if "vddq" not in node]
-                                       + [f"v({node})={vddq}" for node in nodes if "vddq" in node]))
+        lines.append(cold_start(*cold, meters=meters, leads=leads))
     # keep only the written vectors: a whole lane saving every node fills the memory
     lines.append(".save " + " ".join(vectors))
     if options.bypass:

@@ -11,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from lane_decks import (EDGE, FIRST_STEP, SOURCE_OHMS, UI, Corner, LaneError, bus, driven, ideal_rails, pin,  # noqa: E402
-                        settings_ties, steps)
+from lane_decks import (EDGE, FIRST_STEP, SOURCE_OHMS, UI, Corner, LaneError, bus, cold_start, driven,  # noqa: E402
+                        ideal_rails, pin, settings_ties, steps)
 from model.spice import SpiceError, read_raw  # noqa: E402
 
 # Bits of the record: a rising edge after a settled run of zeros, a run of ones long
@@ -69,10 +69,13 @@ def data_source(name, bits, delay, vdd):
 
 
 def record_deck(corner, settings):
-    """Predriver, driver and pad on ideal die rails into the channel, with an .ac of the channel and decoupling.
+    """Predriver, driver and pad on ideal die rails into the channel, with an .ac of the channel.
 
     `dind` is `din` one UI later, as the serialiser's `qd`. The bench data sources
-    return to bench ground, so the VSS meter carries the slice's own current.
+    return to bench ground, so the VSS meter carries the slice's own current. The
+    transient starts cold, as the lane's slice does: from its operating point the
+    first step failed at the fast corner and in some mismatch samples. The first
+    data edge comes 2 ns after the start, when the circuits have settled.
     """
     ties = settings_ties(settings)
     stop = launch_times(len(PATTERN))[-1] + UI
@@ -93,10 +96,11 @@ def record_deck(corner, settings):
             + "Xchannel_ac ac_near ac_far heiss_channel\n"
             + "Xdram_ac ac_far ac_source heiss_dram\n"
             + "Vac_source ac_source 0 0\n"
+            + cold_start(corner.vdd, corner.vddq, meters=("tx", "q"), leads=False) + "\n"
             + f".save {' '.join(RECORD_VECTORS + CHANNEL_VECTORS)}\n"
             + ".option method=gear\n"
             + ".control\nset num_threads=1\noption klu\n"
-            + f"tran {FIRST_STEP} {stop:.6e} 0 {MAX_STEP:.3e}\n"
+            + f"tran {FIRST_STEP} {stop:.6e} 0 {MAX_STEP:.3e} uic\n"
             + f"write write_record.raw {' '.join(RECORD_VECTORS)}\n"
             + f"ac lin {AC_POINTS} {AC_START:.4e} {AC_STOP:.4e}\n"
             + f"write write_ac.raw {' '.join(CHANNEL_VECTORS)}\n"
