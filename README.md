@@ -61,14 +61,14 @@ holds preamble samples.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet). The CI run is
-`bash .ci/run` on a clean clone of commit af14e66 on 2026-12-20, with an empty HOME,
-on an 8-core, 24 GB machine. It took 93 minutes and ended SIGNOFF FAIL, because the
-training bench's six mismatch samples stopped in the write record's first time step
-(`pu_impedance_mismatch`, `pd_impedance_mismatch` and `training_complete_mismatch`
-got no value). Commit 6f55781 moves the decoupling copies out of that deck. CI has not
-been run on it yet, but `signoff sim signoff/heiss.toml train --corner typical
---samples 6` on it met all three rows: pull-up 49.3 to 51.9 ohm, pull-down 49.1 to
-50.4 ohm and no failed training step over the six samples. Every other item that failed is listed in `signoff/pending`.
+`bash .ci/run` on a clean clone of commit b6fd761 on 2026-12-21, with an empty HOME,
+on an 8-core, 24 GB machine that other work shared. It took 115 minutes and ended
+SIGNOFF OPEN: every item that failed is listed in `signoff/pending`. Its lane,
+training and block figures equal those of the earlier run of commit af14e66 at every
+corner. The model's write eye and rails moved by up to 1.3 mV, because the write
+record that feeds them now starts cold, and the CPU times are given below. The
+training bench's six mismatch samples, which the earlier run lost, gave a pull-up of
+49.3 to 51.9 ohm, a pull-down of 49.1 to 50.4 ohm and no failed training step.
 Lane and training figures name the corner's run of the `lane` or `train` bench in it,
 block figures the named bench in it. Model figures are marked as such.
 
@@ -85,7 +85,7 @@ block figures the named bench in it. Model figures are marked as such.
 | On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 38.1 / 40.4, 38.0 / 42.7, 42.6 / 44.1 mV | `lane` |
 | On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 47.6 / **50.2**, 41.6 / 43.4, **53.9 / 57.3** mV | `lane` |
 | Write energy per bit of the byte | at most 10 pJ | typical | 4.90 pJ (one pin with the whole pair: 15.6 pJ) | `lane` |
-| Model write eye against the lane's | within 20% | typical, slow, fast | 2.8, 3.8, 2.8% (131.2, 126.6, 130.4 mV, model) | `lane` |
+| Model write eye against the lane's | within 20% | typical, slow, fast | 1.8, 2.4, 2.3% (129.9, 124.9, 129.8 mV, model) | `lane` |
 | Pull-up / pull-down after training | 45 to 55 ohm | typical, slow, fast | 50.8 / 50.6, 49.6 / 49.2, 50.9 / 50.2 ohm | `train` |
 | Training steps failed, model and logic | 0 | typical, slow, fast | 0 at each | `train` |
 | Training time, model and logic | at most 4096 word clocks | typical, slow, fast | 2316, 2588, 2140 | `train` |
@@ -113,19 +113,24 @@ enable from the last code bit, and a ZQ time-out counter that is cleared at ever
 compare) were each caught in the same run. The trained codes at typical, slow and fast
 were trim 21/21, 41/41 and 5/6, stagger 4 (271 ps), 0 (231 ps) and 7 (314 ps), Vref
 31 at each, and delay code 31, 24 and 29 with word phase 3, 4 and 2. The model's rails
-at the plan's neighbour shifts were 38.3 / 40.7, 42.7 / 46.2 and 48.2 / 50.8 mV over
-the write, and at the worst alignment of the neighbours 71.5 / 69.0, 71.4 / 72.8 and
-83.1 / 82.8 mV, so the plan's shifts do not hold the worst byte pattern.
+at the plan's neighbour shifts were 38.3 / 40.7, 42.2 / 45.7 and 48.2 / 51.0 mV over
+the write, and at the worst alignment of the neighbours 71.5 / 69.1, 70.9 / 72.2 and
+83.2 / 83.1 mV, so the plan's shifts do not hold the worst byte pattern. These model
+rails are from `signoff sim signoff/heiss.toml train` at each corner on commit b6fd761.
+The CI run's own training logs were not kept, and only its trained codes, impedances,
+clocks and margins were read from them.
 
 The write and read eyes of the typical and slow corners' lane runs of commit 4771cc9
 are plotted in `doc/eyes_typical.png` and `doc/eyes_slow.png`, made by
 `model/plot_eyes.py` from that CI run's records.
 
 The lane ran at its reference settings (10 ps maximum step, reltol 1e-3, no bypass)
-and took 80.9, 100.9 and 99.4 CPU-min at typical, slow and fast with its training,
-with 3.52 GB in its largest ngspice process, against the plan's 30 CPU-min a corner and
-5 GB a process. The training bench took 7.9, 7.6 and 9.7 CPU-min against 5. The note
-on the lane's run time has the split and the levers that are left.
+and took 92.2, 111.0 and 114.9 CPU-min at typical, slow and fast with its training
+in the run of commit b6fd761 (80.9, 100.9 and 99.4 in the run of commit af14e66, on
+a machine with less other work), with 3.52 GB in its largest ngspice process, against
+the plan's 30 CPU-min a corner and 5 GB a process. The training bench took 9.5, 9.3
+and 11.6 CPU-min (7.9, 7.6 and 9.7 in the earlier run) against 5. The note on the
+lane's run time has the split and the levers that are left.
 
 The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver at the slow
 corner's VDDQ of 0.475 V), is 128.2 mV on PRBS7 and 121.1 mV for any data with sharp
