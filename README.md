@@ -63,10 +63,12 @@ holds preamble samples.
 Every figure below is from the schematic (no block is drawn yet). The CI run is
 `bash .ci/run` on a clean clone of commit b6fd761 on 2026-12-21, with an empty HOME,
 on an 8-core, 24 GB machine that other work shared. It took 115 minutes and ended
-SIGNOFF OPEN: every item that failed is listed in `signoff/pending`. Its lane,
-training and block figures equal those of the earlier run of commit af14e66 at every
-corner. The model's write eye and rails moved by up to 1.3 mV, because the write
-record that feeds them now starts cold, and the CPU times are given below. The
+SIGNOFF OPEN: every item that failed is listed in `signoff/pending`. Its lane eye,
+rail and energy figures and the training bench's codes, impedances, clocks and
+margins were read and equal those of the earlier run of commit af14e66 at every
+corner. The block rows below are that earlier run's, and were not compared one by one
+with this run's. The model's write eye and rails moved by up to 1.7 mV, because the
+write record that feeds them now starts cold, and the CPU times are given below. The
 training bench's six mismatch samples, which the earlier run lost, gave a pull-up of
 49.3 to 51.9 ohm, a pull-down of 49.1 to 50.4 ohm and no failed training step.
 Lane and training figures name the corner's run of the `lane` or `train` bench in it,
@@ -126,8 +128,8 @@ are plotted in `doc/eyes_typical.png` and `doc/eyes_slow.png`, made by
 
 The lane ran at its reference settings (10 ps maximum step, reltol 1e-3, no bypass)
 and took 92.2, 111.0 and 114.9 CPU-min at typical, slow and fast with its training
-in the run of commit b6fd761 (80.9, 100.9 and 99.4 in the run of commit af14e66, on
-a machine with less other work), with 3.52 GB in its largest ngspice process, against
+in the run of commit b6fd761 (80.9, 100.9 and 99.4 in the run of commit af14e66),
+with 3.52 GB in its largest ngspice process, against
 the plan's 30 CPU-min a corner and 5 GB a process. The training bench took 9.5, 9.3
 and 11.6 CPU-min (7.9, 7.6 and 9.7 in the earlier run) against 5. The note on the
 lane's run time has the split and the levers that are left.

@@ -22,6 +22,6 @@ The decoupling copies and their `.ac` moved to a deck of their own (`decoupling_
 
 ## Second failure at the fast corner
 
-The CI run of commit 12a1108 then failed `pu_impedance` at the fast corner: with the 0.05 ps first step the fast corner's nominal record stopped at 1 fs (`xdrv.pub5`), where the 1 ps first step of commit af14e66 had run. A scratch copy of that deck (`write_record.sp` at fast, 2 ns of transient) ran with first steps of 1, 0.2 and 0.01 ps and stopped at 0.05 ps with gear or trapezoidal integration, so the first step alone only moves the failure about.
+The CI run of commit 12a1108 then failed `pu_impedance`, and its printout named no corner. `signoff sim signoff/heiss.toml train` on that commit met the rows at slow, and at fast the nominal record stopped at 1 fs (`xdrv.pub5`) with the 0.05 ps first step, where the 1 ps first step of commit af14e66 had run. A scratch copy of that deck (`write_record.sp` at fast, 2 ns of transient) ran with first steps of 1, 0.2 and 0.01 ps and stopped at 0.05 ps with gear or trapezoidal integration, so the first step alone only moves the failure about.
 
 The record now starts cold, as the lane's slice does: the rails and metered supplies start at their values through `.ic` and every other node at 0 V, with `uic`. The circuits settle within the 2 ns before the first data edge. On commit b6fd761, `signoff sim signoff/heiss.toml train` met the impedance and training rows at fast (50.9/50.2 ohm), at slow (49.6/49.2 ohm) and at typical with six mismatch samples (pull-up 49.3 to 51.9 ohm, pull-down 49.1 to 50.4 ohm, no failed step).
