@@ -40,9 +40,10 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 p
 set num_threads=1
 let half = @vdd[dc] / 2
 let high = @vdd[dc]
-let rise = vector(64)
-let fall = vector(64)
 let failures = 0
+
+* Write the delays with 12 digits, because the steps are differences of nearly equal delays.
+set numdgt=12
 
 * Stop every code at the same time, so a code whose delay jumps still has its edges inside the run.
 * 4.2 ns holds the second rising edge of the slowest code at the slow corner (about 3.71 ns) with margin.
@@ -135,57 +136,26 @@ while code lt 64
     echo code $&code: low level $&bottom_now of VDD
   end
 
-  * keep both delays
+  * report the code
   let rise_now = 1e12 * tdr
   let fall_now = 1e12 * tdf
   let shift_now = 1e12 * (first - tdr)
   echo code $&code rise $&rise_now ps fall $&fall_now ps, first edge $&shift_now ps late, first pulse $&width_now ps
+
+  * write the code's record for bench/delay_post.py
+  let code_now = code
+  if code eq 0
+    print code_now tdr tdf lost > delay_codes.txt
+  else
+    print code_now tdr tdf lost >> delay_codes.txt
+  end
   setplot const
   let failures = failures + {$run}.lost
-  let rise[code] = {$run}.tdr
-  let fall[code] = {$run}.tdf
   destroy $run
   let code = code + 1
 end
 
-* Print the step figures only when every measure held, so a lost edge shows as a missing figure and never as a number.
+* The step figures come from bench/delay_post.py, which refuses a record with a lost measure.
 echo "failed_measures = $&failures"
-if failures gt 0
-  echo delay measures failed $&failures times, no step figures printed
-else
-  let step_rise = rise[1,63] - rise[0,62]
-  let step_fall = fall[1,63] - fall[0,62]
-  let range_ps = 1e12 * (rise[63] - rise[0])
-  if fall[63] - fall[0] lt rise[63] - rise[0]
-    let range_ps = 1e12 * (fall[63] - fall[0])
-  end
-  let max_step_ps = 1e12 * vecmax(step_rise)
-  if vecmax(step_fall) gt vecmax(step_rise)
-    let max_step_ps = 1e12 * vecmax(step_fall)
-  end
-  let min_step_ps = 1e12 * vecmin(step_rise)
-  if vecmin(step_fall) lt vecmin(step_rise)
-    let min_step_ps = 1e12 * vecmin(step_fall)
-  end
-  let duty_error_ps = 1e12 * vecmax(abs(rise - fall))
-
-  * name the code that ends the smallest step
-  let code = 1
-  while code lt 64
-    let step_now = 1e12 * (rise[code] - rise[code - 1])
-    if 1e12 * (fall[code] - fall[code - 1]) lt step_now
-      let step_now = 1e12 * (fall[code] - fall[code - 1])
-    end
-    if step_now le min_step_ps + 1e-6
-      let previous = code - 1
-      echo smallest step $&step_now ps, from code $&previous to code $&code
-    end
-    let code = code + 1
-  end
-  echo "range_ps = $&range_ps"
-  echo "max_step_ps = $&max_step_ps"
-  echo "min_step_ps = $&min_step_ps"
-  echo "duty_error_ps = $&duty_error_ps"
-end
 .endc
 .end

@@ -187,41 +187,11 @@ if (tr1 gt 0) & (tf1 gt 0) & (tr2 gt 0) & (tf2 gt 0) & (tr3 gt 0) & (tf3 gt 0)
   let qs_fall_ps = tf3*1e12
 end
 
-* count runts on every generator output over the whole run
-* A pulse is a runt when it is high or low for less than 400 ps at half swing, or when it
-* crosses 20 % of the swing without reaching 80 %. The stream from power-up is left out.
-let runt_pulses = 0
-let pulses = 0
-foreach node qt qc qdt qdc
-  let above = v($node) gt half
-  let n = length(above)
-  let flips = above[1,n-1] - above[0,n-2]
-  let lower = v($node) gt low20
-  let upper = v($node) gt high80
-  let lowflips = lower[1,n-1] - lower[0,n-2]
-  let upflips = upper[1,n-1] - upper[0,n-2]
-  let window = time[1,n-1] gt 6n
-  let partial = abs(mean(abs(lowflips)*window) - mean(abs(upflips)*window))*(n - 1)
-  let runt_pulses = runt_pulses + floor(partial/2 + 0.5)
-  let last = 6n
-  let k = 1
-  let more = 1
-  while more
-    let tx = -1
-    let after = last + 5p
-    meas tran tx when v($node)=half cross=1 td=$&after
-    if tx lt 0
-      let more = 0
-    else
-      if (tx - last lt 400p) & (last gt 6n)
-        let runt_pulses = runt_pulses + 1
-      end
-      let pulses = pulses + 0.5
-      let last = tx
-      let k = k + 1
-    end
-  end
-end
+* write every generator output for the runt count in bench/dqsgen_post.py
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+wrdata dqsgen_outputs.txt v(vdd) v(qt) v(qc) v(qdt) v(qdc)
 
 * check that q is held low once en has been low for 3 ns
 let idle_low_v = 0
@@ -252,8 +222,6 @@ echo "qs_fall_ps = $&qs_fall_ps"
 echo "duty_t_ps = $&duty_t_ps"
 echo "duty_c_ps = $&duty_c_ps"
 echo "duty_ser_ps = $&duty_ser_ps"
-echo "runt_pulses = $&runt_pulses"
-echo "pulses = $&pulses"
 echo "idle_low_v = $&idle_low_v"
 echo "ck_rise_ps = $&ck_rise_ps"
 echo "ck_fall_ps = $&ck_fall_ps"

@@ -1,4 +1,7 @@
-"""Link measurements: bits, eyes, rails and energy."""
+"""Link and block measurements: bits, eyes, rails, energy and the block benches' figures."""
+
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -360,3 +363,159 @@ def peak_slope_ratio(time, current, start, stop, step=2e-12, least=0.5):
     if not ratios:
         raise MeasureError("no whole edge in the slope window")
     return float(max(ratios))
+
+
+# Block bench records
+
+RECORD_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_values(path):
+    """`name = number` lines of a bench's record file, in order, as (name, value) pairs.
+
+    A missing or empty file, a line of another form and a value that is not a
+    finite number all raise, so a cut or garbled record never gives a figure.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"record {path} is missing")
+    pairs = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        match = RECORD_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path} line {number} is not 'name = number': {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path} line {number} holds no number: {line.strip()!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path} line {number} is not finite: {line.strip()!r}")
+        pairs.append((match.group(1).lower(), value))
+    if not pairs:
+        raise MeasureError(f"record {path} is empty")
+    return pairs
+
+
+def read_records(path, names):
+    """Records of a bench's record file, each `names` in that order, as a list of dicts."""
+    pairs = read_values(path)
+    names = [name.lower() for name in names]
+    if len(pairs) % len(names):
+        raise MeasureError(f"{path} holds {len(pairs)} values, not whole records of {len(names)}")
+    records = []
+    for start in range(0, len(pairs), len(names)):
+        found = [name for name, _ in pairs[start:start + len(names)]]
+        if found != names:
+            raise MeasureError(f"{path} record {start // len(names)} holds {found}, expected {names}")
+        records.append({name: value for name, value in pairs[start:start + len(names)]})
+    return records
+
+
+def read_table(path, names):
+    """Columns of an ngspice `wrdata` file written with one scale and vector names, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"table {path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"table {path} is empty")
+    header = [name.lower() for name in lines[0].split()]
+    if header != [name.lower() for name in names]:
+        raise MeasureError(f"{path} has columns {header}, expected {list(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} holds no numbers: {line.strip()!r}") from None
+        if len(row) != len(header) or not np.all(np.isfinite(row)):
+            raise MeasureError(f"{path} line {number} is cut or not finite: {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"table {path} holds fewer than two rows")
+    table = np.array(rows)
+    return {name: table[:, k] for k, name in enumerate(header)}
+
+
+# Strobe delay line
+
+def _code_delays(rise, fall):
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if rise.ndim != 1 or rise.shape != fall.shape or rise.size < 2:
+        raise MeasureError("rise and fall delays must be 1-D, of equal length and two codes or more")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasureError("a code delay is not finite")
+    lost = np.nonzero((rise <= 0) | (fall <= 0))[0]
+    if lost.size:
+        raise MeasureError(f"codes {lost.tolist()} lost an edge")
+    return rise, fall
+
+
+def delay_range(rise, fall):
+    """Delay range of a line, the smaller of (last code - first code) over both edges."""
+    rise, fall = _code_delays(rise, fall)
+    return float(min(rise[-1] - rise[0], fall[-1] - fall[0]))
+
+
+def delay_steps(rise, fall):
+    """Step of each code over the code below it, the smaller of its rising and falling steps."""
+    rise, fall = _code_delays(rise, fall)
+    return np.minimum(np.diff(rise), np.diff(fall))
+
+
+def max_delay_step(rise, fall):
+    """Largest step between neighbouring codes, max over k and both edges of d[k] - d[k-1]."""
+    rise, fall = _code_delays(rise, fall)
+    return float(max(np.diff(rise).max(), np.diff(fall).max()))
+
+
+def min_delay_step(rise, fall):
+    """Smallest step between neighbouring codes, min over k and both edges of d[k] - d[k-1]."""
+    return float(delay_steps(rise, fall).min())
+
+
+def delay_duty_error(rise, fall):
+    """Largest difference of the rising and falling delay of one code, max over codes of |r - f|."""
+    rise, fall = _code_delays(rise, fall)
+    return float(np.abs(rise - fall).max())
+
+
+# Strobe generator
+
+def runt_pulses(time, value, low, high, start, shortest):
+    """Runt pulses of a logic waveform after `start`.
+
+    A pulse is a runt when it crosses `low` without reaching `high` or the other
+    way, counted as round(|N(low) - N(high)| / 2) from the crossings of each level,
+    or when it stays on one side of the mid level for less than `shortest`, counted
+    between consecutive mid-level crossings. The pulse before the first crossing
+    after `start` is not judged.
+    """
+    time, value = _checked(time, value)
+    if not low < high:
+        raise MeasureError("the low level must lie below the high level")
+
+    # count partial swings
+    def crossings(level):
+        found = np.concatenate([crossing_times(time, value, level, True),
+                                crossing_times(time, value, level, False)])
+        return np.sort(found[found > start])
+    partial = abs(crossings(low).size - crossings(high).size)
+    count = int(np.floor(partial / 2 + 0.5))
+
+    # count short pulses at the mid level
+    middle = crossings((low + high) / 2)
+    return count + int(np.count_nonzero(np.diff(middle) < shortest))
+
+
+def mid_crossings(time, value, low, high, start):
+    """Crossings of the level halfway between `low` and `high` after `start`."""
+    time, value = _checked(time, value)
+    middle = (low + high) / 2
+    found = np.concatenate([crossing_times(time, value, middle, True), crossing_times(time, value, middle, False)])
+    return int(np.count_nonzero(found > start))
+

@@ -1,11 +1,18 @@
-"""Link measurements against signals with known answers."""
+"""Measurements against signals and bench records with known answers."""
+
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasureError
-from model.spice import SpiceError, figures, read_raw
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+import delay_post  # noqa: E402
+import dqsgen_post  # noqa: E402
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+from model.spice import SpiceError, figures, read_raw  # noqa: E402
 
 UI = 500e-12
 
@@ -300,3 +307,232 @@ def test_open_span_takes_the_run_around_the_largest_opening():
     assert measure.open_span([-1, 2, 3, -1, 5, 4, -2]) == (4, 4, 5)
     assert measure.open_span([5, 4, -2, 1, 2, 3]) == (0, 0, 1)
     assert measure.open_span([-3, -1, -2]) == (1, 1, 1)
+
+
+# Bench records
+def test_read_records_takes_whole_records_in_order(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("code = 0.000000000000e+00\ntdr = 2.5e-10\ncode = 1\ntdr = -1.00000000000e+00\n")
+    records = measure.read_records(path, ("code", "tdr"))
+    assert records == [{"code": 0.0, "tdr": 2.5e-10}, {"code": 1.0, "tdr": -1.0}]
+
+
+@pytest.mark.parametrize("text", ["code = 0\ntdr = 2.5e-10\ncode = 1\n",
+                                  "code = 0\ntdf = 2.5e-10\n",
+                                  "code = 0\ntdr = nan\n",
+                                  "code = 0\ntdr = inf\n",
+                                  "code = 0\ntdr 2.5e-10\n",
+                                  "code = 0\ntdr = 2.5e-1O\n",
+                                  "",
+                                  "code = 0\ntdr = 2.5e-10\nError: no such vector\n"])
+def test_read_records_refuses_a_cut_or_garbled_record(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_records(path, ("code", "tdr"))
+
+
+def test_read_records_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_records(tmp_path / "codes.txt", ("code", "tdr"))
+
+
+def test_read_table_takes_columns_by_name(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time  v(q) \n 0.0e+00  1.0e-03 \n 1.0e-12  2.0e-03 \n")
+    table = measure.read_table(path, ("time", "v(q)"))
+    assert table["v(q)"] == pytest.approx([1e-3, 2e-3])
+
+
+@pytest.mark.parametrize("text", [" time  v(q) \n 0.0e+00  1.0e-03 \n 1.0e-12 \n",
+                                  " time  v(q) \n 0.0e+00  1.0e-03 \n 1.0e-12  nan \n",
+                                  " time  v(qd) \n 0.0e+00  1.0e-03 \n 1.0e-12  2.0e-03 \n",
+                                  " time  v(q) \n 0.0e+00  1.0e-03 \n 1.0e-12  2.O-03 \n",
+                                  " time  v(q) \n 0.0e+00  1.0e-03 \n"])
+def test_read_table_refuses_a_cut_or_garbled_table(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ("time", "v(q)"))
+
+
+# Strobe delay line
+DELAY_RISE = 100e-12 + 10e-12 * np.arange(8)
+DELAY_FALL = 103e-12 + 10e-12 * np.arange(8)
+
+
+def test_delay_range_takes_the_shorter_edge_in_either_order():
+    fall = DELAY_FALL.copy()
+    fall[-1] -= 4e-12
+    assert measure.delay_range(DELAY_RISE, fall) == pytest.approx(66e-12)
+    assert measure.delay_range(fall, DELAY_RISE) == pytest.approx(66e-12)
+    assert measure.delay_range(DELAY_RISE, DELAY_FALL) == pytest.approx(70e-12)
+
+
+def test_delay_range_of_a_falling_line_is_negative():
+    assert measure.delay_range(DELAY_RISE[::-1], DELAY_FALL[::-1]) == pytest.approx(-70e-12)
+
+
+def test_delay_steps_take_the_worst_edge_in_either_order():
+    rise = DELAY_RISE.copy()
+    rise[4:] += 6e-12
+    fall = DELAY_FALL.copy()
+    fall[6:] -= 7e-12
+    for first, second in ((rise, fall), (fall, rise)):
+        assert measure.max_delay_step(first, second) == pytest.approx(16e-12)
+        assert measure.min_delay_step(first, second) == pytest.approx(3e-12)
+        assert measure.delay_steps(first, second)[5] == pytest.approx(3e-12)
+        assert measure.delay_steps(first, second)[3] == pytest.approx(10e-12)
+
+
+def test_a_code_that_delays_less_than_the_one_below_gives_a_negative_step():
+    rise = DELAY_RISE.copy()
+    rise[3] = rise[2] - 2e-12
+    assert measure.min_delay_step(rise, DELAY_FALL) == pytest.approx(-2e-12)
+
+
+def test_delay_duty_error_takes_the_largest_magnitude_either_sign():
+    fall = DELAY_FALL.copy()
+    fall[5] = DELAY_RISE[5] - 8e-12
+    assert measure.delay_duty_error(DELAY_RISE, fall) == pytest.approx(8e-12)
+    assert measure.delay_duty_error(fall, DELAY_RISE) == pytest.approx(8e-12)
+
+
+@pytest.mark.parametrize("broken", ["lost", "nan", "short"])
+def test_delay_figures_refuse_a_lost_edge(broken):
+    fall = DELAY_FALL.copy()
+    if broken == "lost":
+        fall[2] = -1
+    elif broken == "nan":
+        fall[2] = np.nan
+    else:
+        fall = fall[:-1]
+    for function in (measure.delay_range, measure.max_delay_step, measure.min_delay_step, measure.delay_duty_error):
+        with pytest.raises(MeasureError):
+            function(DELAY_RISE, fall)
+
+
+def write_delay_record(path, rise, fall, lost=None):
+    lines = []
+    for code, (tdr, tdf) in enumerate(zip(rise, fall)):
+        lines += [f"code_now = {code:.12e}", f"tdr = {tdr:.12e}", f"tdf = {tdf:.12e}",
+                  f"lost = {0 if lost is None else lost[code]:.12e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_delay_post_reads_a_written_record(tmp_path):
+    rise = 200e-12 + 15e-12 * np.arange(64)
+    fall = rise + 2e-12
+    fall[10:] += 5e-12
+    write_delay_record(tmp_path / delay_post.RECORD, rise, fall)
+    values = delay_post.figures(tmp_path)
+    assert values["range_ps"] == pytest.approx(945.0)
+    assert values["max_step_ps"] == pytest.approx(20.0)
+    assert values["min_step_ps"] == pytest.approx(15.0)
+    assert values["duty_error_ps"] == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("broken", ["lost", "garbled", "codes", "missing"])
+def test_delay_post_refuses_a_broken_record(tmp_path, broken, capsys):
+    rise = 200e-12 + 15e-12 * np.arange(64)
+    lost = [0] * 64
+    if broken == "lost":
+        lost[7] = 1
+    codes = 63 if broken == "codes" else 64
+    write_delay_record(tmp_path / delay_post.RECORD, rise[:codes], rise[:codes] + 2e-12, lost)
+    if broken == "garbled":
+        path = tmp_path / delay_post.RECORD
+        lines = path.read_text().splitlines()
+        lines[10] = lines[10] + " ps"
+        path.write_text("\n".join(lines) + "\n")
+    if broken == "missing":
+        (tmp_path / delay_post.RECORD).unlink()
+    with pytest.raises(MeasureError):
+        delay_post.figures(tmp_path)
+
+
+def test_delay_post_exits_non_zero_and_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert delay_post.main() == 1
+    assert "=" not in capsys.readouterr().out
+
+
+# Strobe generator
+def strobe(edges, high=1.8, step=1e-12, stop=20e-9, edge=40e-12):
+    """A waveform that toggles at each of `edges`, starting low, with linear edges."""
+    time = np.arange(0, stop, step)
+    value = np.zeros_like(time)
+    level = 0.0
+    for instant in edges:
+        target = high - level
+        ramp = np.clip((time - instant) / edge, 0, 1)
+        value = value + (target - level) * ramp
+        level = target
+    return time, value
+
+
+def test_runt_pulses_of_a_clean_strobe_are_none():
+    time, value = strobe(7e-9 + 500e-12 * np.arange(20))
+    assert measure.runt_pulses(time, value, 0.36, 1.44, 6e-9, 400e-12) == 0
+    assert measure.mid_crossings(time, value, 0.36, 1.44, 6e-9) == 20
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_runt_pulses_count_a_short_pulse_at_either_level(level):
+    edges = list(7e-9 + 500e-12 * np.arange(10))
+    if level == "low":
+        edges = [edges[0] - 500e-12] + edges
+    edges[4] = edges[3] + 300e-12
+    time, value = strobe(edges)
+    assert measure.runt_pulses(time, value, 0.36, 1.44, 6e-9, 400e-12) == 1
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_runt_pulses_count_a_partial_swing_either_way(level):
+    # the bump crosses the 20 or 80% level and stops short of half swing
+    count = 10 if level == "high" else 11
+    time, value = strobe(7e-9 + 500e-12 * np.arange(count))
+    bump = 0.7 * np.clip(1 - np.abs(time - 14e-9) / 200e-12, 0, None)
+    value = value + bump if level == "high" else value - bump
+    assert measure.runt_pulses(time, value, 0.36, 1.44, 6e-9, 400e-12) == 1
+    assert measure.mid_crossings(time, value, 0.36, 1.44, 6e-9) == count
+
+
+def test_runt_pulses_leave_out_the_stream_before_start():
+    time, value = strobe([2e-9, 2.2e-9] + list(7e-9 + 500e-12 * np.arange(10)))
+    assert measure.runt_pulses(time, value, 0.36, 1.44, 6e-9, 400e-12) == 0
+    assert measure.runt_pulses(time, value, 0.36, 1.44, 1e-9, 400e-12) == 1
+
+
+def test_runt_pulses_refuse_a_nan_sample():
+    time, value = strobe(7e-9 + 500e-12 * np.arange(10))
+    value[5000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.runt_pulses(time, value, 0.36, 1.44, 6e-9, 400e-12)
+
+
+def write_outputs(path, time, waves, vdd=1.8):
+    rows = [" time v(vdd) v(qt) v(qc) v(qdt) v(qdc)"]
+    for k in range(time.size):
+        rows.append(" " + " ".join(f"{x:.12e}" for x in [time[k], vdd] + [wave[k] for wave in waves]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_dqsgen_post_reads_a_written_table(tmp_path):
+    time, clean = strobe(7e-9 + 500e-12 * np.arange(20), step=5e-12)
+    _, runt = strobe([7e-9, 7.5e-9, 8e-9, 8.2e-9], step=5e-12)
+    write_outputs(tmp_path / dqsgen_post.RECORD, time, [clean, clean, runt, clean])
+    values = dqsgen_post.figures(tmp_path)
+    assert values == {"runt_pulses": 1, "pulses": 32}
+
+
+def test_dqsgen_post_refuses_a_garbled_table(tmp_path):
+    time, clean = strobe(7e-9 + 500e-12 * np.arange(20), step=5e-12)
+    write_outputs(tmp_path / dqsgen_post.RECORD, time, [clean] * 4)
+    path = tmp_path / dqsgen_post.RECORD
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100][:30]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        dqsgen_post.figures(tmp_path)
+
