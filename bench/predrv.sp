@@ -51,25 +51,18 @@ Rterm pad 0 50
 
 .control
 set num_threads=1
+
+* Write the crossing times with 12 digits, because the sequences are their differences.
+set numdgt=12
 let half = vddv/2
 let lo = 0.2*vddv
 let hi = 0.8*vddv
-let win = 0
-let ratio = 1
 let longest = 0
 let spread = 0
 let sidespread = 0
 let isi = 0
 let edgemin = 1
 let edgemax = 0
-let failed = 0
-let sur = vector(8)
-let suf = vector(8)
-let sdr = vector(8)
-let sdf = vector(8)
-let valid = vector(8)
-let fit = 0
-let c0 = 0
 
 * Run every stagger code on the same burst
 let code = 0
@@ -83,7 +76,6 @@ while code lt 8
   * Take tap crossings of the settled edges (1) and of the isolated ones (2)
 * Tap 5 is taken at its first crossing after tap 0, so a code whose sequence exceeds a UI
 * loses its isolated pulses on tap 5 and is left out of the pattern figure.
-  let bad = 0
   let eminc = 1
   let emaxc = 0
   foreach side put pdt
@@ -92,13 +84,14 @@ while code lt 8
         let tx = -1
         meas tran tx when v({$side}0)=$&half $dir=$n
         let first = tx
-        let bad = bad + (tx lt 0)
+        let tap0_{$side}_{$dir}_$n = tx
+        let tap5_{$side}_{$dir}_$n = -1
         let s_{$side}_{$dir}_$n = -1
         if first gt 0
           let tx = -1
           meas tran tx when v({$side}5)=$&half $dir=1 td=$&first
           let s_{$side}_{$dir}_$n = tx - first
-          let bad = bad + (tx lt 0)*($n eq 1)
+          let tap5_{$side}_{$dir}_$n = tx
         end
       end
       strcmp isfall $dir fall
@@ -109,16 +102,27 @@ while code lt 8
         else
           meas tran tx trig v({$side}$k) val=$&hi fall=1 targ v({$side}$k) val=$&lo fall=1
         end
-        let bad = bad + (tx lt 0)
+        let edge_{$side}_{$dir}_$k = tx
         let eminc = min(eminc, tx)
         let emaxc = max(emaxc, tx)
       end
     end
   end
-  if bad gt 0
-    echo "stagger code $&code: $&bad measurements failed"
+
+  * Write this code's crossings and edges for bench/predrv_post.py
+  * A crossing or edge that was not found is written as -1.
+  let code_now = code
+  if code eq 0
+    print code_now > predrv_codes.txt
+  else
+    print code_now >> predrv_codes.txt
   end
-  let failed = failed + bad
+  foreach side put pdt
+    foreach dir rise fall
+      print tap0_{$side}_{$dir}_1 tap5_{$side}_{$dir}_1 tap0_{$side}_{$dir}_2 tap5_{$side}_{$dir}_2 >> predrv_codes.txt
+      print edge_{$side}_{$dir}_0 edge_{$side}_{$dir}_1 edge_{$side}_{$dir}_2 edge_{$side}_{$dir}_3 edge_{$side}_{$dir}_4 edge_{$side}_{$dir}_5 >> predrv_codes.txt
+    end
+  end
 
   * Print this code's sequences and edges
   let ur = s_put_rise_1
@@ -131,10 +135,6 @@ while code lt 8
   echo "seq_c{$&code}_dn_fall = $&df"
   echo "edge_c{$&code}_min = $&eminc"
   echo "edge_c{$&code}_max = $&emaxc"
-  let sur[code] = ur
-  let suf[code] = uf
-  let sdr[code] = dr
-  let sdf[code] = df
 
   * Collect the summary figures
   * A code whose sequence exceeds one UI swallows single bits on tap 5, so it is
@@ -142,9 +142,6 @@ while code lt 8
   let smin = min(min(ur, uf), min(dr, df))
   let smax = max(max(ur, uf), max(dr, df))
   let inui = (smin gt 0)*(smax le 500e-12)
-  let valid[code] = inui
-  let fit = fit + inui
-  let win = win + (smin ge 200e-12)*(smax le 250e-12)
   let longest = max(longest, inui*smax)
   let spread = max(spread, inui*max(abs(ur - uf), abs(dr - df)))
   let sidespread = max(sidespread, inui*max(abs(ur - dr), abs(uf - df)))
@@ -154,13 +151,6 @@ while code lt 8
   if usable gt 0
     let edgemin = min(edgemin, eminc)
     let edgemax = max(edgemax, emaxc)
-  end
-  if code gt 0
-    let c0 = code - 1
-  end
-  if (code gt 0)*inui*valid[c0] gt 0
-    let ratio = max(ratio, max(max(sur[code]/sur[c0], sur[c0]/sur[code]), max(suf[code]/suf[c0], suf[c0]/suf[code])))
-    let ratio = max(ratio, max(max(sdr[code]/sdr[c0], sdr[c0]/sdr[code]), max(sdf[code]/sdf[c0], sdf[c0]/sdf[code])))
   end
   let code = code + 1
 end
@@ -199,21 +189,18 @@ let function_ok = (good eq 36)
 
 * Print the summary, figures in ps carry it in their name
 * The pattern and edge figures cover the codes up to 300 ps, which the stagger table may pick.
+* The window, step and failed measure figures come from bench/predrv_post.py.
 let longest = longest*1e12
 let spread = spread*1e12
 let sidespread = sidespread*1e12
 let isi = isi*1e12
 let edgemin = edgemin*1e12
 let edgemax = edgemax*1e12
-echo "window_codes = $&win"
-echo "codes_within_ui = $&fit"
-echo "max_step_ratio = $&ratio"
 echo "longest_sequence_ps = $&longest"
 echo "rise_fall_spread_ps = $&spread"
 echo "up_down_spread_ps = $&sidespread"
 echo "pattern_spread_ps = $&isi"
 echo "edge_min_ps = $&edgemin"
 echo "edge_max_ps = $&edgemax"
-echo "failed_measures = $&failed"
 echo "function_ok = $&function_ok"
 .endc

@@ -519,3 +519,50 @@ def mid_crossings(time, value, low, high, start):
     found = np.concatenate([crossing_times(time, value, middle, True), crossing_times(time, value, middle, False)])
     return int(np.count_nonzero(found > start))
 
+
+# Predriver stagger
+
+SEQUENCES = ("up_rise", "up_fall", "dn_rise", "dn_fall")
+
+
+def tap_sequence(tap0, tap5):
+    """Tap 0 to tap 5 delay of one edge, tap5 - tap0, or None when either crossing was not found."""
+    if not (np.isfinite(tap0) and np.isfinite(tap5)):
+        raise MeasureError("a tap crossing is not finite")
+    if tap0 <= 0 or tap5 <= 0:
+        return None
+    return float(tap5 - tap0)
+
+
+def within_ui(sequences, ui):
+    """Whether all four sequences of a code are found, positive and no longer than `ui`."""
+    values = [sequences[name] for name in SEQUENCES]
+    return all(value is not None and value > 0 for value in values) and max(values) <= ui
+
+
+def stagger_window_codes(codes, low, high):
+    """Codes whose four sequences (up and down, rise and fall) all lie within [low, high]."""
+    if not codes:
+        raise MeasureError("no stagger code was measured")
+    count = 0
+    for sequences in codes:
+        values = [sequences[name] for name in SEQUENCES]
+        count += all(value is not None and low <= value <= high for value in values)
+    return count
+
+
+def max_step_ratio(codes, ui):
+    """Largest ratio between the sequences of consecutive codes that both fit one UI.
+
+    For each such pair and each of the four sequences the ratio is max(a/b, b/a),
+    so a step up and a step down of the same size read the same.
+    """
+    ratios = []
+    for below, above in zip(codes[:-1], codes[1:]):
+        if within_ui(below, ui) and within_ui(above, ui):
+            for name in SEQUENCES:
+                ratios.append(max(above[name] / below[name], below[name] / above[name]))
+    if not ratios:
+        raise MeasureError("no two consecutive stagger codes fit one UI")
+    return float(max(ratios))
+

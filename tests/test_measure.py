@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import delay_post  # noqa: E402
 import dqsgen_post  # noqa: E402
+import predrv_post  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.spice import SpiceError, figures, read_raw  # noqa: E402
@@ -536,3 +537,127 @@ def test_dqsgen_post_refuses_a_garbled_table(tmp_path):
     with pytest.raises(MeasureError):
         dqsgen_post.figures(tmp_path)
 
+
+# Predriver stagger
+def code_sequences(up_rise, up_fall=None, dn_rise=None, dn_fall=None):
+    values = [up_rise, up_fall, dn_rise, dn_fall]
+    return {name: up_rise if value is None else value for name, value in zip(measure.SEQUENCES, values)}
+
+
+def test_tap_sequence_is_tap5_less_tap0_and_none_when_lost():
+    assert measure.tap_sequence(1.0e-9, 1.225e-9) == pytest.approx(225e-12)
+    assert measure.tap_sequence(1.225e-9, 1.0e-9) == pytest.approx(-225e-12)
+    assert measure.tap_sequence(1.0e-9, -1) is None
+    assert measure.tap_sequence(-1, 1.0e-9) is None
+    with pytest.raises(MeasureError):
+        measure.tap_sequence(1.0e-9, np.nan)
+
+
+def test_within_ui_needs_every_sequence_found_and_short():
+    assert measure.within_ui(code_sequences(450e-12), 500e-12)
+    assert not measure.within_ui(code_sequences(450e-12, dn_fall=510e-12), 500e-12)
+    lost = code_sequences(450e-12)
+    lost["dn_rise"] = None
+    assert not measure.within_ui(lost, 500e-12)
+    assert not measure.within_ui(code_sequences(-20e-12), 500e-12)
+
+
+def test_stagger_window_codes_need_all_four_sequences_inside():
+    codes = [code_sequences(180e-12), code_sequences(210e-12), code_sequences(240e-12, dn_fall=252e-12),
+             code_sequences(201e-12, 249e-12, 249e-12, 249e-12), code_sequences(270e-12)]
+    assert measure.stagger_window_codes(codes, 200e-12, 250e-12) == 2
+    codes[2]["dn_fall"] = None
+    assert measure.stagger_window_codes(codes, 200e-12, 250e-12) == 2
+    with pytest.raises(MeasureError):
+        measure.stagger_window_codes([], 200e-12, 250e-12)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_max_step_ratio_takes_the_worst_pair_either_way(rising):
+    values = [150e-12, 170e-12, 200e-12, 230e-12]
+    if not rising:
+        values = values[::-1]
+    codes = [code_sequences(value) for value in values]
+    # the worst step is 170 to 200 ps on the falling pull-down sequence alone
+    codes[1]["dn_fall"] = 160e-12 if rising else 210e-12
+    codes[2]["dn_fall"] = 200e-12 if rising else 160e-12
+    assert measure.max_step_ratio(codes, 500e-12) == pytest.approx(200 / 160 if rising else 210 / 160)
+
+
+def test_max_step_ratio_leaves_out_codes_beyond_one_ui():
+    codes = [code_sequences(value) for value in (300e-12, 340e-12, 450e-12, 600e-12)]
+    assert measure.max_step_ratio(codes, 500e-12) == pytest.approx(450 / 340)
+    codes[0]["up_rise"] = None
+    assert measure.max_step_ratio(codes, 500e-12) == pytest.approx(450 / 340)
+    codes[1]["up_rise"] = None
+    with pytest.raises(MeasureError):
+        measure.max_step_ratio(codes, 500e-12)
+    with pytest.raises(MeasureError):
+        measure.max_step_ratio([code_sequences(600e-12), code_sequences(700e-12)], 500e-12)
+
+
+def predrv_record(sequence, isolated_lost=False):
+    """One code's record: every tap 0 at 1 ns, tap 5 `sequence` later, 35 ps edges."""
+    record = {"code_now": 0.0}
+    for side, direction in predrv_post.EDGES:
+        for pulse in (1, 2):
+            record[f"tap0_{side}_{direction}_{pulse}"] = 1e-9 * pulse
+            record[f"tap5_{side}_{direction}_{pulse}"] = 1e-9 * pulse + sequence
+        for tap in range(6):
+            record[f"edge_{side}_{direction}_{tap}"] = 35e-12
+        if isolated_lost:
+            record[f"tap5_{side}_{direction}_2"] = -1.0
+    return record
+
+
+def write_predrv_record(path, records):
+    lines = []
+    for code, record in enumerate(records):
+        record = dict(record, code_now=float(code))
+        lines += [f"{name} = {record[name]:.12e}" for name in predrv_post.NAMES]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_predrv_post_reads_a_written_record(tmp_path):
+    records = [predrv_record(value) for value in (150e-12, 170e-12, 205e-12, 240e-12, 270e-12, 320e-12, 520e-12, 600e-12)]
+    records[6] = predrv_record(520e-12, isolated_lost=True)
+    write_predrv_record(tmp_path / predrv_post.RECORD, records)
+    values = predrv_post.figures(tmp_path)
+    assert values == {"window_codes": 2, "codes_within_ui": 6, "max_step_ratio": pytest.approx(205 / 170),
+                      "failed_measures": 0}
+
+
+def test_predrv_post_counts_lost_measures_of_codes_within_one_ui(tmp_path):
+    records = [predrv_record(150e-12 + 30e-12 * code) for code in range(8)]
+    records[2] = predrv_record(210e-12, isolated_lost=True)
+    records[4]["edge_pdt_fall_3"] = -1.0
+    records[5] = predrv_record(420e-12)
+    records[5]["tap5_put_rise_1"] = -1.0
+    records[6]["tap0_pdt_rise_2"] = -1.0
+    records[6]["tap5_pdt_rise_2"] = -1.0
+    assert [predrv_post.failed_measures(record, 500e-12) for record in records] == [0, 0, 4, 0, 1, 1, 1, 0]
+    write_predrv_record(tmp_path / predrv_post.RECORD, records)
+    values = predrv_post.figures(tmp_path)
+    assert values["failed_measures"] == 7
+    # code 5 lost a settled sequence, so its steps of 420 / 270 and 420 / 330 are left out
+    assert values["codes_within_ui"] == 7
+    assert values["max_step_ratio"] == pytest.approx(180 / 150)
+
+
+@pytest.mark.parametrize("broken", ["garbled", "cut", "missing", "nan"])
+def test_predrv_post_refuses_a_broken_record(tmp_path, broken):
+    records = [predrv_record(150e-12 + 30e-12 * code) for code in range(8)]
+    path = tmp_path / predrv_post.RECORD
+    write_predrv_record(path, records)
+    lines = path.read_text().splitlines()
+    if broken == "garbled":
+        lines[50] = "Error: no such vector edge_put_rise_3"
+    elif broken == "cut":
+        lines = lines[:-1]
+    elif broken == "nan":
+        lines[50] = lines[50].split("=")[0] + "= nan"
+    path.write_text("\n".join(lines) + "\n")
+    if broken == "missing":
+        path.unlink()
+    with pytest.raises(MeasureError):
+        predrv_post.figures(tmp_path)
