@@ -364,7 +364,6 @@ end
 op
 let const.share[1] = i(vsense)
 setplot const
-let pd_tap5_share_pct = 100 * share[1] / share[0]
 
 * Measure tap 5's share of the pull-up drive at that code
 alter vpdt5 dc = 0
@@ -377,7 +376,14 @@ end
 op
 let const.share[3] = 0 - i(vsense)
 setplot const
-let pu_tap5_share_pct = 100 * share[2] / share[3]
+
+* Write the share currents for bench/drv_post.py, with 12 digits
+set numdgt=12
+let pd_whole_current = share[0]
+let pd_tap5_current = share[1]
+let pu_tap5_current = share[2]
+let pu_whole_current = share[3]
+print pd_whole_current pd_tap5_current pu_tap5_current pu_whole_current > drv_shares.txt
 
 * Measure pad capacitance with every leg off
 foreach tap 0 1 2 3 4 5
@@ -477,47 +483,10 @@ end
 let gate_edge_ps = edge_max * 1e12
 let gate_edge_min_ps = edge_min * 1e12
 
-* Compare the pin current's peak slope with its mean over the 10-90% span
-let slope = abs(deriv(ipin))
-let ratios = vector(2)
-let starts = vector(2)
-let starts[0] = 0.28e-9
-let starts[1] = 1.28e-9
-let k = 0
-while k < 2
-  let t0 = starts[k]
-  let t1 = t0 + 0.97e-9
-  let ia = 0
-  let ib = 0
-  meas tran ia find ipin at=$&t0 > /dev/null
-  meas tran ib find ipin at=$&t1 > /dev/null
-  let swing = ib - ia
-  let i10 = ia + 0.1 * swing
-  let i90 = ia + 0.9 * swing
-  let t10 = -1
-  let t90 = -1
-  if swing > 0
-    meas tran t10 when ipin=$&i10 rise=1 from=$&t0 to=$&t1 > /dev/null
-    meas tran t90 when ipin=$&i90 rise=1 from=$&t0 to=$&t1 > /dev/null
-  else
-    meas tran t10 when ipin=$&i10 fall=1 from=$&t0 to=$&t1 > /dev/null
-    meas tran t90 when ipin=$&i90 fall=1 from=$&t0 to=$&t1 > /dev/null
-  end
-  let peak = -1
-  if t10 > 0 & t90 > t10
-    meas tran peak max slope from=$&t10 to=$&t90 > /dev/null
-  end
-  if peak > 0
-    let ratios[k] = peak / (0.8 * abs(swing) / (t90 - t10))
-    let ramp = (t90 - t10) * 1e12
-    echo "edge $&k pin current $&ia to $&ib A, 10-90% in $&ramp ps"
-  else
-    let misses = misses + 1
-  end
-  let k = k + 1
-end
-let peak_slope_ratio_rise = ratios[0]
-let peak_slope_ratio_fall = ratios[1]
+* Write the pin current for the slope figures of bench/drv_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata drv_pin_current.txt ipin
 
 * Print figures
 if misses > 0
@@ -536,16 +505,12 @@ echo "pu_step_max_pct = $&const.pu_step_max"
 echo "pu_step_min_pct = $&const.pu_step_min"
 echo "pd_step_max_pct = $&const.pd_step_max"
 echo "pd_step_min_pct = $&const.pd_step_min"
-echo "pu_tap5_share_pct = $&const.pu_tap5_share_pct"
-echo "pd_tap5_share_pct = $&const.pd_tap5_share_pct"
 let pad_cap_ff = const.capac[0]
 echo "pad_cap_ff = $&pad_cap_ff"
 echo "tap_cap_max_ff = $&tap_cap_max_ff"
 echo "tap_cap_min_ff = $&tap_cap_min_ff"
 echo "gate_edge_ps = $&gate_edge_ps"
 echo "gate_edge_min_ps = $&gate_edge_min_ps"
-echo "peak_slope_ratio_rise = $&peak_slope_ratio_rise"
-echo "peak_slope_ratio_fall = $&peak_slope_ratio_fall"
 echo "gate_energy_fj = $&gate_energy_fj"
 let k = 0
 while k < 6

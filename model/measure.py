@@ -566,3 +566,50 @@ def max_step_ratio(codes, ui):
         raise MeasureError("no two consecutive stagger codes fit one UI")
     return float(max(ratios))
 
+
+# Driver
+
+def tap5_share_pct(tap5_current, whole_current):
+    """Tap 5's share of a side's drive in %, 100 * I(tap 5 alone) / I(every tap)."""
+    if not (np.isfinite(tap5_current) and np.isfinite(whole_current)):
+        raise MeasureError("a share current is not finite")
+    if whole_current == 0 or tap5_current * whole_current <= 0:
+        raise MeasureError(f"tap 5 draws {tap5_current:.4g} A against {whole_current:.4g} A from every tap")
+    return float(100 * tap5_current / whole_current)
+
+
+def edge_slope_ratio(time, current, start, stop):
+    """Peak slope of one current edge over its mean slope across the 10 to 90% span.
+
+    The edge runs from I(start) to I(stop), and the span starts at the first
+    crossing of 10% and ends at the first crossing of 90% of that step inside
+    [start, stop]. The ratio is max |dI/dt| over the span divided by
+    0.8 |I(stop) - I(start)| / (t90 - t10). Also returns I(start), I(stop), t10 and t90.
+    """
+    time, current = _checked(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("slope window lies outside the waveform")
+    first, last = np.interp([start, stop], time, current)
+    swing = last - first
+    if swing == 0:
+        raise MeasureError("current does not move across the edge")
+
+    # find the 10 and 90% crossings in the direction of the step
+    inside = (time >= start) & (time <= stop)
+    span_time, span_current = time[inside], current[inside]
+    rising = swing > 0
+    marks = []
+    for fraction in (0.1, 0.9):
+        found = crossing_times(span_time, span_current, first + fraction * swing, rising)
+        if found.size == 0:
+            raise MeasureError(f"the current never crosses {100 * fraction:.0f}% of its step")
+        marks.append(float(found[0]))
+    t10, t90 = marks
+    if t90 <= t10:
+        raise MeasureError("the 90% crossing comes before the 10% crossing")
+
+    # take the peak slope over the span
+    slope = np.abs(np.gradient(current, time))
+    ramp = (time >= t10) & (time <= t90)
+    peak = max(np.interp([t10, t90], time, slope).max(), slope[ramp].max() if ramp.any() else 0.0)
+    return float(peak / (0.8 * abs(swing) / (t90 - t10))), float(first), float(last), t10, t90

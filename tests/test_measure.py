@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import delay_post  # noqa: E402
 import dqsgen_post  # noqa: E402
+import drv_post  # noqa: E402
 import predrv_post  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
@@ -661,3 +662,113 @@ def test_predrv_post_refuses_a_broken_record(tmp_path, broken):
         path.unlink()
     with pytest.raises(MeasureError):
         predrv_post.figures(tmp_path)
+
+
+# Driver
+def test_tap5_share_is_tap5_over_the_whole_side_in_percent():
+    assert measure.tap5_share_pct(1.25e-3, 10e-3) == pytest.approx(12.5)
+    assert measure.tap5_share_pct(-1.25e-3, -10e-3) == pytest.approx(12.5)
+    assert measure.tap5_share_pct(10e-3, 1.25e-3) == pytest.approx(800)
+
+
+@pytest.mark.parametrize("currents", [(1.25e-3, -10e-3), (-1.25e-3, 10e-3), (1.25e-3, 0.0), (0.0, 10e-3),
+                                      (np.nan, 10e-3), (1.25e-3, np.inf)])
+def test_tap5_share_refuses_a_swapped_sign_or_a_missing_current(currents):
+    with pytest.raises(MeasureError):
+        measure.tap5_share_pct(*currents)
+
+
+def two_slope_edge(time, start, height, rising=True):
+    """0.4 of `height` over 200 ps, then 0.6 over 150 ps, from `start`; mirrored when falling."""
+    phase = time - start
+    shape = np.where(phase < 200e-12, 0.4 * np.clip(phase, 0, None) / 200e-12,
+                     0.4 + 0.6 * np.clip(phase - 200e-12, 0, 150e-12) / 150e-12)
+    return height * (shape if rising else 1 - shape)
+
+
+# The 10% point is 50 ps in, the 90% point 325 ps in, so the mean slope is 0.8 / 275 ps
+# against a peak of 0.6 / 150 ps.
+TWO_SLOPE_RATIO = (0.6 / 150) / (0.8 / 275)
+
+
+@pytest.mark.parametrize("height", [5e-3, -5e-3])
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_slope_ratio_of_a_two_slope_edge(height, rising):
+    time = np.arange(0, 1.5e-9, 1e-12)
+    current = two_slope_edge(time, 400e-12, height, rising)
+    ratio, first, last, t10, t90 = measure.edge_slope_ratio(time, current, 0.28e-9, 1.25e-9)
+    assert ratio == pytest.approx(TWO_SLOPE_RATIO, rel=0.01)
+    assert t90 - t10 == pytest.approx(275e-12, abs=1e-12)
+    assert (first, last) == (pytest.approx(0 if rising else height), pytest.approx(height if rising else 0))
+
+
+def test_edge_slope_ratio_of_a_straight_ramp_is_one():
+    time = np.arange(0, 1.5e-9, 1e-12)
+    current = 5e-3 * np.clip((time - 400e-12) / 225e-12, 0, 1)
+    assert measure.edge_slope_ratio(time, current, 0.28e-9, 1.25e-9)[0] == pytest.approx(1.0, abs=0.01)
+
+
+def test_edge_slope_ratio_refuses_a_flat_current_or_a_window_outside():
+    time = np.arange(0, 1.5e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.edge_slope_ratio(time, np.full(time.size, 2e-3), 0.28e-9, 1.25e-9)
+    current = 5e-3 * np.clip((time - 400e-12) / 225e-12, 0, 1)
+    with pytest.raises(MeasureError):
+        measure.edge_slope_ratio(time, current, 0.28e-9, 1.6e-9)
+
+
+def write_drv_records(folder, shares, time, current):
+    names = drv_post.SHARE_NAMES
+    (folder / drv_post.SHARES).write_text("".join(f"{name} = {value:.12e}\n" for name, value in zip(names, shares)))
+    rows = [" time ipin"] + [f" {t:.12e} {i:.12e}" for t, i in zip(time, current)]
+    (folder / drv_post.PIN).write_text("\n".join(rows) + "\n")
+
+
+def drv_pin_current(rise_ratio_worse):
+    """A pull-up edge from 400 ps and a pull-down edge from 1.4 ns, one a straight ramp, one of two slopes."""
+    time = np.arange(0, 2.6e-9, 2e-12)
+
+    def straight(start):
+        return np.clip((time - start) / 225e-12, 0, 1)
+
+    if rise_ratio_worse:
+        rise, fall = two_slope_edge(time, 400e-12, 1.0), straight(1.4e-9)
+    else:
+        rise, fall = straight(400e-12), two_slope_edge(time, 1.4e-9, 1.0)
+    return time, -5e-3 * (rise - fall)
+
+
+@pytest.mark.parametrize("rise_ratio_worse", [True, False])
+def test_drv_post_reads_written_records_and_keeps_the_edges_apart(tmp_path, rise_ratio_worse):
+    time, current = drv_pin_current(rise_ratio_worse)
+    write_drv_records(tmp_path, (10e-3, 1.1e-3, -1.3e-3, -10.4e-3), time, current)
+    values = drv_post.figures(tmp_path)
+    assert values["pd_tap5_share_pct"] == pytest.approx(11.0)
+    assert values["pu_tap5_share_pct"] == pytest.approx(12.5)
+    worse, better = ("rise", "fall") if rise_ratio_worse else ("fall", "rise")
+    assert values[f"peak_slope_ratio_{worse}"] == pytest.approx(TWO_SLOPE_RATIO, rel=0.01)
+    assert values[f"peak_slope_ratio_{better}"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("broken", ["share garbled", "share cut", "share nan", "pin garbled", "pin missing"])
+def test_drv_post_refuses_broken_records(tmp_path, broken):
+    time, current = drv_pin_current(True)
+    write_drv_records(tmp_path, (10e-3, 1.1e-3, -1.3e-3, -10.4e-3), time, current)
+    shares = tmp_path / drv_post.SHARES
+    lines = shares.read_text().splitlines()
+    if broken == "share garbled":
+        lines[1] = "pd_tap5_current = 1.1e-3 A"
+    elif broken == "share cut":
+        lines = lines[:3]
+    elif broken == "share nan":
+        lines[2] = "pu_tap5_current = nan"
+    shares.write_text("\n".join(lines) + "\n")
+    pin = tmp_path / drv_post.PIN
+    if broken == "pin garbled":
+        rows = pin.read_text().splitlines()
+        rows[300] = rows[300].split()[0]
+        pin.write_text("\n".join(rows) + "\n")
+    elif broken == "pin missing":
+        pin.unlink()
+    with pytest.raises(MeasureError):
+        drv_post.figures(tmp_path)
