@@ -42,7 +42,7 @@ let half = @vdd[dc] / 2
 let high = @vdd[dc]
 let failures = 0
 
-* Write the delays with 12 digits, because the steps are differences of nearly equal delays.
+* Print the records with 12 digits, so that no digit of a measured delay is lost.
 set numdgt=12
 
 * Stop every code at the same time, so a code whose delay jumps still has its edges inside the run.

@@ -52,7 +52,7 @@ Rterm pad 0 50
 .control
 set num_threads=1
 
-* Write the crossing times with 12 digits, because the sequences are their differences.
+* Print the records with 12 digits, so that no digit of a measured crossing is lost.
 set numdgt=12
 let half = vddv/2
 let lo = 0.2*vddv
