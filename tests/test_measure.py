@@ -453,10 +453,6 @@ def test_delay_post_refuses_a_broken_record(tmp_path, broken, capsys):
         delay_post.figures(tmp_path)
 
 
-def test_delay_post_exits_non_zero_and_prints_no_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert delay_post.main() == 1
-    assert "=" not in capsys.readouterr().out
 
 
 # Strobe generator
@@ -772,3 +768,23 @@ def test_drv_post_refuses_broken_records(tmp_path, broken):
         pin.unlink()
     with pytest.raises(MeasureError):
         drv_post.figures(tmp_path)
+
+
+# Post scripts
+@pytest.mark.parametrize("script", [delay_post, dqsgen_post, predrv_post, drv_post])
+def test_post_script_without_its_record_exits_non_zero_and_prints_no_figure(tmp_path, monkeypatch, capsys, script):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert script.main() == 1
+    output = capsys.readouterr()
+    assert "=" not in output.out
+    assert "error" in output.err
+
+
+def test_post_script_prints_figures_that_signoff_reads(tmp_path, monkeypatch, capsys):
+    rise = 200e-12 + 15e-12 * np.arange(64)
+    write_delay_record(tmp_path / delay_post.RECORD, rise, rise + 2e-12)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert delay_post.main() == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed == {"range_ps": pytest.approx(945.0), "max_step_ps": pytest.approx(15.0),
+                       "min_step_ps": pytest.approx(15.0), "duty_error_ps": pytest.approx(2.0)}
