@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/heiss.toml
 
-.PHONY: setup test unit signoff lane train logic rtl model-cases ceiling plots clean
+.PHONY: setup test unit signoff lane lane-emph-off train logic rtl model-cases ceiling plots clean
 
 # Python packages into the interpreter that python3 names
 setup:
@@ -21,6 +21,10 @@ signoff:
 # the lane at the typical corner, while designing
 lane:
 	signoff sim signoff/heiss.toml lane --corner typical
+
+# the lane at the slow corner with a second write and slice record, de-emphasis off
+lane-emph-off:
+	HEISS_LANE_EMPH_OFF=1 signoff sim signoff/heiss.toml lane --corner slow
 
 # blocks, model and logic training at the typical corner, without mismatch samples
 train:

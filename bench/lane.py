@@ -103,6 +103,11 @@ def run_training():
     return 0
 
 
+def write_modes(options):
+    """De-emphasis modes of the write, off only where `make lane-emph-off` asks for it."""
+    return {"on": 1, "off": 0} if options.emph_off else {"on": 1}
+
+
 def run_lane():
     corner = Corner()
     options = Options()
@@ -110,7 +115,7 @@ def run_lane():
     log(f"corner {corner.name}, VDD {corner.vdd} V, VDDQ {corner.vddq} V, work in {corner.folder}")
     log(f"max step {options.max_step:.3g} s, bypass {options.bypass}, reltol {options.reltol:g},"
         f" {options.burst_words} burst words")
-    modes = {"on": 1, "off": 0} if corner.name == "slow" else {"on": 1}
+    modes = write_modes(options)
 
     with lane_registration(), ThreadPoolExecutor(max_workers=PAIR) as pool:
         picks = lane_codes(corner, pool, read, options)

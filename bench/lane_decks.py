@@ -80,6 +80,9 @@ class Options:
         self.reltol = environment_number("HEISS_LANE_RELTOL", 1e-3)
         self.burst_words = environment_number("HEISS_LANE_WORDS", BURST_WORDS, int)
         self.method = os.environ.get("HEISS_LANE_METHOD", "gear")
+        self.emph_off = environment_number("HEISS_LANE_EMPH_OFF", 0, int)
+        if self.emph_off not in (0, 1):
+            raise LaneError(f"HEISS_LANE_EMPH_OFF must be 0 or 1, not {self.emph_off}")
         if self.method not in ("gear", "trap"):
             raise LaneError(f"HEISS_LANE_METHOD must be gear or trap, not {self.method}")
         if not 4 <= self.burst_words <= BURST_WORDS:

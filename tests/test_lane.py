@@ -108,6 +108,31 @@ def test_short_timeline_comes_only_from_the_environment(monkeypatch):
     assert ".option bypass=1" in deck and "0 2.500e-11" in deck
 
 
+def test_de_emphasis_off_write_runs_only_when_asked(monkeypatch):
+    monkeypatch.delenv("HEISS_LANE_EMPH_OFF", raising=False)
+    options = lane_decks.Options()
+    assert options.emph_off == 0
+    assert lane.write_modes(options) == {"on": 1}
+    monkeypatch.setenv("HEISS_LANE_EMPH_OFF", "1")
+    assert lane.write_modes(lane_decks.Options()) == {"on": 1, "off": 0}
+    monkeypatch.setenv("HEISS_LANE_EMPH_OFF", "0")
+    assert lane.write_modes(lane_decks.Options()) == {"on": 1}
+
+
+@pytest.mark.parametrize("text", ["2", "-1", "yes"])
+def test_de_emphasis_setting_fails_on_a_garbled_value(monkeypatch, text):
+    monkeypatch.setenv("HEISS_LANE_EMPH_OFF", text)
+    with pytest.raises(lane_decks.LaneError):
+        lane_decks.Options()
+
+
+def test_make_target_runs_the_de_emphasis_off_write_at_slow():
+    makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    recipe = re.search(r"^lane-emph-off:\n\t(.+)$", makefile, re.M)
+    assert recipe is not None
+    assert recipe.group(1) == "HEISS_LANE_EMPH_OFF=1 signoff sim signoff/heiss.toml lane --corner slow"
+
+
 def test_binary_and_thermometer_ties():
     assert lane_decks.binary_ties(5).split() == ["tie1", "tie0", "tie1", "tie0", "tie0", "tie0"]
     assert lane_decks.binary_ties(6, 3).split() == ["tie0", "tie1", "tie1"]

@@ -161,7 +161,9 @@ whole, at the typical, slow and fast corners, the lane included. While you desig
 `build/signoff/heiss.sim.lane/spec/lane/typical/`, `make train` runs the training
 bench there, `make logic` the logic's cocotb cases, `make rtl` the SystemVerilog's
 lint, synthesis and reset test, and `make ceiling` measures the channel's own limit
-with an ideal 50 ohm driver. The Python packages are numpy, scipy, numba, matplotlib,
+with an ideal 50 ohm driver. `make lane-emph-off` runs the lane at the slow corner
+with a second write and slice record with de-emphasis off, whose figures carry the
+`_emph_off` names beside the `_emph_on` ones. The Python packages are numpy, scipy, numba, matplotlib,
 pytest and cocotb (with Icarus 13 on the PATH).
 
 The lane reads four settings from the environment, each with the default that CI
@@ -169,6 +171,7 @@ uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (1e-3), `HEISS_LANE_BYP
 (0) and `HEISS_LANE_METHOD` (gear). These defaults are the reference settings. A
 relaxed setting is used only where a run at typical holds every rail and eye figure
 within 2 mV of them, and none has so far (see the note on the lane's run time).
+`HEISS_LANE_EMPH_OFF=1` adds the write with de-emphasis off (0 in CI).
 `HEISS_LANE_WORDS` shortens the compared bursts for a quick look, and a run with it
 proves nothing.
 
@@ -218,8 +221,9 @@ transistors. The write transient carries two start-up words and the 136-bit PRBS
 burst. The read transient starts two words before the end of the write, so the
 turnaround (`wr_en` falls, `odt_en` rises at least 4 ns before the DRAM's preamble,
 `rd_en` opens the strobe receiver in the static preamble) lies inside it, and then
-takes the DRAM's 136-bit burst with a one-cycle postamble. At the slow corner a
-second write runs with de-emphasis off. The transients of every corner share memory
+takes the DRAM's 136-bit burst with a one-cycle postamble. The write with
+de-emphasis off, and its own slice record, run only from `make lane-emph-off`, never
+in CI. The transients of every corner share memory
 slots sized from the machine's memory, so they run at once where memory allows and
 one after the other where it does not. A corner that already runs a transient leaves
 free slots for a pair to every corner that runs none yet.
