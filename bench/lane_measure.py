@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from lane_decks import UI, LaneError
+from lane_decks import UI, LaneError, log
 from model import measure
 
 EYE_ROW = 0.110               # height at which the write eye's width is also printed
@@ -11,11 +11,26 @@ READ_SLIP = 40
 
 
 def write_eye(data, timeline):
-    """Eye, width at the row's height and errors over every bit of the write burst at the DRAM pin."""
+    """Eye, width at the row's height and errors over every bit of the write burst at the DRAM pin.
+
+    The eye must fold every compared bit, so a transient that ends before the last
+    bit has passed the pin fails here rather than print an eye of fewer bits.
+    """
     time, value = data["time"], data["v(dram_dq)"]
     bits = timeline.bits[-timeline.burst_bits:]
     zero, _ = measure.locate_stream(time, value, bits, timeline.burst_start, time[-1], UI)
-    return measure.burst_eye(time, value, bits, zero, UI, EYE_ROW)
+    eye = measure.burst_eye(time, value, bits, zero, UI, EYE_ROW)
+    eye["last_bit_ns"] = (zero + (bits.size - 1.5) * UI) * 1e9
+    log(f"write eye folds {eye['folded']} of {eye['bits']} compared bits, the last reaching the DRAM pin"
+        f" at {eye['last_bit_ns']:.2f} ns of {time[-1] * 1e9:.2f} ns")
+    check_folded(eye)
+    return eye
+
+
+def check_folded(eye):
+    if eye["folded"] != eye["bits"]:
+        raise LaneError(f"the write eye folds {eye['folded']} of the {eye['bits']} compared bits,"
+                        " so the transient ends too early")
 
 
 def read_back(data, timeline, vdd):

@@ -303,7 +303,8 @@ def burst_eye(time, value, bits, bit_zero, ui, level):
     threshold = (high + low) / 2
     errors = int(np.count_nonzero(decide(levels, threshold) != bits[:present])) + bits.size - present
     return {"height": height, "width": width, "width_at": width_at(opening, level), "centre": centre,
-            "errors": errors, "bits": int(bits.size), "threshold": threshold, "high": high, "low": low}
+            "errors": errors, "bits": int(bits.size), "folded": folded, "threshold": threshold, "high": high,
+            "low": low}
 
 
 def deserialised_bits(time, clock, words, threshold, after, lead):

@@ -269,11 +269,12 @@ def test_burst_eye_counts_every_bit_and_the_missing_ones():
     bits = measure.prbs7(150)
     time, value = nrz(bits, 0.2, 0.0)
     eye = measure.burst_eye(time, value, bits, 2 * UI + 300e-12, UI, 0.11)
-    assert (eye["errors"], eye["bits"]) == (0, 150)
+    assert (eye["errors"], eye["bits"], eye["folded"]) == (0, 150, 150)
     assert eye["width_at"] < eye["width"]
     cut = time < time[-1] - 12 * UI
     short = measure.burst_eye(time[cut], value[cut], bits, 2 * UI + 300e-12, UI, 0.11)
     assert short["bits"] == 150 and short["errors"] == 10
+    assert short["folded"] < 140
 
 
 def test_deserialised_bits_take_each_word_before_the_clock_rises():
