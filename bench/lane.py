@@ -63,7 +63,9 @@ def write_figures(data, corner, write, grid, tables):
     log(f"write current balance: leads {leads * 1e3:.3f} mA, pins {pins * 1e3:.3f} mA")
     neighbours.check_balance(leads, pins)
     eye = lane_measure.write_eye(data, write)
-    vddq, vss = lane_measure.rail_noise(data, *window)
+    rails = write.rail_window()
+    log(f"write rail window {rails[0] * 1e9:.2f} to {rails[1] * 1e9:.2f} ns")
+    vddq, vss = lane_measure.rail_noise(data, *rails)
     bits = round((window[1] - window[0]) / UI)
     byte, pin = lane_measure.write_energy(data, corner.vdd, corner.vddq, *window, bits)
     return {"eye": eye, "vddq": vddq, "vss": vss, "byte": byte, "pin": pin}
@@ -164,7 +166,8 @@ def run_lane():
 
     # measure the read
     data = read_raw(corner.folder / "read.raw")
-    rails_window = (read.launch[-1], read.postamble_end)
+    rails_window = read.rail_window()
+    log(f"read rail window {rails_window[0] * 1e9:.2f} to {rails_window[1] * 1e9:.2f} ns")
     leads, pins = neighbours.current_balance(data, *read_tables, *rails_window)
     log(f"read current balance: leads {leads * 1e3:.3f} mA, pins {pins * 1e3:.3f} mA")
     neighbours.check_balance(leads, pins)
@@ -185,6 +188,7 @@ def run_lane():
     results = {
         "write_errors": eye["errors"],
         "write_bits": eye["bits"],
+        "write_eye_bits": eye["folded"],
         "read_errors": read_errors,
         "read_bits": read_count,
         "write_eye_height_mv": eye["height"] * 1e3,

@@ -42,6 +42,15 @@ POSTAMBLE_HOLD = 2e-9         # DQS_t low and DQS_c high after the last edge
 RD_EN_HOLD = 1.5e-9           # rd_en falls this long after the last postamble edge
 TAIL = 3e-9
 READ_SEED = 0x35
+# The last write bit reaches the DRAM pin about 5.85 ns after the last word's data
+# window ends. The write runs one UI past that and a margin, which holds the eye's
+# fold of that bit and a slower corner's latency.
+PIN_ARRIVAL = 5.85e-9
+ARRIVAL_MARGIN = 2e-9
+# A cold start rings the die against the leads for about 5 ns, so no rail window
+# opens before this.
+RING_SETTLE = 15e-9
+SEAM = 1e-9                   # cross-fade of the neighbours' replay at each change of stretch
 
 
 class LaneError(RuntimeError):
@@ -331,7 +340,8 @@ class Timeline:
         self.preamble = self.odt_rise + PREAMBLE_GAP
         self.read_bits = read_bits
         if read_bits is None:
-            self.stop = self.wr_en_fall
+            self.last_arrival = self.data_end + PIN_ARRIVAL
+            self.stop = max(self.odt_rise, self.last_arrival + UI + ARRIVAL_MARGIN)
             return
         self.rd_en_rise = self.preamble + RD_EN_DELAY
         self.rst_release = self.preamble + RST_DELAY
@@ -341,6 +351,24 @@ class Timeline:
         self.postamble_end = self.read_end + 2 * POSTAMBLE_CYCLES * UI
         self.rd_en_fall = self.postamble_end + RD_EN_HOLD
         self.stop = self.postamble_end + TAIL
+
+    def rail_window(self):
+        """Span of the rail figures, from after the cold start's ring through the end of the burst.
+
+        The write's span ends where ODT starts, past `wr_en` falling and the
+        neighbours' fade out of the burst. The read's holds the turnaround, the read
+        burst and the postamble.
+        """
+        if self.read_bits is None:
+            start, stop = max(self.burst_start, RING_SETTLE), self.odt_rise
+        else:
+            start, stop = max(self.launch[-1], RING_SETTLE), self.postamble_end
+            if start > self.wr_en_fall - SEAM:
+                raise LaneError(f"the read's rail window opens at {start * 1e9:.1f} ns, after the"
+                                " turnaround has begun")
+        if stop <= start:
+            raise LaneError(f"the rail window from {start * 1e9:.1f} to {stop * 1e9:.1f} ns is empty")
+        return start, stop
 
     def data_sources(self, vdd, ref="0"):
         """Words on d0..d7, zeros after the last."""

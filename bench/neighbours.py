@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from lane_decks import PRBS_PERIOD, UI, WORD, LaneError, record_offset
+from lane_decks import PRBS_PERIOD, SEAM, UI, WORD, LaneError, record_offset
 
 NEIGHBOURS = 7
 NEIGHBOUR_SHIFT = 16
@@ -11,10 +11,13 @@ TOLERANCE = 0.005              # of each table's peak-to-peak, for the PWL verti
 LEAST_TOLERANCE = 20e-6
 REPLAY_MARGIN = 9              # bits of the burst kept out of the periodic window
 # Where the replay changes from one stretch of the record to another, the
-# neighbours' currents are cross-faded over a nanosecond. Switched at once, seven
+# neighbours' currents are cross-faded over SEAM. Switched at once, seven
 # neighbours would step their current together with no edge at all, which rings
 # the die far harder than any pattern of the real byte.
-SEAM = 1e-9
+# Each transient starts cold with its leads carrying no current, so the
+# neighbours fade in over about one period of the die's 130 MHz ring on the leads,
+# which a linear ramp of that length leaves almost unexcited.
+FADE_IN = 8e-9
 
 # Each source: nodes it draws from and to, so positive current leaves the first node
 SOURCES = {
@@ -103,7 +106,12 @@ def neighbour_tables(slice_record, write, timeline, termination=None):
         tables["pin"] += pin
         tables["rest"] += rest
         tables["core"] += core
-    return grid, tables
+    fade = fade_in(grid)
+    return grid, {name: fade * table for name, table in tables.items()}
+
+
+def fade_in(grid, length=FADE_IN):
+    return np.clip(grid / length, 0.0, 1.0)
 
 
 # Mean checks

@@ -83,6 +83,90 @@ def test_read_transient_holds_the_turnaround_and_one_postamble_cycle(timelines):
     assert read.postamble_end < read.rd_en_fall < read.stop
 
 
+def test_write_runs_past_the_last_bit_at_the_pin_by_one_ui_and_the_margin(timelines):
+    write, read = timelines
+    print("last bit at the pin", write.last_arrival * 1e9, "ns, write ends", write.stop * 1e9, "ns")
+    assert write.last_arrival == pytest.approx(84.85e-9, abs=1e-15)
+    assert write.stop == pytest.approx(84.85e-9 + UI + 2e-9, abs=1e-15)
+    assert write.stop > write.odt_rise > write.wr_en_fall
+    assert read.stop == pytest.approx(read.postamble_end + lane_decks.TAIL)
+
+
+def test_short_write_keeps_its_latency_to_the_pin():
+    write, _ = lane_decks.lane_timelines(4)
+    assert write.last_arrival - write.launch[-1] == pytest.approx(lane_decks.WORD + 5.85e-9, abs=1e-15)
+    assert write.stop == pytest.approx(write.last_arrival + UI + 2e-9, abs=1e-15)
+
+
+def test_write_rail_window_opens_after_the_ring_and_holds_the_writes_end(timelines):
+    write, _ = timelines
+    start, stop = write.rail_window()
+    assert (start, stop) == (pytest.approx(15e-9, abs=1e-15), pytest.approx(85.5e-9, abs=1e-15))
+    assert stop >= write.wr_en_fall + lane_decks.SEAM / 2 and stop <= write.stop
+    assert stop - start >= lane_decks.PRBS_PERIOD * UI
+
+
+def test_read_rail_window_opens_after_the_ring_and_holds_the_turnaround_and_the_read(timelines):
+    _, read = timelines
+    start, stop = read.rail_window()
+    assert start == pytest.approx(15e-9, abs=1e-15)
+    assert start - 0.0 >= lane_decks.RING_SETTLE
+    assert start < read.wr_en_fall - lane_decks.SEAM / 2 < read.odt_rise < read.preamble
+    assert read.preamble - read.odt_rise == pytest.approx(4e-9)
+    assert start < read.read_start < read.read_end < stop == read.postamble_end
+    assert read.read_end - read.read_start == pytest.approx(136 * UI)
+
+
+def test_read_rail_window_fails_if_the_ring_outlasts_the_write(timelines, monkeypatch):
+    _, read = timelines
+    monkeypatch.setattr(lane_decks, "RING_SETTLE", read.wr_en_fall)
+    with pytest.raises(lane_decks.LaneError):
+        read.rail_window()
+
+
+def test_neighbours_fade_in_from_the_cold_start(timelines):
+    write, read = timelines
+    record = slice_record(write, core=lambda t: 1e-3 + 0 * t)
+    grid, tables = neighbours.neighbour_tables(record, write, read)
+    assert tables["core"][0] == 0.0
+    quarter = np.argmin(np.abs(grid - neighbours.FADE_IN / 4))
+    assert tables["core"][quarter] == pytest.approx(7e-3 / 4, rel=0.01)
+    assert np.all(np.diff(tables["core"][grid <= neighbours.FADE_IN]) >= 0)
+    assert tables["core"][grid >= neighbours.FADE_IN] == pytest.approx(7e-3)
+    assert neighbours.FADE_IN < lane_decks.RING_SETTLE
+
+
+def pin_record(write, end):
+    """DRAM-pin record of the whole write stream, its last bit arriving when the timeline expects."""
+    bits = write.bits
+    first = write.last_arrival - (bits.size - 1) * UI
+    time = np.arange(0.0, end, 10e-12)
+    index = np.floor((time - first) / UI).astype(int)
+    inside = (index >= 0) & (index < bits.size)
+    value = np.where(inside, 0.2 * bits[np.clip(index, 0, bits.size - 1)], 0.0)
+    return {"time": time, "v(dram_dq)": value}
+
+
+def test_write_eye_folds_every_compared_bit(timelines):
+    write, _ = timelines
+    eye = lane_measure.write_eye(pin_record(write, write.stop), write)
+    assert (eye["folded"], eye["bits"], eye["errors"]) == (136, 136, 0)
+    assert eye["last_bit_ns"] == pytest.approx(84.85, abs=0.02)
+
+
+def test_write_eye_fails_when_the_transient_ends_before_the_last_bit_is_folded(timelines):
+    write, _ = timelines
+    with pytest.raises(lane_decks.LaneError, match="133 of the 136 compared bits"):
+        lane_measure.write_eye(pin_record(write, 85e-9), write)
+
+
+@pytest.mark.parametrize("folded, bits", [(134, 136), (136, 134)])
+def test_folded_bit_check_fails_in_either_order(folded, bits):
+    with pytest.raises(lane_decks.LaneError):
+        lane_measure.check_folded({"folded": folded, "bits": bits})
+    lane_measure.check_folded({"folded": bits, "bits": bits})
+
+
 def test_dram_strobe_sources_sit_at_zero_on_writes(timelines):
     write, _ = timelines
     text = write.dram_sources(0.5)
@@ -237,7 +321,8 @@ def test_neighbours_take_the_termination_current_into_vss_on_reads(timelines):
     assert rising_starts(grid[reading], tables["term"][reading], 0.5e-3).size >= 7
     # the receiver adds to the idle core current once ODT has settled
     assert tables["core"][reading] == pytest.approx(7 * 1.2e-3)
-    assert tables["core"][grid < read.wr_en_fall] == pytest.approx(7e-3)
+    writing = (grid >= neighbours.FADE_IN) & (grid < read.wr_en_fall)
+    assert tables["core"][writing] == pytest.approx(7e-3)
 
 
 def test_idle_replay_repeats_the_settled_word_not_the_turnaround(timelines):

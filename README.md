@@ -218,7 +218,8 @@ the currents that the neighbours replay.
 
 The lane then runs two transients, each with every block of the data path in
 transistors. The write transient carries two start-up words and the 136-bit PRBS7
-burst. The read transient starts two words before the end of the write, so the
+burst, and runs until the last bit has reached the DRAM-model pin, plus one UI and a
+2 ns margin. The read transient starts two words before the end of the write, so the
 turnaround (`wr_en` falls, `odt_en` rises at least 4 ns before the DRAM's preamble,
 `rd_en` opens the strobe receiver in the static preamble) lies inside it, and then
 takes the DRAM's 136-bit burst with a one-cycle postamble. The write with
@@ -249,12 +250,18 @@ from the slice's own.
 
 The write eye is measured at the DRAM-model pin over every bit of the write burst,
 with the height taken at the best phase and the width as the open span at the
-decision threshold. The width at 110 mV is printed beside it. Read bits are the
+decision threshold. The width at 110 mV is printed beside it. The eye must fold
+every compared bit: the lane prints the folded count (`write_eye_bits`) beside
+`write_bits` and stops with an error where they differ. Read bits are the
 deserialiser words taken 100 ps before `rclk` rises, aligned to the DRAM's PRBS7 by a
 slip search, and a bit that never arrives counts as an error. Rail noise is the
-peak-to-peak of on-die VDDQ and VSS against bench ground, the worse of the write's
-PRBS7 period and the read transient from the last write word to the end of the
-postamble. Write energy is the byte's: eight DQ write paths,
+peak-to-peak of on-die VDDQ and VSS against bench ground, the worse of two windows.
+The write's runs from 15 ns through the end of the burst, where `wr_en` falls and
+the neighbours leave the burst, to `odt_en` rising. The read's runs from 15 ns,
+before `wr_en` falls, through the turnaround and the read burst to the end of the
+postamble. Each transient starts cold with no current in its leads, which rings the
+die against them at about 130 MHz, so the neighbours fade in linearly over the first
+8 ns (about one period of that ring) and no rail window opens before 15 ns. Write energy is the byte's: eight DQ write paths,
 the strobe pair and the clock buffer from VDD and VDDQ over one PRBS7 period, per bit
 of the byte's 16 Gb/s (`write_energy_pj`). One DQ path with the whole pair and clock
 buffer charged to it is printed beside it (`write_energy_pin_pj`). Each transient's
