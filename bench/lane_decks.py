@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import devices  # noqa: E402
 from model import measure  # noqa: E402
 from model.spice import run  # noqa: E402
 
@@ -137,35 +138,84 @@ class Corner:
         deck = self.folder / f"{name}.sp"
         deck.write_text(body)
         usage = {}
-        with memory_slot(name) if whole_lane else nullcontext():
+        claim = nullcontext()
+        if whole_lane:
+            try:
+                counts = devices.deck_counts(deck, skip=(self.header,))
+            except devices.DeviceError as exc:
+                raise LaneError(f"devices of {name} cannot be counted: {exc}") from exc
+            for line in devices.count_lines(name, counts):
+                log(line)
+            with self.lock:
+                need = transient_peak_mb(self.usage, devices.total(counts, "mos"))
+            claim = memory_claim(name, need, deck.resolve())
+        with claim:
             log(f"running {name}")
             output = run(deck, self.folder, measures_may_fail=measures_may_fail, usage=usage)
+        usage["whole_lane"] = whole_lane
         with self.lock:
             self.usage[name] = usage
         log(f"finished {name} in {usage['cpu_s']:.0f} CPU-s, peak {usage['peak_mb']:.0f} MB")
         return output
 
 
-# Memory slots
-# Every corner runs at once under signoff, and each whole-lane transient holds about
-# 3.5 GB, so the transients of all corners share slots sized from the machine's memory.
-SLOT_GB = 4.0
-RESERVE_GB = 4.0
-SLOT_POLL = 5.0
-
-
-def slot_count(meminfo="/proc/meminfo"):
-    """Whole-lane transients that fit in this machine's memory beside the block benches."""
-    with open(meminfo) as handle:
-        for line in handle:
-            if line.startswith("MemTotal:"):
-                total_gb = int(line.split()[1]) / 1e6
-                return max(1, int((total_gb - RESERVE_GB) // SLOT_GB))
-    raise LaneError(f"{meminfo} gives no MemTotal")
-
-
-SLOT_FOLDER = Path(tempfile.gettempdir()) / "heiss-lane-slots"
+# Memory for the lane transients
+# Every corner runs at once under signoff, beside the ZQ, sampler and training decks of
+# the other benches, and a whole-lane transient holds about 3.6 GB. A transient starts
+# only where the memory that is free holds its peak, the part of their peaks that lane
+# transients already started have not taken yet, and a reserve for those other decks.
+MB_PER_MOS = 0.75
+BASE_MB = 300                 # ngspice with the kit's models and the bench's sources and tables
+RESERVE_MB = 4000             # a few ZQ, sampler and training decks of up to 1.5 GB each
+MEMORY_POLL = 5.0
+MEMORY_FOLDER = Path(tempfile.gettempdir()) / "heiss-lane-memory"
 PAIR = 2                      # transients that one corner runs at once
+
+
+def meminfo_mb(field, meminfo="/proc/meminfo"):
+    """One field of the kernel's memory report, in MB."""
+    try:
+        text = Path(meminfo).read_text()
+    except OSError as exc:
+        raise LaneError(f"cannot read {meminfo}: {exc}") from exc
+    for line in text.splitlines():
+        name, _, value = line.partition(":")
+        if name.strip() != field:
+            continue
+        parts = value.split()
+        if len(parts) != 2 or parts[1] != "kB" or not parts[0].isdigit():
+            raise LaneError(f"{meminfo} gives '{line.strip()}' for {field}")
+        return int(parts[0]) / 1024
+    raise LaneError(f"{meminfo} gives no {field}")
+
+
+def estimated_peak_mb(mos_count):
+    return BASE_MB + MB_PER_MOS * mos_count
+
+
+def transient_peak_mb(usage, mos_count):
+    """Expected peak of a whole-lane transient: the largest that this run's own reached, else the estimate."""
+    measured = [entry["peak_mb"] for entry in usage.values() if entry.get("whole_lane")]
+    return max(measured) if measured else estimated_peak_mb(mos_count)
+
+
+def process_rss_mb(deck, proc="/proc"):
+    """Resident memory of the ngspice process that runs `deck`, or None while there is none."""
+    deck = str(deck)
+    for folder in Path(proc).iterdir():
+        if not folder.name.isdigit():
+            continue
+        try:
+            command = (folder / "cmdline").read_bytes().split(b"\0")
+            status = (folder / "status").read_text()
+        except OSError:
+            continue
+        if not command or not command[0].endswith(b"ngspice") or deck.encode() not in command:
+            continue
+        for line in status.splitlines():
+            if line.startswith("VmRSS:"):
+                return int(line.split()[1]) / 1024
+    return None
 
 
 def lock_free(handle):
@@ -176,15 +226,28 @@ def lock_free(handle):
     return True
 
 
+def held(path):
+    """Whether another process holds the lock on `path`."""
+    try:
+        handle = open(path, "a+")
+    except FileNotFoundError:
+        return False
+    with handle:
+        if lock_free(handle):
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            return False
+    return True
+
+
 @contextmanager
 def lane_registration(folder=None, owner=None):
     """Announce a corner's lane to the others from its start until its transients are done.
 
-    A corner that already runs a transient leaves enough free slots for a pair to
-    every other announced corner that runs none yet, so that a corner which reaches
-    its transients late does not wait behind another corner's pair.
+    A corner that already runs a transient leaves room for a pair to every other
+    announced corner that runs none yet, so that a corner which reaches its
+    transients late does not wait behind another corner's pair.
     """
-    folder = Path(folder or SLOT_FOLDER)
+    folder = Path(folder or MEMORY_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)
     handle = open(folder / f"lane-{owner or os.getpid()}", "a+")
     fcntl.flock(handle, fcntl.LOCK_EX)
@@ -196,79 +259,79 @@ def lane_registration(folder=None, owner=None):
         handle.close()
 
 
-def slot_owners(folder, count):
-    """Owner of every slot that is held, and the slots that are free."""
-    owners, free = [], []
-    for slot in range(count):
-        with open(folder / f"slot{slot}", "a+") as handle:
-            if lock_free(handle):
-                free.append(slot)
-                fcntl.flock(handle, fcntl.LOCK_UN)
-            else:
-                handle.seek(0)
-                owners.append(handle.read().strip())
-    return owners, free
-
-
-def others_demand(folder, owner, owners):
-    """Slots for a pair of transients for each announced corner other than `owner` that holds none."""
-    demand = 0
-    for path in folder.glob("lane-*"):
-        other = path.name[len("lane-"):]
-        if other == owner:
+def claims(folder, proc="/proc"):
+    """Owner and outstanding MB of every running claim: its peak less what its process holds already."""
+    found = []
+    for path in sorted(folder.glob("claim-*")):
+        if not held(path):
             continue
         try:
-            handle = open(path, "a+")
-        except FileNotFoundError:
+            owner, peak, deck = path.read_text().split(maxsplit=2)
+            peak = float(peak)
+        except (OSError, ValueError):
+            # a claim being written counts as a whole transient
+            found.append((path.name.split("-")[1], float("inf")))
             continue
-        with handle:
-            if lock_free(handle):
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                continue
-        if other not in owners:
-            demand += PAIR
-    return demand
+        resident = process_rss_mb(deck.strip(), proc)
+        found.append((owner, max(peak - (resident or 0.0), 0.0)))
+    return found
 
 
-def open_slots(folder, owner, count):
-    """Free slots that `owner` may take: any while it holds none, else those beyond the waiting corners' pairs."""
-    owners, free = slot_owners(folder, count)
-    if owners.count(owner) == 0 or len(free) > others_demand(folder, owner, owners):
-        return free
-    return []
+def waiting_corners(folder, owner, owners):
+    """Announced corners other than `owner` that hold no claim yet."""
+    count = 0
+    for path in folder.glob("lane-*"):
+        other = path.name[len("lane-"):]
+        if other != owner and other not in owners and held(path):
+            count += 1
+    return count
+
+
+def room_for(need_mb, available_mb, outstanding_mb, waiting, reserve_mb=RESERVE_MB):
+    """Whether a transient of `need_mb` fits, with room kept for `waiting` pairs of the same size."""
+    return available_mb - outstanding_mb - need_mb * (1 + PAIR * waiting) >= reserve_mb
 
 
 @contextmanager
-def memory_slot(name, folder=None, owner=None, count=None):
-    """Hold one of the machine's lane slots while a whole-lane transient runs."""
-    folder = Path(folder or SLOT_FOLDER)
+def memory_claim(name, need_mb, deck, folder=None, owner=None, meminfo="/proc/meminfo", proc="/proc",
+                 reserve_mb=RESERVE_MB, poll=MEMORY_POLL):
+    """Hold a claim on `need_mb` of memory while a whole-lane transient runs; wait until it fits."""
+    folder = Path(folder or MEMORY_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)
     owner = str(owner or os.getpid())
-    count = count or slot_count()
+    total = meminfo_mb("MemTotal", meminfo)
+    if need_mb + reserve_mb > total:
+        raise LaneError(f"{name} needs {need_mb:.0f} MB beside a {reserve_mb:.0f} MB reserve, more than this"
+                        f" machine's {total:.0f} MB")
     waited = False
     while True:
-        for slot in open_slots(folder, owner, count):
-            handle = open(folder / f"slot{slot}", "a+")
-            if not lock_free(handle):
-                handle.close()
-                continue
-            handle.seek(0)
-            handle.truncate()
-            handle.write(owner)
-            handle.flush()
-            try:
-                yield slot
-            finally:
-                handle.seek(0)
-                handle.truncate()
+        with open(folder / "admission.lock", "a+") as gate:
+            fcntl.flock(gate, fcntl.LOCK_EX)
+            available = meminfo_mb("MemAvailable", meminfo)
+            running = claims(folder, proc)
+            owners = [holder for holder, _ in running]
+            outstanding = sum(amount for _, amount in running)
+            waiting = waiting_corners(folder, owner, owners) if owner in owners else 0
+            if room_for(need_mb, available, outstanding, waiting, reserve_mb):
+                handle = open(folder / f"claim-{owner}-{name}", "w")
+                fcntl.flock(handle, fcntl.LOCK_EX)
+                handle.write(f"{owner} {need_mb:.0f} {deck}")
                 handle.flush()
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
+                log(f"{name} starts with {need_mb:.0f} MB claimed, {available:.0f} MB available and"
+                    f" {outstanding:.0f} MB still to come for {len(running)} running transients")
+                break
         if not waited:
-            log(f"{name} waits for one of {count} memory slots")
+            log(f"{name} waits for memory: {need_mb:.0f} MB with {reserve_mb:.0f} MB kept free, {available:.0f} MB"
+                f" available, {outstanding:.0f} MB to come for {len(running)} running transients,"
+                f" pairs kept for {waiting} corners")
             waited = True
-        time.sleep(SLOT_POLL)
+        time.sleep(poll)
+    try:
+        yield
+    finally:
+        os.unlink(handle.name)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 # Sources

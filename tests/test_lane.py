@@ -2,6 +2,7 @@
 
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -630,44 +631,145 @@ def test_source_difference_fails_on_a_table_copy_cut_short():
         lane_measure.source_difference(pwl, table)
 
 
-def test_slot_count_leaves_room_for_the_block_benches(tmp_path):
-    meminfo = tmp_path / "meminfo"
-    meminfo.write_text("MemTotal:       24000000 kB\nMemFree:        1000 kB\n")
-    assert lane_decks.slot_count(meminfo) == 5
-    meminfo.write_text("MemTotal:        6000000 kB\n")
-    assert lane_decks.slot_count(meminfo) == 1
-    meminfo.write_text("MemFree:        1000 kB\n")
+def meminfo(tmp_path, available_mb, total_mb=24000):
+    path = tmp_path / "meminfo"
+    path.write_text(f"MemTotal:       {total_mb * 1024} kB\nMemFree:         1000 kB\n"
+                    f"MemAvailable:   {available_mb * 1024} kB\n")
+    return path
+
+
+def test_meminfo_gives_available_and_total_memory_in_mb(tmp_path):
+    path = meminfo(tmp_path, 10000)
+    assert lane_decks.meminfo_mb("MemAvailable", path) == 10000
+    assert lane_decks.meminfo_mb("MemTotal", path) == 24000
+
+
+@pytest.mark.parametrize("text", ["MemTotal:  24576000 kB\n", "MemAvailable:   lots kB\n", "MemAvailable: 1000 MB\n",
+                                  "MemAvailable:\n", ""])
+def test_meminfo_fails_on_a_missing_or_garbled_field(tmp_path, text):
+    path = tmp_path / "meminfo"
+    path.write_text(text)
     with pytest.raises(lane_decks.LaneError):
-        lane_decks.slot_count(meminfo)
+        lane_decks.meminfo_mb("MemAvailable", path)
 
 
-def test_memory_slots_are_not_shared(tmp_path):
-    count = lane_decks.slot_count()
-    held = []
-    with lane_decks.memory_slot("first", tmp_path) as first:
-        held.append(first)
-        if count > 1:
-            with lane_decks.memory_slot("second", tmp_path) as second:
-                held.append(second)
-    assert len(set(held)) == len(held)
+def test_meminfo_fails_without_its_file(tmp_path):
+    with pytest.raises(lane_decks.LaneError):
+        lane_decks.meminfo_mb("MemAvailable", tmp_path / "none")
 
 
-def test_a_corner_with_a_slot_leaves_room_for_the_pair_of_an_announced_corner_with_none(tmp_path):
-    with lane_decks.lane_registration(tmp_path, owner="fast"):
-        with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=3):
-            # two slots are free, and the fast corner still lacks its pair
-            assert lane_decks.open_slots(tmp_path, "typical", 3) == []
-            assert len(lane_decks.open_slots(tmp_path, "fast", 3)) == 2
-            with lane_decks.memory_slot("fast write", tmp_path, owner="fast", count=3):
-                # both have started, so the last slot goes to whichever asks first
-                assert len(lane_decks.open_slots(tmp_path, "typical", 3)) == 1
-                assert len(lane_decks.open_slots(tmp_path, "fast", 3)) == 1
-    # once the fast corner has finished, the typical corner may take its second slot
-    with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=3):
-        assert len(lane_decks.open_slots(tmp_path, "typical", 3)) == 2
+def test_peak_estimate_is_the_base_and_0_75_mb_a_mos_device():
+    assert lane_decks.estimated_peak_mb(4444) == pytest.approx(300 + 3333)
+    assert lane_decks.estimated_peak_mb(0) == 300
+
+
+@pytest.mark.parametrize("order", [(3500.0, 3700.0), (3700.0, 3500.0)])
+def test_peak_comes_from_the_runs_largest_lane_transient(order):
+    usage = {"slice_emph_on": {"peak_mb": 9000.0, "whole_lane": False},
+             "write_emph_on": {"peak_mb": order[0], "whole_lane": True},
+             "read": {"peak_mb": order[1], "whole_lane": True}}
+    assert lane_decks.transient_peak_mb(usage, 4444) == 3700.0
+
+
+def test_peak_is_the_estimate_before_any_lane_transient_has_finished():
+    usage = {"slice_emph_on": {"peak_mb": 900.0, "whole_lane": False}}
+    assert lane_decks.transient_peak_mb(usage, 4000) == pytest.approx(3300.0)
+
+
+def test_room_counts_what_started_transients_have_not_taken_yet():
+    assert lane_decks.room_for(3600, 12000, 0, 0, 4000)
+    assert not lane_decks.room_for(3600, 12000, 4500, 0, 4000)
+    assert lane_decks.room_for(3600, 12000, 4300, 0, 4000)
+    assert not lane_decks.room_for(3600, 7500, 0, 0, 4000)
+    # a waiting corner's pair
+    assert not lane_decks.room_for(3600, 12000, 0, 1, 4000)
+    assert lane_decks.room_for(3600, 15000, 0, 1, 4000)
+
+
+def fake_process(proc, pid, command, rss_kb):
+    folder = proc / str(pid)
+    folder.mkdir(parents=True)
+    (folder / "cmdline").write_bytes(b"\0".join(part.encode() for part in command) + b"\0")
+    (folder / "status").write_text(f"Name:\tngspice\nVmRSS:\t {rss_kb} kB\n")
+
+
+def test_resident_memory_is_read_from_the_process_that_runs_the_deck(tmp_path):
+    proc = tmp_path / "proc"
+    fake_process(proc, 101, ["ngspice", "-b", "/run/typical/read.sp"], 512 * 1024)
+    fake_process(proc, 102, ["/usr/bin/ngspice", "-b", "/run/typical/write_emph_on.sp"], 2048 * 1024)
+    fake_process(proc, 103, ["python3", "/run/typical/write_emph_on.sp"], 4096 * 1024)
+    assert lane_decks.process_rss_mb("/run/typical/write_emph_on.sp", proc) == 2048
+    assert lane_decks.process_rss_mb("/run/typical/read.sp", proc) == 512
+    assert lane_decks.process_rss_mb("/run/fast/read.sp", proc) is None
+
+
+def test_a_started_transient_counts_only_its_peak_less_what_it_holds(tmp_path):
+    folder, proc = tmp_path / "memory", tmp_path / "proc"
+    proc.mkdir()
+    path = meminfo(tmp_path, 20000)
+    with lane_decks.memory_claim("write", 3600, "/run/typical/write.sp", folder, "typical", path, proc):
+        assert lane_decks.claims(folder, proc) == [("typical", 3600)]
+        fake_process(proc, 7, ["ngspice", "-b", "/run/typical/write.sp"], 1000 * 1024)
+        assert lane_decks.claims(folder, proc) == [("typical", 2600)]
+    assert lane_decks.claims(folder, proc) == []
+
+
+def test_a_transient_waits_until_the_memory_is_free(tmp_path):
+    folder, proc = tmp_path / "memory", tmp_path / "proc"
+    proc.mkdir()
+    path = meminfo(tmp_path, 8000)
+    started = threading.Event()
+
+    def second():
+        with lane_decks.memory_claim("read", 3600, "/run/fast/read.sp", folder, "fast", path, proc, poll=0.01):
+            started.set()
+
+    with lane_decks.memory_claim("write", 3600, "/run/typical/write.sp", folder, "typical", path, proc):
+        waiter = threading.Thread(target=second)
+        waiter.start()
+        # 8000 MB less the first transient's 3600 MB to come leaves no room for a second beside the reserve
+        assert not started.wait(0.3)
+    waiter.join(5)
+    assert started.is_set()
+
+
+def test_a_transient_that_can_never_fit_fails_at_once(tmp_path):
+    path = meminfo(tmp_path, 6000, total_mb=6000)
+    with pytest.raises(lane_decks.LaneError):
+        with lane_decks.memory_claim("write", 3600, "/run/write.sp", tmp_path / "memory", "typical", path,
+                                     tmp_path):
+            pass
+
+
+def test_a_corner_with_a_transient_leaves_room_for_the_pair_of_an_announced_corner_with_none(tmp_path):
+    folder, proc = tmp_path / "memory", tmp_path / "proc"
+    proc.mkdir()
+    path = meminfo(tmp_path, 15000)
+    started = {"typical": threading.Event(), "fast": threading.Event()}
+
+    def claim(owner, name):
+        with lane_decks.memory_claim(name, 3000, f"/run/{owner}/{name}.sp", folder, owner, path, proc, poll=0.01):
+            started[owner].set()
+
+    with lane_decks.lane_registration(folder, owner="fast"):
+        with lane_decks.memory_claim("write", 3000, "/run/typical/write.sp", folder, "typical", path, proc):
+            # 15000 - 3000 to come - 3000 - a pair of 3000 for fast leaves less than the reserve
+            second = threading.Thread(target=claim, args=("typical", "read"))
+            second.start()
+            assert not started["typical"].wait(0.3)
+            # fast holds none, so it needs room for its own transient alone
+            first = threading.Thread(target=claim, args=("fast", "write"))
+            first.start()
+            first.join(5)
+            assert started["fast"].is_set()
+        second.join(5)
+    assert started["typical"].is_set()
 
 
 def test_a_corner_that_exited_without_leaving_its_announcement_holds_no_room(tmp_path):
-    (tmp_path / "lane-gone").write_text("")
-    with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=2):
-        assert len(lane_decks.open_slots(tmp_path, "typical", 2)) == 1
+    folder = tmp_path / "memory"
+    folder.mkdir()
+    (folder / "lane-gone").write_text("")
+    (folder / "claim-gone-write").write_text("gone 3600 /run/gone/write.sp")
+    assert lane_decks.waiting_corners(folder, "typical", ["typical"]) == 0
+    assert lane_decks.claims(folder, tmp_path) == []

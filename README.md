@@ -224,10 +224,20 @@ turnaround (`wr_en` falls, `odt_en` rises at least 4 ns before the DRAM's preamb
 `rd_en` opens the strobe receiver in the static preamble) lies inside it, and then
 takes the DRAM's 136-bit burst with a one-cycle postamble. The write with
 de-emphasis off, and its own slice record, run only from `make lane-emph-off`, never
-in CI. The transients of every corner share memory
-slots sized from the machine's memory, so they run at once where memory allows and
-one after the other where it does not. A corner that already runs a transient leaves
-free slots for a pair to every corner that runs none yet.
+in CI.
+
+Every corner runs at once under signoff, beside the ZQ, sampler and training decks
+of the other benches, so a whole-lane transient starts only where memory allows. Its
+expected peak is the largest that a whole-lane transient of the same run has
+reached, or before one has finished, 300 MB and 0.75 MB for each MOS device of its
+deck. When it is due to start, the memory that the kernel reports free
+(`MemAvailable`) must hold that peak, the part of their peaks that lane transients
+already started have not taken yet, and a 4 GB reserve for the other benches. A
+corner that already runs a transient also leaves room for a pair to every corner
+that runs none yet. A transient that does not fit waits and logs what it waits for,
+and one that could never fit this machine stops the lane with an error. The lane
+logs the MOS devices, `xhigh_po` and other resistors of each block of every
+transient's deck before it runs.
 
 The bench clocks, data and controls come from the die's own logic in the product, so
 their sources return to die VSS. The DRAM's sources return to bench ground.
