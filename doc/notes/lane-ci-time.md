@@ -105,6 +105,32 @@ machine the lane's 268 CPU-min of all three corners cannot fit CI's 120 minutes.
 
 The levers that are left, none of them tried here: fewer devices in the strobe pair's
 write path (its predrivers and drivers are about half of the lane's MOS devices, and
-the DRAM model does not take the write strobe), a shorter write transient (it runs
-6 ns past the last bit that the eye needs), and a relaxed setting that a reference
+the DRAM model does not take the write strobe), a shorter write transient (it was
+thought to run 6 ns past the last bit that the eye needs, but it ended before the
+eye had folded the last two bits), and a relaxed setting that a reference
 run at typical holds within 2 mV, which none of the settings above did.
+
+## Memory beside the other benches
+
+The memory slots counted only the lane's own transients. In a CI run on a clean clone
+on this machine, five lane transients of about 3.6 GB ran beside the ZQ, sampler and
+training decks of the other benches, and the kernel killed the fast corner's read
+transient for memory. In the same run the slow corner's third transient, the write
+with de-emphasis off, started only when a slot came free, and the slow and fast lanes
+passed the bench's 115-minute limit.
+
+Two changes fix this. The write with de-emphasis off and its slice record left CI and
+run only from `make lane-emph-off`, so every corner runs two transients. The slots
+gave way to memory claims: a transient starts only where the memory that the kernel
+reports free (`MemAvailable`) holds its expected peak, the part of their peaks that
+lane transients already started have not taken yet (their claim less their resident
+memory), and a 4 GB reserve for the other benches. The expected peak is the largest
+that a whole-lane transient of the same run has reached, or before one has finished,
+300 MB and 0.75 MB for each MOS device, which gives 3.6 GB for the 4,444 MOS devices
+of the present decks (see the note on the lane's device count). The rule that a corner
+with a transient leaves room for a pair to every corner with none is kept, in
+megabytes.
+
+The write transient now runs 2.35 ns longer (87.35 ns against 85 ns), until its last
+bit has passed the DRAM-model pin by one UI and a margin, so that the eye folds every
+compared bit. No CI run has been made with these changes.

@@ -34,3 +34,10 @@ controls returned to bench ground, so each of their edges pushed its gate-chargi
 current from bench ground into the die and out through the leads. They now return
 to die VSS, as the logic that drives them in the product does. The note on the
 lane's rails has the figures.
+
+## Cold start
+
+A cold-started transient still rings the die on the leads, at about 130 MHz and for
+about 5 ns, because the leads start with no current while the neighbours' tables start
+in the middle of a burst. The neighbours now fade in over the first 8 ns, and no rail
+window opens before 15 ns (see the note on the lane's rails).

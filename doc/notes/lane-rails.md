@@ -96,3 +96,25 @@ two end together. The rows stay in the pending list with the fast corner's figur
 ## With the trained codes
 
 The CI run of commit af14e66 is the first in which the lane takes its codes from the logic trained on the model, with the rebuilt Vref block and the strobe receiver sized for the channel's edges. Its rails over the write are 38.1 / 40.4, 38.0 / 42.7 and 42.6 / 44.1 mV (VDDQ / VSS) at typical, slow and fast. Over the read they are 47.6 / 50.2, 41.6 / 43.4 and 53.9 / 57.3 mV, so VSS now also misses at typical, by 0.2 mV, where the run of commit 4771cc9 read 48.8 mV. The read path's changes between the two runs have not been separated, so the cause of the 1.4 mV is not known yet.
+
+## Windows inside the cold start's ring
+
+Each transient starts cold, with every die node but the rails at 0 V, no current in
+the leads and the neighbours' tables at once at their mid-burst values. That start
+rings the die against the leads at about 130 MHz for about 5 ns, and in its first
+nanoseconds it swung the rails by about 450 mV. The read window opened at the last
+write word's launch, 7 ns into the read transient, so the typical read figure of
+50.2 mV on VSS in the run of commit af14e66 was set at 11.4 ns, inside that ring.
+The write window, for its part, ended one PRBS7 period after the burst started, so it
+left out the write's own end, where the neighbours' pin current falls as the data
+stops.
+
+The neighbours now fade in linearly over the first 8 ns of each transient, about one
+period of the ring, and no rail window opens before 15 ns. The write's window runs
+from 15 ns through the end of the burst, past `wr_en` falling and the neighbours'
+fade out of the burst, to `odt_en` rising. The read's runs from 15 ns, 2 ns before
+`wr_en` falls, through the turnaround, the read burst and the postamble. The read
+transient keeps its start, its 4 ns from `odt_en` to the preamble and its bursts, and
+its window no longer holds the last write words, which the write's window now holds
+with the die settled. The rail figures of the runs above were taken with the old
+windows and must be measured again.

@@ -27,3 +27,6 @@ The device count itself is what remains. Three driver instances of 732 devices
 each carry a third of the lane, and every static device costs as much per
 iteration as a switching one. The 7 CPU-min estimate does not hold for this design,
 and CI's wall time is recorded in the README.
+
+The lane now logs the devices of each block of its transients, and the note on the
+lane's device count lists them, with those that never switch.
