@@ -56,15 +56,13 @@ def tables_for(slice_record, write, timeline, termination=None):
     return grid, tables
 
 
-def write_figures(data, corner, write, grid, tables):
-    """Eye, rails, energy and the current balance of one write transient."""
+def write_figures(data, corner, write, grid, tables, rails):
+    """Eye, rails over `rails`, energy and the current balance of one write transient."""
     window = (write.burst_start, write.burst_start + neighbours.replay_period(write.burst_bits))
     leads, pins = neighbours.current_balance(data, grid, tables, *window)
     log(f"write current balance: leads {leads * 1e3:.3f} mA, pins {pins * 1e3:.3f} mA")
     neighbours.check_balance(leads, pins)
     eye = lane_measure.write_eye(data, write)
-    rails = write.rail_window()
-    log(f"write rail window {rails[0] * 1e9:.2f} to {rails[1] * 1e9:.2f} ns")
     vddq, vss = lane_measure.rail_noise(data, *rails)
     bits = round((window[1] - window[0]) / UI)
     byte, pin = lane_measure.write_energy(data, corner.vdd, corner.vddq, *window, bits)
@@ -119,6 +117,11 @@ def run_lane():
         f" {options.burst_words} burst words")
     modes = write_modes(options)
 
+    # check the rail windows before any transient runs
+    write_rails, read_rails = write.rail_window(), read.rail_window()
+    log(f"rail windows: write {write_rails[0] * 1e9:.2f} to {write_rails[1] * 1e9:.2f} ns,"
+        f" read {read_rails[0] * 1e9:.2f} to {read_rails[1] * 1e9:.2f} ns")
+
     with lane_registration(), ThreadPoolExecutor(max_workers=PAIR) as pool:
         picks = lane_codes(corner, pool, read, options)
         settings = picks.settings
@@ -159,19 +162,17 @@ def run_lane():
     writes = {}
     for mode in modes:
         data = read_raw(corner.folder / f"write_emph_{mode}.raw")
-        writes[mode] = write_figures(data, corner, write, *write_tables[mode])
+        writes[mode] = write_figures(data, corner, write, *write_tables[mode], write_rails)
         if mode == "on":
             write_data = data
     main_write = writes["on"]
 
     # measure the read
     data = read_raw(corner.folder / "read.raw")
-    rails_window = read.rail_window()
-    log(f"read rail window {rails_window[0] * 1e9:.2f} to {rails_window[1] * 1e9:.2f} ns")
-    leads, pins = neighbours.current_balance(data, *read_tables, *rails_window)
+    leads, pins = neighbours.current_balance(data, *read_tables, *read_rails)
     log(f"read current balance: leads {leads * 1e3:.3f} mA, pins {pins * 1e3:.3f} mA")
     neighbours.check_balance(leads, pins)
-    read_vddq, read_vss = lane_measure.rail_noise(data, *rails_window)
+    read_vddq, read_vss = lane_measure.rail_noise(data, *read_rails)
     read_errors, read_count, slip = lane_measure.read_back(data, read, corner.vdd)
 
     slice_record = records["on"]

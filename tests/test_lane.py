@@ -773,3 +773,12 @@ def test_a_corner_that_exited_without_leaving_its_announcement_holds_no_room(tmp
     (folder / "claim-gone-write").write_text("gone 3600 /run/gone/write.sp")
     assert lane_decks.waiting_corners(folder, "typical", ["typical"]) == 0
     assert lane_decks.claims(folder, tmp_path) == []
+
+
+def test_lane_fails_before_any_simulation_when_a_rail_window_cannot_hold_its_burst(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(lane_decks, "RING_SETTLE", 20e-9)
+    runs = []
+    monkeypatch.setattr(lane_decks, "run", lambda deck, folder, **_: runs.append(deck))
+    assert lane.main() == 1
+    assert runs == []
