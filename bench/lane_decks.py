@@ -228,8 +228,9 @@ def lock_free(handle):
 
 def held(path):
     """Whether another process holds the lock on `path`."""
+    # open for reading only, so that a claim released meanwhile is not made again
     try:
-        handle = open(path, "a+")
+        handle = open(path)
     except FileNotFoundError:
         return False
     with handle:
