@@ -271,8 +271,8 @@ the neighbours leave the burst, to `odt_en` rising. The read's runs from 15 ns,
 before `wr_en` falls, through the turnaround and the read burst to the end of the
 postamble. Each transient starts cold with no current in its leads, which rings the
 die against them at about 130 MHz, so the neighbours fade in linearly over the first
-8 ns (about one period of that ring) and no rail window opens before 15 ns. Write energy is the byte's: eight DQ write paths,
-the strobe pair and the clock buffer from VDD and VDDQ over one PRBS7 period, per bit
+8 ns (about one period of that ring) and no rail window opens before 15 ns. Write
+energy is the byte's: eight DQ write paths, the strobe pair and the clock buffer from VDD and VDDQ over one PRBS7 period, per bit
 of the byte's 16 Gb/s (`write_energy_pj`). One DQ path with the whole pair and clock
 buffer charged to it is printed beside it (`write_energy_pin_pj`). Each transient's
 CPU time and peak memory are printed too.
