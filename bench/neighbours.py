@@ -106,11 +106,11 @@ def neighbour_tables(slice_record, write, timeline, termination=None):
         tables["pin"] += pin
         tables["rest"] += rest
         tables["core"] += core
-    fade = fade_in(grid)
+    fade = fade_in(grid, FADE_IN)
     return grid, {name: fade * table for name, table in tables.items()}
 
 
-def fade_in(grid, length=FADE_IN):
+def fade_in(grid, length):
     return np.clip(grid / length, 0.0, 1.0)
 
 
