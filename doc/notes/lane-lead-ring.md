@@ -41,3 +41,20 @@ A cold-started transient still rings the die on the leads, at about 130 MHz and 
 about 5 ns, because the leads start with no current while the neighbours' tables start
 in the middle of a burst. The neighbours now fade in over the first 8 ns, and no rail
 window opens before 15 ns (see the note on the lane's rails).
+
+A scratch deck of the supply network alone (leads and decoupling) under the read
+transient's neighbour tables shows the kick and the fade's effect on it. The tables
+came from the records of a short run at typical on commit 53b375a
+(`HEISS_LANE_WORDS=4 signoff sim signoff/heiss.toml lane --corner typical`). Each
+start is compared with the same tables started from their operating point at full
+value, so that the leads carry their currents from the first instant:
+
+| Start of the neighbours | Die VSS off the settled start, 5 to 10 ns | 10 to 15 ns | 15 to 20 ns | 20 to 25 ns |
+|---|---|---|---|---|
+| cold, at once | 14.8 mV | 10.3 mV | 8.0 mV | 2.7 mV |
+| cold, faded in over 8 ns | 8.0 mV | 0.8 mV | 0.5 mV | 0.3 mV |
+
+Started cold at once, the tables pull die VSS 452 mV from bench ground at the first
+point, and the ring still moves it by 8 mV after 15 ns. Faded in, it is within 1 mV of
+the settled start from 10 ns on. In the short run's write transient, which carries
+the fade, die VDDQ and VSS moved by 31 mV at most over its first 2 ns.
