@@ -43,9 +43,9 @@ POSTAMBLE_HOLD = 2e-9         # DQS_t low and DQS_c high after the last edge
 RD_EN_HOLD = 1.5e-9           # rd_en falls this long after the last postamble edge
 TAIL = 3e-9
 READ_SEED = 0x35
-# The last write bit reaches the DRAM pin about 5.85 ns after the last word's data
-# window ends. The write runs one UI past that and a margin, which holds the eye's
-# fold of that bit and a slower corner's latency.
+# The last write bit reaches the DRAM pin 5.5 ns after the last word's data window
+# ends at typical. The write runs one UI and a margin past 5.85 ns, so the eye folds
+# that bit, which takes 1.5 UI past its end, at a slower corner too.
 PIN_ARRIVAL = 5.85e-9
 ARRIVAL_MARGIN = 2e-9
 # A cold start rings the die against the leads for about 5 ns, so no rail window

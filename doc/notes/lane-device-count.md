@@ -10,7 +10,7 @@ set-up time, memory and time per iteration.
 ## Counts
 
 The counts below are from the write and read decks that `lane_deck` writes, with the
-cells of the short typical run of this branch (`HEISS_LANE_WORDS=4 signoff sim
+cells of a short run at typical on commit 53b375a (`HEISS_LANE_WORDS=4 signoff sim
 signoff/heiss.toml lane --corner typical`). Both transients hold the same blocks, so
 their counts are equal.
 
