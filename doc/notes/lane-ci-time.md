@@ -126,8 +126,10 @@ reports free (`MemAvailable`) holds its expected peak, the part of their peaks t
 lane transients already started have not taken yet (their claim less their resident
 memory), and a 4 GB reserve for the other benches. The expected peak is the largest
 that a whole-lane transient of the same run has reached, or before one has finished,
-300 MB and 0.75 MB for each MOS device, which gives 3.6 GB for the 4,444 MOS devices
-of the present decks (see the note on the lane's device count). The rule that a corner
+300 MB and 0.75 MB for each MOS device, which gives 3,633 MB for the 4,444 MOS devices
+of the present decks (see the note on the lane's device count). In a short run at
+typical on commit 53b375a (`HEISS_LANE_WORDS=4 signoff sim signoff/heiss.toml lane
+--corner typical`) the write and read transients peaked at 3,509 and 3,513 MB. The rule that a corner
 with a transient leaves room for a pair to every corner with none is kept, in
 megabytes.
 
