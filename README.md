@@ -161,7 +161,9 @@ whole, at the typical, slow and fast corners, the lane included. While you desig
 `build/signoff/heiss.sim.lane/spec/lane/typical/`, `make train` runs the training
 bench there, `make logic` the logic's cocotb cases, `make rtl` the SystemVerilog's
 lint, synthesis and reset test, and `make ceiling` measures the channel's own limit
-with an ideal 50 ohm driver. The Python packages are numpy, scipy, numba, matplotlib,
+with an ideal 50 ohm driver. `make lane-emph-off` runs the lane at the slow corner
+with a second write and slice record with de-emphasis off, whose figures carry the
+`_emph_off` names beside the `_emph_on` ones. The Python packages are numpy, scipy, numba, matplotlib,
 pytest and cocotb (with Icarus 13 on the PATH).
 
 The lane reads four settings from the environment, each with the default that CI
@@ -169,6 +171,7 @@ uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (1e-3), `HEISS_LANE_BYP
 (0) and `HEISS_LANE_METHOD` (gear). These defaults are the reference settings. A
 relaxed setting is used only where a run at typical holds every rail and eye figure
 within 2 mV of them, and none has so far (see the note on the lane's run time).
+`HEISS_LANE_EMPH_OFF=1` adds the write with de-emphasis off (0 in CI).
 `HEISS_LANE_WORDS` shortens the compared bursts for a quick look, and a run with it
 proves nothing.
 
@@ -215,14 +218,26 @@ the currents that the neighbours replay.
 
 The lane then runs two transients, each with every block of the data path in
 transistors. The write transient carries two start-up words and the 136-bit PRBS7
-burst. The read transient starts two words before the end of the write, so the
+burst, and runs until the last bit has reached the DRAM-model pin, plus one UI and a
+2 ns margin. The read transient starts two words before the end of the write, so the
 turnaround (`wr_en` falls, `odt_en` rises at least 4 ns before the DRAM's preamble,
 `rd_en` opens the strobe receiver in the static preamble) lies inside it, and then
-takes the DRAM's 136-bit burst with a one-cycle postamble. At the slow corner a
-second write runs with de-emphasis off. The transients of every corner share memory
-slots sized from the machine's memory, so they run at once where memory allows and
-one after the other where it does not. A corner that already runs a transient leaves
-free slots for a pair to every corner that runs none yet.
+takes the DRAM's 136-bit burst with a one-cycle postamble. The write with
+de-emphasis off, and its own slice record, run only from `make lane-emph-off`, never
+in CI.
+
+Every corner runs at once under signoff, beside the ZQ, sampler and training decks
+of the other benches, so a whole-lane transient starts only where memory allows. Its
+expected peak is the largest that a whole-lane transient of the same run has
+reached, or before one has finished, 300 MB and 0.75 MB for each MOS device of its
+deck. When it is due to start, the memory that the kernel reports free
+(`MemAvailable`) must hold that peak, the part of their peaks that lane transients
+already started have not taken yet, and a 4 GB reserve for the other benches. A
+corner that already runs a transient also leaves room for a pair to every corner
+that runs none yet. A transient that does not fit waits and logs what it waits for,
+and one that could never fit this machine stops the lane with an error. The lane
+logs the MOS devices, `xhigh_po` and other resistors of each block of every
+transient's deck before it runs.
 
 The bench clocks, data and controls come from the die's own logic in the product, so
 their sources return to die VSS. The DRAM's sources return to bench ground.
@@ -245,13 +260,19 @@ from the slice's own.
 
 The write eye is measured at the DRAM-model pin over every bit of the write burst,
 with the height taken at the best phase and the width as the open span at the
-decision threshold. The width at 110 mV is printed beside it. Read bits are the
+decision threshold. The width at 110 mV is printed beside it. The eye must fold
+every compared bit: the lane prints the folded count (`write_eye_bits`) beside
+`write_bits` and stops with an error where they differ. Read bits are the
 deserialiser words taken 100 ps before `rclk` rises, aligned to the DRAM's PRBS7 by a
 slip search, and a bit that never arrives counts as an error. Rail noise is the
-peak-to-peak of on-die VDDQ and VSS against bench ground, the worse of the write's
-PRBS7 period and the read transient from the last write word to the end of the
-postamble. Write energy is the byte's: eight DQ write paths,
-the strobe pair and the clock buffer from VDD and VDDQ over one PRBS7 period, per bit
+peak-to-peak of on-die VDDQ and VSS against bench ground, the worse of two windows.
+The write's runs from 15 ns through the end of the burst, where `wr_en` falls and
+the neighbours leave the burst, to `odt_en` rising. The read's runs from 15 ns,
+before `wr_en` falls, through the turnaround and the read burst to the end of the
+postamble. Each transient starts cold with no current in its leads, which rings the
+die against them at about 130 MHz, so the neighbours fade in linearly over the first
+8 ns (about one period of that ring) and no rail window opens before 15 ns. Write
+energy is the byte's: eight DQ write paths, the strobe pair and the clock buffer from VDD and VDDQ over one PRBS7 period, per bit
 of the byte's 16 Gb/s (`write_energy_pj`). One DQ path with the whole pair and clock
 buffer charged to it is printed beside it (`write_energy_pin_pj`). Each transient's
 CPU time and peak memory are printed too.
