@@ -435,15 +435,8 @@ let lo = 0.2 * const.vhi
 let hi = 0.8 * const.vhi
 let edge_max = 0
 let edge_min = 1
-let lastu = const.pu_code_50 - 1
-let lastd = const.pd_code_50 - 1
-set gates = ( xdrv.pufg0 xdrv.pufg5 xdrv.pdfg0 xdrv.pdfg5 )
-if lastu >= 0
-  set gates = ( $gates xdrv.pug0 xdrv.pug$&lastu )
-end
-if lastd >= 0
-  set gates = ( $gates xdrv.pdg0 xdrv.pdg$&lastd )
-end
+set gates = ( xdrv.pug0 xdrv.pug1 xdrv.pug2 xdrv.pug3 xdrv.pug4 xdrv.pug5 )
+set gates = ( $gates xdrv.pdg0 xdrv.pdg1 xdrv.pdg2 xdrv.pdg3 xdrv.pdg4 xdrv.pdg5 )
 foreach node $gates
   let edge = -1
   meas tran edge trig v($node) val=$&lo rise=1 targ v($node) val=$&hi rise=1 > /dev/null
