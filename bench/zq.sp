@@ -290,8 +290,9 @@ let low = $half_value - 0.02
 let high = $half_value + 0.02
 alter @vforce[pwl] = [ 0 $&low 7.2000e-08 $&low 1.0960e-06 $&high 1.1120e-06 $&low 1.1600e-06 $&low 2.1840e-06 $&high ]
 alter rforce = 1
-alter vup_code dc = 24
-alter vdown_code dc = 24
+* Hold both codes at the code nearest 50 ohm, so that the pin replica and the bench resistor carry about the same current.
+alter vup_code dc = $&best_code
+alter vdown_code dc = $&best_code
 let before_straight = -1
 let before_swapped = -1
 let flip_straight = -1
