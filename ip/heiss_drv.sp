@@ -31,113 +31,106 @@ Cpadbus pad vss 8f
 
 * Pull-up tap buffers
 * Every leg of a tap hangs on the tap's gate node whatever the code, so the load and the edge
-* do not follow the trim. The output stage charges the node straight and discharges it through
-* one poly resistor, so each tap lets go late and its turn-off overlaps the next tap's turn-on.
+* do not follow the trim. The output stage drives the node through one poly resistor.
+* The input stage falls slowly and rises fast, so that in each transition the side that
+* turns off lets go before the other side engages, and the pin current does not bunch late.
 * tap 0
-XApup0 pub0 put0 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApun0 pub0 put0 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpup0 pug0 pub0 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 3 um, so the legs turn on over about 70 ps
-XBpun0 pun0 pub0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTfpu0 pun0 pug0 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; about 2.5 kohm, the late turn-off
+XApup0 pub0 put0 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApun0 pub0 put0 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpup0 pud0 pub0 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
+XBpun0 pud0 pub0 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
+XRGpu0 pud0 pug0 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpug0 pug0 vss 6f
 * tap 1
-XApup1 pub1 put1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApun1 pub1 put1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpup1 pug1 pub1 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 3 um, so the legs turn on over about 70 ps
-XBpun1 pun1 pub1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTfpu1 pun1 pug1 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; about 2.5 kohm, the late turn-off
+XApup1 pub1 put1 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApun1 pub1 put1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpup1 pud1 pub1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
+XBpun1 pud1 pub1 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
+XRGpu1 pud1 pug1 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpug1 pug1 vss 6f
 * tap 2
-XApup2 pub2 put2 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApun2 pub2 put2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpup2 pug2 pub2 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 3 um, so the legs turn on over about 70 ps
-XBpun2 pun2 pub2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTfpu2 pun2 pug2 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; about 2.5 kohm, the late turn-off
+XApup2 pub2 put2 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApun2 pub2 put2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpup2 pud2 pub2 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
+XBpun2 pud2 pub2 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
+XRGpu2 pud2 pug2 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpug2 pug2 vss 6f
 * tap 3
-XApup3 pub3 put3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApun3 pub3 put3 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpup3 pug3 pub3 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 3 um, so the legs turn on over about 70 ps
-XBpun3 pun3 pub3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTfpu3 pun3 pug3 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; about 2.5 kohm, the late turn-off
+XApup3 pub3 put3 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApun3 pub3 put3 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpup3 pud3 pub3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
+XBpun3 pud3 pub3 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
+XRGpu3 pud3 pug3 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpug3 pug3 vss 6f
 * tap 4
-XApup4 pub4 put4 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApun4 pub4 put4 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpup4 pug4 pub4 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 3 um, so the legs turn on over about 70 ps
-XBpun4 pun4 pub4 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTfpu4 pun4 pug4 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; about 2.5 kohm, the late turn-off
+XApup4 pub4 put4 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApun4 pub4 put4 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpup4 pud4 pub4 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
+XBpun4 pud4 pub4 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
+XRGpu4 pud4 pug4 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpug4 pug4 vss 6f
 * tap 5
-XApup5 pub5 put5 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApun5 pub5 put5 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpup5 pug5 pub5 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 3 um, so the legs turn on over about 70 ps
-XBpun5 pun5 pub5 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTfpu5 pun5 pug5 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; about 2.5 kohm, the late turn-off
+XApup5 pub5 put5 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApun5 pub5 put5 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpup5 pud5 pub5 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
+XBpun5 pud5 pub5 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
+XRGpu5 pud5 pug5 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpug5 pug5 vss 6f
 
 * Pull-down tap buffers
-* The pull-down node charges through one resistor and discharges through another, for the
-* same reason. Without the charge resistor the pull-down legs engage as sharply as the
-* pull-ups and the fast corner's falling edge ripples.
+* As on the pull-up side.
 * tap 0
-XApdp0 pdb0 pdt0 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApdn0 pdb0 pdt0 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpdp0 pdr0 pdb0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; charges through the resistor
-XBpdn0 pdn0 pdb0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTrpd0 pdr0 pdg0 vss sky130_fd_pr__res_high_po_0p69 l=1.4 ; about 1.3 kohm, softens the pull-down turn-on
-XRTfpd0 pdn0 pdg0 vss sky130_fd_pr__res_high_po_0p35 l=1.54 ; about 2 kohm, the late turn-off
+XApdp0 pdb0 pdt0 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApdn0 pdb0 pdt0 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpdp0 pdd0 pdb0 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
+XBpdn0 pdd0 pdb0 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
+XRGpd0 pdd0 pdg0 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpdg0 pdg0 vss 6f
 * tap 1
-XApdp1 pdb1 pdt1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApdn1 pdb1 pdt1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpdp1 pdr1 pdb1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; charges through the resistor
-XBpdn1 pdn1 pdb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTrpd1 pdr1 pdg1 vss sky130_fd_pr__res_high_po_0p69 l=1.4 ; about 1.3 kohm, softens the pull-down turn-on
-XRTfpd1 pdn1 pdg1 vss sky130_fd_pr__res_high_po_0p35 l=1.54 ; about 2 kohm, the late turn-off
+XApdp1 pdb1 pdt1 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApdn1 pdb1 pdt1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpdp1 pdd1 pdb1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
+XBpdn1 pdd1 pdb1 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
+XRGpd1 pdd1 pdg1 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpdg1 pdg1 vss 6f
 * tap 2
-XApdp2 pdb2 pdt2 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApdn2 pdb2 pdt2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpdp2 pdr2 pdb2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; charges through the resistor
-XBpdn2 pdn2 pdb2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTrpd2 pdr2 pdg2 vss sky130_fd_pr__res_high_po_0p69 l=1.4 ; about 1.3 kohm, softens the pull-down turn-on
-XRTfpd2 pdn2 pdg2 vss sky130_fd_pr__res_high_po_0p35 l=1.54 ; about 2 kohm, the late turn-off
+XApdp2 pdb2 pdt2 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApdn2 pdb2 pdt2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpdp2 pdd2 pdb2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
+XBpdn2 pdd2 pdb2 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
+XRGpd2 pdd2 pdg2 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpdg2 pdg2 vss 6f
 * tap 3
-XApdp3 pdb3 pdt3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApdn3 pdb3 pdt3 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpdp3 pdr3 pdb3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; charges through the resistor
-XBpdn3 pdn3 pdb3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTrpd3 pdr3 pdg3 vss sky130_fd_pr__res_high_po_0p69 l=1.4 ; about 1.3 kohm, softens the pull-down turn-on
-XRTfpd3 pdn3 pdg3 vss sky130_fd_pr__res_high_po_0p35 l=1.54 ; about 2 kohm, the late turn-off
+XApdp3 pdb3 pdt3 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApdn3 pdb3 pdt3 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpdp3 pdd3 pdb3 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
+XBpdn3 pdd3 pdb3 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
+XRGpd3 pdd3 pdg3 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpdg3 pdg3 vss 6f
 * tap 4
-XApdp4 pdb4 pdt4 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApdn4 pdb4 pdt4 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpdp4 pdr4 pdb4 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; charges through the resistor
-XBpdn4 pdn4 pdb4 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTrpd4 pdr4 pdg4 vss sky130_fd_pr__res_high_po_0p69 l=1.4 ; about 1.3 kohm, softens the pull-down turn-on
-XRTfpd4 pdn4 pdg4 vss sky130_fd_pr__res_high_po_0p35 l=1.54 ; about 2 kohm, the late turn-off
+XApdp4 pdb4 pdt4 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApdn4 pdb4 pdt4 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpdp4 pdd4 pdb4 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
+XBpdn4 pdd4 pdb4 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
+XRGpd4 pdd4 pdg4 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpdg4 pdg4 vss 6f
 * tap 5
-XApdp5 pdb5 pdt5 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; tap input near 27 fF with the wire
-XApdn5 pdb5 pdt5 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the PMOS
-XBpdp5 pdr5 pdb5 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; charges through the resistor
-XBpdn5 pdn5 pdb5 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; discharges through the resistor
-XRTrpd5 pdr5 pdg5 vss sky130_fd_pr__res_high_po_0p69 l=1.4 ; about 1.3 kohm, softens the pull-down turn-on
-XRTfpd5 pdn5 pdg5 vss sky130_fd_pr__res_high_po_0p35 l=1.54 ; about 2 kohm, the late turn-off
+XApdp5 pdb5 pdt5 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
+XApdn5 pdb5 pdt5 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
+XBpdp5 pdd5 pdb5 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
+XBpdn5 pdd5 pdb5 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
+XRGpd5 pdd5 pdg5 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
 * wire estimate, nine legs along the row
 Cpdg5 pdg5 vss 6f
 
