@@ -1,5 +1,26 @@
 # Driver at the crossed corners
 
+## Series-enable driver
+
+`bench/drv.sp` was run once at each of the four crossed corners below as a scratch deck in the worktree's build folder (the corner's kit header, `ip/heiss_pad.sp` and the driver of commit b6b1bb3 included ahead of the bench), outside CI. The same deck at slow matches the header that `signoff sim` writes, line for line.
+
+| Figure | slow_cold | fast_hot_low | ff_passives_high | ss_passives_low |
+|---|---|---|---|---|
+| Pull-up code 0 / full (ohm) | 91.0 / 20.8 | 99.4 / 23.0 | 58.2 / 13.2 | 134.3 / 31.2 |
+| Pull-down code 0 / full (ohm) | 84.6 / 19.3 | 99.6 / 23.1 | 58.6 / 13.4 | 132.9 / 30.6 |
+| Code nearest 50 ohm, pull-up / pull-down | 20 / 18 | 22 / 23 | 5 / 6 | 33 / 33 |
+| Trim step, smallest to largest (%) | 2.78 to 3.27 | 2.83 to 3.16 | 2.84 to 3.23 | 2.81 to 3.23 |
+| Tap 5 share, pull-up / pull-down (%) | 9.8 / 10.0 | 9.4 / 8.8 | 4.4 / 6.8 | 11.6 / 11.4 |
+| Peak slope ratio, rising / falling | 1.256 / 1.1995 | 1.229 / 1.175 | 1.308 / 1.171 | 1.190 / 1.199 |
+| Leg gate 20-80 edge (ps) | 96 to 146 | 88 to 148 | 99 to 136 | 83 to 175 |
+| Tap input (fF) | 24.6 | 27.2 | 26.1 | 26.3 |
+| Pad capacitance, every leg off (fF) | 132.8 | 114.6 | 109.9 | 138.1 |
+| Gate energy per cycle (fJ) | 714 | 778 | 872 | 752 |
+
+The rising edge misses 1.2 at slow_cold, fast_hot_low and ff_passives_high, as it does at typical and fast. The falling edge meets it everywhere, with no margin at slow_cold and ss_passives_low. Tap 5 carries 8.8 to 10.0% at slow_cold and fast_hot_low, below 11 to 13%, for the reason given for the per-leg driver below (both corners train to codes near 20). ss_passives_low carries 11.4 to 11.6%, as the slow corner does. Every crossed corner keeps 50 ohm inside the code range. The sf and fs corners and mismatch samples were not run.
+
+## Per-leg driver
+
 `bench/drv.sp` was run once at each crossed corner as a scratch deck (the kit header of the corner, `ip/heiss_pad.sp` and `ip/heiss_drv.sp` included ahead of the bench), outside CI. The driver is the one with graded fixed legs and 1 um trim switches described under "Further attempts" in "Merging the leg current steps", as committed in 67399ef. The same scratch deck at slow and fast gives the figures that `signoff sim signoff/heiss.toml drv` gives there (slope ratios 1.148 and 1.186 at slow, 1.174 and 1.152 at fast), so it reads as the bench does.
 
 The table gives the figures that bear on the driver's rules. The code nearest 50 ohm is the bench's own pick at that corner, and the slope ratio and tap 5's share are taken at that code.
@@ -20,7 +41,7 @@ The table gives the figures that bear on the driver's rules. The code nearest 50
 
 The peak slope ratio now meets 1.2 on both edges at every crossed corner. Before the change it read 1.253 and 1.263 at slow_cold, 1.252 rising at ff_passives_high, and 1.244 and 1.211 at ss_passives_low. The falling edge at ff_passives_high went the other way, from 1.136 to 1.1996, and it meets the limit with no margin. The shortest leg gate edge at fast_hot_low and ff_passives_high moved from 38 ps into the 40 to 50 ps aim, but the longest still lies far above it. No other figure crossed a limit.
 
-## What missed
+### What missed
 
 - The leg gate edge is outside 40 to 50 ps at every crossed corner, because the shared turn-off resistor of each tap sees every leg that is on. At slow_cold and ss_passives_low even the shortest edge (59 and 61 ps) is longer than 50 ps.
 - Tap 5 carries 10.1 to 10.3% at fast_hot_low and 8.4 to 10.6% at slow_cold, below 11 to 13%. Both corners train to codes between 22 and 27, where the trim legs carry less of the drive. The rule is stated for the slow corner's codes (about 40), where tap 5 carries 11.2 and 11.1% (and so does ss_passives_low). The 6.9 to 7.2% at ff_passives_high is the fast corner's own figure at code 6, which the rule does not cover.

@@ -45,3 +45,7 @@ The trim deck (`characterise_trim`, one run a corner, no mismatch) and `bench/zq
 The trim deck finds each trip to 0.625 mV. The bench reads the first 1 mV ramp step past the trip, so it can read up to 1 mV high. The slow trim run used the grid's first 0.1 to 0.9 VDDQ ramp (see the note on the replica grid's cost). At typical both ramps gave the same trips. Without mismatch the straight and swapped trips agree, so these runs test the shift and not the swap.
 
 `bench/zq.sp` now takes its offsets against the divider's operating point, as the trim deck does. Read during the ramp, 8 ns after a reset edge, the divider still sat about 0.5 mV low at typical.
+
+## Trip runs at the code nearest 50 ohm
+
+The replicas now copy the series-enable legs of the driver, whose trim step is 3%, and the code nearest 50 ohm at typical moved from 22 to 18. `bench/zq.sp` ran its trip ramps with both codes held at 24, where the new pin replica is near 42 ohm against the 50 ohm bench resistor. A scratch copy of the bench with the driver and replicas of commit a054afc read a mean trip of +1.43 mV against the divider at typical (both trips +1.43 mV), against the 1 mV limit. With both codes held at 18 the same deck read +0.44 mV. The bench now holds both codes at the code that its own driver sweep finds nearest 50 ohm, as training does, and `signoff sim signoff/heiss.toml zq --corner typical` on commit 57489fc reads +0.44 mV.
