@@ -39,7 +39,7 @@ XApup0 pub0 put0 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.4
 XApun0 pub0 put0 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup0 pud0 pub0 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun0 pud0 pub0 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
-XRGpu0 pud0 pug0 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+XRGpu0 pud0 pug0 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
 * wire estimate, nine legs along the row
 Cpug0 pug0 vss 6f
 * tap 1
@@ -47,7 +47,7 @@ XApup1 pub1 put1 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.4
 XApun1 pub1 put1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup1 pud1 pub1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun1 pud1 pub1 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
-XRGpu1 pud1 pug1 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+XRGpu1 pud1 pug1 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
 * wire estimate, nine legs along the row
 Cpug1 pug1 vss 6f
 * tap 2
@@ -55,7 +55,7 @@ XApup2 pub2 put2 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.4
 XApun2 pub2 put2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup2 pud2 pub2 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun2 pud2 pub2 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
-XRGpu2 pud2 pug2 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+XRGpu2 pud2 pug2 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
 * wire estimate, nine legs along the row
 Cpug2 pug2 vss 6f
 * tap 3
@@ -63,7 +63,7 @@ XApup3 pub3 put3 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.4
 XApun3 pub3 put3 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup3 pud3 pub3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun3 pud3 pub3 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
-XRGpu3 pud3 pug3 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+XRGpu3 pud3 pug3 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
 * wire estimate, nine legs along the row
 Cpug3 pug3 vss 6f
 * tap 4
@@ -71,7 +71,7 @@ XApup4 pub4 put4 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.4
 XApun4 pub4 put4 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup4 pud4 pub4 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun4 pud4 pub4 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
-XRGpu4 pud4 pug4 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+XRGpu4 pud4 pug4 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
 * wire estimate, nine legs along the row
 Cpug4 pug4 vss 6f
 * tap 5
@@ -79,7 +79,7 @@ XApup5 pub5 put5 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.4
 XApun5 pub5 put5 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup5 pud5 pub5 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun5 pud5 pub5 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
-XRGpu5 pud5 pug5 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+XRGpu5 pud5 pug5 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
 * wire estimate, nine legs along the row
 Cpug5 pug5 vss 6f
 
