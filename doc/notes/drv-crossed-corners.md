@@ -2,7 +2,7 @@
 
 ## Series-enable driver
 
-`bench/drv.sp` was run once at each of the four crossed corners below as a scratch deck in the worktree's build folder (the corner's kit header, `ip/heiss_pad.sp` and the driver of commit b6b1bb3 included ahead of the bench), outside CI. The same deck at slow matches the header that `signoff sim` writes, line for line.
+`bench/drv.sp` was run once at each of the four crossed corners below as a scratch deck in the worktree's build folder (the corner's kit header, `ip/heiss_pad.sp` and the driver of commit f669319 included ahead of the bench), outside CI. The same deck at slow matches the header that `signoff sim` writes, line for line.
 
 | Figure | slow_cold | fast_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|
@@ -11,13 +11,15 @@
 | Code nearest 50 ohm, pull-up / pull-down | 20 / 18 | 22 / 23 | 5 / 6 | 33 / 33 |
 | Trim step, smallest to largest (%) | 2.78 to 3.27 | 2.83 to 3.16 | 2.84 to 3.23 | 2.81 to 3.23 |
 | Tap 5 share, pull-up / pull-down (%) | 9.8 / 10.0 | 9.4 / 8.8 | 4.4 / 6.8 | 11.6 / 11.4 |
-| Peak slope ratio, rising / falling | 1.256 / 1.1995 | 1.229 / 1.175 | 1.308 / 1.171 | 1.190 / 1.199 |
-| Leg gate 20-80 edge (ps) | 96 to 146 | 88 to 148 | 99 to 136 | 83 to 175 |
+| Peak slope ratio, rising / falling | 1.202 / 1.197 | 1.213 / 1.190 | 1.236 / 1.209 | 1.220 / 1.210 |
+| Leg gate 20-80 edge (ps) | 74 to 131 | 68 to 132 | 79 to 128 | 65 to 164 |
 | Tap input (fF) | 24.6 | 27.2 | 26.1 | 26.3 |
 | Pad capacitance, every leg off (fF) | 132.8 | 114.6 | 109.9 | 138.1 |
-| Gate energy per cycle (fJ) | 714 | 778 | 872 | 752 |
+| Gate energy per cycle (fJ) | 715 | 779 | 873 | 753 |
 
-The rising edge misses 1.2 at slow_cold, fast_hot_low and ff_passives_high, as it does at typical and fast. The falling edge meets it everywhere, with no margin at slow_cold and ss_passives_low. Tap 5 carries 8.8 to 10.0% at slow_cold and fast_hot_low, below 11 to 13%, for the reason given for the per-leg driver below (both corners train to codes near 20). ss_passives_low carries 11.4 to 11.6%, as the slow corner does. Every crossed corner keeps 50 ohm inside the code range. The sf and fs corners and mismatch samples were not run.
+The rising edge misses 1.2 at every crossed corner (by 0.002 at slow_cold and up to 0.036 at ff_passives_high), and the falling edge misses it at ff_passives_high and ss_passives_low (1.209 and 1.210). The sign-off corners meet both edges with less than 0.02 to spare, so the crossed corners show how little margin the tap buffer has. The driver of commit b6b1bb3, with a 2 um pull-up gate resistor, read 1.256/1.1995, 1.229/1.175, 1.308/1.171 and 1.190/1.199 at the same corners, so the shorter resistor traded falling-edge margin for rising-edge margin here as well.
+
+Tap 5 carries 8.8 to 10.0% at slow_cold and fast_hot_low, below 11 to 13%, for the reason given for the per-leg driver below (both corners train to codes near 20). ss_passives_low carries 11.4 to 11.6%, as the slow corner does. Every crossed corner keeps 50 ohm inside the code range. The sf and fs corners and mismatch samples were not run.
 
 ## Per-leg driver
 

@@ -1,22 +1,22 @@
 # Merging the leg current steps
 
-Each tap of `heiss_drv` has one buffer on each side, an input inverter (12/3 um) and an output inverter that drives the tap's gate node through one `res_high_po_0p35` resistor (2 um long). The tap's fixed leg and its eight trim legs all hang on that node, whatever the code. A trim leg is a switching NMOS on the pad with an enable NMOS three times as wide on the rail, and the code bit drives the enable's gate directly. The tap's load therefore does not follow the trim code, and the leg gates switch at every edge. The driver has 252 MOS devices and 12 `res_high_po_0p35` resistors, against 641 MOS devices and 131 resistors (113 of them `res_xhigh_po_0p35`) in the driver with per-leg gate resistors, transmission gates and clamps described under "The per-leg driver" below.
+Each tap of `heiss_drv` has one buffer on each side, an input inverter (12/3 um) and an output inverter that drives the tap's gate node through one `res_high_po_0p35` resistor (1.2 um long on the pull-up side, 2 um on the pull-down side). The tap's fixed leg and its eight trim legs all hang on that node, whatever the code. A trim leg is a switching NMOS on the pad with an enable NMOS three times as wide on the rail, and the code bit drives the enable's gate directly. The tap's load therefore does not follow the trim code, and the leg gates switch at every edge. The driver has 252 MOS devices and 12 `res_high_po_0p35` resistors, against 641 MOS devices and 131 resistors (113 of them `res_xhigh_po_0p35`) in the driver with per-leg gate resistors, transmission gates and clamps described under "The per-leg driver" below.
 
-The input stage is skewed (12 um PMOS, 3 um NMOS, so the tap input is still near 26 fF). Its output rises fast and falls slowly, so each tap lets go of its legs early and engages them late. In each transition the side that turns off then lets go before the other side engages. The output stage is a 10 um PMOS and a weak NMOS (0.7 um on the pull-up side, 0.8 um on the pull-down side), so the turn-off tails over the next tap.
+The input stage is skewed (12 um PMOS, 3 um NMOS, so the tap input is still near 26 fF). Its output rises fast and falls slowly, so each tap lets go of its legs early and engages them late. In each transition the side that turns off then lets go before the other side engages. The output stage is a 10 um PMOS and a weak NMOS (0.7 um on the pull-up side, 0.8 um on the pull-down side), so the turn-off tails over the next tap. The shorter pull-up resistor lets the pull-up legs engage as fast as the pull-down legs let go.
 
 ## Results
 
-`signoff sim signoff/heiss.toml drv --corner NAME` on commit b6b1bb3 (worktree of the driver rework; the slow run used `--out build/signoff-slow` because another run held the default folder) gives:
+`signoff sim signoff/heiss.toml drv --corner NAME` on commit f669319 (the slow run used `--out build/signoff-slow` because another run held the default folder) gives:
 
 | Corner | Rising | Falling | Leg gate 20-80 edge | Code 0 pull-up/pull-down | Full code pull-up/pull-down | Tap 5 share pull-up/pull-down | Gate energy |
 |---|---|---|---|---|---|---|---|
-| typical | 1.214 | 1.176 | 92 to 142 ps | 85.5/85.0 ohm | 19.7/19.5 ohm | 10.5/10.1% | 807 fJ |
-| slow | 1.196 | 1.180 | 105 to 191 ps | 134.3/132.9 ohm | 31.2/30.6 ohm | 11.6/11.4% | 751 fJ |
-| fast | 1.262 | 1.151 | 80 to 114 ps | 58.2/58.6 ohm | 13.2/13.4 ohm | 4.4/6.8% | 873 fJ |
+| typical | 1.145 | 1.191 | 71 to 126 ps | 85.5/85.0 ohm | 19.7/19.5 ohm | 10.5/10.1% | 809 fJ |
+| slow | 1.175 | 1.185 | 81 to 174 ps | 134.3/132.9 ohm | 31.2/30.6 ohm | 11.6/11.4% | 752 fJ |
+| fast | 1.190 | 1.191 | 63 to 104 ps | 58.2/58.6 ohm | 13.2/13.4 ohm | 4.4/6.8% | 874 fJ |
 
-The gate energy per cycle at typical fell from 1263 fJ (commit 03374be, same bench) to 807 fJ, although every leg gate now switches, because the per-leg resistors, transmission gates and code inverters are gone and the leg gates are driven from one node. The pad capacitance with every leg off rose from 86.3 to 123.7 fF at typical, because the trim legs on the pad are wider to carry the enable's resistance.
+The gate energy per cycle at typical fell from 1263 fJ (commit 03374be, same bench) to 809 fJ, although every leg gate now switches, because the per-leg resistors, transmission gates and code inverters are gone and the leg gates are driven from one node. The pad capacitance with every leg off rose from 86.3 to 123.7 fF at typical, because the trim legs on the pad are wider to carry the enable's resistance. The tap input is 26.0 fF at typical (26.8 fF before).
 
-The rising edge misses 1.2 at typical and fast, and the leg gate edge is two to four times the 40 to 50 ps aim. Both are open.
+Both slope ratios meet 1.2 at every sign-off corner, the falling edge with 0.009 to spare. The leg gate edge is longer than the 40 to 50 ps aim, which is open.
 
 ## What failed
 
@@ -34,11 +34,15 @@ With the output stage's drains joined and one resistor to the node, edges of abo
 
 ### Skewed input stage
 
-The 12/3 um input stage delays the engaging side behind the side that lets go, and gave the results above. More skew (13/2 um) gave 1.301/1.174 at fast, and the reverse (8/7 um) 1.400/1.295. A 16 um output PMOS on top of the skew gave 1.269/1.229 at fast. A 1.5 um pull-down output NMOS gave 1.252/1.144 at fast but 1.258/1.179 at slow (`signoff sim` on an uncommitted tree), and was not kept.
+The 12/3 um input stage delays the engaging side behind the side that lets go. More skew (13/2 um) gave 1.301/1.174 at fast, and the reverse (8/7 um) 1.400/1.295. A 16 um output PMOS on top of the skew gave 1.269/1.229 at fast. A 1.5 um pull-down output NMOS gave 1.252/1.144 at fast but 1.258/1.179 at slow (`signoff sim` on an uncommitted tree), and was not kept. The version with a 2 um pull-up resistor on both sides (commit b6b1bb3) read 1.214/1.176 at typical, 1.196/1.180 at slow and 1.262/1.151 at fast (`signoff sim`), so its rising edge still missed at typical and fast.
+
+### Pull-up resistor
+
+Shortening the pull-up resistor from 2 um to 1.5, 1.2, 1.0 and 0.6 um gave 1.225/1.177, 1.190/1.191, 1.180/1.201 and 1.227/1.221 at fast (scratch). The 1.0 um resistor with a 0.5 um pull-up output NMOS gave 1.180/1.193 at fast but 1.152/1.201 at typical and 1.176/1.216 at slow. The 1.2 um resistor met both edges at all three corners and was kept.
 
 ## Known limits
 
-The rising edge misses 1.2 at typical (1.214) and fast (1.262). The leg gate edges (80 to 191 ps) are far longer than the 40 to 50 ps aim, because every version with shorter edges gave larger slope ratios. The slope ratio moves by several hundredths for a change of one device width in the tap buffer, so the tap buffer should be sized again once the predriver's own tap edges are in the bench.
+The falling edge meets 1.2 with less than 0.01 to spare at every sign-off corner, and at the crossed corners the rising edge reads 1.202 to 1.236 and the falling edge up to 1.210 (see "Driver at the crossed corners"). The leg gate edges (63 to 174 ps) are longer than the 40 to 50 ps aim, because every version with shorter edges gave larger slope ratios. The slope ratio moves by several hundredths for a change of one device width in the tap buffer, so the tap buffer should be sized again once the predriver's own tap edges are in the bench.
 
 ## The per-leg driver
 

@@ -4,7 +4,7 @@
 
 Each trim leg is now a switching NMOS on the pad with an enable three times as wide on the rail, and the widths grow geometrically (2.9% a leg on the pull-up, 2.95% on the pull-down) so that each leg adds about 3% of the conductance below it at typical. The pull-up legs are 0.63 to 2.4 um wide and the pull-down legs 0.49 to 1.9 um, all at minimum length. The 2.5% step of the per-leg driver spanned only 3.27 from code 0 to the full code, and a 3% step spans about 4.3, so the full code reaches far below 45 ohm at slow while code 0 stays between 55 and 60 ohm at fast. Half a step of quantisation is 1.5%, against 1.25% before.
 
-`signoff sim signoff/heiss.toml drv --corner NAME` on commit b6b1bb3 gives:
+`signoff sim signoff/heiss.toml drv --corner NAME` on commit f669319 gives:
 
 | Corner | Code 0 pull-up/pull-down | Full code pull-up/pull-down | Step, pull-up | Step, pull-down | Code nearest 50 ohm |
 |---|---|---|---|---|---|
@@ -12,7 +12,7 @@ Each trim leg is now a switching NMOS on the pad with an enable three times as w
 | slow | 134.3/132.9 ohm | 31.2/30.6 ohm | 2.88 to 3.18% | 2.81 to 3.23% | 33/33 |
 | fast | 58.2/58.6 ohm | 13.2/13.4 ohm | 3.01 to 3.23% | 2.84 to 3.22% | 5/6 |
 
-The weakest pull-up that the specification allows is the slow process with VDDQ at 0.525 V and VDD at 1.71 V (125 C, high passives). A scratch copy of `bench/drv.sp` with that header and the driver of commit b6b1bb3 gives 33.3 ohm for the pull-up and 31.2 ohm for the pull-down at the full code (143.7 and 135.5 ohm at code 0), so 50 ohm lies at code 35 and 33 with 13 codes to spare.
+The weakest pull-up that the specification allows is the slow process with VDDQ at 0.525 V and VDD at 1.71 V (125 C, high passives). A scratch copy of `bench/drv.sp` with that header and the driver of commit f669319 gives 33.3 ohm for the pull-up and 31.2 ohm for the pull-down at the full code (143.7 and 135.5 ohm at code 0), so 50 ohm lies at code 35 and 33 with 13 codes to spare. The same run reads tap 5's share at 10.9 and 11.4% and the slope ratios at 1.190 and 1.138.
 
 The first series-enable legs, with enables twice the leg's width and widths grown at 3%, gave pull-up steps of 3.25 to 3.87% at typical (scratch deck), because the wide legs lose less to the enable than estimated. The legs were scaled down and their growth set to 2.9%.
 
