@@ -42,7 +42,7 @@ replay the slice's measured currents with PRBS7 shifted by 16, 32, .. 112 bits.
 | `heiss_ser8` | `ip/heiss_ser8.sp` | 8:1 latch-mux tree, `q` and `qd` one UI later |
 | `heiss_dqsgen` | `ip/heiss_dqsgen.sp` | strobe bits, 1010 at 2 Gb/s while `en` is high, with the serialiser's latency and edge |
 | `heiss_predrv` | `ip/heiss_predrv.sp` | six pull-up and six pull-down taps staggered by a decoded 3-bit bank of switched MIM plates, de-emphasis on tap 5 |
-| `heiss_drv` | `ip/heiss_drv.sp` | six fixed and 48 geometric trim legs per side behind per-tap buffers, each leg gate fed through a kit poly resistor, tap 5's fixed leg small for the de-emphasis weight |
+| `heiss_drv` | `ip/heiss_drv.sp` | six fixed and 48 geometric trim legs per side, each trim leg in series with an enable that its code bit holds on, every leg of a tap on the tap's gate node behind one buffer and kit poly resistor, tap 5's fixed leg small for the de-emphasis weight |
 | `heiss_pad` | `ip/heiss_pad.sp` | 250 fF pad metal and ESD diodes |
 | `heiss_decap` | `ip/heiss_decap.sp` | damped MIM on VDDQ, MOS decoupling on VDD |
 | `heiss_vref` | `ip/heiss_vref.sp` | 64-step ladder from 0.05 to 0.45 VDDQ with a two-level tap select and a MIM filter |
