@@ -364,3 +364,103 @@ Revised plan review
        table is fitted to the three sign-off corners (see the note on the model's
        stagger table).
 
+
+Lane in CI review
+-----------------
+
+The landed lane, logic and model were read once more after the lane had run in CI
+at every corner, one kind of part a reviewer: the write path with the rails and the
+lane's cost, the read path, the logic with the model, and the benches against the
+specification. The findings of the write path and the benches are below. Those of
+the read path, the logic and the model are taken with the parts they cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The lane holds 4,444 MOS devices and costs 92 to 115 CPU-min a corner, so
+       the extracted views cannot fit in CI. Of each driver's 641 MOS devices 480
+       are code inverters, transmission gates and clamps, and its 113 ``xhigh_po``
+       gate resistors cost 21 us an iteration each.
+     - high
+     - Each trim leg is enabled by one NMOS in series, gated by its code bit, and
+       all legs of a tap share one gate node behind one ``high_po`` resistor. The
+       driver holds 252 MOS devices and no ``xhigh_po`` resistor, and the ZQ
+       replicas copy the same leg. The de-emphasis-off write left CI for
+       ``make lane-emph-off``.
+     - ``lane_cpu_s`` and ``lane_peak_mb`` of each corner and CI's wall time and
+       CPU sum, recorded in the README; the device counts that the lane logs
+       before each transient.
+   * - 38
+     - The write transient stopped when the last bit reached the DRAM pin, so the
+       eye folded 134 of the 136 compared bits.
+     - low
+     - The write runs one UI and 2 ns past the last bit's arrival.
+     - ``write_eye_bits`` printed beside ``write_bits``; the lane stops with an
+       error where they differ.
+   * - 39
+     - The read transient started cold with the neighbours' tables at full
+       current, so the die rang against the leads inside the read rail window
+       (typical VSS 50.2 mV, set at 11.4 ns). The write window left out the
+       write's own end.
+     - medium
+     - The neighbours fade in over 8 ns, no rail window opens before 15 ns, and
+       each window runs through the end of its burst.
+     - ``vddq_noise`` and ``vss_noise`` at every corner; unit tests of the fade
+       and the windows.
+   * - 48
+     - Bench self-checks were printed but held by no row, so a tap 5 stuck low
+       under de-emphasis would sign off.
+     - medium
+     - Rows for the predriver's function check and its failed measures (less the
+       codes too slow for one UI), and the strobe generator's idle level. The
+       read path's checks come with the read path.
+     - ``predriver_function``, ``predriver_measures`` and ``strobe_idle_low`` at
+       every corner.
+   * - 49
+     - The decks' own arithmetic had no known-answer test. A lost slope edge read
+       0 and met its row, and a stagger step of 1 was printed where no two codes
+       fit one UI.
+     - medium
+     - The delay line's steps, the runt count, the stagger window and step, tap
+       5's share and the slope ratio are computed by post scripts with functions
+       of ``model/measure.py``, which refuse a lost edge.
+     - The unit tests of ``tests/test_measure.py``, which give known answers,
+       unequal values in both orders and missing edges.
+   * - 50
+     - The pending list named no datasheet, area or budget and kept older CPU
+       figures than the README.
+     - low
+     - Own rows for each unbuilt part, and reasons that quote the latest CI run.
+     - The pending list that CI prints.
+   * - 53
+     - The series-enable driver alone takes the lane to about 0.64 of its load,
+       still about twice the cap.
+     - medium
+     - The cap stays. The lane logs its device counts per block and the note on
+       the lane's device count lists the static devices that are left.
+     - ``lane_cpu_s`` of each corner in the CI run, and the pending list where it
+       misses.
+   * - 55
+     - 48 legs at 2.5% span 3.27, so at the slow process with VDDQ at 0.525 V and
+       VDD at 1.71 V the full code sits near 50 ohm.
+     - medium
+     - The trim step is about 3%, which spans about 4.3.
+     - The driver at that supply pair, recorded in the note on the trim step
+       across corners.
+   * - 56
+     - The lane's memory slots counted only its own transients, so beside the ZQ,
+       training and sampler decks the kernel killed a transient for memory and two
+       corners passed the bench's time limit.
+     - high
+     - A transient starts only where the free memory holds its expected peak, what
+       the started transients have still to take and a reserve for the other
+       benches; the de-emphasis-off write left CI.
+     - A clean-clone CI run, with its wall time and CPU sum in the README; unit
+       tests of the memory claims on a fake meminfo.
