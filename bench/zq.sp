@@ -286,8 +286,10 @@ echo "zq_replica_error_pct = $&replica_error"
 echo "zq_half_step_ratio = $&half_step"
 
 * Sampler trips on the forced pin, straight then swapped
-let low = $half_value - 0.02
-let high = $half_value + 0.02
+* Ramp 6 mV either side over the 32 compares of each ramp, so each compare
+* moves the pin by 0.375 mV. A trip beyond 6 mV fails its 5 mV row anyway.
+let low = $half_value - 0.006
+let high = $half_value + 0.006
 alter @vforce[pwl] = [ 0 $&low 7.2000e-08 $&low 1.0960e-06 $&high 1.1120e-06 $&low 1.1600e-06 $&low 2.1840e-06 $&high ]
 alter rforce = 1
 * Hold both codes at the code nearest 50 ohm, so that the pin replica and the bench resistor carry about the same current.
