@@ -104,7 +104,7 @@ block figures the named bench in it. Model figures are marked as such.
 | Vref settling, ripple with both samplers clocking | at most 20 ns, 3.1 mV | typical, slow, fast | 13.6, 17.1, 11.1 ns; 2.1, 1.9, 2.6 mV | `vref` |
 | Strobe receiver duty error through the channel | within 10 ps per edge | typical, slow, fast | -3.1, 7.3, -7.0 ps | `dqsrx_channel` |
 | Strobe receiver offset, 3 sigma of 10 samples about the mean | at most 15 mV | typical | mean less and plus 3 sigma -12.5 and 10.2 mV | `dqsrx` |
-| ZQ compare trip against the divider, straight and swapped | within 1 mV | typical, slow, fast | -0.55, -0.01, 0.93 mV | `zq` |
+| ZQ compare trip against the divider, straight and swapped | within 1 mV | typical, slow, fast | -0.49, -0.51, 0.42 mV | `zq` |
 | Logic flow | see `signoff/pending` | | not built yet | |
 
 The items in `signoff/pending` are the rail rows over the read, the sampler's aperture

@@ -51,3 +51,5 @@ The trim deck finds each trip to 0.625 mV. The bench reads the first 1 mV ramp s
 The replicas now copy the series-enable legs of the driver, whose trim step is 3%, and the code nearest 50 ohm at typical moved from 22 to 18. `bench/zq.sp` ran its trip ramps with both codes held at 24, where the new pin replica is near 42 ohm against the 50 ohm bench resistor. A scratch copy of the bench with the driver and replicas of commit a054afc read a mean trip of +1.43 mV against the divider at typical (both trips +1.43 mV), against the 1 mV limit. With both codes held at 18 the same deck read +0.44 mV. The bench now holds both codes at the code that its own driver sweep finds nearest 50 ohm, as training does, and `signoff sim signoff/heiss.toml zq --corner typical` on commit 57489fc reads +0.44 mV.
 
 At fast the row is open. `signoff sim signoff/heiss.toml zq --corner fast` on commit f669319 reads +1.65 mV straight and +0.45 mV swapped, a mean of +1.05 mV against 1 mV, while slow reads +0.41 mV on both and typical +0.44 mV. The straight and swapped trips differ by about one step of the bench's ramp (1.25 mV a compare). Scratch copies of the bench at fast with both codes held at 24 and at 6 read +0.97 mV (both trips) and +1.21 mV (+1.81 and +0.61 mV), so at fast the reading moves by a ramp step with the code held and no code choice is a fix. The earlier driver read +0.93 mV at fast.
+
+The reading at fast came from the bench's 1.25 mV ramp step, and the note on the ramp step of the ZQ bench gives the finer ramp and its results.
