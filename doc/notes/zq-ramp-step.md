@@ -39,4 +39,4 @@ The training's trim deck is not changed. Its trip search bisects ±20 mV in six 
 | slow | 33 | 0.15% | -0.00003% | -0.51 mV | -0.51 mV | -0.51 mV | 1, 1 |
 | fast | 5 | 0.24% | 0.00001% | +0.60 mV | +0.24 mV | +0.42 mV | 1, 1 |
 
-At typical the bench's last transient (resolve at pull-up code 48 over pull-down code 0, 144 ns) had not finished after 29 CPU-min, where the whole bench takes 2.4 to 2.6 CPU-min at slow and fast. The resolve flags at typical were therefore not read in that run. Its first resolve transient read `cmp` low at both selects (-2.4 and -1.2 uV), as it should. The trip ramps do not reach that transient, whose forcing source sits behind 1 Tohm.
+At typical the bench's last transient (resolve at pull-up code 48 over pull-down code 0, 144 ns) had not finished when `signoff sim` stopped the run at its 30 minute time-out, where the whole bench takes 2.4 to 2.6 CPU-min at slow and fast. Every typical row therefore counts as not measured in that run, and the typical figures above are read from its log, which had printed them before the stop. The first resolve transient read `cmp` low at both selects (-2.4 and -1.2 uV), as it should. The trip ramps do not reach that transient, whose forcing source sits behind 1 Tohm, so the stall is not a result of the finer ramp, but the bench at typical must be run again and its last transient looked into.
