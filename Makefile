@@ -3,19 +3,27 @@
 PYTHON ?= python3
 CONFIG := signoff/heiss.toml
 
-.PHONY: setup test unit signoff lane train logic rtl model-cases ceiling plots clean
+.PHONY: setup test unit layout signoff lane train logic rtl model-cases ceiling plots clean
 
 # Python packages into the interpreter that python3 names
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # the README's test command: unit tests, then the whole sign-off
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn blocks into build/gds, from their scripts and schematics
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+layout:
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/heiss_predrv.py build/gds/heiss_predrv.gds
+
+signoff: layout
+	signoff run signoff/drv.toml
 	signoff run $(CONFIG)
 
 # the lane at the typical corner, while designing

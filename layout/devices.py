@@ -1,0 +1,454 @@
+# SKY130 layout primitives
+
+import math
+import re
+
+import klayout.db as db
+
+# GDS layers
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "capm": (89, 44), "rpm": (86, 20), "urpm": (79, 20),
+    "polyres": (66, 13), "boundary": (235, 4),
+    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5),
+    "met3_label": (70, 5), "met4_label": (71, 5),
+}
+
+GRID = 0.005
+L_GATE = 0.15
+SD = 0.29          # source and drain strip, licon plus 0.06 each side
+PITCH = 0.4        # met2 column pitch; n-row pins on even columns, p-row pins on odd ones
+STRAP = 0.32       # met1 strap height over an mcon row
+YD = 2.1           # diffusion edge above the rail's lower edge
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Sheet:
+    """A cell with shape helpers in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*pair) for key, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def place(self, other, x, y, mirror=False):
+        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        self.cell.insert(db.DCellInstArray(other.cell.cell_index(), trans))
+
+
+# Vias
+
+def via1(sheet, x, y):
+    sheet.square("via1", x, y, 0.15)
+    sheet.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    sheet.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(sheet, x, y):
+    sheet.square("via2", x, y, 0.2)
+    sheet.box("met2", x - 0.2, y - 0.25, x + 0.2, y + 0.25)
+    sheet.box("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+
+
+def via3(sheet, x, y):
+    sheet.square("via3", x, y, 0.2)
+    sheet.box("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+    sheet.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def stack(sheet, x, y, top="met4"):
+    """Vias from met1 up to met3 or met4 at one point."""
+    via1(sheet, x, y)
+    via2(sheet, x, y)
+    if top == "met4":
+        via3(sheet, x, y)
+
+
+def mcon_row(sheet, x0, x1, y):
+    """mcons along a li/met1 strip from x0 to x1, centred on y."""
+    count = max(1, int((x1 - x0 - 0.17) / 0.36) + 1)
+    start = (x0 + x1) / 2 - (count - 1) * 0.36 / 2
+    for n in range(count):
+        sheet.square("mcon", start + n * 0.36, y, 0.17)
+
+
+# Transistors
+
+class Mos:
+    """One transistor drawn with its rail at y = 0 and its straps facing +y.
+
+    Regions alternate source and drain from the left. A terminal on the row's own
+    supply runs its li strips down to the rail, every other terminal gets a met1 strap
+    whose column is chosen by the row.
+    """
+
+    def __init__(self, layout, name, kind, width, fingers, terminals, supply, min_width=3.0):
+        self.kind = kind
+        self.width = width
+        self.fingers = fingers
+        self.terminals = terminals          # {"d": net, "g": net, "s": net}
+        sheet = Sheet(layout, name)
+        self.sheet = sheet
+        diff_width = fingers * L_GATE + (fingers + 1) * SD
+        self.cell_width = snap(max(diff_width + 0.4, min_width))
+        x_diff = snap((self.cell_width - diff_width) / 2)
+        top = YD + width
+        self.straps = {}
+
+        # diffusion, implant and gates
+        sheet.box("diff", x_diff, YD, x_diff + diff_width, top)
+        sheet.box("nsdm" if kind == "n" else "psdm", x_diff - 0.125, YD - 0.125,
+                  x_diff + diff_width + 0.125, top + 0.125)
+        gates = [x_diff + SD + n * (L_GATE + SD) for n in range(fingers)]
+        for x in gates:
+            sheet.box("poly", x, YD - 0.13, x + L_GATE, top + 0.53)
+
+        # gate contact bar
+        centres = [x + L_GATE / 2 for x in gates]
+        bar_lo, bar_hi = top + 0.2, top + 0.53
+        sheet.box("poly", centres[0] - 0.165, bar_lo, centres[-1] + 0.165, bar_hi)
+        for x in centres:
+            sheet.square("licon", x, (bar_lo + bar_hi) / 2, 0.17)
+            sheet.square("mcon", x, (bar_lo + bar_hi) / 2, 0.17)
+        sheet.box("npc", centres[0] - 0.185, bar_lo - 0.02, centres[-1] + 0.185, bar_hi + 0.02)
+        sheet.box("li", centres[0] - 0.165, bar_lo, centres[-1] + 0.165, bar_hi)
+        self.straps["g"] = (bar_lo, bar_hi)
+
+        # diffusion contacts and straps
+        s_lo, d_lo = 1.0, 1.46
+        rows = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+        first = YD + (width - (rows - 1) * 0.34) / 2
+        for region in range(fingers + 1):
+            terminal = "s" if region % 2 == 0 else "d"
+            x = x_diff + region * (SD + L_GATE) + SD / 2
+            for row in range(rows):
+                sheet.square("licon", x, first + row * 0.34, 0.17)
+            if terminals[terminal] == supply:
+                lo = 0.13
+            else:
+                lo = s_lo if terminal == "s" else d_lo
+                sheet.square("mcon", x, lo + STRAP / 2, 0.17)
+            sheet.box("li", x - 0.085, lo, x + 0.085, first + (rows - 1) * 0.34 + 0.165)
+        for terminal, lo in (("s", s_lo), ("d", d_lo)):
+            if terminals[terminal] != supply:
+                self.straps[terminal] = (lo, lo + STRAP)
+        for lo, hi in self.straps.values():
+            sheet.box("met1", 0.07, lo, self.cell_width - 0.07, hi)
+        self.top = bar_hi
+        self.diff_box = (x_diff, x_diff + diff_width)
+
+
+class Row:
+    """Transistors of one kind side by side on a shared rail and tap strip."""
+
+    def __init__(self, kind):
+        self.kind = kind
+        self.items = []        # (x, Mos)
+
+    def add(self, x, mos):
+        self.items.append((x, mos))
+        return x + mos.cell_width + 0.4
+
+    def top(self):
+        return max((mos.top for _, mos in self.items), default=YD)
+
+    def max_width(self):
+        return max((mos.width for _, mos in self.items), default=0.42)
+
+
+def tap_strip(sheet, kind, x0, x1, y0, flip):
+    """Rail with its tap strip; y0 is the rail's outer edge, flip draws it downward."""
+    sign = -1 if flip else 1
+
+    def box(layer, a, b, lo, hi):
+        sheet.box(layer, a, y0 + sign * lo, b, y0 + sign * hi)
+
+    box("met1", x0, x1, 0.0, 0.6)
+    box("tap", x0 + 0.1, x1 - 0.1, 0.08, 0.52)
+    box("li", x0 + 0.1, x1 - 0.1, 0.13, 0.47)
+    box("psdm" if kind == "n" else "nsdm", x0 - 0.025, x1 + 0.025, -0.045, 0.645)
+    count = int((x1 - x0 - 0.2 - 0.3) / 0.5)
+    for n in range(count):
+        x = x0 + 0.35 + n * 0.5
+        sheet.square("licon", x, y0 + sign * 0.3, 0.17)
+        sheet.square("mcon", x, y0 + sign * 0.3, 0.17)
+
+
+# MIM capacitor
+
+def mim(sheet, x, y, width, length, strap=0.5):
+    """Top plate of a sky130_fd_pr__cap_mim_m3_1 with lower left corner at x, y.
+
+    The met3 bottom plate is the caller's sheet. Returns the via column's centre.
+    """
+    sheet.box("capm", x, y, x + width, y + length)
+    centre = x + width / 2
+    count = max(1, int((length - 0.4 - 0.2) / 0.4) + 1)
+    start = y + length / 2 - (count - 1) * 0.4 / 2
+    for n in range(count):
+        sheet.square("via3", centre, start + n * 0.4, 0.2)
+    sheet.box("met4", centre - strap / 2, y + 0.1, centre + strap / 2, y + length - 0.1)
+    return centre
+
+
+# Netlist
+
+def _value(text, params):
+    text = text.strip().strip("{}'")
+    for key, number in params.items():
+        text = re.sub(r"\b%s\b" % key, repr(number), text)
+    return float(eval(text, {"__builtins__": {}}, {}))
+
+
+def read_netlist(path, top):
+    """Flatten a SPICE subcircuit into kit devices with their nets and sizes."""
+    subckts, lines = {}, []
+    for raw in open(path):
+        line = raw.split("*")[0].rstrip() if not raw.startswith("*") else ""
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            defaults = dict(w.split("=") for w in words[2:] if "=" in w)
+            current = subckts[words[1]] = {"ports": ports, "defaults": defaults, "body": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["body"].append(words)
+
+    devices = []
+
+    def expand(name, nets, params, prefix):
+        sub = subckts[name]
+        mapping = dict(zip(sub["ports"], nets))
+        local = {k: _value(v, params) for k, v in sub["defaults"].items()}
+        local.update(params)
+        for words in sub["body"]:
+            if not words[0].upper().startswith("X"):
+                continue
+            plain = [w for w in words[1:] if "=" not in w]
+            keys = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            model = plain[-1]
+            pins = plain[:-1]
+            mapped = [mapping.get(n, n if n in ("vdd", "vss") else prefix + n) for n in pins]
+            if model in subckts:
+                expand(model, mapped, {k: _value(v, local) for k, v in keys.items()},
+                       prefix + words[0] + "_")
+            else:
+                values = {k.lower(): _value(v, local) for k, v in keys.items()}
+                devices.append({"name": prefix + words[0], "model": model, "nets": mapped,
+                                "w": values.get("w"), "l": values.get("l"),
+                                "nf": int(values.get("nf", 1)), "m": int(values.get("m", 1))})
+
+    expand(top, subckts[top]["ports"], {}, "")
+    return subckts[top]["ports"], devices
+
+
+# Block of two rows facing a channel
+
+class Block:
+    """An n row on a vss rail and a p row on a vdd rail, facing a channel of met1 tracks.
+
+    Every terminal reaches its net's track on a met2 column of its own: n-row
+    terminals on even columns, p-row terminals and rail ties on odd or even columns
+    by side. MIM columns hang below the n row on a shared met3 bottom plate and reach
+    the channel on met4.
+    """
+
+    def __init__(self, layout, name, wide=(), vdd="vdd", vss="vss"):
+        self.layout = layout
+        self.sheet = Sheet(layout, name)
+        self.rows = {"n": Row("n"), "p": Row("p")}
+        self.vdd, self.vss = vdd, vss
+        self.wide = set(wide)
+        self.x = 3.0               # room for the bottom-plate ties
+        self.count = 0
+        self.mims = []             # (net, x, y, width, length)
+        self.groups = []
+
+    def add(self, devices):
+        """Place one group of transistors and MIM units; returns its x range."""
+        start = self.x
+        ends = []
+        for kind in ("n", "p"):
+            x = start
+            for device in devices:
+                if device["model"].startswith("sky130_fd_pr__" + kind + "fet"):
+                    d, g, s = device["nets"][:3]
+                    supply = self.vss if kind == "n" else self.vdd
+                    self.count += 1
+                    mos = Mos(self.layout, "%s_%d" % (self.sheet.cell.name, self.count), kind,
+                              device["w"] / device["nf"], device["nf"] * device["m"],
+                              {"d": d, "g": g, "s": s}, supply)
+                    x = self.rows[kind].add(x, mos)
+            ends.append(x)
+        self.x = max(ends + [start])
+        self.groups.append((start, self.x))
+        return start, self.x
+
+    def mim_columns(self, x0, columns):
+        """MIM columns below the n row from x0: (net, width, length, count) each."""
+        x = x0
+        for net, width, length, count in columns:
+            for n in range(count):
+                self.mims.append((net, x, -1.5 - n * (length + 1.0) - length, width, length))
+            x += width + 1.2
+        return x
+
+    def build(self, ports):
+        sheet = self.sheet
+        width = self.x + 3.0
+        n_row, p_row = self.rows["n"], self.rows["p"]
+
+        # n row, pins face up
+        for x, mos in n_row.items:
+            sheet.place(mos.sheet, x, 0.0)
+        n_top = n_row.top()
+        stack_y = n_top + 0.9
+
+        # columns
+        used = {0: set(), 1: set()}
+        pins = []   # (net, column, y, kind)
+
+        def column(parity, lo, hi, prefer=None):
+            candidates = [c for c in range(int(math.ceil(lo / PITCH)), int(hi / PITCH) + 1)
+                          if c % 2 == parity and c not in used[parity]]
+            if not candidates:
+                raise RuntimeError("no free column in %.2f..%.2f" % (lo, hi))
+            if prefer is not None:
+                candidates.sort(key=lambda c: abs(c * PITCH - prefer))
+            used[parity].add(candidates[0])
+            return candidates[0]
+
+        for kind, parity in (("n", 0), ("p", 1)):
+            for x, mos in self.rows[kind].items:
+                for terminal in ("g", "d", "s"):
+                    if terminal in mos.straps:
+                        c = column(parity, x + 0.25, x + mos.cell_width - 0.25)
+                        pins.append((mos.terminals[terminal], c, kind, mos.straps[terminal]))
+
+        # MIM straps
+        straps = {}
+        for net, x, y, w, length in self.mims:
+            straps.setdefault((net, x), []).append((y, w, length))
+        mim_pins = []
+        for (net, x), units in sorted(straps.items(), key=lambda item: item[0][1]):
+            w = units[0][1]
+            c = column(0, x - 1.0, x + w + 1.0, prefer=x + w / 2)
+            mim_pins.append((net, c, x + w / 2, min(y for y, _, _ in units)))
+
+        # tracks, packed from the left edge
+        spans = {}
+        for net, c, *_ in pins + mim_pins:
+            lo, hi = spans.get(net, (c, c))
+            spans[net] = (min(lo, c), max(hi, c))
+        for net in (self.vdd, self.vss):
+            if net in spans:
+                lo, hi = spans[net]
+                parity = 1 if net == self.vdd else 0
+                c = column(parity, lo * PITCH, max(hi * PITCH, lo * PITCH + 4))
+                pins.append((net, c, "rail", None))
+                spans[net] = (min(lo, c), max(hi, c))
+        tracks = []     # [(end column, height, [nets])]
+        placed = {}
+        for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1]):
+            height = 0.5 if net in self.wide else 0.3
+            for track in tracks:
+                if track[0] + 2 < lo and track[1] == height:
+                    track[0] = hi
+                    track[2].append(net)
+                    break
+            else:
+                tracks.append([hi, height, [net]])
+        y = stack_y + 0.8
+        for end, height, nets in tracks:
+            for net in nets:
+                placed[net] = y + height / 2
+            y += height + 0.25
+        p_bottom = y + 0.6
+        p_rail = p_bottom + p_row.top()
+
+        # p row, pins face down
+        for x, mos in p_row.items:
+            sheet.place(mos.sheet, x, p_rail, mirror=True)
+
+        # rails, taps and wells
+        tap_strip(sheet, "n", 0.0, width, 0.0, False)
+        tap_strip(sheet, "p", 0.0, width, p_rail, True)
+        sheet.box("nwell", -0.2, p_rail + 0.2, width + 0.2, p_rail - YD - p_row.max_width() - 0.3)
+
+        # tracks
+        for net, (lo, hi) in spans.items():
+            half = (0.5 if net in self.wide else 0.3) / 2
+            sheet.box("met1", lo * PITCH - 0.2, placed[net] - half, hi * PITCH + 0.2, placed[net] + half)
+
+        # terminals down or up to their tracks
+        for net, c, kind, strap in pins:
+            x = c * PITCH
+            if kind == "rail":
+                y0 = 0.3 if net == self.vss else p_rail - 0.3
+            elif kind == "n":
+                y0 = (strap[0] + strap[1]) / 2
+            else:
+                y0 = p_rail - (strap[0] + strap[1]) / 2
+            via1(sheet, x, y0)
+            via1(sheet, x, placed[net])
+            sheet.box("met2", x - 0.13, min(y0, placed[net]) - 0.16, x + 0.13, max(y0, placed[net]) + 0.16)
+
+        # MIM units on one bottom plate tied to vss at both ends
+        if self.mims:
+            bottom = min(y for _, _, y, _, _ in self.mims) - 0.5
+            sheet.box("met3", 0.0, bottom, width, -0.7)
+            for x0 in (0.0, width - 2.6):
+                sheet.box("met1", x0, bottom, x0 + 2.6, 0.6)
+                sheet.box("met2", x0, bottom, x0 + 2.6, -0.2)
+                for i in range(5):
+                    for j in range(int((-1.0 - bottom) / 0.6)):
+                        sheet.square("via1", x0 + 0.5 + i * 0.4, -0.5 - j * 0.6, 0.15)
+                        if j > 0:
+                            sheet.square("via2", x0 + 0.5 + i * 0.4, -0.5 - j * 0.6 - 0.3, 0.2)
+            for net, x, y, w, length in self.mims:
+                mim(sheet, x, y, w, length)
+            for net, c, centre, low in mim_pins:
+                x = c * PITCH
+                sheet.box("met4", centre - 0.25, low + 0.1, centre + 0.25, -1.2)
+                sheet.box("met4", min(centre, x) - 0.25, -1.45, max(centre, x) + 0.25, -0.95)
+                sheet.box("met4", x - 0.25, -1.45, x + 0.25, stack_y + 0.25)
+                via3(sheet, x, stack_y)
+                via2(sheet, x, stack_y)
+                via1(sheet, x, placed[net])
+                sheet.box("met2", x - 0.13, stack_y, x + 0.13, placed[net] + 0.16)
+
+        # port labels on their metal
+        for net in ports:
+            if net == self.vss:
+                sheet.label("met1_label", net, 1.0, 0.3)
+            elif net == self.vdd:
+                sheet.label("met1_label", net, 1.0, p_rail - 0.3)
+            else:
+                sheet.label("met1_label", net, spans[net][0] * PITCH, placed[net])
+        sheet.box("boundary", -0.5, (min(y for _, _, y, _, _ in self.mims) - 1.0) if self.mims else -0.5,
+                  width + 0.5, p_rail + 0.5)
+        return sheet
