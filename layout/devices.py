@@ -23,6 +23,7 @@ SD = 0.29          # source and drain strip, licon plus 0.06 each side
 PITCH = 0.4        # met2 column pitch; n-row pins on even columns, p-row pins on odd ones
 STRAP = 0.32       # met1 strap height over an mcon row
 YD = 2.1           # diffusion edge above the rail's lower edge
+GROUP_GAP = 2.0    # between groups, where the p rails step
 
 
 def snap(value):
@@ -277,7 +278,7 @@ class Block:
     the channel on met4.
     """
 
-    def __init__(self, layout, name, wide=(), vdd="vdd", vss="vss"):
+    def __init__(self, layout, name, wide=(), vdd="vdd", vss="vss", gap=0.5):
         self.layout = layout
         self.sheet = Sheet(layout, name)
         self.rows = {"n": Row("n"), "p": Row("p")}
@@ -287,33 +288,55 @@ class Block:
         self.count = 0
         self.mims = []             # (net, x, y, width, length)
         self.groups = []
+        self.gap = gap
+        self.extend = {}           # net: (x0, x1) of matching wire on its track
 
     def add(self, devices):
         """Place one group of transistors and MIM units; returns its x range."""
         start = self.x
-        ends = []
-        for kind in ("n", "p"):
-            x = start
-            for device in devices:
-                if device["model"].startswith("sky130_fd_pr__" + kind + "fet"):
-                    d, g, s = device["nets"][:3]
-                    supply = self.vss if kind == "n" else self.vdd
-                    self.count += 1
-                    mos = Mos(self.layout, "%s_%d" % (self.sheet.cell.name, self.count), kind,
-                              device["w"] / device["nf"], device["nf"] * device["m"],
-                              {"d": d, "g": g, "s": s}, supply)
-                    x = self.rows[kind].add(x, mos)
-            ends.append(x)
-        self.x = max(ends + [start])
+        x = {"n": start, "p": start}
+        for device in devices:
+            kind, mos = self.transistor(device)
+            x[kind] = self.rows[kind].add(x[kind], mos)
+        self.x = max(x.values())
         self.groups.append((start, self.x))
-        return start, self.x
+        self.x += GROUP_GAP
+        return start, self.x - GROUP_GAP
+
+    def transistor(self, device):
+        kind = "n" if device["model"].startswith("sky130_fd_pr__nfet") else "p"
+        d, g, s = device["nets"][:3]
+        self.count += 1
+        return kind, Mos(self.layout, "%s_%d" % (self.sheet.cell.name, self.count), kind,
+                         device["w"] / device["nf"], device["nf"] * device["m"],
+                         {"d": d, "g": g, "s": s}, self.vss if kind == "n" else self.vdd)
+
+    def add_slots(self, slots, pitch):
+        """Place (n device, p device) pairs at a fixed pitch, so that groups repeat exactly."""
+        start = self.x
+        for n, pair in enumerate(slots):
+            for device in pair:
+                if device is not None:
+                    kind, mos = self.transistor(device)
+                    if mos.cell_width > pitch - 0.4:
+                        raise RuntimeError("slot pitch %.2f is too small for %s" % (pitch, device["name"]))
+                    self.rows[kind].add(start + n * pitch, mos)
+        self.x = start + len(slots) * pitch
+        self.groups.append((start, self.x))
+        self.x += GROUP_GAP
+        return start, self.x - GROUP_GAP
+
+    def mim_column(self, net, x, width, length, count):
+        """k MIM units stacked below the n row from x; count 0 draws the strap alone."""
+        for n in range(max(count, 1)):
+            self.mims.append((net, x, -1.5 - n * (length + 1.0) - length, width, length, count > 0))
 
     def mim_columns(self, x0, columns):
         """MIM columns below the n row from x0: (net, width, length, count) each."""
         x = x0
         for net, width, length, count in columns:
             for n in range(count):
-                self.mims.append((net, x, -1.5 - n * (length + 1.0) - length, width, length))
+                self.mims.append((net, x, -1.5 - n * (length + 1.0) - length, width, length, True))
             x += width + 1.2
         return x
 
@@ -322,24 +345,29 @@ class Block:
         width = self.x + 3.0
         n_row, p_row = self.rows["n"], self.rows["p"]
 
+        def group_of(x):
+            for index, (start, end) in enumerate(self.groups):
+                if start - 1.0 <= x <= end + 1.0:
+                    return index
+            raise RuntimeError("x %.2f lies in no group" % x)
+
         # n row, pins face up
         for x, mos in n_row.items:
             sheet.place(mos.sheet, x, 0.0)
-        n_top = n_row.top()
-        stack_y = n_top + 0.9
+        stack_y = n_row.top() + 0.9
 
         # columns
         used = {0: set(), 1: set()}
-        pins = []   # (net, column, y, kind)
+        pins = []   # (net, column, kind, strap)
 
         def column(parity, lo, hi, prefer=None):
             candidates = [c for c in range(int(math.ceil(lo / PITCH)), int(hi / PITCH) + 1)
-                          if c % 2 == parity and c not in used[parity]]
+                          if (parity is None or c % 2 == parity) and c not in used[c % 2]]
             if not candidates:
                 raise RuntimeError("no free column in %.2f..%.2f" % (lo, hi))
             if prefer is not None:
                 candidates.sort(key=lambda c: abs(c * PITCH - prefer))
-            used[parity].add(candidates[0])
+            used[candidates[0] % 2].add(candidates[0])
             return candidates[0]
 
         for kind, parity in (("n", 0), ("p", 1)):
@@ -351,29 +379,112 @@ class Block:
 
         # MIM straps
         straps = {}
-        for net, x, y, w, length in self.mims:
+        for net, x, y, w, length, real in self.mims:
             straps.setdefault((net, x), []).append((y, w, length))
         mim_pins = []
         for (net, x), units in sorted(straps.items(), key=lambda item: item[0][1]):
             w = units[0][1]
-            c = column(0, x - 1.0, x + w + 1.0, prefer=x + w / 2)
+            c = column(0, x - 2.5, x + w + 2.5, prefer=x + w / 2)
             mim_pins.append((net, c, x + w / 2, min(y for y, _, _ in units)))
 
-        # tracks, packed from the left edge
-        spans = {}
+        # nets that leave their group run on the bus above the p rails
+        reach = {}
         for net, c, *_ in pins + mim_pins:
-            lo, hi = spans.get(net, (c, c))
-            spans[net] = (min(lo, c), max(hi, c))
-        for net in (self.vdd, self.vss):
-            if net in spans:
-                lo, hi = spans[net]
-                parity = 1 if net == self.vdd else 0
-                c = column(parity, lo * PITCH, max(hi * PITCH, lo * PITCH + 4))
-                pins.append((net, c, "rail", None))
-                spans[net] = (min(lo, c), max(hi, c))
-        tracks = []     # [(end column, height, [nets])]
+            reach.setdefault(net, set()).add(group_of(c * PITCH))
+        bus = {net for net, groups in reach.items() if len(groups) > 1 and net not in (self.vdd, self.vss)}
+
+        # rail ties for gates on a supply, in each group that has them
+        for net, parity, kind in ((self.vss, 0, "rail-n"), (self.vdd, 1, "rail-p")):
+            for index, (start, end) in enumerate(self.groups):
+                where = [c for n, c, *_ in pins if n == net and group_of(c * PITCH) == index]
+                if where:
+                    c = column(parity, start, end, prefer=min(where) * PITCH)
+                    pins.append((net, c, kind, None))
+
+        # in each group, a lower track for a net's n side and an upper one for its p side
+        sides = {"n": "low", "rail-n": "low", "p": "high", "rail-p": "high"}
+        spans = {}
+        for net, c, kind, _ in pins:
+            if net in bus:
+                continue
+            key = (net, sides[kind], group_of(c * PITCH))
+            lo, hi = spans.get(key, (c, c))
+            spans[key] = (min(lo, c), max(hi, c))
+        for net, c, *_ in mim_pins:
+            key = (net, "low", group_of(c * PITCH))
+            lo, hi = spans.get(key, (c, c))
+            spans[key] = (min(lo, c), max(hi, c))
+        for net, (x0, x1) in self.extend.items():
+            for key in list(spans):
+                if key[0] == net:
+                    lo, hi = spans[key]
+                    spans[key] = (min(lo, int(round(x0 / PITCH))), max(hi, int(round(x1 / PITCH))))
+
+        # one free column joins the two tracks of a net
+        joins = {}
+        for key in sorted(spans):
+            net, side, index = key
+            if side != "low" or (net, "high", index) not in spans:
+                continue
+            low, high = spans[key], spans[(net, "high", index)]
+            centre = (max(low[0], high[0]) + min(low[1], high[1])) / 2 * PITCH
+            start, end = self.groups[index]
+            c = column(None, start, end, prefer=centre)
+            joins[(net, index)] = c
+            spans[key] = (min(low[0], c), max(low[1], c))
+            spans[(net, "high", index)] = (min(high[0], c), max(high[1], c))
+
+        def pack(keys):
+            tracks = []     # [end column, height, [keys]]
+            for key in sorted(keys, key=lambda key: spans[key]):
+                lo, hi = spans[key]
+                height = 0.5 if key[0] in self.wide else 0.3
+                for track in tracks:
+                    if track[0] + 2 < lo and track[1] == height:
+                        track[0] = hi
+                        track[2].append(key)
+                        break
+                else:
+                    tracks.append([hi, height, [key]])
+            return tracks
+
+        # channel and p row of each group
         placed = {}
-        for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1]):
+        p_rails = []
+        for index, (start, end) in enumerate(self.groups):
+            y = stack_y + 0.8
+            for side in ("low", "high"):
+                for _, height, keys in pack([k for k in spans if k[1] == side and k[2] == index]):
+                    for key in keys:
+                        placed[key] = y + height / 2
+                    y += height + self.gap
+                y += 0.6
+            tops = [mos.top for x, mos in p_row.items if start <= x < end]
+            widths = [mos.width for x, mos in p_row.items if start <= x < end]
+            p_rail = y + max(tops, default=YD + 1.0)
+            p_rails.append(p_rail)
+            for x, mos in p_row.items:
+                if start <= x < end:
+                    sheet.place(mos.sheet, x, p_rail, mirror=True)
+            tap_strip(sheet, "p", start - 0.5, end + 0.5, p_rail, True)
+            sheet.box("met1", start - 1.3, p_rail - 0.6, end + 1.3, p_rail)
+            sheet.box("nwell", start - 1.1, p_rail + 0.2, end + 1.1, p_rail - YD - max(widths, default=0.42) - 0.3)
+        for index in range(len(self.groups) - 1):
+            x = self.groups[index][1] + 1.0
+            low, high = sorted((p_rails[index], p_rails[index + 1]))
+            sheet.box("met1", x - 0.3, low - 0.6, x + 0.3, high)
+            sheet.box("nwell", x - 0.6, low - 3.0, x + 0.6, high + 0.2)
+
+        # bus tracks above the highest p rail
+        bus_spans = {}
+        for net, c, *_ in pins:
+            if net in bus:
+                lo, hi = bus_spans.get(net, (c, c))
+                bus_spans[net] = (min(lo, c), max(hi, c))
+        y = max(p_rails) + 1.0
+        tracks = []
+        for net in sorted(bus_spans, key=lambda net: bus_spans[net]):
+            lo, hi = bus_spans[net]
             height = 0.5 if net in self.wide else 0.3
             for track in tracks:
                 if track[0] + 2 < lo and track[1] == height:
@@ -382,44 +493,49 @@ class Block:
                     break
             else:
                 tracks.append([hi, height, [net]])
-        y = stack_y + 0.8
-        for end, height, nets in tracks:
+        for _, height, nets in tracks:
             for net in nets:
-                placed[net] = y + height / 2
-            y += height + 0.25
-        p_bottom = y + 0.6
-        p_rail = p_bottom + p_row.top()
+                placed[(net, "bus")] = y + height / 2
+            y += height + self.gap
+        top = y
 
-        # p row, pins face down
-        for x, mos in p_row.items:
-            sheet.place(mos.sheet, x, p_rail, mirror=True)
-
-        # rails, taps and wells
+        # rails and the n-side taps
         tap_strip(sheet, "n", 0.0, width, 0.0, False)
-        tap_strip(sheet, "p", 0.0, width, p_rail, True)
-        sheet.box("nwell", -0.2, p_rail + 0.2, width + 0.2, p_rail - YD - p_row.max_width() - 0.3)
 
-        # tracks
-        for net, (lo, hi) in spans.items():
-            half = (0.5 if net in self.wide else 0.3) / 2
-            sheet.box("met1", lo * PITCH - 0.2, placed[net] - half, hi * PITCH + 0.2, placed[net] + half)
+        # tracks and their joins
+        for key, (lo, hi) in list(spans.items()) + [((net, "bus"), span) for net, span in bus_spans.items()]:
+            half = (0.5 if key[0] in self.wide else 0.3) / 2
+            sheet.box("met1", lo * PITCH - 0.2, placed[key] - half, hi * PITCH + 0.2, placed[key] + half)
+        for (net, index), c in joins.items():
+            x, y0, y1 = c * PITCH, placed[(net, "low", index)], placed[(net, "high", index)]
+            via1(sheet, x, y0)
+            via1(sheet, x, y1)
+            sheet.box("met2", x - 0.13, y0 - 0.16, x + 0.13, y1 + 0.16)
 
         # terminals down or up to their tracks
         for net, c, kind, strap in pins:
             x = c * PITCH
-            if kind == "rail":
-                y0 = 0.3 if net == self.vss else p_rail - 0.3
+            index = group_of(x)
+            p_rail = p_rails[index]
+            if net in bus:
+                target = placed[(net, "bus")]
+            else:
+                target = placed[(net, sides[kind], index)]
+            if kind == "rail-n":
+                y0 = 0.3
+            elif kind == "rail-p":
+                y0 = p_rail - 0.3
             elif kind == "n":
                 y0 = (strap[0] + strap[1]) / 2
             else:
                 y0 = p_rail - (strap[0] + strap[1]) / 2
             via1(sheet, x, y0)
-            via1(sheet, x, placed[net])
-            sheet.box("met2", x - 0.13, min(y0, placed[net]) - 0.16, x + 0.13, max(y0, placed[net]) + 0.16)
+            via1(sheet, x, target)
+            sheet.box("met2", x - 0.13, min(y0, target) - 0.16, x + 0.13, max(y0, target) + 0.16)
 
         # MIM units on one bottom plate tied to vss at both ends
         if self.mims:
-            bottom = min(y for _, _, y, _, _ in self.mims) - 0.5
+            bottom = min(m[2] for m in self.mims) - 0.5
             sheet.box("met3", 0.0, bottom, width, -0.7)
             for x0 in (0.0, width - 2.6):
                 sheet.box("met1", x0, bottom, x0 + 2.6, 0.6)
@@ -429,26 +545,32 @@ class Block:
                         sheet.square("via1", x0 + 0.5 + i * 0.4, -0.5 - j * 0.6, 0.15)
                         if j > 0:
                             sheet.square("via2", x0 + 0.5 + i * 0.4, -0.5 - j * 0.6 - 0.3, 0.2)
-            for net, x, y, w, length in self.mims:
-                mim(sheet, x, y, w, length)
+            for net, x, y, w, length, real in self.mims:
+                if real:
+                    mim(sheet, x, y, w, length)
+                else:
+                    sheet.box("met4", x + w / 2 - 0.25, y + 0.1, x + w / 2 + 0.25, y + length - 0.1)
             for net, c, centre, low in mim_pins:
                 x = c * PITCH
+                target = placed[(net, "low", group_of(x))]
                 sheet.box("met4", centre - 0.25, low + 0.1, centre + 0.25, -1.2)
                 sheet.box("met4", min(centre, x) - 0.25, -1.45, max(centre, x) + 0.25, -0.95)
                 sheet.box("met4", x - 0.25, -1.45, x + 0.25, stack_y + 0.25)
                 via3(sheet, x, stack_y)
                 via2(sheet, x, stack_y)
-                via1(sheet, x, placed[net])
-                sheet.box("met2", x - 0.13, stack_y, x + 0.13, placed[net] + 0.16)
+                via1(sheet, x, target)
+                sheet.box("met2", x - 0.13, stack_y, x + 0.13, target + 0.16)
 
         # port labels on their metal
         for net in ports:
             if net == self.vss:
                 sheet.label("met1_label", net, 1.0, 0.3)
             elif net == self.vdd:
-                sheet.label("met1_label", net, 1.0, p_rail - 0.3)
+                sheet.label("met1_label", net, self.groups[0][0], p_rails[0] - 0.3)
             else:
-                sheet.label("met1_label", net, spans[net][0] * PITCH, placed[net])
-        sheet.box("boundary", -0.5, (min(y for _, _, y, _, _ in self.mims) - 1.0) if self.mims else -0.5,
-                  width + 0.5, p_rail + 0.5)
+                key = next(k for k in list(spans) + [(n, "bus") for n in bus_spans] if k[0] == net)
+                span = spans[key] if key in spans else bus_spans[net]
+                sheet.label("met1_label", net, span[0] * PITCH, placed[key])
+        sheet.box("boundary", -0.5, (min(m[2] for m in self.mims) - 1.0) if self.mims else -0.5,
+                  width + 0.5, top + 0.5)
         return sheet
