@@ -20,7 +20,7 @@ LAYERS = {
 GRID = 0.005
 L_GATE = 0.15
 SD = 0.29          # source and drain strip, licon plus 0.06 each side
-PITCH = 0.4        # met2 column pitch; n-row pins on even columns, p-row pins on odd ones
+PITCH = 0.42       # met2 column pitch; n-row pins on even columns, p-row pins on odd ones
 STRAP = 0.32       # met1 strap height over an mcon row
 YD = 2.1           # diffusion edge above the rail's lower edge
 GROUP_GAP = 2.0    # between groups, where the p rails step
@@ -64,7 +64,7 @@ def via1(sheet, x, y):
 
 def via2(sheet, x, y):
     sheet.square("via2", x, y, 0.2)
-    sheet.box("met2", x - 0.2, y - 0.25, x + 0.2, y + 0.25)
+    sheet.box("met2", x - 0.14, y - 0.2, x + 0.14, y + 0.2)
     sheet.box("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
 
 
@@ -100,7 +100,7 @@ class Mos:
     whose column is chosen by the row.
     """
 
-    def __init__(self, layout, name, kind, width, fingers, terminals, supply, min_width=3.0):
+    def __init__(self, layout, name, kind, width, fingers, terminals, supply, min_width=3.2):
         self.kind = kind
         self.width = width
         self.fingers = fingers
@@ -150,8 +150,11 @@ class Mos:
         for terminal, lo in (("s", s_lo), ("d", d_lo)):
             if terminals[terminal] != supply:
                 self.straps[terminal] = (lo, lo + STRAP)
-        for lo, hi in self.straps.values():
-            sheet.box("met1", 0.07, lo, self.cell_width - 0.07, hi)
+        # the row draws each strap from its contacts to its column
+        self.reach = {"g": (centres[0] - 0.165, centres[-1] + 0.165)}
+        for terminal, first_region in (("s", 0), ("d", 1)):
+            xs = [x_diff + r * (SD + L_GATE) + SD / 2 for r in range(first_region, fingers + 1, 2)]
+            self.reach[terminal] = (min(xs) - 0.145, max(xs) + 0.145)
         self.top = bar_hi
         self.diff_box = (x_diff, x_diff + diff_width)
 
@@ -290,6 +293,7 @@ class Block:
         self.groups = []
         self.gap = gap
         self.extend = {}           # net: (x0, x1) of matching wire on its track
+        self.direct = set()        # MIM plates run on met4 straight to their two switches
 
     def add(self, devices):
         """Place one group of transistors and MIM units; returns its x range."""
@@ -359,6 +363,7 @@ class Block:
         # columns
         used = {0: set(), 1: set()}
         pins = []   # (net, column, kind, strap)
+        straps_drawn = []
 
         def column(parity, lo, hi, prefer=None):
             candidates = [c for c in range(int(math.ceil(lo / PITCH)), int(hi / PITCH) + 1)
@@ -376,6 +381,9 @@ class Block:
                     if terminal in mos.straps:
                         c = column(parity, x + 0.25, x + mos.cell_width - 0.25)
                         pins.append((mos.terminals[terminal], c, kind, mos.straps[terminal]))
+                        reach = mos.reach[terminal]
+                        straps_drawn.append((kind, min(x + reach[0], c * PITCH - 0.13),
+                                             max(x + reach[1], c * PITCH + 0.13), mos.straps[terminal]))
 
         # MIM straps
         straps = {}
@@ -384,8 +392,13 @@ class Block:
         mim_pins = []
         for (net, x), units in sorted(straps.items(), key=lambda item: item[0][1]):
             w = units[0][1]
-            c = column(0, x - 2.5, x + w + 2.5, prefer=x + w / 2)
+            if net in self.direct:
+                c = next(c for n, c, kind, _ in pins if n == net and kind == "n")
+            else:
+                c = column(0, x - 2.5, x + w + 2.5, prefer=x + w / 2)
             mim_pins.append((net, c, x + w / 2, min(y for y, _, _ in units)))
+        direct_pins = [pin for pin in pins if pin[0] in self.direct]
+        pins = [pin for pin in pins if pin[0] not in self.direct]
 
         # nets that leave their group run on the bus above the p rails
         reach = {}
@@ -411,6 +424,8 @@ class Block:
             lo, hi = spans.get(key, (c, c))
             spans[key] = (min(lo, c), max(hi, c))
         for net, c, *_ in mim_pins:
+            if net in self.direct:
+                continue
             key = (net, "low", group_of(c * PITCH))
             lo, hi = spans.get(key, (c, c))
             spans[key] = (min(lo, c), max(hi, c))
@@ -552,14 +567,36 @@ class Block:
                     sheet.box("met4", x + w / 2 - 0.25, y + 0.1, x + w / 2 + 0.25, y + length - 0.1)
             for net, c, centre, low in mim_pins:
                 x = c * PITCH
-                target = placed[(net, "low", group_of(x))]
                 sheet.box("met4", centre - 0.25, low + 0.1, centre + 0.25, -1.2)
                 sheet.box("met4", min(centre, x) - 0.25, -1.45, max(centre, x) + 0.25, -0.95)
+                if net in self.direct:
+                    ends = {}
+                    for pin_net, pin_column, kind, strap in direct_pins:
+                        if pin_net == net:
+                            middle = (strap[0] + strap[1]) / 2
+                            y = middle if kind == "n" else p_rails[group_of(pin_column * PITCH)] - middle
+                            ends[kind] = (pin_column * PITCH, y)
+                            stack(sheet, pin_column * PITCH, y)
+                    (xn, yn), (xp, yp) = ends["n"], ends["p"]
+                    turn = stack_y + 0.6
+                    sheet.box("met4", xn - 0.25, -1.45, xn + 0.25, turn + 0.25)
+                    sheet.box("met4", min(xn, xp) - 0.25, turn - 0.25, max(xn, xp) + 0.25, turn + 0.25)
+                    sheet.box("met4", xp - 0.25, turn - 0.25, xp + 0.25, yp + 0.25)
+                    continue
+                target = placed[(net, "low", group_of(x))]
                 sheet.box("met4", x - 0.25, -1.45, x + 0.25, stack_y + 0.25)
                 via3(sheet, x, stack_y)
                 via2(sheet, x, stack_y)
                 via1(sheet, x, target)
                 sheet.box("met2", x - 0.13, stack_y, x + 0.13, target + 0.16)
+
+        # straps from the contacts to the columns
+        for kind, x0, x1, (lo, hi) in straps_drawn:
+            if kind == "n":
+                sheet.box("met1", x0, lo, x1, hi)
+            else:
+                p_rail = p_rails[group_of((x0 + x1) / 2)]
+                sheet.box("met1", x0, p_rail - hi, x1, p_rail - lo)
 
         # port labels on their metal
         for net in ports:

@@ -75,10 +75,11 @@ def main(out):
     layout = db.Layout()
     layout.dbu = 0.001
     block = Block(layout, CELL, wide=wide, gap=TRACK_GAP)
+    block.direct = {net for device in devices for net in device["nets"] if re.match(r"XL[UD]\d[AB]_plate\d$", net)}
 
     # slot pitch from the widest tap device or MIM
     mims = [d for d in devices if "cap_mim" in d["model"]]
-    pitch = max(3.4, max(d["w"] for d in mims) + 1.4)
+    pitch = max(3.6, max(d["w"] for d in mims) + 1.4)
     reference = {}
 
     # static decoders, pull-up taps, front end, pull-down taps
