@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/heiss.toml
 
-.PHONY: setup test unit layout signoff lane train logic rtl model-cases ceiling plots clean
+.PHONY: setup test unit layout layout-plots signoff lane train logic rtl model-cases ceiling plots clean
 
 # Python packages into the interpreter that python3 names
 setup:
@@ -16,11 +16,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # drawn blocks into build/gds, from their scripts and schematics
-LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
-
 layout:
 	mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/heiss_predrv.py build/gds/heiss_predrv.gds
+	$(PYTHON) layout/heiss_predrv.py build/gds/heiss_predrv.gds
+
+# layout pictures for the datasheet, from the built GDS
+layout-plots: layout
+	$(PYTHON) layout/plot.py build/gds/heiss_predrv.gds doc/layout_predrv.png
 
 signoff: layout
 	signoff run signoff/drv.toml

@@ -490,39 +490,58 @@ class Block:
             sheet.box("met1", x - 0.3, low - 0.6, x + 0.3, high)
             sheet.box("nwell", x - 0.6, low - 3.0, x + 0.6, high + 0.2)
 
-        # bus tracks above the highest p rail
+        # buses: n-side pins drop below the n rail, p-side pins rise above the p rails,
+        # so that no bus wire crosses a channel but one join a net
         bus_spans = {}
-        for net, c, *_ in pins:
+        for net, c, kind, _ in pins:
             if net in bus:
-                lo, hi = bus_spans.get(net, (c, c))
-                bus_spans[net] = (min(lo, c), max(hi, c))
-        y = max(p_rails) + 1.0
-        tracks = []
-        for net in sorted(bus_spans, key=lambda net: bus_spans[net]):
-            lo, hi = bus_spans[net]
-            height = 0.5 if net in self.wide else 0.3
-            for track in tracks:
-                if track[0] + 2 < lo and track[1] == height:
-                    track[0] = hi
-                    track[2].append(net)
-                    break
-            else:
-                tracks.append([hi, height, [net]])
-        for _, height, nets in tracks:
-            for net in nets:
-                placed[(net, "bus")] = y + height / 2
-            y += height + self.gap
+                key = (net, "down" if kind == "n" else "up")
+                lo, hi = bus_spans.get(key, (c, c))
+                bus_spans[key] = (min(lo, c), max(hi, c))
+        bus_joins = {}
+        for net in sorted(bus):
+            if (net, "down") in bus_spans and (net, "up") in bus_spans:
+                low, high = bus_spans[(net, "down")], bus_spans[(net, "up")]
+                centre = (max(low[0], high[0]) + min(low[1], high[1])) / 2 * PITCH
+                c = column(None, min(low[0], high[0]) * PITCH, max(low[1], high[1]) * PITCH, prefer=centre)
+                bus_joins[net] = c
+                bus_spans[(net, "down")] = (min(low[0], c), max(low[1], c))
+                bus_spans[(net, "up")] = (min(high[0], c), max(high[1], c))
+        for side, y, sign in (("down", -0.6, -1), ("up", max(p_rails) + 1.0, 1)):
+            tracks = []
+            for key in sorted((k for k in bus_spans if k[1] == side), key=lambda k: bus_spans[k]):
+                lo, hi = bus_spans[key]
+                height = 0.5 if key[0] in self.wide else 0.3
+                for track in tracks:
+                    if track[0] + 2 < lo and track[1] == height:
+                        track[0] = hi
+                        track[2].append(key)
+                        break
+                else:
+                    tracks.append([hi, height, [key]])
+            for _, height, keys in tracks:
+                for key in keys:
+                    placed[key] = y + sign * height / 2
+                y += sign * (height + self.gap)
+            if side == "down":
+                bus_bottom = y
         top = y
 
         # rails and the n-side taps
         tap_strip(sheet, "n", 0.0, width, 0.0, False)
 
         # tracks and their joins
-        for key, (lo, hi) in list(spans.items()) + [((net, "bus"), span) for net, span in bus_spans.items()]:
+        for key, (lo, hi) in list(spans.items()) + list(bus_spans.items()):
             half = (0.5 if key[0] in self.wide else 0.3) / 2
             sheet.box("met1", lo * PITCH - 0.2, placed[key] - half, hi * PITCH + 0.2, placed[key] + half)
         for (net, index), c in joins.items():
             x, y0, y1 = c * PITCH, placed[(net, "low", index)], placed[(net, "high", index)]
+            via1(sheet, x, y0)
+            via1(sheet, x, y1)
+            sheet.box("met2", x - 0.13, y0 - 0.16, x + 0.13, y1 + 0.16)
+
+        for net, c in bus_joins.items():
+            x, y0, y1 = c * PITCH, placed[(net, "down")], placed[(net, "up")]
             via1(sheet, x, y0)
             via1(sheet, x, y1)
             sheet.box("met2", x - 0.13, y0 - 0.16, x + 0.13, y1 + 0.16)
@@ -533,7 +552,7 @@ class Block:
             index = group_of(x)
             p_rail = p_rails[index]
             if net in bus:
-                target = placed[(net, "bus")]
+                target = placed[(net, "down" if kind == "n" else "up")]
             else:
                 target = placed[(net, sides[kind], index)]
             if kind == "rail-n":
@@ -605,9 +624,9 @@ class Block:
             elif net == self.vdd:
                 sheet.label("met1_label", net, self.groups[0][0], p_rails[0] - 0.3)
             else:
-                key = next(k for k in list(spans) + [(n, "bus") for n in bus_spans] if k[0] == net)
-                span = spans[key] if key in spans else bus_spans[net]
+                key = next(k for k in list(spans) + list(bus_spans) if k[0] == net)
+                span = spans[key] if key in spans else bus_spans[key]
                 sheet.label("met1_label", net, span[0] * PITCH, placed[key])
-        sheet.box("boundary", -0.5, (min(m[2] for m in self.mims) - 1.0) if self.mims else -0.5,
+        sheet.box("boundary", -0.5, min([m[2] - 1.0 for m in self.mims] + [bus_bottom - 0.5]),
                   width + 0.5, top + 0.5)
         return sheet

@@ -18,7 +18,7 @@ STYLE = [
 ]
 
 
-def plot(gds, png, window=None, width=10):
+def plot(gds, png, window=None, width=12):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -26,7 +26,7 @@ def plot(gds, png, window=None, width=10):
     if window:
         box = db.DBox(*window)
     height = width * box.height() / box.width()
-    figure, axes = plt.subplots(figsize=(width, max(height, 1.5)))
+    figure, axes = plt.subplots(figsize=(width, min(max(height, 2.0), 9.0)))
     for (layer, datatype), colour, alpha in STYLE:
         index = layout.find_layer(layer, datatype)
         if index is None:
@@ -44,7 +44,7 @@ def plot(gds, png, window=None, width=10):
     axes.set_xlabel("um")
     axes.set_title(top.name)
     figure.tight_layout()
-    figure.savefig(png, dpi=110)
+    figure.savefig(png, dpi=100)
     print("wrote %s" % png)
 
 
