@@ -212,6 +212,34 @@ def mim(sheet, x, y, width, length, strap=0.5):
     return centre
 
 
+# Poly resistors
+
+def poly_resistor(sheet, x, y, length, kind="high"):
+    """A 0.35 um sky130_fd_pr__res_high_po_0p35 (or xhigh) body from y up, centred on x.
+
+    Each head holds a 0.19 x 2.0 licon slot under li and a met1 pad. Returns the
+    met1 pad centres of the lower and upper heads.
+    """
+    marker = "rpm" if kind == "high" else "urpm"
+    head = 2.0
+    lo, hi = y, y + length
+    sheet.box("poly", x - 0.175, lo - head - 0.08, x + 0.175, hi + head + 0.08)
+    sheet.box("polyres", x - 0.175, lo, x + 0.175, hi)
+    sheet.box(marker, x - 0.635, lo - head - 0.28, x + 0.635, hi + head + 0.28)
+    sheet.box("psdm", x - 0.285, lo - head - 0.19, x + 0.285, hi + head + 0.19)
+    sheet.box("npc", x - 0.27, lo - head - 0.175, x + 0.27, hi + head + 0.175)
+    pads = []
+    for a, b in ((lo - head, lo), (hi, hi + head)):
+        sheet.box("licon", x - 0.095, a, x + 0.095, b)
+        sheet.box("li", x - 0.175, a - 0.08, x + 0.175, b + 0.08)
+        count = 4
+        for n in range(count):
+            sheet.square("mcon", x, a + 0.3 + n * (head - 0.6) / (count - 1), 0.17)
+        sheet.box("met1", x - 0.16, a - 0.08, x + 0.16, b + 0.08)
+        pads.append((x, (a + b) / 2))
+    return pads
+
+
 # Netlist
 
 def _value(text, params):
