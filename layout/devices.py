@@ -44,6 +44,7 @@ class Sheet:
         self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
 
     def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
@@ -57,18 +58,21 @@ class Sheet:
 # Vias
 
 def via1(sheet, x, y):
+    x, y = snap(x), snap(y)
     sheet.square("via1", x, y, 0.15)
     sheet.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     sheet.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
 def via2(sheet, x, y):
+    x, y = snap(x), snap(y)
     sheet.square("via2", x, y, 0.2)
     sheet.box("met2", x - 0.14, y - 0.2, x + 0.14, y + 0.2)
     sheet.box("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
 
 
 def via3(sheet, x, y):
+    x, y = snap(x), snap(y)
     sheet.square("via3", x, y, 0.2)
     sheet.box("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
     sheet.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -135,7 +139,7 @@ class Mos:
         # diffusion contacts and straps
         s_lo, d_lo = 1.0, 1.46
         rows = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-        first = YD + (width - (rows - 1) * 0.34) / 2
+        first = snap(YD + (width - (rows - 1) * 0.34) / 2)
         for region in range(fingers + 1):
             terminal = "s" if region % 2 == 0 else "d"
             x = x_diff + region * (SD + L_GATE) + SD / 2
@@ -214,30 +218,48 @@ def mim(sheet, x, y, width, length, strap=0.5):
 
 # Poly resistors
 
-def poly_resistor(sheet, x, y, length, kind="high"):
-    """A 0.35 um sky130_fd_pr__res_high_po_0p35 (or xhigh) body from y up, centred on x.
+def poly_resistor(sheet, x, y, length, kind="high", width=0.35):
+    """A sky130_fd_pr__res_high_po (or xhigh) body from y up, centred on x.
 
     Each head holds a 0.19 x 2.0 licon slot under li and a met1 pad. Returns the
     met1 pad centres of the lower and upper heads.
     """
     marker = "rpm" if kind == "high" else "urpm"
-    head = 2.0
+    head, half = 2.0, width / 2
     lo, hi = y, y + length
-    sheet.box("poly", x - 0.175, lo - head - 0.08, x + 0.175, hi + head + 0.08)
-    sheet.box("polyres", x - 0.175, lo, x + 0.175, hi)
-    sheet.box(marker, x - 0.635, lo - head - 0.28, x + 0.635, hi + head + 0.28)
-    sheet.box("psdm", x - 0.285, lo - head - 0.19, x + 0.285, hi + head + 0.19)
-    sheet.box("npc", x - 0.27, lo - head - 0.175, x + 0.27, hi + head + 0.175)
+    sheet.box("poly", x - half, lo - head - 0.08, x + half, hi + head + 0.08)
+    sheet.box("polyres", x - half, lo, x + half, hi)
+    sheet.box(marker, x - max(0.635, half + 0.29), lo - head - 0.28, x + max(0.635, half + 0.29), hi + head + 0.28)
+    sheet.box("psdm", x - half - 0.11, lo - head - 0.19, x + half + 0.11, hi + head + 0.19)
+    sheet.box("npc", x - half - 0.095, lo - head - 0.175, x + half + 0.095, hi + head + 0.175)
     pads = []
     for a, b in ((lo - head, lo), (hi, hi + head)):
         sheet.box("licon", x - 0.095, a, x + 0.095, b)
-        sheet.box("li", x - 0.175, a - 0.08, x + 0.175, b + 0.08)
+        sheet.box("li", x - half, a - 0.08, x + half, b + 0.08)
         count = 4
         for n in range(count):
             sheet.square("mcon", x, a + 0.3 + n * (head - 0.6) / (count - 1), 0.17)
         sheet.box("met1", x - 0.16, a - 0.08, x + 0.16, b + 0.08)
         pads.append((x, (a + b) / 2))
     return pads
+
+
+class Res:
+    """A poly resistor standing in the n row, its heads reached like a transistor's straps."""
+
+    def __init__(self, layout, name, model, length, terminals, min_width=3.2):
+        self.kind = "n"
+        sheet = Sheet(layout, name)
+        self.sheet = sheet
+        width = float("0." + re.search(r"0p(\d+)", model).group(1))
+        self.cell_width = min_width
+        x = min_width / 2
+        poly_resistor(sheet, x, YD + 2.0, length, "xhigh" if "xhigh" in model else "high", width)
+        self.terminals = terminals          # {"s": lower head, "d": upper head}
+        self.straps = {"s": (YD + 0.84, YD + 1.16), "d": (YD + 2.0 + length + 0.84, YD + 2.0 + length + 1.16)}
+        self.reach = {"s": (x - 0.16, x + 0.16), "d": (x - 0.16, x + 0.16)}
+        self.top = YD + 4.0 + length + 0.2
+        self.width = self.top - YD - 0.53
 
 
 # Netlist
@@ -253,7 +275,7 @@ def read_netlist(path, top):
     """Flatten a SPICE subcircuit into kit devices with their nets and sizes."""
     subckts, lines = {}, []
     for raw in open(path):
-        line = raw.split("*")[0].rstrip() if not raw.startswith("*") else ""
+        line = raw.split(";")[0].rstrip() if not raw.startswith("*") else ""
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip():
@@ -309,7 +331,7 @@ class Block:
     the channel on met4.
     """
 
-    def __init__(self, layout, name, wide=(), vdd="vdd", vss="vss", gap=0.5):
+    def __init__(self, layout, name, wide=(), vdd="vdd", vss="vss", gap=0.5, heavy=None):
         self.layout = layout
         self.sheet = Sheet(layout, name)
         self.rows = {"n": Row("n"), "p": Row("p")}
@@ -322,6 +344,10 @@ class Block:
         self.gap = gap
         self.extend = {}           # net: (x0, x1) of matching wire on its track
         self.direct = set()        # MIM plates run on met4 straight to their two switches
+        self.heavy = heavy or {}   # bus net: width, drawn on met1, met3 and met4; first ones nearest the rail
+        self.rail_strap = False    # met3 over the vss rail, for a block that sinks the pad current
+        self.labels = []           # (net, x, y) of every port label
+        self.label_here = True     # False when a top cell above places the labels
 
     def add(self, devices):
         """Place one group of transistors and MIM units; returns its x range."""
@@ -336,6 +362,11 @@ class Block:
         return start, self.x - GROUP_GAP
 
     def transistor(self, device):
+        if device["model"].startswith("sky130_fd_pr__res"):
+            self.count += 1
+            r0, r1 = device["nets"][:2]
+            return "n", Res(self.layout, "%s_%d" % (self.sheet.cell.name, self.count), device["model"],
+                            device["l"], {"s": r0, "d": r1})
         kind = "n" if device["model"].startswith("sky130_fd_pr__nfet") else "p"
         d, g, s = device["nets"][:3]
         self.count += 1
@@ -535,13 +566,21 @@ class Block:
                 bus_joins[net] = c
                 bus_spans[(net, "down")] = (min(low[0], c), max(low[1], c))
                 bus_spans[(net, "up")] = (min(high[0], c), max(high[1], c))
-        for side, y, sign in (("down", -0.6, -1), ("up", max(p_rails) + 1.0, 1)):
+        heavy = list(self.heavy)
+
+        def bus_order(key):
+            return (heavy.index(key[0]) if key[0] in heavy else len(heavy), bus_spans[key])
+
+        def track_width(net):
+            return self.heavy.get(net, 0.5 if net in self.wide else 0.3)
+
+        for side, y, sign in (("down", -2.6 if self.rail_strap else -0.6, -1), ("up", max(p_rails) + 1.0, 1)):
             tracks = []
-            for key in sorted((k for k in bus_spans if k[1] == side), key=lambda k: bus_spans[k]):
+            for key in sorted((k for k in bus_spans if k[1] == side), key=bus_order):
                 lo, hi = bus_spans[key]
-                height = 0.5 if key[0] in self.wide else 0.3
+                height = track_width(key[0])
                 for track in tracks:
-                    if track[0] + 2 < lo and track[1] == height:
+                    if track[0] + 2 < lo and track[1] == height and key[0] not in heavy:
                         track[0] = hi
                         track[2].append(key)
                         break
@@ -550,7 +589,7 @@ class Block:
             for _, height, keys in tracks:
                 for key in keys:
                     placed[key] = y + sign * height / 2
-                y += sign * (height + self.gap)
+                y += sign * (height + max(self.gap, 0.6 if height > 1 else 0))
             if side == "down":
                 bus_bottom = y
         top = y
@@ -560,8 +599,12 @@ class Block:
 
         # tracks and their joins
         for key, (lo, hi) in list(spans.items()) + list(bus_spans.items()):
-            half = (0.5 if key[0] in self.wide else 0.3) / 2
+            half = (self.heavy.get(key[0]) if key in bus_spans else None) or (0.5 if key[0] in self.wide else 0.3)
+            half /= 2
             sheet.box("met1", lo * PITCH - 0.2, placed[key] - half, hi * PITCH + 0.2, placed[key] + half)
+            if key in bus_spans and key[0] in self.heavy:
+                for layer in ("met3", "met4"):
+                    sheet.box(layer, lo * PITCH - 0.2, placed[key] - half, hi * PITCH + 0.2, placed[key] + half)
         for (net, index), c in joins.items():
             x, y0, y1 = c * PITCH, placed[(net, "low", index)], placed[(net, "high", index)]
             via1(sheet, x, y0)
@@ -594,6 +637,20 @@ class Block:
             via1(sheet, x, y0)
             via1(sheet, x, target)
             sheet.box("met2", x - 0.13, min(y0, target) - 0.16, x + 0.13, max(y0, target) + 0.16)
+            if net in bus and net in self.heavy:
+                sheet.square("via2", x, target, 0.2)
+                sheet.box("met2", x - 0.14, target - 0.2, x + 0.14, target + 0.2)
+                sheet.square("via3", x, target, 0.2)
+
+        # vss strap over the n rail, tied down at free columns
+        if self.rail_strap:
+            sheet.box("met3", 0.0, -1.8, width, 0.6)
+            for c in range(int(1.0 / PITCH), int((width - 1.0) / PITCH)):
+                if c not in used[c % 2] and c - 1 not in used[(c - 1) % 2] and c + 1 not in used[(c + 1) % 2] \
+                        and c % 4 == 0:
+                    sheet.box("met1", c * PITCH - 0.13, -1.8, c * PITCH + 0.13, 0.3)
+                    via1(sheet, c * PITCH, -1.2)
+                    via2(sheet, c * PITCH, -1.2)
 
         # MIM units on one bottom plate tied to vss at both ends
         if self.mims:
@@ -645,16 +702,27 @@ class Block:
                 p_rail = p_rails[group_of((x0 + x1) / 2)]
                 sheet.box("met1", x0, p_rail - hi, x1, p_rail - lo)
 
+        # rails reach the left edge, where a block above or below can join them
+        sheet.box("met1", -2.5, 0.0, 0.0, 0.6)
+        sheet.box("met1", -2.5, p_rails[0] - 0.6, self.groups[0][0], p_rails[0])
+        self.rails = {self.vss: 0.3, self.vdd: p_rails[0] - 0.3}
+
         # port labels on their metal
         for net in ports:
             if net == self.vss:
-                sheet.label("met1_label", net, 1.0, 0.3)
+                self.labels.append((net, 1.0, 0.3))
             elif net == self.vdd:
-                sheet.label("met1_label", net, self.groups[0][0], p_rails[0] - 0.3)
+                self.labels.append((net, self.groups[0][0], p_rails[0] - 0.3))
             else:
                 key = next(k for k in list(spans) + list(bus_spans) if k[0] == net)
                 span = spans[key] if key in spans else bus_spans[key]
-                sheet.label("met1_label", net, span[0] * PITCH, placed[key])
-        sheet.box("boundary", -0.5, min([m[2] - 1.0 for m in self.mims] + [bus_bottom - 0.5]),
+                self.labels.append((net, span[0] * PITCH, placed[key]))
+        if self.label_here:
+            for net, x, y in self.labels:
+                sheet.label("met1_label", net, x, y)
+        self.placed = placed
+        self.bus_spans = bus_spans
+        self.bottom, self.top = bus_bottom, top
+        sheet.box("boundary", -2.5, min([m[2] - 1.0 for m in self.mims] + [bus_bottom - 0.5]),
                   width + 0.5, top + 0.5)
         return sheet
