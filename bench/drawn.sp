@@ -75,10 +75,13 @@ while code lt 8
       if t0 gt 0
         meas tran t5 when v({$side}5)=$&half $dir=1 td=$&t0
       end
-      let failed = failed + (t0 lt 0) + (t5 lt 0)
+      let missed = (t0 lt 0) + (t5 lt 0)
+      let failed = failed + missed
       let seq = (t5 - t0)*1e12
-      echo "seq_c{$&code}_{$side}_{$dir}_ps = $&seq"
-      let total = total + seq
+      if missed eq 0
+        echo "seq_c{$&code}_{$side}_{$dir}_ps = $&seq"
+      end
+      let total = total + seq + 1e6*missed
       if abs(seq - 225) gt abs(far - 225)
         let far = seq
       end
@@ -86,8 +89,12 @@ while code lt 8
   end
 
   * Keep the code whose mean sequence lies nearest 225 ps
+  * A code slower than one UI loses tap 5's isolated pulses, and its missed measures
+  * push its mean out of reach.
   let mean = total/4
-  echo "seq_c{$&code}_mean_ps = $&mean"
+  if mean lt 1e5
+    echo "seq_c{$&code}_mean_ps = $&mean"
+  end
   if abs(mean - 225) lt best*1e12
     let best = abs(mean - 225)*1e-12
     let pick = code
@@ -99,5 +106,5 @@ end
 * The figure is the code's sequence furthest from 225 ps of its four
 echo "sequence_code = $&pick"
 echo "sequence_ps = $&worst"
-echo "failed_measures = $&failed"
+echo "missed_measures = $&failed"
 .endc
