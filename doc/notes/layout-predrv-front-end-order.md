@@ -1,0 +1,7 @@
+# Front end of the drawn predriver in netlist order
+
+The first layouts placed the front end's transistors in the order of the schematic. The splitters sit at the top of the netlist and the tap input gates below the static decoders, so the splitter outputs (`dint`, `dinc`, `dindt`, `dindc`) ran about 150 um along the channel and carried 55 to 65 fF each in the extraction, against the 3 fF that the schematic allowed for them. The splitter stages are 1 to 3 um wide, and in a scratch transient of the extracted predriver at slow their edges took 600 to 800 ps, so the tap outputs stopped following `din` after the first bit.
+
+## Fix
+
+The front end is now placed as one group around the splitters: the pull-up gates on the left with their outputs toward the pull-up taps, the splitters in the middle with each output toward the gates that it feeds, and the pull-down gates on the right. The static decoders and control buffers form their own group at the left end. The splitter outputs now carry 17 to 20 fF in the extraction, and the tap outputs follow the data at every corner of the drawn bench.
