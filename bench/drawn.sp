@@ -66,7 +66,7 @@ while code lt 8
 
   * Tap 0 to tap 5 at half swing on the settled edges, both sides and both directions
   let total = 0
-  let far = 0
+  let far = 225
   foreach side put pdt
     foreach dir rise fall
       let t0 = -1
