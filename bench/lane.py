@@ -56,14 +56,14 @@ def tables_for(slice_record, write, timeline, termination=None):
     return grid, tables
 
 
-def write_figures(data, corner, write, grid, tables):
-    """Eye, rails, energy and the current balance of one write transient."""
+def write_figures(data, corner, write, grid, tables, rails):
+    """Eye, rails over `rails`, energy and the current balance of one write transient."""
     window = (write.burst_start, write.burst_start + neighbours.replay_period(write.burst_bits))
     leads, pins = neighbours.current_balance(data, grid, tables, *window)
     log(f"write current balance: leads {leads * 1e3:.3f} mA, pins {pins * 1e3:.3f} mA")
     neighbours.check_balance(leads, pins)
     eye = lane_measure.write_eye(data, write)
-    vddq, vss = lane_measure.rail_noise(data, *window)
+    vddq, vss = lane_measure.rail_noise(data, *rails)
     bits = round((window[1] - window[0]) / UI)
     byte, pin = lane_measure.write_energy(data, corner.vdd, corner.vddq, *window, bits)
     return {"eye": eye, "vddq": vddq, "vss": vss, "byte": byte, "pin": pin}
@@ -103,6 +103,11 @@ def run_training():
     return 0
 
 
+def write_modes(options):
+    """De-emphasis modes of the write, off only where `make lane-emph-off` asks for it."""
+    return {"on": 1, "off": 0} if options.emph_off else {"on": 1}
+
+
 def run_lane():
     corner = Corner()
     options = Options()
@@ -110,7 +115,12 @@ def run_lane():
     log(f"corner {corner.name}, VDD {corner.vdd} V, VDDQ {corner.vddq} V, work in {corner.folder}")
     log(f"max step {options.max_step:.3g} s, bypass {options.bypass}, reltol {options.reltol:g},"
         f" {options.burst_words} burst words")
-    modes = {"on": 1, "off": 0} if corner.name == "slow" else {"on": 1}
+    modes = write_modes(options)
+
+    # check the rail windows before any transient runs
+    write_rails, read_rails = write.rail_window(), read.rail_window()
+    log(f"rail windows: write {write_rails[0] * 1e9:.2f} to {write_rails[1] * 1e9:.2f} ns,"
+        f" read {read_rails[0] * 1e9:.2f} to {read_rails[1] * 1e9:.2f} ns")
 
     with lane_registration(), ThreadPoolExecutor(max_workers=PAIR) as pool:
         picks = lane_codes(corner, pool, read, options)
@@ -152,18 +162,17 @@ def run_lane():
     writes = {}
     for mode in modes:
         data = read_raw(corner.folder / f"write_emph_{mode}.raw")
-        writes[mode] = write_figures(data, corner, write, *write_tables[mode])
+        writes[mode] = write_figures(data, corner, write, *write_tables[mode], write_rails)
         if mode == "on":
             write_data = data
     main_write = writes["on"]
 
     # measure the read
     data = read_raw(corner.folder / "read.raw")
-    rails_window = (read.launch[-1], read.postamble_end)
-    leads, pins = neighbours.current_balance(data, *read_tables, *rails_window)
+    leads, pins = neighbours.current_balance(data, *read_tables, *read_rails)
     log(f"read current balance: leads {leads * 1e3:.3f} mA, pins {pins * 1e3:.3f} mA")
     neighbours.check_balance(leads, pins)
-    read_vddq, read_vss = lane_measure.rail_noise(data, *rails_window)
+    read_vddq, read_vss = lane_measure.rail_noise(data, *read_rails)
     read_errors, read_count, slip = lane_measure.read_back(data, read, corner.vdd)
 
     slice_record = records["on"]
@@ -180,6 +189,7 @@ def run_lane():
     results = {
         "write_errors": eye["errors"],
         "write_bits": eye["bits"],
+        "write_eye_bits": eye["folded"],
         "read_errors": read_errors,
         "read_bits": read_count,
         "write_eye_height_mv": eye["height"] * 1e3,

@@ -2,6 +2,7 @@
 
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -83,6 +84,90 @@ def test_read_transient_holds_the_turnaround_and_one_postamble_cycle(timelines):
     assert read.postamble_end < read.rd_en_fall < read.stop
 
 
+def test_write_runs_past_the_last_bit_at_the_pin_by_one_ui_and_the_margin(timelines):
+    write, read = timelines
+    print("last bit at the pin", write.last_arrival * 1e9, "ns, write ends", write.stop * 1e9, "ns")
+    assert write.last_arrival == pytest.approx(84.85e-9, abs=1e-15)
+    assert write.stop == pytest.approx(84.85e-9 + UI + 2e-9, abs=1e-15)
+    assert write.stop > write.odt_rise > write.wr_en_fall
+    assert read.stop == pytest.approx(read.postamble_end + lane_decks.TAIL)
+
+
+def test_short_write_keeps_its_latency_to_the_pin():
+    write, _ = lane_decks.lane_timelines(4)
+    assert write.last_arrival - write.launch[-1] == pytest.approx(lane_decks.WORD + 5.85e-9, abs=1e-15)
+    assert write.stop == pytest.approx(write.last_arrival + UI + 2e-9, abs=1e-15)
+
+
+def test_write_rail_window_opens_after_the_ring_and_holds_the_writes_end(timelines):
+    write, _ = timelines
+    start, stop = write.rail_window()
+    assert (start, stop) == (pytest.approx(15e-9, abs=1e-15), pytest.approx(85.5e-9, abs=1e-15))
+    assert stop >= write.wr_en_fall + lane_decks.SEAM / 2 and stop <= write.stop
+    assert stop - start >= lane_decks.PRBS_PERIOD * UI
+
+
+def test_read_rail_window_opens_after_the_ring_and_holds_the_turnaround_and_the_read(timelines):
+    _, read = timelines
+    start, stop = read.rail_window()
+    assert start == pytest.approx(15e-9, abs=1e-15)
+    assert start - 0.0 >= lane_decks.RING_SETTLE
+    assert start < read.wr_en_fall - lane_decks.SEAM / 2 < read.odt_rise < read.preamble
+    assert read.preamble - read.odt_rise == pytest.approx(4e-9)
+    assert start < read.read_start < read.read_end < stop == read.postamble_end
+    assert read.read_end - read.read_start == pytest.approx(136 * UI)
+
+
+def test_read_rail_window_fails_if_the_ring_outlasts_the_write(timelines, monkeypatch):
+    _, read = timelines
+    monkeypatch.setattr(lane_decks, "RING_SETTLE", read.wr_en_fall)
+    with pytest.raises(lane_decks.LaneError):
+        read.rail_window()
+
+
+def test_neighbours_fade_in_from_the_cold_start(timelines):
+    write, read = timelines
+    record = slice_record(write, core=lambda t: 1e-3 + 0 * t)
+    grid, tables = neighbours.neighbour_tables(record, write, read)
+    assert tables["core"][0] == 0.0
+    quarter = np.argmin(np.abs(grid - neighbours.FADE_IN / 4))
+    assert tables["core"][quarter] == pytest.approx(7e-3 / 4, rel=0.01)
+    assert np.all(np.diff(tables["core"][grid <= neighbours.FADE_IN]) >= 0)
+    assert tables["core"][grid >= neighbours.FADE_IN] == pytest.approx(7e-3)
+    assert neighbours.FADE_IN < lane_decks.RING_SETTLE
+
+
+def pin_record(write, end):
+    """DRAM-pin record of the whole write stream, its last bit arriving when the timeline expects."""
+    bits = write.bits
+    first = write.last_arrival - (bits.size - 1) * UI
+    time = np.arange(0.0, end, 10e-12)
+    index = np.floor((time - first) / UI).astype(int)
+    inside = (index >= 0) & (index < bits.size)
+    value = np.where(inside, 0.2 * bits[np.clip(index, 0, bits.size - 1)], 0.0)
+    return {"time": time, "v(dram_dq)": value}
+
+
+def test_write_eye_folds_every_compared_bit(timelines):
+    write, _ = timelines
+    eye = lane_measure.write_eye(pin_record(write, write.stop), write)
+    assert (eye["folded"], eye["bits"], eye["errors"]) == (136, 136, 0)
+    assert eye["last_bit_ns"] == pytest.approx(84.85, abs=0.02)
+
+
+def test_write_eye_fails_when_the_transient_ends_before_the_last_bit_is_folded(timelines):
+    write, _ = timelines
+    with pytest.raises(lane_decks.LaneError, match="133 of the 136 compared bits"):
+        lane_measure.write_eye(pin_record(write, 85e-9), write)
+
+
+@pytest.mark.parametrize("folded, bits", [(134, 136), (136, 134)])
+def test_folded_bit_check_fails_in_either_order(folded, bits):
+    with pytest.raises(lane_decks.LaneError):
+        lane_measure.check_folded({"folded": folded, "bits": bits})
+    lane_measure.check_folded({"folded": bits, "bits": bits})
+
+
 def test_dram_strobe_sources_sit_at_zero_on_writes(timelines):
     write, _ = timelines
     text = write.dram_sources(0.5)
@@ -106,6 +191,31 @@ def test_short_timeline_comes_only_from_the_environment(monkeypatch):
     assert (options.burst_words, options.bypass, options.max_step) == (5, 1, 25e-12)
     deck = lane_decks.transient("x", ["v(a)"], 1e-9, options)
     assert ".option bypass=1" in deck and "0 2.500e-11" in deck
+
+
+def test_de_emphasis_off_write_runs_only_when_asked(monkeypatch):
+    monkeypatch.delenv("HEISS_LANE_EMPH_OFF", raising=False)
+    options = lane_decks.Options()
+    assert options.emph_off == 0
+    assert lane.write_modes(options) == {"on": 1}
+    monkeypatch.setenv("HEISS_LANE_EMPH_OFF", "1")
+    assert lane.write_modes(lane_decks.Options()) == {"on": 1, "off": 0}
+    monkeypatch.setenv("HEISS_LANE_EMPH_OFF", "0")
+    assert lane.write_modes(lane_decks.Options()) == {"on": 1}
+
+
+@pytest.mark.parametrize("text", ["2", "-1", "yes"])
+def test_de_emphasis_setting_fails_on_a_garbled_value(monkeypatch, text):
+    monkeypatch.setenv("HEISS_LANE_EMPH_OFF", text)
+    with pytest.raises(lane_decks.LaneError):
+        lane_decks.Options()
+
+
+def test_make_target_runs_the_de_emphasis_off_write_at_slow():
+    makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    recipe = re.search(r"^lane-emph-off:\n\t(.+)$", makefile, re.M)
+    assert recipe is not None
+    assert recipe.group(1) == "HEISS_LANE_EMPH_OFF=1 signoff sim signoff/heiss.toml lane --corner slow"
 
 
 def test_binary_and_thermometer_ties():
@@ -212,7 +322,8 @@ def test_neighbours_take_the_termination_current_into_vss_on_reads(timelines):
     assert rising_starts(grid[reading], tables["term"][reading], 0.5e-3).size >= 7
     # the receiver adds to the idle core current once ODT has settled
     assert tables["core"][reading] == pytest.approx(7 * 1.2e-3)
-    assert tables["core"][grid < read.wr_en_fall] == pytest.approx(7e-3)
+    writing = (grid >= neighbours.FADE_IN) & (grid < read.wr_en_fall)
+    assert tables["core"][writing] == pytest.approx(7e-3)
 
 
 def test_idle_replay_repeats_the_settled_word_not_the_turnaround(timelines):
@@ -520,44 +631,154 @@ def test_source_difference_fails_on_a_table_copy_cut_short():
         lane_measure.source_difference(pwl, table)
 
 
-def test_slot_count_leaves_room_for_the_block_benches(tmp_path):
-    meminfo = tmp_path / "meminfo"
-    meminfo.write_text("MemTotal:       24000000 kB\nMemFree:        1000 kB\n")
-    assert lane_decks.slot_count(meminfo) == 5
-    meminfo.write_text("MemTotal:        6000000 kB\n")
-    assert lane_decks.slot_count(meminfo) == 1
-    meminfo.write_text("MemFree:        1000 kB\n")
+def meminfo(tmp_path, available_mb, total_mb=24000):
+    path = tmp_path / "meminfo"
+    path.write_text(f"MemTotal:       {total_mb * 1024} kB\nMemFree:         1000 kB\n"
+                    f"MemAvailable:   {available_mb * 1024} kB\n")
+    return path
+
+
+def test_meminfo_gives_available_and_total_memory_in_mb(tmp_path):
+    path = meminfo(tmp_path, 10000)
+    assert lane_decks.meminfo_mb("MemAvailable", path) == 10000
+    assert lane_decks.meminfo_mb("MemTotal", path) == 24000
+
+
+@pytest.mark.parametrize("text", ["MemTotal:  24576000 kB\n", "MemAvailable:   lots kB\n", "MemAvailable: 1000 MB\n",
+                                  "MemAvailable:\n", ""])
+def test_meminfo_fails_on_a_missing_or_garbled_field(tmp_path, text):
+    path = tmp_path / "meminfo"
+    path.write_text(text)
     with pytest.raises(lane_decks.LaneError):
-        lane_decks.slot_count(meminfo)
+        lane_decks.meminfo_mb("MemAvailable", path)
 
 
-def test_memory_slots_are_not_shared(tmp_path):
-    count = lane_decks.slot_count()
-    held = []
-    with lane_decks.memory_slot("first", tmp_path) as first:
-        held.append(first)
-        if count > 1:
-            with lane_decks.memory_slot("second", tmp_path) as second:
-                held.append(second)
-    assert len(set(held)) == len(held)
+def test_meminfo_fails_without_its_file(tmp_path):
+    with pytest.raises(lane_decks.LaneError):
+        lane_decks.meminfo_mb("MemAvailable", tmp_path / "none")
 
 
-def test_a_corner_with_a_slot_leaves_room_for_the_pair_of_an_announced_corner_with_none(tmp_path):
-    with lane_decks.lane_registration(tmp_path, owner="fast"):
-        with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=3):
-            # two slots are free, and the fast corner still lacks its pair
-            assert lane_decks.open_slots(tmp_path, "typical", 3) == []
-            assert len(lane_decks.open_slots(tmp_path, "fast", 3)) == 2
-            with lane_decks.memory_slot("fast write", tmp_path, owner="fast", count=3):
-                # both have started, so the last slot goes to whichever asks first
-                assert len(lane_decks.open_slots(tmp_path, "typical", 3)) == 1
-                assert len(lane_decks.open_slots(tmp_path, "fast", 3)) == 1
-    # once the fast corner has finished, the typical corner may take its second slot
-    with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=3):
-        assert len(lane_decks.open_slots(tmp_path, "typical", 3)) == 2
+def test_peak_estimate_is_the_base_and_0_75_mb_a_mos_device():
+    assert lane_decks.estimated_peak_mb(4444) == pytest.approx(300 + 3333)
+    assert lane_decks.estimated_peak_mb(0) == 300
+
+
+@pytest.mark.parametrize("order", [(3500.0, 3700.0), (3700.0, 3500.0)])
+def test_peak_comes_from_the_runs_largest_lane_transient(order):
+    usage = {"slice_emph_on": {"peak_mb": 9000.0, "whole_lane": False},
+             "write_emph_on": {"peak_mb": order[0], "whole_lane": True},
+             "read": {"peak_mb": order[1], "whole_lane": True}}
+    assert lane_decks.transient_peak_mb(usage, 4444) == 3700.0
+
+
+def test_peak_is_the_estimate_before_any_lane_transient_has_finished():
+    usage = {"slice_emph_on": {"peak_mb": 900.0, "whole_lane": False}}
+    assert lane_decks.transient_peak_mb(usage, 4000) == pytest.approx(3300.0)
+
+
+def test_room_counts_what_started_transients_have_not_taken_yet():
+    assert lane_decks.room_for(3600, 12000, 0, 0, 4000)
+    assert not lane_decks.room_for(3600, 12000, 4500, 0, 4000)
+    assert lane_decks.room_for(3600, 12000, 4300, 0, 4000)
+    assert not lane_decks.room_for(3600, 7500, 0, 0, 4000)
+    # a waiting corner's pair
+    assert not lane_decks.room_for(3600, 12000, 0, 1, 4000)
+    assert lane_decks.room_for(3600, 15000, 0, 1, 4000)
+
+
+def fake_process(proc, pid, command, rss_kb):
+    folder = proc / str(pid)
+    folder.mkdir(parents=True)
+    (folder / "cmdline").write_bytes(b"\0".join(part.encode() for part in command) + b"\0")
+    (folder / "status").write_text(f"Name:\tngspice\nVmRSS:\t {rss_kb} kB\n")
+
+
+def test_resident_memory_is_read_from_the_process_that_runs_the_deck(tmp_path):
+    proc = tmp_path / "proc"
+    fake_process(proc, 101, ["ngspice", "-b", "/run/typical/read.sp"], 512 * 1024)
+    fake_process(proc, 102, ["/usr/bin/ngspice", "-b", "/run/typical/write_emph_on.sp"], 2048 * 1024)
+    fake_process(proc, 103, ["python3", "/run/typical/write_emph_on.sp"], 4096 * 1024)
+    assert lane_decks.process_rss_mb("/run/typical/write_emph_on.sp", proc) == 2048
+    assert lane_decks.process_rss_mb("/run/typical/read.sp", proc) == 512
+    assert lane_decks.process_rss_mb("/run/fast/read.sp", proc) is None
+
+
+def test_a_started_transient_counts_only_its_peak_less_what_it_holds(tmp_path):
+    folder, proc = tmp_path / "memory", tmp_path / "proc"
+    proc.mkdir()
+    path = meminfo(tmp_path, 20000)
+    with lane_decks.memory_claim("write", 3600, "/run/typical/write.sp", folder, "typical", path, proc):
+        assert lane_decks.claims(folder, proc) == [("typical", 3600)]
+        fake_process(proc, 7, ["ngspice", "-b", "/run/typical/write.sp"], 1000 * 1024)
+        assert lane_decks.claims(folder, proc) == [("typical", 2600)]
+    assert lane_decks.claims(folder, proc) == []
+
+
+def test_a_transient_waits_until_the_memory_is_free(tmp_path):
+    folder, proc = tmp_path / "memory", tmp_path / "proc"
+    proc.mkdir()
+    path = meminfo(tmp_path, 8000)
+    started = threading.Event()
+
+    def second():
+        with lane_decks.memory_claim("read", 3600, "/run/fast/read.sp", folder, "fast", path, proc, poll=0.01):
+            started.set()
+
+    with lane_decks.memory_claim("write", 3600, "/run/typical/write.sp", folder, "typical", path, proc):
+        waiter = threading.Thread(target=second)
+        waiter.start()
+        # 8000 MB less the first transient's 3600 MB to come leaves no room for a second beside the reserve
+        assert not started.wait(0.3)
+    waiter.join(5)
+    assert started.is_set()
+
+
+def test_a_transient_that_can_never_fit_fails_at_once(tmp_path):
+    path = meminfo(tmp_path, 6000, total_mb=6000)
+    with pytest.raises(lane_decks.LaneError):
+        with lane_decks.memory_claim("write", 3600, "/run/write.sp", tmp_path / "memory", "typical", path,
+                                     tmp_path):
+            pass
+
+
+def test_a_corner_with_a_transient_leaves_room_for_the_pair_of_an_announced_corner_with_none(tmp_path):
+    folder, proc = tmp_path / "memory", tmp_path / "proc"
+    proc.mkdir()
+    path = meminfo(tmp_path, 15000)
+    started = {"typical": threading.Event(), "fast": threading.Event()}
+
+    def claim(owner, name):
+        with lane_decks.memory_claim(name, 3000, f"/run/{owner}/{name}.sp", folder, owner, path, proc, poll=0.01):
+            started[owner].set()
+
+    with lane_decks.lane_registration(folder, owner="fast"):
+        with lane_decks.memory_claim("write", 3000, "/run/typical/write.sp", folder, "typical", path, proc):
+            # 15000 - 3000 to come - 3000 - a pair of 3000 for fast leaves less than the reserve
+            second = threading.Thread(target=claim, args=("typical", "read"))
+            second.start()
+            assert not started["typical"].wait(0.3)
+            # fast holds none, so it needs room for its own transient alone
+            first = threading.Thread(target=claim, args=("fast", "write"))
+            first.start()
+            first.join(5)
+            assert started["fast"].is_set()
+        second.join(5)
+    assert started["typical"].is_set()
 
 
 def test_a_corner_that_exited_without_leaving_its_announcement_holds_no_room(tmp_path):
-    (tmp_path / "lane-gone").write_text("")
-    with lane_decks.memory_slot("typical write", tmp_path, owner="typical", count=2):
-        assert len(lane_decks.open_slots(tmp_path, "typical", 2)) == 1
+    folder = tmp_path / "memory"
+    folder.mkdir()
+    (folder / "lane-gone").write_text("")
+    (folder / "claim-gone-write").write_text("gone 3600 /run/gone/write.sp")
+    assert lane_decks.waiting_corners(folder, "typical", ["typical"]) == 0
+    assert lane_decks.claims(folder, tmp_path) == []
+
+
+def test_lane_fails_before_any_simulation_when_a_rail_window_cannot_hold_its_burst(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(lane_decks, "RING_SETTLE", 20e-9)
+    runs = []
+    monkeypatch.setattr(lane_decks, "run", lambda deck, folder, **_: runs.append(deck))
+    assert lane.main() == 1
+    assert runs == []
