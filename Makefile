@@ -19,10 +19,12 @@ unit:
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/heiss_predrv.py build/gds/heiss_predrv.gds
+	$(PYTHON) layout/heiss_drv.py build/gds/heiss_drv.gds
 
 # layout pictures for the datasheet, from the built GDS
 layout-plots: layout
 	$(PYTHON) layout/plot.py build/gds/heiss_predrv.gds doc/layout_predrv.png
+	$(PYTHON) layout/plot.py build/gds/heiss_drv.gds doc/layout_drv.png
 
 signoff: layout
 	signoff run signoff/drv.toml

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 from devices import Block, read_netlist, via3  # noqa: E402
 
 # Sizes come from the schematic, so a resize needs only a rebuild
-SCHEMATIC = os.environ.get("DRV_SCHEMATIC", "ip/heiss_drv.sp")
+SCHEMATIC = "ip/heiss_drv.sp"
 CELL = "heiss_drv"
 
 # Pad and VDDQ buses on met1, met3 and met4, wide for about 10 mA at the pad
