@@ -346,7 +346,7 @@ class Block:
         self.direct = set()        # MIM plates run on met4 straight to their two switches
         self.heavy = heavy or {}   # bus net: width, drawn on met1, met3 and met4; first ones nearest the rail
         self.rail_strap = False    # met3 over the vss rail, for a block that sinks the pad current
-        self.labels = []           # (net, x, y) of every port label
+        self.labels = []           # (net, x, y, layer) of every port label
         self.label_here = True     # False when a top cell above places the labels
 
     def add(self, devices):
@@ -589,7 +589,7 @@ class Block:
             for _, height, keys in tracks:
                 for key in keys:
                     placed[key] = y + sign * height / 2
-                y += sign * (height + max(self.gap, 0.6 if height > 1 else 0))
+                y += sign * (height + max(self.gap, 1.5 if height > 1 else 0))
             if side == "down":
                 bus_bottom = y
         top = y
@@ -601,7 +601,8 @@ class Block:
         for key, (lo, hi) in list(spans.items()) + list(bus_spans.items()):
             half = (self.heavy.get(key[0]) if key in bus_spans else None) or (0.5 if key[0] in self.wide else 0.3)
             half /= 2
-            sheet.box("met1", lo * PITCH - 0.2, placed[key] - half, hi * PITCH + 0.2, placed[key] + half)
+            if not (key in bus_spans and key[0] in self.heavy):
+                sheet.box("met1", lo * PITCH - 0.2, placed[key] - half, hi * PITCH + 0.2, placed[key] + half)
             if key in bus_spans and key[0] in self.heavy:
                 for layer in ("met3", "met4"):
                     sheet.box(layer, lo * PITCH - 0.2, placed[key] - half, hi * PITCH + 0.2, placed[key] + half)
@@ -635,7 +636,8 @@ class Block:
             else:
                 y0 = p_rail - (strap[0] + strap[1]) / 2
             via1(sheet, x, y0)
-            via1(sheet, x, target)
+            if not (net in bus and net in self.heavy):
+                via1(sheet, x, target)
             sheet.box("met2", x - 0.13, min(y0, target) - 0.16, x + 0.13, max(y0, target) + 0.16)
             if net in bus and net in self.heavy:
                 sheet.square("via2", x, target, 0.2)
@@ -710,16 +712,17 @@ class Block:
         # port labels on their metal
         for net in ports:
             if net == self.vss:
-                self.labels.append((net, 1.0, 0.3))
+                self.labels.append((net, 1.0, 0.3, "met1_label"))
             elif net == self.vdd:
-                self.labels.append((net, self.groups[0][0], p_rails[0] - 0.3))
+                self.labels.append((net, self.groups[0][0], p_rails[0] - 0.3, "met1_label"))
             else:
                 key = next(k for k in list(spans) + list(bus_spans) if k[0] == net)
                 span = spans[key] if key in spans else bus_spans[key]
-                self.labels.append((net, span[0] * PITCH, placed[key]))
+                layer = "met3_label" if key in bus_spans and net in self.heavy else "met1_label"
+                self.labels.append((net, span[0] * PITCH, placed[key], layer))
         if self.label_here:
-            for net, x, y in self.labels:
-                sheet.label("met1_label", net, x, y)
+            for net, x, y, layer in self.labels:
+                sheet.label(layer, net, x, y)
         self.placed = placed
         self.bus_spans = bus_spans
         self.bottom, self.top = bus_bottom, top

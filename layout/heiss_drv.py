@@ -14,7 +14,7 @@ SCHEMATIC = "ip/heiss_drv.sp"
 CELL = "heiss_drv"
 
 # Pad and VDDQ buses on met1, met3 and met4, wide for about 10 mA at the pad
-BUS_WIDTH = 4.0
+BUS_WIDTH = 3.0
 TRACK_GAP = 0.4
 
 
@@ -73,7 +73,7 @@ def main(out):
     # join the two pad buses across the gap between them
     index = {key: layout.layer(*pair) for key, pair in
              (("met3", (70, 20)), ("met4", (71, 20)), ("met1", (68, 20)), ("met2", (69, 20)),
-              ("via1", (68, 44)), ("label", (68, 5)), ("boundary", (235, 4)))}
+              ("via1", (68, 44)), ("met1_label", (68, 5)), ("met3_label", (70, 5)))}
     y_up = up.placed[("pad", "down")]
     y_down = flip(down.placed[("pad", "down")])
     lo = max(up.bus_spans[("pad", "down")][0], down.bus_spans[("pad", "down")][0]) * 0.42
@@ -92,9 +92,9 @@ def main(out):
     # port labels in the top cell
     done = set()
     for block, move in ((up, lambda y: y), (down, flip)):
-        for net, x, y in block.labels:
+        for net, x, y, layer in block.labels:
             if net not in done:
-                top.shapes(index["label"]).insert(db.DText(net, db.DTrans(x, move(y))))
+                top.shapes(index[layer]).insert(db.DText(net, db.DTrans(x, move(y))))
                 done.add(net)
     missing = [net for net in ports if net not in done]
     if missing:
