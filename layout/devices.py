@@ -574,7 +574,7 @@ class Block:
         def track_width(net):
             return self.heavy.get(net, 0.5 if net in self.wide else 0.3)
 
-        for side, y, sign in (("down", -2.6 if self.rail_strap else -0.6, -1), ("up", max(p_rails) + 1.0, 1)):
+        for side, y, sign in (("down", -3.4 if self.rail_strap else -0.6, -1), ("up", max(p_rails) + 1.0, 1)):
             tracks = []
             for key in sorted((k for k in bus_spans if k[1] == side), key=bus_order):
                 lo, hi = bus_spans[key]

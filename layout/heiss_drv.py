@@ -13,8 +13,8 @@ from devices import Block, read_netlist, via3  # noqa: E402
 SCHEMATIC = "ip/heiss_drv.sp"
 CELL = "heiss_drv"
 
-# Pad and VDDQ buses on met1, met3 and met4, wide for about 10 mA at the pad
-BUS_WIDTH = 3.0
+# Pad and VDDQ buses on met3 and met4 together, for about 10 mA at the pad
+BUS_WIDTH = 1.5
 TRACK_GAP = 0.4
 
 
