@@ -22,12 +22,10 @@ TRACK_GAP = 0.6
 
 # Front end from the left: the pull-up gates with their outputs toward the pull-up taps,
 # the two splitters with each output toward the gates it feeds, then the pull-down gates
-# The control buffers and tap 5 selects stand at the two ends of the front end, beside
-# the gates they feed: their minimum inverters must settle the gates within a bit time
-# when the write ends, and the splitters' own nets must stay short.
-FRONT = ["XNW", "XPW", "XNE", "XPE", "XNA5", "XNB5", "XPA5", "XPB5", "XNA6", "XNB6", "XPA6", "XPB6",
-         "XGU5_", "XNU5", "XPU5", "XGU_", "XN1D", "XP1D", "XNT", "XPT", "XN0", "XP0",
-         "XN0D", "XP0D", "XN1", "XP1", "XNTD", "XPTD", "XGD_", "XGD5_", "XND5", "XPD5", "XNO", "XPO"]
+# The odt buffer stands at the right end, beside the pull-down gates that it feeds: its
+# minimum inverter must settle them within a bit time when the termination ends.
+FRONT = ["XGU5_", "XNU5", "XPU5", "XGU_", "XN1D", "XP1D", "XNT", "XPT", "XN0", "XP0", "XN0D", "XP0D",
+         "XN1", "XP1", "XNTD", "XPTD", "XGD_", "XGD5_", "XND5", "XPD5", "XNO", "XPO"]
 REVERSED = ("XGU5_", "XGU_")
 
 
