@@ -11,4 +11,8 @@ The layout now keeps the wire on the tap nodes short and alike from tap to tap.
 - A switched plate runs on met4 straight from its MIM column to its two switches, not through the channel.
 - A strap runs from a device's contacts to its column only, not across the whole cell.
 
-On commit 82bad3b the first node carries 9.7 fF on tap 0 and 16.7 to 24.6 fF on taps 1 to 5, and the drawn bench at slow gives 217 to 242 ps at code 0 (`signoff sim signoff/drv.toml drawn --corner slow`). The remaining difference from tap 0 lies mostly inside the switches, between the interleaved source and drain strips of the node and the plate, and grows with the tap's finger count.
+On commit 333a8da the first node carries 9.7 fF on tap 0 and 16.7 to 24.6 fF on taps 1 to 5, and the drawn bench at slow gives 220 to 240 ps at code 0 with both blocks drawn (`signoff sim signoff/drv.toml drawn --corner slow`), against 217 to 229 ps on the schematic. The remaining difference from tap 0 lies mostly inside the switches, between the interleaved source and drain strips of the node and the plate, and grows with the tap's finger count.
+
+## Open
+
+The step between codes is still uneven on the extracted netlists. At slow, code 3 reads 373 and 405 ps on the pull-up side and 347 ps falling on the pull-down side, whose rising sequence was not measured, against 337 to 352 ps on the schematic, and the predriver bench reads a largest step of 1.233 against the limit of 1.2 (`signoff sim signoff/heiss.toml predrv --corner slow` on commit 333a8da; 1.174 with `--schematic` on commit 259c29c). Its cause was not found.
