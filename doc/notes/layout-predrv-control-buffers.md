@@ -11,7 +11,7 @@ Moving the buffers next to the gates shortened their wires but lengthened the ta
 | 259c29c | all at the left end | 129 / 147 fF | 217 to 242 ps |
 | 54e3a0c | all beside the splitters | 29 / 27 fF | 225 to 254 ps, pull-up falling sequence lost |
 | a93e033 | split between the two ends of the front end | 37 / 18 fF | 258 to 304 ps |
-| 333a8da | left end, the odt buffer alone beside the pull-down gates | about 130 / 18 fF | 220 to 240 ps |
+| 333a8da | left end, the odt buffer alone beside the pull-down gates | 127 / 17 fF | 220 to 240 ps |
 
 The figures are from `signoff run signoff/drv.toml` (54e3a0c) and `signoff sim signoff/drv.toml drawn --corner slow` (the others). Why the shorter select wires slow the gates was not isolated. Each gate's select input drives a series PMOS whose internal node switches with the data, and a select line with less wire on it moves further against its minimum inverter, which would weaken that PMOS during the edge.
 

@@ -11,7 +11,7 @@ The layout now keeps the wire on the tap nodes short and alike from tap to tap.
 - A switched plate runs on met4 straight from its MIM column to its two switches, not through the channel.
 - A strap runs from a device's contacts to its column only, not across the whole cell.
 
-On commit 333a8da the first node carries 9.7 fF on tap 0 and 16.7 to 24.6 fF on taps 1 to 5, and the drawn bench at slow gives 220 to 240 ps at code 0 with both blocks drawn (`signoff sim signoff/drv.toml drawn --corner slow`), against 217 to 229 ps on the schematic. The remaining difference from tap 0 lies mostly inside the switches, between the interleaved source and drain strips of the node and the plate, and grows with the tap's finger count.
+On commit 333a8da the first node carries 9.6 fF on tap 0 and 16.7 to 24.6 fF on taps 1 to 5, and the drawn bench at slow gives 220 to 240 ps at code 0 with both blocks drawn (`signoff sim signoff/drv.toml drawn --corner slow`), against 217 to 229 ps on the schematic. The remaining difference from tap 0 lies mostly inside the switches, between the interleaved source and drain strips of the node and the plate, and grows with the tap's finger count.
 
 ## Open
 
