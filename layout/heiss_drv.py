@@ -96,9 +96,12 @@ def main(out):
             if net not in done:
                 top.shapes(index[layer]).insert(db.DText(net, db.DTrans(x, move(y))))
                 done.add(net)
-    missing = [net for net in ports if net not in done]
-    if missing:
-        raise RuntimeError("ports without a label: %s" % " ".join(missing))
+    # a port that the schematic leaves unconnected gets a lone pin at the left edge
+    for n, net in enumerate(net for net in ports if net not in done):
+        y = -2.0 - n * 0.8
+        top.shapes(index["met1"]).insert(db.DBox(-6.0, y - 0.2, -5.0, y + 0.2))
+        top.shapes(index["met1_label"]).insert(db.DText(net, db.DTrans(-5.5, y)))
+        print("port %s has no device, drawn as a lone pin" % net)
     layout.write(out)
     print("wrote %s" % out)
 
