@@ -21,9 +21,9 @@ TRACK_GAP = 0.6
 
 
 # Front end from the left: the pull-up gates with their outputs toward the pull-up taps,
-# the two splitters with each output toward the gates it feeds, then the pull-down gates
-# The odt buffer stands at the right end, beside the pull-down gates that it feeds: its
-# minimum inverter must settle them within a bit time when the termination ends.
+# the two splitters with each output toward the gates it feeds, then the pull-down gates.
+# The odt buffer stands at the right end, beside the pull-down gates that it feeds, so
+# its minimum inverter settles them within a bit time when the termination ends.
 FRONT = ["XGU5_", "XNU5", "XPU5", "XGU_", "XN1D", "XP1D", "XNT", "XPT", "XN0", "XP0", "XN0D", "XP0D",
          "XN1", "XP1", "XNTD", "XPTD", "XGD_", "XGD5_", "XND5", "XPD5", "XNO", "XPO"]
 REVERSED = ("XGU5_", "XGU_")
