@@ -13,8 +13,9 @@ hand-written SPICE on the kit's devices, the byte logic in SystemVerilog, a
 bit-by-bit link model with the rails in Python, the channel and DRAM model, and the
 lane that carries a PRBS7 write and read at 2 Gb/s through pads, package, channel and
 DRAM model at the typical, slow and fast corners in CI, with the codes that the logic
-trained on each corner's model. The layout and the logic's OpenROAD flow are not
-built yet.
+trained on each corner's model. The predriver and the driver are drawn, and every
+bench that simulates them takes their extracted netlists. The other blocks' layout and
+the logic's OpenROAD flow are not built yet.
 
 ## Block diagram
 
@@ -60,7 +61,8 @@ holds preamble samples.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The CI run is
+Every figure in this section is from the schematic, in runs made before any block was
+drawn (the drawn blocks' figures are under Layout). The CI run is
 `bash .ci/run` on a clean clone of commit b6fd761 on 2026-12-21, with an empty HOME,
 on an 8-core, 24 GB machine that other work shared. It took 115 minutes and ended
 SIGNOFF OPEN: every item that failed is listed in `signoff/pending`. Its lane eye,
@@ -143,6 +145,81 @@ Block benches in `bench/` print each block's own figures. Their results at the t
 corners and at the crossed corners are in the design notes under `doc/notes/`, each
 naming the deck that gave it.
 
+## Layout
+
+The predriver and the driver are drawn by `layout/heiss_predrv.py` and
+`layout/heiss_drv.py` with `klayout.db`, on the primitives in `layout/devices.py`
+(transistors with their fingers, contacts and junctions, taps, MIM units, poly
+resistors with their heads, vias and labels). Each script reads every size from its
+block's schematic, so a resize needs only `make layout`, which writes the GDS to
+`build/gds/`. `make layout-plots` draws `doc/layout_predrv.png` and
+`doc/layout_drv.png` from that GDS with `layout/plot.py`.
+
+Transistors stand in an n row on a vss rail and a p row on a vdd rail, with the
+block's wells and substrate tied along both rails. Each group of cells (a tap, the
+front end, the decoders, a driver tap's buffer and legs) has its own channel of met1
+tracks between the rows, reached by one met2 column a terminal. A net that leaves its
+group runs on a bus below the n rail or above the p rails. In the predriver every tap
+uses the same eleven slots, its MIM units hang below the n row on one met3 bottom
+plate, and each switched plate runs on met4 straight to its two switches, so the tap
+nodes stay short and alike from tap to tap. In the driver each tap's buffer, gate
+resistors and nine legs stand together, so a tap's gate node runs only along its own
+legs. The pull-down block is mirrored under the pull-up block, and their pad buses
+(met3 and met4, 1.5 um) face each other.
+
+`signoff run signoff/drv.toml` checks both blocks with the kit's KLayout deck and
+Magic's full rules, runs LVS and the capacitance extraction, and judges the tap
+sequence of the drawn predriver firing the drawn driver into 50 ohm (`bench/drawn.sp`,
+trim code 24, the stagger code nearest 225 ps, the furthest of its four sequences).
+`signoff extract signoff/drv.toml CELL` writes one block's extracted netlist to
+`build/extracted/`.
+
+### Layout results
+
+`signoff run signoff/drv.toml -j 1` on commit 333a8da ended SIGNOFF PASS. DRC, LVS,
+extraction, the lock, the layout fault (a slot-table slip caught by LVS) and the drawn
+sequence row at all three corners passed.
+
+| Block | Area | Wire capacitance | Picture |
+|---|---|---|---|
+| `heiss_predrv` | 39785 um2 | 2944 fF | `doc/layout_predrv.png` |
+| `heiss_drv` | 29925 um2 | 1996 fF | `doc/layout_drv.png` |
+
+| Corner | Stagger code nearest 225 ps | Its four sequences | Row (200 to 250 ps) |
+|---|---|---|---|
+| typical | 3 | 231 to 244 ps | met |
+| slow | 0 | 220 to 240 ps | met |
+| fast | 5 | 212 to 231 ps | met |
+
+At slow the drawn pair gives 220 to 240 ps at code 0, 259 to 281 ps at code 1 and
+308 to 331 ps at code 2, where the schematic gives 219 to 228, 255 to 265 and 298 to
+311 ps (`signoff sim signoff/drv.toml drawn --corner slow` on commit 333a8da, with
+and without `--schematic`).
+
+The block benches of `signoff/heiss.toml` at slow, on the extracted netlists of
+commit 333a8da and on the schematic without its wire estimates, give:
+
+| Row | Limit | Extracted | Schematic |
+|---|---|---|---|
+| Stagger codes within 200 to 250 ps | at least 1 | 1 | 1 |
+| Largest step between stagger codes | at most 1.2 | 1.233 | 1.174 |
+| Predriver function check | 1 | 0 | 1 |
+| Failed predriver measures | 0 | 34 | 0 |
+| Pin-current peak slope over its mean, rising / falling | at most 1.2 | 1.180 / 1.233 | 1.221 / 1.173 |
+| Tap 5 share of the drive, pull-up / pull-down | 11 to 13% | 11.69 / 11.43% | 11.63 / 11.38% |
+| Full-code impedance, pull-up / pull-down | at most 45 ohm | 31.4 / 30.8 ohm | 31.2 / 30.6 ohm |
+| Pad capacitance, every leg off | | 407 fF | 130 fF |
+| Tap gate 20-80 edge | | 130 to 277 ps | 57 to 129 ps |
+
+The extracted figures are from `signoff sim signoff/heiss.toml predrv --corner slow`
+and `drv --corner slow`, and the schematic ones from the same commands with
+`--schematic` on commits 259c29c and 1ad48d6, whose predriver and driver schematics
+equal those of 333a8da. Three rows fail on the extracted netlists. The control
+buffers' minimum inverters settle too slowly on the drawn buses for the function check,
+the step between codes 2 and 3 is uneven, and the falling slope misses by 0.033 with
+three times the pad capacitance. The notes on the control buffers, the tap node wiring
+and the pad bus give the causes found so far and what is left open.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, with
@@ -155,7 +232,8 @@ CI calls:
 
     make setup test
 
-`make test` runs the unit tests (`pytest`) and then `signoff run signoff/heiss.toml`
+`make test` runs the unit tests (`pytest`), builds the drawn blocks (`make layout`),
+and then runs `signoff run signoff/drv.toml` and `signoff run signoff/heiss.toml`
 whole, at the typical, slow and fast corners, the lane included. While you design,
 `make lane` runs the lane at the typical corner alone and leaves its run folder in
 `build/signoff/heiss.sim.lane/spec/lane/typical/`, `make train` runs the training
