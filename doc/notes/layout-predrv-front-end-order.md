@@ -4,4 +4,4 @@ The first layouts placed the front end's transistors in the order of the schemat
 
 ## Fix
 
-The front end is now placed as one group around the splitters: the pull-up gates on the left with their outputs toward the pull-up taps, the splitters in the middle with each output toward the gates that it feeds, and the pull-down gates on the right. The static decoders and control buffers form their own group at the left end (the odt buffer later moved to the right end of the front end, see the note on the control buffers). On commit 333a8da the splitter outputs carry 16 to 19 fF in the extraction, and in `signoff run signoff/drv.toml` every tap sequence of codes 0 to 3 is measured at every corner.
+The front end is now placed as one group around the splitters: the pull-up gates on the left with their outputs toward the pull-up taps, the splitters in the middle with each output toward the gates that it feeds, and the pull-down gates on the right. The static decoders and control buffers form their own group at the left end (the odt buffer later moved to the right end of the front end, see the note on the control buffers). On commit 333a8da the splitter outputs carry 16 to 19 fF in the extraction, and in `signoff run signoff/drv.toml` every tap sequence of codes 0 to 2 is measured at every corner (at slow the pull-down rising sequence of code 3 is not, see the note on the tap node wiring).
