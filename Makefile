@@ -3,19 +3,31 @@
 PYTHON ?= python3
 CONFIG := signoff/heiss.toml
 
-.PHONY: setup test unit signoff lane lane-emph-off train logic rtl model-cases ceiling plots clean
+.PHONY: setup test unit layout layout-plots signoff lane lane-emph-off train logic rtl model-cases ceiling plots clean
 
 # Python packages into the interpreter that python3 names
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # the README's test command: unit tests, then the whole sign-off
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn blocks into build/gds, from their scripts and schematics
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/heiss_predrv.py build/gds/heiss_predrv.gds
+	$(PYTHON) layout/heiss_drv.py build/gds/heiss_drv.gds
+
+# layout pictures for the datasheet, from the built GDS
+layout-plots: layout
+	$(PYTHON) layout/plot.py build/gds/heiss_predrv.gds doc/layout_predrv.png
+	$(PYTHON) layout/plot.py build/gds/heiss_drv.gds doc/layout_drv.png
+
+signoff: layout
+	signoff run signoff/drv.toml
 	signoff run $(CONFIG)
 
 # the lane at the typical corner, while designing
