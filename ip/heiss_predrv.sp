@@ -50,9 +50,9 @@ XP2 node2 node1 vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 nf=2 ad=0.696 as=1.
 * restore the slow node edge
 XN3 sharp node2 vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XP3 sharp node2 vdd vdd sky130_fd_pr__pfet_01v8 W=3.2 L=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-* 2.6/7.2 um gives a 38 to 45 ps 20-80 edge at typical into the driver's tap
-XN4 out sharp vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
-XP4 out sharp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=0.15 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+* 2.2/6.1 um gives a 37 to 44 ps 20-80 edge at typical into the driver's 26 fF tap, about the tap spacing
+XN4 out sharp vss vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.15 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56
+XP4 out sharp vdd vdd sky130_fd_pr__pfet_01v8 W=6.1 L=0.15 nf=2 ad=0.8845 as=1.769 pd=6.68 ps=13.36
 .ends
 
 * Tap input gate, out = (da | sa) & (db | sb) & c inverted
