@@ -211,7 +211,9 @@ def segment_points(found, rows):
     segments = []
     for segment in range(2 * rows):
         start = segment * SEGMENT
-        settled = (times >= start + CODE_EDGE + SETTLE) & (times <= start + SEGMENT - 1e-13)
+        # Keep the ramp's end point, which the next code edge only starts from. Without it the
+        # rows end a whole step lower, and at fast the strongest pull-up row met no zero below that.
+        settled = (times >= start + CODE_EDGE + SETTLE) & (times <= start + SEGMENT + 1e-13)
         if np.count_nonzero(settled) < 6:
             raise LaneError(f"grid segment {segment} holds too few settled points")
         levels, node_amps, pad_amps, pins = table[1:, settled]

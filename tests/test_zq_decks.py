@@ -80,10 +80,10 @@ def test_missing_figure_fails(key):
         zq_decks.trim_figures(found, VDDQ, VDD)
 
 
-@pytest.mark.parametrize("key, value", [("pad_amps_21", -1e-3), ("pad_amps_1401", 1e-3),
+@pytest.mark.parametrize("key, value", [("pad_amps_22", -1e-3), ("pad_amps_1402", 1e-3),
                                         ("decisions_swapped", zq_decks.SEARCH_STEPS - 1),
                                         ("trip_straight", -1.0), ("trip_swapped", 0.25 + 0.0188),
-                                        ("zq_pin_21", 0.7), ("node_amps_30", float("nan")),
+                                        ("zq_pin_22", 0.7), ("node_amps_30", float("nan")),
                                         ("level_40", 0.9)])
 def test_garbled_figure_fails(key, value):
     print(f"setting {key} to {value}")

@@ -42,3 +42,9 @@ The deck now takes these times (`characterise_trim` from a scratch script with t
 | fast | 292 CPU-s | 0.04 to 0.96 VDDQ |
 
 That is about half of the old deck, and still over the 3 CPU-min aimed at. About half is the grid, where the cost is the Newton iterations at each of about 1180 points, and half is the 24 compares at about 5 CPU-s each.
+
+## Ramp end point left out of the fit
+
+With the series-enable driver, `make model-cases` stopped at the fast corner with "an internal node current does not cross zero within the forced levels", at VDDQ 0.525 V. Only the strongest pull-up code against the weakest pull-down code (48 and 0) failed, and its node current was still 29 uA at the top of the fitted range.
+
+Each segment's fit dropped the solver point at the very end of the ramp, the breakpoint from which the next code edge starts. With the 1.2 ns maximum step the last point kept was a whole step below it, so every row ended at 0.44 V instead of 0.504 V (0.96 VDDQ), and the free node of codes 48 and 0 lies between the two. The end point is now kept. It still belongs to the segment's own code, because the code edge only starts there, and the pad current and ZQ pin read there agree with the point before to within 1 uA and 10 uV at fast. Its logs were then solved at all four fast supplies (0.30, 0.35, 0.40 and 0.525 V) without error.
