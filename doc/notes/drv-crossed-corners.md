@@ -21,6 +21,23 @@ The rising edge misses 1.2 at every crossed corner (by 0.002 at slow_cold and up
 
 Tap 5 carries 8.8 to 10.0% at slow_cold and fast_hot_low, below 11 to 13%, for the reason given for the per-leg driver below (both corners train to codes near 20). ss_passives_low carries 11.4 to 11.6%, as the slow corner does. Every crossed corner keeps 50 ohm inside the code range. The sf and fs corners and mismatch samples were not run.
 
+### Rerun with the retuned predriver
+
+`bench/drv.sp` drives the taps from its own sources (45 ps apart, 45 ps edges through 200 ohm), so the predriver does not enter it. It was run again at the four crossed corners as scratch decks made from the deck that `signoff sim signoff/heiss.toml drv --corner typical` wrote on commit a1a209e, with the corner's kit header, supplies and temperature swapped in, and every figure above came out the same (tap 5 share 9.8/10.0, 9.4/8.8, 4.4/6.8 and 11.6/11.4%). `signoff sim` at the sign-off corners on the same commit gave the figures of "Merging the leg current steps" again, with tap 5 carrying 11.6/11.4% at slow.
+
+The same scratch deck was also run at the slow process with VDDQ raised to 0.525 V (ss devices, high passives, 125 C, VDD 1.71 V):
+
+| Figure | slow, VDDQ 0.525 V |
+|---|---|
+| Pull-up code 0 / full (ohm) | 143.7 / 33.3 |
+| Pull-down code 0 / full (ohm) | 135.5 / 31.2 |
+| Code nearest 50 ohm, pull-up / pull-down | 35 / 33 |
+| Tap 5 share, pull-up / pull-down (%) | 10.9 / 11.4 |
+| Peak slope ratio, rising / falling | 1.190 / 1.138 |
+| Leg gate 20-80 edge (ps) | 79 to 172 |
+
+The full code stays below 45 ohm on both sides. The higher VDDQ raises the pull-up's source and weakens it by 7% at code 0 and at the full code, so the pull-up trains two codes higher than at slow, and tap 5's pull-up share falls to 10.9%, just below 11%.
+
 ## Per-leg driver
 
 `bench/drv.sp` was run once at each crossed corner as a scratch deck (the kit header of the corner, `ip/heiss_pad.sp` and `ip/heiss_drv.sp` included ahead of the bench), outside CI. The driver is the one with graded fixed legs and 1 um trim switches described under "Further attempts" in "Merging the leg current steps", as committed in 67399ef. The same scratch deck at slow and fast gives the figures that `signoff sim signoff/heiss.toml drv` gives there (slope ratios 1.148 and 1.186 at slow, 1.174 and 1.152 at fast), so it reads as the bench does.

@@ -2,13 +2,41 @@
 
 The training logic picks the stagger code from the trained pull-up code, so the table below must put the tap sequence inside 200 to 250 ps at every corner. This note gives the table, and the sequence that it selects at each crossed corner.
 
-## Runs
+## Series-enable driver
+
+`bench/predrv.sp` was run once at each of the four crossed corners below as a scratch deck in the build folder, made from the deck that `signoff sim signoff/heiss.toml predrv --corner typical` wrote on commit a1a209e with the corner's kit header, supplies and temperature swapped in. The same scratch deck built for slow matches the deck that `signoff sim` writes at slow line for line, apart from the title. The typical, slow and fast rows are the `signoff sim` runs of the same commit. The looked-up code comes from the stagger table of the model cases of commit 9622b69 (limits 8, 12, 16, 20, 24, 28 and 32) at the corner's pull-up code nearest 50 ohm, which `bench/drv.sp` gives at that corner.
+
+| Corner | Pull-up code | Codes in the window | Looked-up code | Its sequences, ps (up rise, up fall, down rise, down fall) | Largest step | Missed |
+|---|---|---|---|---|---|---|
+| typical | 18 | 2, 3 | 4 | 267, 268, 267, 268 | 1.195 | looked-up code 4 outside the window (target 274 ps) |
+| slow | 33 | 0 | 0 | 229, 220, 229, 220 | 1.171 | nothing |
+| fast | 5 | 5 | 7 | 294, 311, 294, 311 | 1.197 | nothing, code 7 is the stretched pick (target 300 ps) |
+| slow_cold | 20 | 0 | 3 | 337, 341, 337, 342 | 1.210 | looked-up code 3 outside the window; step 1.210 |
+| fast_hot_low | 22 | 4 | 3 | 197, 194, 197, 193 | 1.202 | looked-up code 3 outside the window; step 1.202 |
+| ff_passives_high | 5 | 3, 4 | 7 | 387, 406, 386, 406 | 1.210 | looked-up code 7 outside the window; step 1.210 |
+| ss_passives_low | 33 | 2 | 0 | 179, 171, 179, 171 | 1.181 | looked-up code 0 outside the window |
+
+The table aims at the lane's stagger target, which runs from 300 ps at fast to 225 ps at pull-up code 41 and gives 274 ps at typical's code 18. The typical pick therefore lies 17 ps above the window. `function_ok` is 1 and no measure failed at any crossed corner.
+
+A code lies in the window at every corner, but the looked-up code misses it at all four crossed corners, as it did on the per-leg driver. The series-enable driver trains to lower codes and leaves the predriver's speed unchanged, so the reason given under "Results" below still holds: the pull-up code does not measure the tap's delay. The largest step exceeds 1.2 at three crossed corners (1.224, 1.204 and 1.210 there on the per-leg driver):
+
+| Corner | Largest step | Where |
+|---|---|---|
+| slow_cold | 1.210 | codes 4 to 5, down rise (384 to 464 ps), where tap 5 comes close to a UI |
+| fast_hot_low | 1.202 | codes 1 to 2, rising sequences (147 to 176 ps) |
+| ff_passives_high | 1.210 | codes 5 to 6, falling sequences (286 to 346 ps) |
+
+The tap edge reads 38 to 50 ps at slow_cold, 40 to 48 ps at fast_hot_low, 29 to 39 ps at ff_passives_high and 49 to 56 ps at ss_passives_low. Each scratch run took about 112 CPU-s (slow_cold and fast_hot_low, `/usr/bin/time`). The sf and fs corners were not run on this driver, because their supplies and passives are not recorded with the earlier runs below.
+
+## Per-leg driver
+
+### Runs
 
 Each corner ran `bench/predrv.sp` once, as a scratch deck that includes the corner's model header, `ip/heiss_predrv.sp`, `ip/heiss_drv.sp` and `ip/heiss_pad.sp` (the driver at trim code 24 on both sides, pad into 50 ohm). The driver was the reworked one with buffered tap inputs (about 27 fF a tap). The typical row is the `signoff sim signoff/heiss.toml predrv --corner typical` run. The sequences are the settled ones (tap 0 to tap 5 at the 50% crossing, rising and falling, pull-up and pull-down taps).
 
 The pull-up trim code of each corner is the code whose pull-up is nearest 50 ohm with the pad held at VDDQ/2, from an `.op` sweep of `heiss_drv` over codes 0 to 48 (put taps high, pull-down off) in a scratch deck at that corner.
 
-## Lookup table
+### Lookup table
 
 The table is built from the typical, slow and fast corners only. For a trim code between two of those corners' codes, the logarithm of each stagger code's sequence is interpolated linearly in the trim code, and the stagger code whose sequence is nearest 224 ps (the geometric centre of the window) is taken. Trim codes beyond the fast corner's code extrapolate the fast-to-typical line.
 
@@ -40,7 +68,7 @@ At each corner the looked-up code and its sequences are:
 
 The fast and sf_cold rows were run on the driver before its tap inputs were buffered, because their reruns had not finished. The sequences moved by less than 1 ps between the two driver versions at typical.
 
-## Results
+### Results
 
 A code lies in the window at every corner, crossed corners included. The looked-up code misses it at six of the eleven corners, at sf and fs and also at the temperature and passive corners.
 
@@ -57,6 +85,6 @@ The step between consecutive codes exceeds 1.2 at four corners:
 
 At ff_passives_high the high MIM corner makes the switched plates count for more against the fixed junction load, so every step grows. The steps at typical, slow and fast are 1.195, 1.173 and 1.198, which leaves no margin for those corners. Within the three code bits, the plates can be resized toward steps of 1.17 at typical and fast, which shortens the longest code at fast from about 313 ps to about 300 ps.
 
-## What was not run
+### What was not run
 
 Mismatch samples were not run. The de-emphasis weight and the pin current's slope with these taps belong to the driver and lane benches, and were not checked here.
