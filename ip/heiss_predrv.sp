@@ -4,7 +4,7 @@
 * Each device carries m=k, so one instance holds all k units of a node. The switches are
 * transmission gates, so a selected plate swings rail to rail on both edges.
 .subckt heiss_predrv_load node f2 f2b f3 f3b f4 f4b vdd vss k=1
-* 4.6 fF fixed part, with the switch junctions it sets code 0 near 235 ps at slow
+* 4.6 fF fixed part, with the switch junctions it sets code 0 near 230 ps at slow
 XC0 node vss sky130_fd_pr__cap_mim_m3_1 W=1.52 L=1.52 m={k}
 * 2.4 fF on f2, switch at 0.42/0.6 um keeps rising and falling sequences within 15 ps
 XN2 node f2 plate2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={k}
