@@ -94,9 +94,9 @@ block figures the named bench in it. Model figures are marked as such.
 | Read timing margin at an estimated 1e-12 (stretch) | at least 0.3 UI | typical, slow, fast | 0.654, 0.567, 0.669 UI (model) | `train` |
 | Logic bench failures, tests, unknown outputs after reset | 0, at least 5, 0 | typical | 0, 31, 0 | `logic` |
 | Some stagger code within 200 to 250 ps | at least 1 code | typical, slow, fast | 2, 1, 1 codes | `predrv` |
-| Largest step between stagger codes | at most 1.2 | typical, slow, fast | 1.195, 1.173, 1.198 | `predrv` |
-| Pin-current peak slope over its mean, rising / falling | at most 1.2 | typical, slow, fast | 1.147 / 1.167, 1.148 / 1.186, 1.174 / 1.152 | `drv` |
-| Tap 5 share of the drive, pull-up / pull-down | 11 to 13% | slow | 11.18 / 11.15% | `drv` |
+| Largest step between stagger codes | at most 1.2 | typical, slow, fast | 1.195, 1.171, 1.197 | `predrv` |
+| Pin-current peak slope over its mean, rising / falling | at most 1.2 | typical, slow, fast | 1.145 / 1.191, 1.175 / 1.185, 1.190 / 1.191 | `drv` |
+| Tap 5 share of the drive, pull-up / pull-down | 11 to 13% | slow | 11.63 / 11.38% | `drv` |
 | Isolated 16-bit bursts at every word phase | 0 errors, 80 bits | typical, slow, fast | 0 of 80 at each | `deser8` |
 | Sampler memory, resolve time of 2 mV | right, at most 500 ps | typical, slow, fast | right at each, 377, 468, 300 ps | `sampler` |
 | Sampler aperture | at most 30 ps | typical, slow, fast | **34.4, 33.6**, 27.9 ps | `sampler` |
