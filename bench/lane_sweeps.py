@@ -7,8 +7,8 @@ from model.spice import figures
 
 STAGGER_TARGET = 225e-12
 # trained pull-up codes of the slow and fast corners, and the sequence each aims at
-STAGGER_SLOW = (41, 225e-12)
-STAGGER_FAST = (6, 300e-12)
+STAGGER_SLOW = (33, 225e-12)
+STAGGER_FAST = (5, 300e-12)
 STAGGER_CODES = 8
 DELAY_CODES = 64
 COARSE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]

@@ -470,14 +470,14 @@ def test_stagger_worst_takes_the_far_side_in_either_order(low_first):
 
 
 def test_stagger_target_runs_from_the_slow_corners_code_to_the_fast_corners():
-    assert lane_sweeps.stagger_target(41) == pytest.approx(225e-12)
+    assert lane_sweeps.stagger_target(33) == pytest.approx(225e-12)
     assert lane_sweeps.stagger_target(48) == pytest.approx(225e-12)
-    assert lane_sweeps.stagger_target(6) == pytest.approx(300e-12)
+    assert lane_sweeps.stagger_target(5) == pytest.approx(300e-12)
     assert lane_sweeps.stagger_target(0) == pytest.approx(300e-12)
-    assert 225e-12 < lane_sweeps.stagger_target(22) < 300e-12
+    assert lane_sweeps.stagger_target(19) == pytest.approx(262.5e-12)
     # the typical corner's sequences pick the 271 ps code, not the 234 ps one
     typical = np.array([149, 175, 206, 234, 271, 317, 379, 446]) * 1e-12
-    assert lane_sweeps.pick_stagger(typical, lane_sweeps.stagger_target(22)) == 4
+    assert lane_sweeps.pick_stagger(typical, lane_sweeps.stagger_target(18)) == 4
 
 
 def test_stagger_code_that_never_completes_is_never_picked():
