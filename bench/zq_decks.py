@@ -217,6 +217,9 @@ def segment_points(found, rows):
         if np.count_nonzero(settled) < 6:
             raise LaneError(f"grid segment {segment} holds too few settled points")
         levels, node_amps, pad_amps, pins = table[1:, settled]
+        # drop a point that falls just past the segment's end, which already lies on the fall back
+        if times[settled][-1] > start + SEGMENT and len(levels) > 1 and levels[-1] <= levels[-2]:
+            levels, node_amps, pad_amps, pins = levels[:-1], node_amps[:-1], pad_amps[:-1], pins[:-1]
         if np.any(np.diff(levels) <= 0):
             raise LaneError(f"grid segment {segment} has a node ramp that does not rise")
         segments.append((levels, node_amps, pad_amps[-1], pins[-1]))

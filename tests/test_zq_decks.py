@@ -93,6 +93,29 @@ def test_garbled_figure_fails(key, value):
         zq_decks.trim_figures(found, VDDQ, VDD)
 
 
+@pytest.mark.parametrize("past_end", [True, False])
+def test_point_on_the_fall_back(past_end):
+    print(f"adding a falling point {'past' if past_end else 'before'} the end of segment 5")
+    found, up, down = printed_figures()
+    (start, low), (end, high) = zq_decks.node_ramp(5, VDDQ)
+    first = next(n for n in range(10000) if found[f"time_{n}"] > end)
+    later = {key: value for key, value in found.items() if "_" in key and key.split("_")[-1].isdigit()
+             and int(key.split("_")[-1]) >= first}
+    for key, value in later.items():
+        name, n = key.rsplit("_", 1)
+        found[f"{name}_{int(n) + 1}"] = value
+    found[f"time_{first}"] = end + 0.05e-12 if past_end else end - 0.05e-12
+    found[f"level_{first}"] = high - 1e-5
+    for name in ("node_amps", "pad_amps", "zq_pin"):
+        found[f"{name}_{first}"] = found[f"{name}_{first - 1}"]
+    if past_end:
+        result = zq_decks.trim_figures(found, VDDQ, VDD)
+        assert result["pu_ohm"][5] == pytest.approx(60.0 / 1.025 ** 5)
+    else:
+        with pytest.raises(LaneError):
+            zq_decks.trim_figures(found, VDDQ, VDD)
+
+
 def test_node_current_without_zero_fails():
     print("checking a node current that never crosses zero")
     with pytest.raises(LaneError):
