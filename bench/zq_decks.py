@@ -216,6 +216,8 @@ def segment_points(found, rows):
         settled = (times >= start + CODE_EDGE + SETTLE) & (times <= start + SEGMENT + 1e-13)
         if np.count_nonzero(settled) < 6:
             raise LaneError(f"grid segment {segment} holds too few settled points")
+        # keep one point of a time that ngspice printed twice at a breakpoint
+        settled[np.flatnonzero(settled)[1:][np.diff(times[settled]) == 0]] = False
         levels, node_amps, pad_amps, pins = table[1:, settled]
         # drop a point that falls just past the segment's end, which already lies on the fall back
         if times[settled][-1] > start + SEGMENT and len(levels) > 1 and levels[-1] <= levels[-2]:

@@ -116,6 +116,19 @@ def test_point_on_the_fall_back(past_end):
             zq_decks.trim_figures(found, VDDQ, VDD)
 
 
+def test_point_printed_twice_at_a_breakpoint():
+    print("printing the first settled point of segment 66 twice")
+    found, up, down = printed_figures()
+    start = 66 * zq_decks.SEGMENT + zq_decks.CODE_EDGE + zq_decks.SETTLE
+    first = next(n for n in range(10000) if found[f"time_{n}"] >= start)
+    count = sum(1 for key in found if key.startswith("time_"))
+    for n in range(count - 1, first - 1, -1):
+        for name in ("time", "level", "node_amps", "pad_amps", "zq_pin"):
+            found[f"{name}_{n + 1}"] = found[f"{name}_{n}"]
+    result = zq_decks.trim_figures(found, VDDQ, VDD)
+    assert result["pd_ohm"][66 - ROWS] == pytest.approx(62.0 / 1.025 ** (66 - ROWS))
+
+
 def test_node_current_without_zero_fails():
     print("checking a node current that never crosses zero")
     with pytest.raises(LaneError):
