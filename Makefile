@@ -15,11 +15,13 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# drawn blocks into build/gds, from their scripts and schematics
+# drawn blocks into build/gds, from their scripts and schematics, and their schematics less the wire estimates for LVS
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/heiss_predrv.py build/gds/heiss_predrv.gds
 	$(PYTHON) layout/heiss_drv.py build/gds/heiss_drv.gds
+	$(PYTHON) layout/lvs_netlist.py ip/heiss_predrv.sp build/lvs/heiss_predrv.sp
+	$(PYTHON) layout/lvs_netlist.py ip/heiss_drv.sp build/lvs/heiss_drv.sp
 
 # layout pictures for the datasheet, from the built GDS
 layout-plots: layout

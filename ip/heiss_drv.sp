@@ -10,6 +10,25 @@
 + pdc30 pdc31 pdc32 pdc33 pdc34 pdc35 pdc36 pdc37 pdc38 pdc39 pdc40 pdc41 pdc42 pdc43
 + pdc44 pdc45 pdc46 pdc47 pad vddq vdd vss
 
+* Tap wires
+* Each tap runs about 80 um of met2 to its buffer (wire estimate)
+Cput0 put0 vss 8f
+Cput1 put1 vss 8f
+Cput2 put2 vss 8f
+Cput3 put3 vss 8f
+Cput4 put4 vss 8f
+Cput5 put5 vss 8f
+Cpdt0 pdt0 vss 8f
+Cpdt1 pdt1 vss 8f
+Cpdt2 pdt2 vss 8f
+Cpdt3 pdt3 vss 8f
+Cpdt4 pdt4 vss 8f
+Cpdt5 pdt5 vss 8f
+
+* Pad bus
+* The legs meet the pad on a shared bus about 60 um long (wire estimate)
+Cpadbus pad vss 8f
+
 * Pull-up tap buffers
 * Every leg of a tap hangs on the tap's gate node whatever the code, so the load and the edge
 * do not follow the trim. The output stage drives the node through one poly resistor.
@@ -21,36 +40,48 @@ XApun0 pub0 put0 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.8
 XBpup0 pud0 pub0 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun0 pud0 pub0 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
 XRGpu0 pud0 pug0 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
+* wire estimate, nine legs along the row
+Cpug0 pug0 vss 6f
 * tap 1
 XApup1 pub1 put1 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApun1 pub1 put1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup1 pud1 pub1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun1 pud1 pub1 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
 XRGpu1 pud1 pug1 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
+* wire estimate, nine legs along the row
+Cpug1 pug1 vss 6f
 * tap 2
 XApup2 pub2 put2 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApun2 pub2 put2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup2 pud2 pub2 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun2 pud2 pub2 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
 XRGpu2 pud2 pug2 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
+* wire estimate, nine legs along the row
+Cpug2 pug2 vss 6f
 * tap 3
 XApup3 pub3 put3 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApun3 pub3 put3 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup3 pud3 pub3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun3 pud3 pub3 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
 XRGpu3 pud3 pug3 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
+* wire estimate, nine legs along the row
+Cpug3 pug3 vss 6f
 * tap 4
 XApup4 pub4 put4 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApun4 pub4 put4 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup4 pud4 pub4 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun4 pud4 pub4 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
 XRGpu4 pud4 pug4 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
+* wire estimate, nine legs along the row
+Cpug4 pug4 vss 6f
 * tap 5
 XApup5 pub5 put5 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApun5 pub5 put5 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpup5 pud5 pub5 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; charges the tap's legs through the resistor
 XBpun5 pud5 pub5 vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, so the tap lets go slowly
 XRGpu5 pud5 pug5 vss sky130_fd_pr__res_high_po_0p35 l=1.2 ; one gate resistor for the tap's nine legs, shorter than the pull-down's so the pull-up engages as the pull-down lets go
+* wire estimate, nine legs along the row
+Cpug5 pug5 vss 6f
 
 * Pull-down tap buffers
 * As on the pull-up side.
@@ -60,36 +91,48 @@ XApdn0 pdb0 pdt0 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.8
 XBpdp0 pdd0 pdb0 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
 XBpdn0 pdd0 pdb0 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
 XRGpd0 pdd0 pdg0 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+* wire estimate, nine legs along the row
+Cpdg0 pdg0 vss 6f
 * tap 1
 XApdp1 pdb1 pdt1 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApdn1 pdb1 pdt1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpdp1 pdd1 pdb1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
 XBpdn1 pdd1 pdb1 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
 XRGpd1 pdd1 pdg1 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+* wire estimate, nine legs along the row
+Cpdg1 pdg1 vss 6f
 * tap 2
 XApdp2 pdb2 pdt2 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApdn2 pdb2 pdt2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpdp2 pdd2 pdb2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
 XBpdn2 pdd2 pdb2 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
 XRGpd2 pdd2 pdg2 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+* wire estimate, nine legs along the row
+Cpdg2 pdg2 vss 6f
 * tap 3
 XApdp3 pdb3 pdt3 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApdn3 pdb3 pdt3 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpdp3 pdd3 pdb3 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
 XBpdn3 pdd3 pdb3 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
 XRGpd3 pdd3 pdg3 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+* wire estimate, nine legs along the row
+Cpdg3 pdg3 vss 6f
 * tap 4
 XApdp4 pdb4 pdt4 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApdn4 pdb4 pdt4 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpdp4 pdd4 pdb4 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
 XBpdn4 pdd4 pdb4 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
 XRGpd4 pdd4 pdg4 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+* wire estimate, nine legs along the row
+Cpdg4 pdg4 vss 6f
 * tap 5
 XApdp5 pdb5 pdt5 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 ; with the NMOS, tap input near 26 fF with the wire
 XApdn5 pdb5 pdt5 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; a quarter of the PMOS, so the tap turns on late
 XBpdp5 pdd5 pdb5 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; charges the tap's legs through the resistor
 XBpdn5 pdd5 pdb5 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; discharges through the resistor
 XRGpd5 pdd5 pdg5 vss sky130_fd_pr__res_high_po_0p35 l=2.0 ; one gate resistor for the tap's nine legs
+* wire estimate, nine legs along the row
+Cpdg5 pdg5 vss 6f
 
 * Fixed pull-up legs
 * The fixed drive falls from 21% on tap 0 to 17% on tap 4. The other side's legs are still on

@@ -87,6 +87,9 @@ XN1 dint dinb vss vss sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 
 XP1 dint dinb vdd vdd sky130_fd_pr__pfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNT dinc vdd dinb vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT dinc vss dinb vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire estimate, two gates
+Cdint dint vss 3f
+Cdinc dinc vss 3f
 
 * split dind the same way
 XN0D dindb dind vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,6 +98,9 @@ XN1D dindt dindb vss vss sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.
 XP1D dindt dindb vdd vdd sky130_fd_pr__pfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNTD dindc vdd dindb vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPTD dindc vss dindb vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire estimate, two gates
+Cdindt dindt vss 3f
+Cdindc dindc vss 3f
 
 * buffer static controls, minimum size because they are static
 XNW wrb wr_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -168,6 +174,12 @@ XGU dinc wrb dindt vdd vdd upa vdd vss heiss_predrv_gate
 XGU5 dinc sel5b dindt seldb vdd up5 vdd vss heiss_predrv_gate
 XGD dint wrb dindc vdd odtb dna vdd vss heiss_predrv_gate
 XGD5 dint sel5b dindc seldb odtb dn5 vdd vss heiss_predrv_gate
+
+* wire estimate, five taps, and the same on the tap 5 nets
+Cupa upa vss 10f
+Cup5 up5 vss 10f
+Cdna dna vss 10f
+Cdn5 dn5 vss 10f
 
 * load tap 5's gate like the four other taps on the shared gate, first-stage size
 XNU5 vss up5 vss vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.15 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56 m=4
