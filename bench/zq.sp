@@ -203,6 +203,10 @@ Bpdc47 pdcs47 0 V = v(down_code) > 47.5 ? {vdd} : 0
 Rpdc47 pdcs47 pdc47 100
 
 * Driver with its pull-up on and the pad held at VDDQ/2
+* Hold the driver's pull-down enables on, apart from the replicas' code. With its data low and
+* its enables off, each pull-down leg's stack node would float on leakage alone, and at pull-down
+* code 0 the typical corner's last resolve transient stalled on them.
+Vdrv_pdc drv_pdc 0 {vdd}
 Vput0 put0 0 {vdd}
 Vput1 put1 0 {vdd}
 Vput2 put2 0 {vdd}
@@ -216,7 +220,7 @@ Vpdt3 pdt3 0 0
 Vpdt4 pdt4 0 0
 Vpdt5 pdt5 0 0
 Vpad pad 0 {vddq/2}
-Xdrv put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5 puc0 puc1 puc2 puc3 puc4 puc5 puc6 puc7 puc8 puc9 puc10 puc11 puc12 puc13 puc14 puc15 puc16 puc17 puc18 puc19 puc20 puc21 puc22 puc23 puc24 puc25 puc26 puc27 puc28 puc29 puc30 puc31 puc32 puc33 puc34 puc35 puc36 puc37 puc38 puc39 puc40 puc41 puc42 puc43 puc44 puc45 puc46 puc47 pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 pdc6 pdc7 pdc8 pdc9 pdc10 pdc11 pdc12 pdc13 pdc14 pdc15 pdc16 pdc17 pdc18 pdc19 pdc20 pdc21 pdc22 pdc23 pdc24 pdc25 pdc26 pdc27 pdc28 pdc29 pdc30 pdc31 pdc32 pdc33 pdc34 pdc35 pdc36 pdc37 pdc38 pdc39 pdc40 pdc41 pdc42 pdc43 pdc44 pdc45 pdc46 pdc47 pad vddq_zq vdd_zq 0 heiss_drv
+Xdrv put0 put1 put2 put3 put4 put5 pdt0 pdt1 pdt2 pdt3 pdt4 pdt5 puc0 puc1 puc2 puc3 puc4 puc5 puc6 puc7 puc8 puc9 puc10 puc11 puc12 puc13 puc14 puc15 puc16 puc17 puc18 puc19 puc20 puc21 puc22 puc23 puc24 puc25 puc26 puc27 puc28 puc29 puc30 puc31 puc32 puc33 puc34 puc35 puc36 puc37 puc38 puc39 puc40 puc41 puc42 puc43 puc44 puc45 puc46 puc47 drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc drv_pdc pad vddq_zq vdd_zq 0 heiss_drv
 
 * ZQ pin with its bench resistor, and a forcing source that the control block connects
 Rzq zq 0 50
