@@ -36,4 +36,4 @@ In the slice the stack nodes float whenever a disabled leg's data is low. They d
 
 With the schematic driver, a scratch copy of the same bench at typical read code 18, 0.20% tracking, -0.49 mV straight, swapped and mean, and 1, 1 at both selects, in 2.7 CPU-min.
 
-The replica tracking row misses at fast with the extracted driver. The pull-up code search picks code 4 there (50.73 ohm), and the same 1.615% came from the unchanged bench on a scratch copy of the fast deck (operating point and code sweep only), so the miss does not come from this fix. With the schematic driver the fast corner picked code 5 and read 0.24% (Ramp step of the ZQ bench, Results). The fast run also took 6.3 CPU-min against about 2.6 CPU-min before, and its cause was not found.
+The replica tracking row misses at fast with the extracted driver. The pull-up code search picks code 4 there (50.73 ohm), and the same 1.615% came from the unchanged bench on a scratch copy of the fast deck (operating point and code sweep only), so the miss does not come from this fix. With the schematic driver the fast corner picked code 5 and read 0.24% (Ramp step of the ZQ bench, Results). The fast run also took 6.3 CPU-min against about 2.6 CPU-min with the schematic driver. The unchanged bench on the same fast deck with the extracted driver took 330 CPU-s of analysis, most of it in the trip transient (39,509 iterations for 4440 points), so that cost also comes with the extracted driver and not with this fix. Its cause was not followed.
