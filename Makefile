@@ -3,14 +3,14 @@
 PYTHON ?= python3
 CONFIG := signoff/heiss.toml
 
-.PHONY: setup test unit layout layout-plots signoff lane lane-emph-off train logic rtl model-cases ceiling plots clean
+.PHONY: setup test unit layout extracted layout-plots signoff lane lane-emph-off train logic rtl model-cases ceiling plots clean
 
 # Python packages into the interpreter that python3 names
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # the README's test command: unit tests, then the whole sign-off
-test: unit layout signoff
+test: unit extracted signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -21,12 +21,18 @@ layout:
 	$(PYTHON) layout/heiss_predrv.py build/gds/heiss_predrv.gds
 	$(PYTHON) layout/heiss_drv.py build/gds/heiss_drv.gds
 
+# Magic's netlists of the drawn blocks, with parallel devices merged, into build/extracted/merged
+extracted: layout
+	signoff extract signoff/drv.toml heiss_drv heiss_predrv
+	$(PYTHON) layout/merge_parallel.py build/extracted/heiss_drv.spice build/extracted/merged/heiss_drv.spice
+	$(PYTHON) layout/merge_parallel.py build/extracted/heiss_predrv.spice build/extracted/merged/heiss_predrv.spice
+
 # layout pictures for the datasheet, from the built GDS
 layout-plots: layout
 	$(PYTHON) layout/plot.py build/gds/heiss_predrv.gds doc/layout_predrv.png
 	$(PYTHON) layout/plot.py build/gds/heiss_drv.gds doc/layout_drv.png
 
-signoff: layout
+signoff: extracted
 	signoff run signoff/drv.toml
 	signoff run $(CONFIG)
 

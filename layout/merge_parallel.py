@@ -159,6 +159,7 @@ def merge(text, form="m"):
         raise ParseError("no complete .subckt in the netlist")
 
     out = list(head)
+    out.insert(1 if out and out[0].startswith("*") else 0, "* parallel devices merged by layout/merge_parallel.py")
 
     # MOS, k fingers or units as one instance of k
     for (model, drain, gate, source, bulk, rest), group in mos.items():
