@@ -53,14 +53,14 @@ def split_instance(words, where):
 # Logical lines, with continuations joined
 def logical_lines(text):
     lines = []
-    for number_, raw in enumerate(text.splitlines(), 1):
+    for line_number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("+"):
             if not lines:
-                raise ParseError(f"line {number_}: continuation with nothing before it")
+                raise ParseError(f"line {line_number}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append((number_, line))
+            lines.append((line_number, line))
     return lines
 
 
@@ -70,8 +70,8 @@ def merge(text, form="m"):
     mos, mim, wires, others = OrderedDict(), OrderedDict(), OrderedDict(), []
     counts = {"mos_in": 0, "mos_out": 0, "mim_in": 0, "mim_out": 0, "c_in": 0, "c_out": 0}
 
-    for number_, line in logical_lines(text):
-        where = f"line {number_}"
+    for line_number, line in logical_lines(text):
+        where = f"line {line_number}"
         if not line or line.startswith("*"):
             (head if body is None else tail if body else others).append(line)
             continue
