@@ -39,3 +39,5 @@ The `nf` form (`--form nf`) moved the driver at slow by up to 1.7%: `pu_ohm_code
 ## Sign-off of the drawn blocks
 
 `signoff/drv.toml` keeps Magic's own netlists. Its `drawn` bench and its layout fault judge the layout as Magic extracts it, and `make extracted` takes that extraction from the same configuration. The merged netlists match the schematic in LVS (netgen reported a unique match for both cells in each `signoff sim` above).
+
+`signoff run signoff/drv.toml -j 1` on commit 4770dce ended SIGNOFF PASS, with the drawn sequence at 244.0 ps at typical (code 3), 240.0 ps at slow (code 0) and 211.7 ps at fast (code 5), as before the merge.
