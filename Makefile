@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/heiss.toml
 
-.PHONY: setup test unit layout layout-plots signoff lane lane-emph-off train logic rtl model-cases ceiling plots clean
+.PHONY: setup test unit layout extracted layout-plots signoff lane lane-emph-off train logic rtl model-cases ceiling plots clean
 
 # Python packages into the interpreter that python3 names
 setup:
@@ -22,6 +22,13 @@ layout:
 	$(PYTHON) layout/heiss_drv.py build/gds/heiss_drv.gds
 	$(PYTHON) layout/lvs_netlist.py ip/heiss_predrv.sp build/lvs/heiss_predrv.sp
 	$(PYTHON) layout/lvs_netlist.py ip/heiss_drv.sp build/lvs/heiss_drv.sp
+
+# Magic's netlists of the drawn blocks, with parallel devices merged, into build/extracted/merged
+# for simulating the drawn blocks in the lane, which the sign-off does not do yet
+extracted: layout
+	signoff extract signoff/drv.toml heiss_drv heiss_predrv
+	$(PYTHON) layout/merge_parallel.py build/extracted/heiss_drv.spice build/extracted/merged/heiss_drv.spice
+	$(PYTHON) layout/merge_parallel.py build/extracted/heiss_predrv.spice build/extracted/merged/heiss_predrv.spice
 
 # layout pictures for the datasheet, from the built GDS
 layout-plots: layout
