@@ -4,7 +4,7 @@ Magic writes every finger of a multi-finger device, and every unit of a device t
 
 ## Fix
 
-`layout/merge_parallel.py` reads Magic's flat netlist of a block and writes one in which the devices that are exactly in parallel are one instance. `make extracted` runs `signoff extract signoff/drv.toml heiss_drv heiss_predrv` and the script, and writes `build/extracted/merged/CELL.spice`. `make signoff` and `make test` build it first, and `signoff/heiss.toml` gives both drawn cells `extracted` on it, so every bench of that configuration simulates the merged netlists.
+`layout/merge_parallel.py` reads Magic's flat netlist of a block and writes one in which the devices that are exactly in parallel are one instance. `make extracted` runs `signoff extract signoff/drv.toml heiss_drv heiss_predrv` and the script, and writes `build/extracted/merged/CELL.spice`. The sign-off does not use it yet, because `signoff/heiss.toml` still simulates the two blocks from their schematics (see the note on the extracted view in the lane). Once the drawn blocks enter the lane, both cells get `extracted` on these netlists and `make signoff` builds them first.
 
 | Device | Merged when | Written as |
 |---|---|---|
