@@ -681,7 +681,9 @@ def termination_deck(corner, timeline, settings, options):
 
     The samplers run on a bench strobe that toggles from the preamble through the
     postamble like the DRAM's, so the receiver current has the read's own timing.
-    Vref sits at VDDQ/4 until the read eye picks its code.
+    Vref sits at VDDQ/4 until the read eye picks its code. The record starts cold, because
+    from its operating point the first step failed at the fast corner with the series-enable
+    driver in ODT.
     """
     ties = settings_ties(settings)
     first = timeline.toggle - UI / 2
@@ -707,4 +709,5 @@ def termination_deck(corner, timeline, settings, options):
             + "Xfall pad_dq vref rckb df dfb vddrx 0 heiss_sampler\n"
             + f"Xdeser dr df rck rckb rst {ties['word_phase']} {bus('q', 8)} rclk vddrx 0 heiss_deser8\n"
             + pin("dq")
-            + transient("termination", TERMINATION_VECTORS, timeline.stop, options))
+            + transient("termination", TERMINATION_VECTORS, timeline.stop, options,
+                        cold=(corner.vdd, corner.vddq), meters=("rx", "q", "ck"), leads=False))

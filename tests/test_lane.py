@@ -273,6 +273,16 @@ def test_slice_record_sits_on_ideal_rails_under_the_lanes_method(timelines):
     ic = next(line for line in deck.splitlines() if line.startswith(".ic "))
     assert "lead" not in ic and "skin" not in ic
 
+
+def test_termination_record_starts_cold_on_its_metered_supplies(timelines):
+    _, read = timelines
+    deck = lane_decks.termination_deck(FakeCorner(), read, SETTINGS, lane_decks.Options())
+    ic = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    assert "v(vddrx)=1.8" in ic and "v(vddq_dq)=0.5" in ic and "v(vddck)=1.8" in ic
+    assert "lead" not in ic and "skin" not in ic
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert tran.endswith(" uic")
+
 # Neighbours
 def test_neighbours_replay_the_slice_shifted_by_16_bits_each(timelines):
     write, _ = timelines
