@@ -13,9 +13,13 @@ hand-written SPICE on the kit's devices, the byte logic in SystemVerilog, a
 bit-by-bit link model with the rails in Python, the channel and DRAM model, and the
 lane that carries a PRBS7 write and read at 2 Gb/s through pads, package, channel and
 DRAM model at the typical, slow and fast corners in CI, with the codes that the logic
-trained on each corner's model. The predriver and the driver are drawn, and every
-bench that simulates them takes their extracted netlists. The other blocks' layout and
-the logic's OpenROAD flow are not built yet.
+trained on each corner's model. The predriver and the driver are drawn and
+pass DRC, LVS and their drawn tap sequence in `signoff/drv.toml`, but the lane and the
+block benches still simulate their schematics with wire estimates, so no figure below
+is extracted yet (see the note on the drawn blocks not yet in the lane). The driver
+holds 252 MOS devices and 12 `res_high_po_0p35` gate resistors, against 641 MOS
+devices and 113 `xhigh_po` resistors before, and the lane 3,277 MOS devices against
+4,444. The other blocks' layout and the logic's OpenROAD flow are not built yet.
 
 ## Block diagram
 
@@ -171,54 +175,29 @@ legs. The pull-down block is mirrored under the pull-up block, and their pad bus
 Magic's full rules, runs LVS and the capacitance extraction, and judges the tap
 sequence of the drawn predriver firing the drawn driver into 50 ohm (`bench/drawn.sp`,
 trim code 24, the stagger code nearest 225 ps, the furthest of its four sequences).
-`signoff extract signoff/drv.toml CELL` writes one block's extracted netlist to
-`build/extracted/`.
+LVS compares each layout with its schematic less the wire-estimate capacitors, which
+the drawn wires replace (`layout/lvs_netlist.py`, written to `build/lvs/` by
+`make layout`). `signoff extract signoff/drv.toml CELL` writes one block's extracted
+netlist to `build/extracted/`, and `make extracted` writes both with their parallel
+fingers and units merged into one instance each (`layout/merge_parallel.py`), which
+brings them back to the schematic's device count for the lane.
 
 ### Layout results
 
-`signoff run signoff/drv.toml -j 1` on commit 333a8da ended SIGNOFF PASS. DRC, LVS,
-extraction, the lock, the layout fault (a slot-table slip caught by LVS) and the drawn
-sequence row at all three corners passed.
+`signoff run signoff/drv.toml` on a clean clone of commit 71218dd ended SIGNOFF PASS.
+DRC, LVS, extraction, the lock, the layout fault (a slot-table slip caught by LVS) and
+the drawn sequence row at all three corners passed. The figures are extracted.
 
 | Block | Area | Wire capacitance | Picture |
 |---|---|---|---|
-| `heiss_predrv` | 39785 um2 | 2944 fF | `doc/layout_predrv.png` |
+| `heiss_predrv` | 39785 um2 | 2907 fF | `doc/layout_predrv.png` |
 | `heiss_drv` | 29925 um2 | 1996 fF | `doc/layout_drv.png` |
 
-| Corner | Stagger code nearest 225 ps | Its four sequences | Row (200 to 250 ps) |
-|---|---|---|---|
-| typical | 3 | 231 to 244 ps | met |
-| slow | 0 | 220 to 240 ps | met |
-| fast | 5 | 212 to 231 ps | met |
-
-At slow the drawn pair gives 220 to 240 ps at code 0, 259 to 281 ps at code 1 and
-308 to 331 ps at code 2, where the schematic gives 219 to 228, 255 to 265 and 298 to
-311 ps (`signoff sim signoff/drv.toml drawn --corner slow` on commit 333a8da, with
-and without `--schematic`).
-
-The block benches of `signoff/heiss.toml` at slow, on the extracted netlists of
-commit 333a8da and on the schematic without its wire estimates, give:
-
-| Row | Limit | Extracted | Schematic |
-|---|---|---|---|
-| Stagger codes within 200 to 250 ps | at least 1 | 1 | 1 |
-| Largest step between stagger codes | at most 1.2 | 1.233 | 1.174 |
-| Predriver function check | 1 | 0 | 1 |
-| Failed predriver measures | 0 | 34 | 0 |
-| Pin-current peak slope over its mean, rising / falling | at most 1.2 | 1.180 / 1.233 | 1.221 / 1.173 |
-| Tap 5 share of the drive, pull-up / pull-down | 11 to 13% | 11.69 / 11.43% | 11.63 / 11.38% |
-| Full-code impedance, pull-up / pull-down | at most 45 ohm | 31.4 / 30.8 ohm | 31.2 / 30.6 ohm |
-| Pad capacitance, every leg off | | 407 fF | 130 fF |
-| Tap gate 20-80 edge | | 130 to 277 ps | 57 to 129 ps |
-
-The extracted figures are from `signoff sim signoff/heiss.toml predrv --corner slow`
-and `drv --corner slow`, and the schematic ones from the same commands with
-`--schematic` on commits 259c29c and 1ad48d6, whose predriver and driver schematics
-equal those of 333a8da. Three rows fail on the extracted netlists. The control
-buffers' minimum inverters settle too slowly on the drawn buses for the function check,
-the step between codes 2 and 3 is uneven, and the falling slope misses by 0.033 with
-three times the pad capacitance. The notes on the control buffers, the tap node wiring
-and the pad bus give the causes found so far and what is left open.
+| Corner | `drawn_tap_sequence` (200 to 250 ps) |
+|---|---|
+| typical | 242.0 ps |
+| slow | 238.2 ps |
+| fast | 209.5 ps |
 
 ## Running it
 
