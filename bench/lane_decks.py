@@ -81,7 +81,9 @@ class Options:
 
     The defaults are the reference's. Bypass at the same reltol read the VDDQ row
     2.3 mV low against it at typical, outside the 2 mV that a relaxed setting may
-    move a rail or eye figure, so the lane runs without it.
+    move a rail or eye figure, so the lane runs without it. The transients use the
+    Sparse solver: KLU stopped the cold starts of the series-enable driver's decks at
+    their first steps (time step 1e-23 s), where Sparse passed the same decks.
     """
 
     def __init__(self):
@@ -90,6 +92,9 @@ class Options:
         self.reltol = environment_number("HEISS_LANE_RELTOL", 1e-3)
         self.burst_words = environment_number("HEISS_LANE_WORDS", BURST_WORDS, int)
         self.method = os.environ.get("HEISS_LANE_METHOD", "gear")
+        self.solver = os.environ.get("HEISS_LANE_SOLVER", "sparse")
+        if self.solver not in ("sparse", "klu"):
+            raise LaneError(f"HEISS_LANE_SOLVER must be sparse or klu, not {self.solver}")
         self.emph_off = environment_number("HEISS_LANE_EMPH_OFF", 0, int)
         if self.emph_off not in (0, 1):
             raise LaneError(f"HEISS_LANE_EMPH_OFF must be 0 or 1, not {self.emph_off}")
@@ -574,16 +579,24 @@ def pin(side):
 FIRST_STEP = "0.05p"
 
 
-def cold_start(vdd, vddq, meters=tuple(METERS), leads=True):
-    """The .ic line of a cold start: rails and metered supplies at their values, every other node at 0 V."""
+def cold_start(vdd, vddq, meters=tuple(METERS), leads=True, drivers=("xdrv",)):
+    """The .ic lines of a cold start: rails and metered supplies at their values, every other node at 0 V.
+
+    The pull-up trim legs' stack nodes start at VDDQ. From 0 V their enables charge them
+    within femtoseconds at the first step, which stopped the series-enable driver's cold
+    starts with a time step of 1e-23 s.
+    """
     supplied = [METERS[name].split()[1] for name in meters]
     rails = RAIL_NODES + QRAIL_NODES if leads else IDEAL_RAIL_NODES
     nodes = rails + tuple(supplied)
-    return ".ic " + " ".join([f"v({node})={vdd}" for node in nodes if "vddq" not in node]
-                             + [f"v({node})={vddq}" for node in nodes if "vddq" in node])
+    lines = [".ic " + " ".join([f"v({node})={vdd}" for node in nodes if "vddq" not in node]
+                               + [f"v({node})={vddq}" for node in nodes if "vddq" in node])]
+    lines += [f".ic " + " ".join(f"v({driver}.pux{k})={vddq}" for k in range(CODES)) for driver in drivers]
+    return "\n".join(lines)
 
 
-def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), method="trap", leads=True):
+def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), method="trap", leads=True,
+              drivers=("xdrv",)):
     """Transient control block; a cold start skips the operating point.
 
     The whole lane's operating point fails to converge, so it starts from the rails
@@ -594,14 +607,14 @@ def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), met
     """
     lines = []
     if cold:
-        lines.append(cold_start(*cold, meters=meters, leads=leads))
+        lines.append(cold_start(*cold, meters=meters, leads=leads, drivers=drivers))
     # keep only the written vectors: a whole lane saving every node fills the memory
     lines.append(".save " + " ".join(vectors))
     if options.bypass:
         lines.append(".option bypass=1")
     if method == "gear":
         lines.append(".option method=gear")
-    lines += [".control", "set num_threads=1", f"option klu reltol={options.reltol:g}",
+    lines += [".control", "set num_threads=1", f"option {options.solver} reltol={options.reltol:g}",
               f"tran {FIRST_STEP} {stop:.6e} 0 {options.max_step:.3e}" + (" uic" if cold else ""),
               f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -644,7 +657,7 @@ def lane_deck(corner, timeline, settings, neighbours, name, options):
             + f"Xvref {ties['vref']} vref vddq_die vddrx vss heiss_vref\n"
             + pin("dq") + pin("t") + pin("c")
             + transient(name, vectors, timeline.stop, options, cold=(corner.vdd, corner.vddq),
-                        method=options.method))
+                        method=options.method, drivers=("xdq.xdrv", "xdqs.xdrv_t", "xdqs.xdrv_c")))
 
 
 # Records for the neighbours and the read eye

@@ -792,3 +792,16 @@ def test_lane_fails_before_any_simulation_when_a_rail_window_cannot_hold_its_bur
     monkeypatch.setattr(lane_decks, "run", lambda deck, folder, **_: runs.append(deck))
     assert lane.main() == 1
     assert runs == []
+
+
+def test_lane_solver_defaults_to_sparse_and_refuses_others(monkeypatch):
+    monkeypatch.delenv("HEISS_LANE_SOLVER", raising=False)
+    options = lane_decks.Options()
+    assert options.solver == "sparse"
+    deck = lane_decks.transient("write", ["v(pad_dq)"], 1e-9, options, cold=(1.8, 0.5))
+    assert "option sparse reltol=0.001" in deck and "option klu" not in deck
+    monkeypatch.setenv("HEISS_LANE_SOLVER", "klu")
+    assert "option klu reltol=0.001" in lane_decks.transient("write", ["v(pad_dq)"], 1e-9, lane_decks.Options())
+    monkeypatch.setenv("HEISS_LANE_SOLVER", "nokit")
+    with pytest.raises(lane_decks.LaneError):
+        lane_decks.Options()

@@ -223,9 +223,12 @@ with a second write and slice record with de-emphasis off, whose figures carry t
 `_emph_off` names beside the `_emph_on` ones. The Python packages are numpy, scipy, numba, matplotlib,
 pytest and cocotb (with Icarus 13 on the PATH).
 
-The lane reads four settings from the environment, each with the default that CI
+The lane reads five settings from the environment, each with the default that CI
 uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (1e-3), `HEISS_LANE_BYPASS`
-(0) and `HEISS_LANE_METHOD` (gear). These defaults are the reference settings. A
+(0), `HEISS_LANE_METHOD` (gear) and `HEISS_LANE_SOLVER` (sparse). These defaults are
+the reference settings. The lane's transients and records use ngspice's Sparse
+solver, because KLU stopped their cold starts at the first step on the series-enable
+driver (see the note on the lane's cold start). A
 relaxed setting is used only where a run at typical holds every rail and eye figure
 within 2 mV of them, and none has so far (see the note on the lane's run time).
 `HEISS_LANE_EMPH_OFF=1` adds the write with de-emphasis off (0 in CI).
