@@ -65,7 +65,17 @@ holds preamble samples.
 
 ## Results
 
-Every figure in this section is from the schematic, in runs made before any block was
+The table below holds the previous driver's figures (641 MOS devices, per-leg code
+inverters), from the CI run named below. The series-enable driver, its ZQ replicas,
+the retuned predriver and the revised lane have not yet been through a CI run that
+finished: the run of commit f0b40a8 (`bash .ci/run` on a clean clone, empty HOME,
+started 15:54 on 2026-12-21) passed its unit tests and `signoff/drv.toml` (SIGNOFF
+PASS), and had not finished `signoff/heiss.toml` when these lines were written. The
+block figures of the new blocks that single-bench runs gave at the three corners are
+in the design notes on the driver, the ZQ block and the predriver, each naming its
+run.
+
+Every figure in the table is from the schematic, in runs made before any block was
 drawn (the drawn blocks' figures are under Layout). The CI run is
 `bash .ci/run` on a clean clone of commit b6fd761 on 2026-12-21, with an empty HOME,
 on an 8-core, 24 GB machine that other work shared. It took 115 minutes and ended
