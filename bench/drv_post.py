@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Driver tap 5 share and pin current slope"""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import post  # noqa: E402
 from model import measure  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
 
 SHARES = "drv_shares.txt"
 SHARE_NAMES = ("pd_whole_current", "pd_tap5_current", "pu_tap5_current", "pu_whole_current")
@@ -44,16 +43,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    report(f"reading {SHARES} and {PIN} in {folder}")
-    try:
-        values = figures(folder)
-    except MeasureError as error:
-        print(f"drv_post: error: {error}", file=sys.stderr, flush=True)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("drv_post", figures, f"{SHARES} and {PIN}")
 
 
 if __name__ == "__main__":

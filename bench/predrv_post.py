@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Predriver stagger window, step and failed measures"""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import post  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -78,16 +78,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    report(f"reading {RECORD} in {folder}")
-    try:
-        values = figures(folder)
-    except MeasureError as error:
-        print(f"predrv_post: error: {error}", file=sys.stderr, flush=True)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("predrv_post", figures, RECORD)
 
 
 if __name__ == "__main__":
