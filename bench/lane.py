@@ -15,7 +15,7 @@ import lane_measure  # noqa: E402
 import training  # noqa: E402
 import neighbours  # noqa: E402
 from lane_decks import (PAIR, UI, Corner, LaneError, Options, lane_deck, lane_registration, lane_timelines,  # noqa: E402
-                        log, slice_deck, termination_deck)
+                        log, slice_deck, start_ladder, termination_deck)
 from model import measure  # noqa: E402
 from model.link import ModelError  # noqa: E402
 from model.spice import SpiceError, read_raw  # noqa: E402
@@ -26,7 +26,8 @@ def lane_codes(corner, pool, read, options):
     model, registers, failures, settings = training.train(corner)
     if failures:
         raise LaneError(f"training failed ({', '.join(failures)}), so the lane has no codes")
-    termination = pool.submit(corner.simulate, "termination", termination_deck(corner, read, settings, options))
+    termination = pool.submit(corner.simulate, "termination", termination_deck(corner, read, settings, options),
+                              ladder=start_ladder(options))
 
     # the trained strobe path, for the record
     delay = model.delay_ui(settings["delay_code"]) * UI
@@ -128,7 +129,8 @@ def run_lane():
 
         # record the slice in each mode
         slices = {mode: pool.submit(corner.simulate, f"slice_emph_{mode}",
-                                    slice_deck(corner, write, dict(settings, emph=value), f"slice_emph_{mode}", options))
+                                    slice_deck(corner, write, dict(settings, emph=value), f"slice_emph_{mode}", options),
+                                    ladder=start_ladder(options))
                   for mode, value in modes.items()}
         for job in slices.values():
             job.result()
@@ -153,7 +155,7 @@ def run_lane():
         running = {name: pool.submit(corner.simulate, name,
                                      lane_deck(corner, jobs[name][0], jobs[name][1],
                                                neighbours.table_sources(*jobs[name][2]), name, options),
-                                     whole_lane=True)
+                                     whole_lane=True, ladder=start_ladder(options))
                    for name in order}
         for job in running.values():
             job.result()

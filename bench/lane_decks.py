@@ -2,6 +2,7 @@
 
 import fcntl
 import os
+import re
 import sys
 import tempfile
 import threading
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import devices  # noqa: E402
 from model import measure  # noqa: E402
-from model.spice import run  # noqa: E402
+from model.spice import SpiceError, run  # noqa: E402
 
 UI = 500e-12
 WORD = 8 * UI
@@ -81,9 +82,9 @@ class Options:
 
     The defaults are the reference's. Bypass at the same reltol read the VDDQ row
     2.3 mV low against it at typical, outside the 2 mV that a relaxed setting may
-    move a rail or eye figure, so the lane runs without it. The transients use the
-    Sparse solver: KLU stopped the cold starts of the series-enable driver's decks at
-    their first steps (time step 1e-23 s), where Sparse passed the same decks.
+    move a rail or eye figure, so the lane runs without it. The transients use KLU,
+    which costs about a third of Sparse's time an iteration on the lane, from the
+    ramped start (see `transient`); HEISS_LANE_SOLVER=sparse runs them under Sparse.
     """
 
     def __init__(self):
@@ -92,7 +93,7 @@ class Options:
         self.reltol = environment_number("HEISS_LANE_RELTOL", 1e-3)
         self.burst_words = environment_number("HEISS_LANE_WORDS", BURST_WORDS, int)
         self.method = os.environ.get("HEISS_LANE_METHOD", "gear")
-        self.solver = os.environ.get("HEISS_LANE_SOLVER", "sparse")
+        self.solver = os.environ.get("HEISS_LANE_SOLVER", "klu")
         if self.solver not in ("sparse", "klu"):
             raise LaneError(f"HEISS_LANE_SOLVER must be sparse or klu, not {self.solver}")
         self.emph_off = environment_number("HEISS_LANE_EMPH_OFF", 0, int)
@@ -139,9 +140,11 @@ class Corner:
             "",
         ])
 
-    def simulate(self, name, body, measures_may_fail=False, whole_lane=False):
+    def simulate(self, name, body, measures_may_fail=False, whole_lane=False, ladder=(None,)):
+        """Run one deck; a deck with a start mark reruns at the next rung of `ladder`
+        when its start fails, and its CPU time counts every attempt."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(body)
+        deck.write_text(body if ladder[0] is None else with_start(body, ladder[0]))
         usage = {}
         claim = nullcontext()
         if whole_lane:
@@ -155,13 +158,38 @@ class Corner:
                 need = transient_peak_mb(self.usage, devices.total(counts, "mos"))
             claim = memory_claim(name, need, deck.resolve())
         with claim:
-            log(f"running {name}")
-            output = run(deck, self.folder, measures_may_fail=measures_may_fail, usage=usage)
+            for step, rung in enumerate(ladder):
+                if rung is not None:
+                    deck.write_text(with_start(body, rung))
+                log(f"running {name}" + ("" if rung is None else f" ({start_label(rung)})"))
+                attempt = {}
+                try:
+                    output = run(deck, self.folder, measures_may_fail=measures_may_fail, usage=attempt)
+                except SpiceError:
+                    add_usage(usage, attempt)
+                    log_text = deck.with_suffix(".log")
+                    text = (log_text.read_text(errors="replace") if log_text.is_file() else "") + (
+                        deck.with_suffix(".err").read_text(errors="replace") if deck.with_suffix(".err").is_file()
+                        else "")
+                    if rung is None or step + 1 == len(ladder) or not start_failed(text):
+                        raise
+                    log(f"{name}: the start failed under {start_label(rung)}, so it reruns under "
+                        f"{start_label(ladder[step + 1])}")
+                    continue
+                add_usage(usage, attempt)
+                usage["start"] = None if rung is None else start_label(rung)
+                break
         usage["whole_lane"] = whole_lane
         with self.lock:
             self.usage[name] = usage
         log(f"finished {name} in {usage['cpu_s']:.0f} CPU-s, peak {usage['peak_mb']:.0f} MB")
         return output
+
+
+def add_usage(total, attempt):
+    """Sum the CPU time of a deck's attempts and keep the largest peak."""
+    total["cpu_s"] = total.get("cpu_s", 0.0) + attempt.get("cpu_s", 0.0)
+    total["peak_mb"] = max(total.get("peak_mb", 0.0), attempt.get("peak_mb", 0.0))
 
 
 # Memory for the lane transients
@@ -522,7 +550,7 @@ Lvss vss_bench vss_lead 0.5n
 Rskin_vss vss_lead vss_skin 0.5
 Lskin_vss vss_lead vss_skin 0.05n
 Rvss vss_skin vss 0.1
-{die_loads(meters)}{neighbours}"""
+{die_loads(corner, meters)}{neighbours}"""
 
 
 def ideal_rails(corner, meters=tuple(METERS)):
@@ -532,12 +560,24 @@ def ideal_rails(corner, meters=tuple(METERS)):
 Vbench_vdd vdd_die 0 {corner.vdd}
 Vbench_vddq vddq_die 0 {corner.vddq}
 Vbench_vss vss 0 0
-{die_loads(meters)}"""
+{die_loads(corner, meters)}"""
 
 
-def die_loads(meters):
+def meter(name, corner):
+    """A metered supply: 0 V between die rail and block, after the block's power-up ramp.
+
+    At the operating point the meter holds the whole rail, so the block sits at 0 V,
+    and it lets the block up to its rail over RAMP. A whole lane's operating point with
+    its blocks powered does not converge, and an operating point with them down does.
+    """
+    rail, block = METERS[name].split()
+    supply = corner.vddq if rail == "vddq_die" else corner.vdd
+    return f"Vmeter_{name} {rail} {block} PWL(0 {supply} {RAMP:.3e} 0)\n"
+
+
+def die_loads(corner, meters):
     """On-die decoupling, metered supplies and code ties."""
-    metered = "".join(f"Vmeter_{name} {METERS[name]} 0\n" for name in meters)
+    metered = "".join(meter(name, corner) for name in meters)
     return f"""Xdecap vddq_die vdd_die vss heiss_decap
 
 * metered supplies
@@ -595,27 +635,75 @@ def cold_start(vdd, vddq, meters=tuple(METERS), leads=True, drivers=("xdrv",)):
     return "\n".join(lines)
 
 
-def transient(name, vectors, stop, options, cold=None, meters=tuple(METERS), method="trap", leads=True,
-              drivers=("xdrv",)):
-    """Transient control block; a cold start skips the operating point.
+# The lane's transients start from an operating point with the blocks powered down
+# behind their meters, and the meters ramp them up over RAMP. KLU's first step on the
+# series-enable driver's decks is fragile: on the same deck a 0.05 ps first step failed
+# where a 1 ps one, a gmin of 1e-10 or a 1 Gohm shunt on every node passed, and the kit
+# gate resistors' temperature coefficients were enough to tip it. A start that fails
+# within START_WINDOW therefore reruns at the next rung of this ladder, and the lane log
+# names the rung that ran.
+RAMP = 0.2e-9
+START_WINDOW = 1e-9
+START_LADDER = (("klu", "1p", ""), ("klu", "0.05p", "rshunt=1e9"), ("sparse", "0.05p", ""))
+START_MARK = "* start rung"
+TIME_STEP_FAILURE = re.compile(r"timestep too small; (?:time = ([-+0-9.eE]+)|initial timepoint)", re.I)
 
-    The whole lane's operating point fails to converge, so it starts from the rails
-    alone: die rails, metered supplies and leads at their values and every other
-    node at 0 V, which the circuits leave within a nanosecond. The first step is
-    0.05 ps, because from 1 ps gear integration at reltol 1e-3 finds no step on
-    that start.
+
+def start_ladder(options):
+    """The start rungs of this lane's solver: KLU's ladder, or Sparse alone."""
+    return START_LADDER if options.solver == "klu" else (("sparse", "0.05p", ""),)
+
+
+def start_label(rung):
+    solver, first, extra = rung
+    return f"{solver}, first step {first}" + (f", {extra}" if extra else "")
+
+
+def with_start(body, rung):
+    """The deck `body` with its solver, first step and start options set to `rung`."""
+    solver, first, extra = rung
+    lines = body.splitlines()
+    marks = [k for k, line in enumerate(lines) if line.startswith(START_MARK)]
+    if len(marks) != 1:
+        raise LaneError(f"a deck with {len(marks)} start marks cannot take a start rung")
+    mark = marks[0]
+    option, tran = lines[mark + 1].split(), lines[mark + 2].split()
+    if option[0] != "option" or tran[0] != "tran":
+        raise LaneError("the start mark is not followed by the option and tran lines")
+    reltol = next(word for word in option if word.startswith("reltol="))
+    lines[mark] = f"{START_MARK}: {start_label(rung)}"
+    lines[mark + 1] = " ".join(["option", solver, reltol] + ([extra] if extra else []))
+    lines[mark + 2] = " ".join(["tran", first] + tran[2:])
+    return "\n".join(lines) + "\n"
+
+
+def start_failed(output):
+    """Whether an ngspice output stopped at the start: a time step lost within
+    START_WINDOW, or an operating point that found no solution."""
+    for match in TIME_STEP_FAILURE.finditer(output):
+        if match.group(1) is None or float(match.group(1)) < START_WINDOW:
+            return True
+    return "source stepping failed" in output.lower() and "tran simulation(s) aborted" in output.lower()
+
+
+def transient(name, vectors, stop, options, method="trap"):
+    """Transient control block, at the first rung of the start ladder.
+
+    The operating point holds every block at 0 V behind its meter (see `meter`), so the
+    die rails, the leads and the blocks start where the circuit is, and the blocks come
+    up within RAMP and settle within a nanosecond.
     """
     lines = []
-    if cold:
-        lines.append(cold_start(*cold, meters=meters, leads=leads, drivers=drivers))
     # keep only the written vectors: a whole lane saving every node fills the memory
     lines.append(".save " + " ".join(vectors))
     if options.bypass:
         lines.append(".option bypass=1")
     if method == "gear":
         lines.append(".option method=gear")
-    lines += [".control", "set num_threads=1", f"option {options.solver} reltol={options.reltol:g}",
-              f"tran {FIRST_STEP} {stop:.6e} 0 {options.max_step:.3e}" + (" uic" if cold else ""),
+    solver, first, extra = start_ladder(options)[0]
+    lines += [".control", "set num_threads=1", f"{START_MARK}: {start_label((solver, first, extra))}",
+              " ".join([f"option {solver} reltol={options.reltol:g}"] + ([extra] if extra else [])),
+              f"tran {first} {stop:.6e} 0 {options.max_step:.3e}",
               f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -656,8 +744,7 @@ def lane_deck(corner, timeline, settings, neighbours, name, options):
             + f"+ {ties['delay']} pad_t pad_c rck rckb vddq_dqs vddtx_dqs vddrx vss heiss_dqs\n"
             + f"Xvref {ties['vref']} vref vddq_die vddrx vss heiss_vref\n"
             + pin("dq") + pin("t") + pin("c")
-            + transient(name, vectors, timeline.stop, options, cold=(corner.vdd, corner.vddq),
-                        method=options.method, drivers=("xdq.xdrv", "xdqs.xdrv_t", "xdqs.xdrv_c")))
+            + transient(name, vectors, timeline.stop, options, method=options.method))
 
 
 # Records for the neighbours and the read eye
@@ -685,8 +772,7 @@ def slice_deck(corner, timeline, settings, name, options):
             + f"Xdrv {bus('put', 6)} {bus('pdt', 6)} {ties['trim']} pad_dq vddq_dq vddtx_dq vss heiss_drv\n"
             + "Xpad pad_dq vddq_dq vss heiss_pad\n"
             + pin("dq")
-            + transient(name, SLICE_VECTORS, stop, options, cold=(corner.vdd, corner.vddq), meters=("ck", "tx", "q"),
-                        method=options.method, leads=False))
+            + transient(name, SLICE_VECTORS, stop, options, method=options.method))
 
 
 def termination_deck(corner, timeline, settings, options):
@@ -694,9 +780,10 @@ def termination_deck(corner, timeline, settings, options):
 
     The samplers run on a bench strobe that toggles from the preamble through the
     postamble like the DRAM's, so the receiver current has the read's own timing.
-    Vref sits at VDDQ/4 until the read eye picks its code. The record starts cold, because
-    from its operating point the first step failed at the fast corner with the series-enable
-    driver in ODT.
+    Vref sits at VDDQ/4 until the read eye picks its code. The record starts from an
+    operating point with its blocks down, as the lane's transients do: from the operating
+    point of the powered blocks its first step failed at the fast corner with the
+    series-enable driver in ODT.
     """
     ties = settings_ties(settings)
     first = timeline.toggle - UI / 2
@@ -706,7 +793,7 @@ def termination_deck(corner, timeline, settings, options):
     return (corner.preamble("HEISS lane read termination record")
             + "Vdd vdd_die 0 {vdd}\nVq vddq_die 0 {vddq}\n"
             + "* metered supplies\n"
-            + "Vmeter_rx vdd_die vddrx 0\nVmeter_q vddq_die vddq_dq 0\nVmeter_ck vdd_die vddck 0\n"
+            + meter("rx", corner) + meter("q", corner) + meter("ck", corner)
             + "Rtie1 vdd_die tie1 100\nRtie0 tie0 0 100\n"
             + "\n* DRAM model and the bench strobe\n" + timeline.dram_sources(corner.vddq, ("dq",))
             + driven("strobe", "strobe", steps(levels, times, EDGE))
@@ -722,5 +809,4 @@ def termination_deck(corner, timeline, settings, options):
             + "Xfall pad_dq vref rckb df dfb vddrx 0 heiss_sampler\n"
             + f"Xdeser dr df rck rckb rst {ties['word_phase']} {bus('q', 8)} rclk vddrx 0 heiss_deser8\n"
             + pin("dq")
-            + transient("termination", TERMINATION_VECTORS, timeline.stop, options,
-                        cold=(corner.vdd, corner.vddq), meters=("rx", "q", "ck"), leads=False))
+            + transient("termination", TERMINATION_VECTORS, timeline.stop, options))

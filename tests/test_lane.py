@@ -125,7 +125,7 @@ def test_read_rail_window_fails_if_the_ring_outlasts_the_write(timelines, monkey
         read.rail_window()
 
 
-def test_neighbours_fade_in_from_the_cold_start(timelines):
+def test_neighbours_fade_in_from_the_start(timelines):
     write, read = timelines
     record = slice_record(write, core=lambda t: 1e-3 + 0 * t)
     grid, tables = neighbours.neighbour_tables(record, write, read)
@@ -245,7 +245,7 @@ def test_lane_deck_has_one_clock_buffer_on_its_own_meter(timelines):
     deck = lane_decks.lane_deck(FakeCorner(), read, SETTINGS, "", "read", lane_decks.Options())
     assert len(re.findall(r"heiss_clkbuf$", deck, re.M)) == 1
     assert re.search(r"^Xclock ph250 ph500 ph1g .* vddck vss heiss_clkbuf$", deck, re.M)
-    assert "Vmeter_ck vdd_die vddck 0" in deck
+    assert "Vmeter_ck vdd_die vddck PWL(0 1.8 2.000e-10 0)" in deck
     assert re.search(r"^Xdqs ck1g ck1gb wr_en odt_en rd_en ", deck, re.M)
     # the word phase goes to the deserialiser ties, least significant first
     assert re.search(r"rst tie0 tie1 tie0 pad_dq", deck)
@@ -270,18 +270,32 @@ def test_slice_record_sits_on_ideal_rails_under_the_lanes_method(timelines):
     assert not re.search(r"^L", deck, re.M)
     assert "Vbench_vdd vdd_die 0 1.8" in deck and "Vbench_vss vss 0 0" in deck
     assert f".option method={options.method}" in deck
-    ic = next(line for line in deck.splitlines() if line.startswith(".ic "))
-    assert "lead" not in ic and "skin" not in ic
+    assert not re.search(r"^\.ic", deck, re.M)
 
 
-def test_termination_record_starts_cold_on_its_metered_supplies(timelines):
+def test_termination_record_ramps_its_metered_supplies_from_the_operating_point(timelines):
     _, read = timelines
     deck = lane_decks.termination_deck(FakeCorner(), read, SETTINGS, lane_decks.Options())
-    ic = next(line for line in deck.splitlines() if line.startswith(".ic "))
-    assert "v(vddrx)=1.8" in ic and "v(vddq_dq)=0.5" in ic and "v(vddck)=1.8" in ic
-    assert "lead" not in ic and "skin" not in ic
+    for line in ("Vmeter_rx vdd_die vddrx PWL(0 1.8 2.000e-10 0)", "Vmeter_q vddq_die vddq_dq PWL(0 0.5 2.000e-10 0)",
+                 "Vmeter_ck vdd_die vddck PWL(0 1.8 2.000e-10 0)"):
+        assert line in deck
+    assert not re.search(r"^\.ic", deck, re.M)
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
-    assert tran.endswith(" uic")
+    assert not tran.endswith(" uic")
+
+
+def test_every_lane_deck_ramps_every_meter_and_has_one_start_mark(timelines):
+    write, read = timelines
+    options = lane_decks.Options()
+    decks = [lane_decks.lane_deck(FakeCorner(), read, SETTINGS, "", "read", options),
+             lane_decks.lane_deck(FakeCorner(), write, SETTINGS, "", "write", options),
+             lane_decks.slice_deck(FakeCorner(), write, SETTINGS, "slice", options),
+             lane_decks.termination_deck(FakeCorner(), read, SETTINGS, options)]
+    for deck in decks:
+        meters = [line for line in deck.splitlines() if line.startswith("Vmeter_")]
+        assert meters and all(re.search(r" PWL\(0 (1\.8|0\.5) 2\.000e-10 0\)$", line) for line in meters)
+        assert deck.count(lane_decks.START_MARK) == 1
+        assert "uic" not in deck
 
 # Neighbours
 def test_neighbours_replay_the_slice_shifted_by_16_bits_each(timelines):
@@ -794,14 +808,112 @@ def test_lane_fails_before_any_simulation_when_a_rail_window_cannot_hold_its_bur
     assert runs == []
 
 
-def test_lane_solver_defaults_to_sparse_and_refuses_others(monkeypatch):
+def test_lane_solver_defaults_to_klu_and_refuses_others(monkeypatch):
     monkeypatch.delenv("HEISS_LANE_SOLVER", raising=False)
     options = lane_decks.Options()
-    assert options.solver == "sparse"
-    deck = lane_decks.transient("write", ["v(pad_dq)"], 1e-9, options, cold=(1.8, 0.5))
-    assert "option sparse reltol=0.001" in deck and "option klu" not in deck
-    monkeypatch.setenv("HEISS_LANE_SOLVER", "klu")
-    assert "option klu reltol=0.001" in lane_decks.transient("write", ["v(pad_dq)"], 1e-9, lane_decks.Options())
+    assert options.solver == "klu"
+    deck = lane_decks.transient("write", ["v(pad_dq)"], 1e-9, options)
+    assert "option klu reltol=0.001\ntran 1p 1.000000e-09 0 1.000e-11\n" in deck and "option sparse" not in deck
+    monkeypatch.setenv("HEISS_LANE_SOLVER", "sparse")
+    options = lane_decks.Options()
+    assert lane_decks.start_ladder(options) == (("sparse", "0.05p", ""),)
+    assert "option sparse reltol=0.001" in lane_decks.transient("write", ["v(pad_dq)"], 1e-9, options)
     monkeypatch.setenv("HEISS_LANE_SOLVER", "nokit")
     with pytest.raises(lane_decks.LaneError):
         lane_decks.Options()
+
+
+# Start ladder
+def test_with_start_sets_solver_first_step_and_options_and_keeps_the_rest():
+    deck = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
+    second = lane_decks.with_start(deck, lane_decks.START_LADDER[1])
+    assert "option klu reltol=0.001 rshunt=1e9\ntran 0.05p 9.000000e-08 0 1.000e-11\n" in second
+    assert f"{lane_decks.START_MARK}: klu, first step 0.05p, rshunt=1e9" in second
+    third = lane_decks.with_start(second, lane_decks.START_LADDER[2])
+    assert "option sparse reltol=0.001\ntran 0.05p 9.000000e-08 0 1.000e-11\n" in third
+    assert "rshunt" not in third
+    assert lane_decks.with_start(third, lane_decks.START_LADDER[0]) == deck + "\n" * (not deck.endswith("\n"))
+
+
+def test_with_start_refuses_a_deck_without_one_start_mark():
+    deck = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
+    with pytest.raises(lane_decks.LaneError):
+        lane_decks.with_start(deck.replace(lane_decks.START_MARK, "* mark"), lane_decks.START_LADDER[1])
+    with pytest.raises(lane_decks.LaneError):
+        lane_decks.with_start(deck + deck, lane_decks.START_LADDER[1])
+
+
+@pytest.mark.parametrize("text, failed", [
+    ('doAnalyses: TRAN:  Timestep too small; time = 5.14e-16, timestep = 1.25e-23: trouble with node "tie0"', True),
+    ('doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vddck"', True),
+    ('doAnalyses: TRAN:  Timestep too small; time = 9.99e-10, timestep = 1.25e-23: trouble with node "x"', True),
+    ('doAnalyses: TRAN:  Timestep too small; time = 1.01e-09, timestep = 1.25e-23: trouble with node "x"', False),
+    ('doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23: trouble with node "x"', False),
+    ("Warning: source stepping failed\ntran simulation(s) aborted", True),
+    ("Warning: source stepping failed\nNote: Transient op finished successfully", False),
+    ("Error: measure t_rise failed", False),
+])
+def test_a_start_failure_is_a_lost_step_within_the_start_window_or_no_operating_point(text, failed):
+    assert lane_decks.start_failed(text) is failed
+
+
+def test_a_failed_start_reruns_at_the_next_rung_and_counts_both_attempts(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+    corner = lane_decks.Corner()
+    decks = []
+
+    def fake(deck, folder, usage=None, **_):
+        decks.append(Path(deck).read_text())
+        usage.update(cpu_s=10.0 * len(decks), peak_mb=100.0 * len(decks))
+        if len(decks) == 1:
+            Path(deck).with_suffix(".log").write_text(
+                'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vddck"\n')
+            raise SpiceError("ngspice reported 'Timestep too small'")
+        return "done"
+    monkeypatch.setattr(lane_decks, "run", fake)
+    body = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
+    assert corner.simulate("write", body, ladder=lane_decks.START_LADDER) == "done"
+    assert "option klu reltol=0.001\ntran 1p" in decks[0]
+    assert "option klu reltol=0.001 rshunt=1e9\ntran 0.05p" in decks[1]
+    assert corner.usage["write"]["cpu_s"] == pytest.approx(30.0)
+    assert corner.usage["write"]["peak_mb"] == pytest.approx(200.0)
+    assert corner.usage["write"]["start"] == "klu, first step 0.05p, rshunt=1e9"
+
+
+@pytest.mark.parametrize("message", [
+    'doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23: trouble with node "x"',
+    "ngspice exited 1",
+])
+def test_a_failure_after_the_start_is_not_rerun(monkeypatch, tmp_path, message):
+    lane_environment(monkeypatch, tmp_path)
+    corner = lane_decks.Corner()
+    decks = []
+
+    def fake(deck, folder, usage=None, **_):
+        decks.append(deck)
+        usage.update(cpu_s=1.0, peak_mb=1.0)
+        Path(deck).with_suffix(".log").write_text(message + "\n")
+        raise SpiceError(message)
+    monkeypatch.setattr(lane_decks, "run", fake)
+    body = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
+    with pytest.raises(SpiceError):
+        corner.simulate("write", body, ladder=lane_decks.START_LADDER)
+    assert len(decks) == 1
+
+
+def test_the_last_rung_failing_at_its_start_fails_the_deck(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+    corner = lane_decks.Corner()
+    decks = []
+
+    def fake(deck, folder, usage=None, **_):
+        decks.append(Path(deck).read_text())
+        usage.update(cpu_s=1.0, peak_mb=1.0)
+        Path(deck).with_suffix(".log").write_text("Timestep too small; initial timepoint\n")
+        raise SpiceError("Timestep too small")
+    monkeypatch.setattr(lane_decks, "run", fake)
+    body = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
+    with pytest.raises(SpiceError):
+        corner.simulate("write", body, ladder=lane_decks.START_LADDER)
+    assert len(decks) == len(lane_decks.START_LADDER)
+    assert "option sparse" in decks[-1]
