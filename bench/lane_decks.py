@@ -49,8 +49,8 @@ READ_SEED = 0x35
 # that bit, which takes 1.5 UI past its end, at a slower corner too.
 PIN_ARRIVAL = 5.85e-9
 ARRIVAL_MARGIN = 2e-9
-# A cold start rings the die against the leads for about 5 ns, so no rail window
-# opens before this.
+# The blocks' power-up at the start rings the die against the leads for about 5 ns,
+# so no rail window opens before this.
 RING_SETTLE = 15e-9
 SEAM = 1e-9                   # cross-fade of the neighbours' replay at each change of stretch
 
@@ -450,7 +450,7 @@ class Timeline:
         self.stop = self.postamble_end + TAIL
 
     def rail_window(self):
-        """Span of the rail figures, from after the cold start's ring through the end of the burst.
+        """Span of the rail figures, from after the start's ring through the end of the burst.
 
         The write's span ends where ODT starts, past `wr_en` falling and the
         neighbours' fade out of the burst. The read's holds the turnaround, the read

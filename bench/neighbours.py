@@ -14,7 +14,7 @@ REPLAY_MARGIN = 9              # bits of the burst kept out of the periodic wind
 # neighbours' currents are cross-faded over SEAM. Switched at once, seven
 # neighbours would step their current together with no edge at all, which rings
 # the die far harder than any pattern of the real byte.
-# Each transient starts cold with its leads carrying no current, so the
+# Each transient's blocks power up at its start, which rings the die on its leads, so the
 # neighbours fade in over about one period of the die's 130 MHz ring on the leads,
 # which a linear ramp of that length leaves almost unexcited.
 FADE_IN = 8e-9

@@ -235,10 +235,13 @@ pytest and cocotb (with Icarus 13 on the PATH).
 
 The lane reads five settings from the environment, each with the default that CI
 uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (1e-3), `HEISS_LANE_BYPASS`
-(0), `HEISS_LANE_METHOD` (gear) and `HEISS_LANE_SOLVER` (sparse). These defaults are
-the reference settings. The lane's transients and records use ngspice's Sparse
-solver, because KLU stopped their cold starts at the first step on the series-enable
-driver (see the note on the lane's cold start). A
+(0), `HEISS_LANE_METHOD` (gear) and `HEISS_LANE_SOLVER` (klu). These defaults are
+the reference settings. The lane's transients and records start from an operating
+point with every block held at 0 V behind its meter, whose source lets the block up
+to its rail over 0.2 ns. KLU's first step on these decks is fragile, so a deck whose
+start fails within 1 ns reruns at the next rung of a fixed ladder (KLU from a 1 ps
+first step, KLU from 0.05 ps with a 1 Gohm shunt on every node, then Sparse), and the
+lane log names the rung that ran (see the note on the lane's cold start). A
 relaxed setting is used only where a run at typical holds every rail and eye figure
 within 2 mV of them, and none has so far (see the note on the lane's run time).
 `HEISS_LANE_EMPH_OFF=1` adds the write with de-emphasis off (0 in CI).
@@ -339,8 +342,8 @@ peak-to-peak of on-die VDDQ and VSS against bench ground, the worse of two windo
 The write's runs from 15 ns through the end of the burst, where `wr_en` falls and
 the neighbours leave the burst, to `odt_en` rising. The read's runs from 15 ns,
 before `wr_en` falls, through the turnaround and the read burst to the end of the
-postamble. Each transient starts cold with no current in its leads, which rings the
-die against them at about 130 MHz, so the neighbours fade in linearly over the first
+postamble. Each transient's blocks power up over its first 0.2 ns, which rings the
+die against the leads at about 130 MHz, so the neighbours fade in linearly over the first
 8 ns (about one period of that ring) and no rail window opens before 15 ns. Write
 energy is the byte's: eight DQ write paths, the strobe pair and the clock buffer from VDD and VDDQ over one PRBS7 period, per bit
 of the byte's 16 Gb/s (`write_energy_pj`). One DQ path with the whole pair and clock
