@@ -173,8 +173,10 @@ class Corner:
                         else "")
                     if rung is None or step + 1 == len(ladder) or not start_failed(text):
                         raise
+                    # keep the failed start's log beside the rerun's
+                    (self.folder / f"{name}.start{step}.log").write_text(text)
                     log(f"{name}: the start failed under {start_label(rung)}, so it reruns under "
-                        f"{start_label(ladder[step + 1])}")
+                        f"{start_label(ladder[step + 1])} (log in {name}.start{step}.log)")
                     continue
                 add_usage(usage, attempt)
                 usage["start"] = None if rung is None else start_label(rung)
@@ -644,7 +646,7 @@ def cold_start(vdd, vddq, meters=tuple(METERS), leads=True, drivers=("xdrv",)):
 # names the rung that ran.
 RAMP = 0.2e-9
 START_WINDOW = 1e-9
-START_LADDER = (("klu", "1p", ""), ("klu", "0.05p", "rshunt=1e9"), ("sparse", "0.05p", ""))
+START_LADDER = (("klu", "0.05p", "rshunt=1e9"), ("klu", "1p", ""), ("sparse", "0.05p", ""))
 START_MARK = "* start rung"
 TIME_STEP_FAILURE = re.compile(r"timestep too small; (?:time = ([-+0-9.eE]+)|initial timepoint)", re.I)
 

@@ -813,7 +813,8 @@ def test_lane_solver_defaults_to_klu_and_refuses_others(monkeypatch):
     options = lane_decks.Options()
     assert options.solver == "klu"
     deck = lane_decks.transient("write", ["v(pad_dq)"], 1e-9, options)
-    assert "option klu reltol=0.001\ntran 1p 1.000000e-09 0 1.000e-11\n" in deck and "option sparse" not in deck
+    assert "option klu reltol=0.001 rshunt=1e9\ntran 0.05p 1.000000e-09 0 1.000e-11\n" in deck
+    assert "option sparse" not in deck
     monkeypatch.setenv("HEISS_LANE_SOLVER", "sparse")
     options = lane_decks.Options()
     assert lane_decks.start_ladder(options) == (("sparse", "0.05p", ""),)
@@ -827,11 +828,11 @@ def test_lane_solver_defaults_to_klu_and_refuses_others(monkeypatch):
 def test_with_start_sets_solver_first_step_and_options_and_keeps_the_rest():
     deck = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
     second = lane_decks.with_start(deck, lane_decks.START_LADDER[1])
-    assert "option klu reltol=0.001 rshunt=1e9\ntran 0.05p 9.000000e-08 0 1.000e-11\n" in second
-    assert f"{lane_decks.START_MARK}: klu, first step 0.05p, rshunt=1e9" in second
+    assert "option klu reltol=0.001\ntran 1p 9.000000e-08 0 1.000e-11\n" in second
+    assert f"{lane_decks.START_MARK}: klu, first step 1p" in second and "rshunt" not in second
     third = lane_decks.with_start(second, lane_decks.START_LADDER[2])
     assert "option sparse reltol=0.001\ntran 0.05p 9.000000e-08 0 1.000e-11\n" in third
-    assert "rshunt" not in third
+    assert "rshunt" not in third and "tran 1p" not in third
     assert lane_decks.with_start(third, lane_decks.START_LADDER[0]) == deck + "\n" * (not deck.endswith("\n"))
 
 
@@ -873,11 +874,12 @@ def test_a_failed_start_reruns_at_the_next_rung_and_counts_both_attempts(monkeyp
     monkeypatch.setattr(lane_decks, "run", fake)
     body = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
     assert corner.simulate("write", body, ladder=lane_decks.START_LADDER) == "done"
-    assert "option klu reltol=0.001\ntran 1p" in decks[0]
-    assert "option klu reltol=0.001 rshunt=1e9\ntran 0.05p" in decks[1]
+    assert "option klu reltol=0.001 rshunt=1e9\ntran 0.05p" in decks[0]
+    assert "option klu reltol=0.001\ntran 1p" in decks[1]
     assert corner.usage["write"]["cpu_s"] == pytest.approx(30.0)
     assert corner.usage["write"]["peak_mb"] == pytest.approx(200.0)
-    assert corner.usage["write"]["start"] == "klu, first step 0.05p, rshunt=1e9"
+    assert corner.usage["write"]["start"] == "klu, first step 1p"
+    assert "initial timepoint" in (corner.folder / "write.start0.log").read_text()
 
 
 @pytest.mark.parametrize("message", [

@@ -239,9 +239,9 @@ uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (1e-3), `HEISS_LANE_BYP
 the reference settings. The lane's transients and records start from an operating
 point with every block held at 0 V behind its meter, whose source lets the block up
 to its rail over 0.2 ns. KLU's first step on these decks is fragile, so a deck whose
-start fails within 1 ns reruns at the next rung of a fixed ladder (KLU from a 1 ps
-first step, KLU from 0.05 ps with a 1 Gohm shunt on every node, then Sparse), and the
-lane log names the rung that ran (see the note on the lane's cold start). A
+start fails within 1 ns reruns at the next rung of a fixed ladder (KLU from a 0.05 ps
+first step with a 1 Gohm shunt on every node, KLU from a 1 ps first step, then Sparse),
+and the lane log names the rung that ran (see the note on the lane's cold start). A
 relaxed setting is used only where a run at typical holds every rail and eye figure
 within 2 mV of them, and none has so far (see the note on the lane's run time).
 `HEISS_LANE_EMPH_OFF=1` adds the write with de-emphasis off (0 in CI).

@@ -61,12 +61,16 @@ from an operating point at which every block sits at 0 V behind its meter, whose
 source then lets the block up to its rail over 0.2 ns (`meter` in
 `bench/lane_decks.py`). The die rails and leads start at their own operating point,
 with the currents that it gives them. The first rung of a fixed start ladder is KLU
-from a 1 ps first step; a deck whose start fails (a time step lost before 1 ns, or no
-operating point) reruns under KLU from 0.05 ps with a 1 Gohm shunt on every node, and
-then under Sparse. Both KLU rungs ran the first 2 ns of every deck of the three
-corners' lanes that were at hand (slice, termination and write records at typical,
-slow and fast, and the slow write and read transients), and the typical and slow
-termination records ran to their ends (about 215 CPU-s each). The shunt draws about
+from a 0.05 ps first step with a 1 Gohm shunt on every node; a deck whose start fails
+(a time step lost before 1 ns, or no operating point) reruns under KLU from a 1 ps
+first step without the shunt, and then under Sparse. Both KLU rungs ran the first 2 ns
+of every deck of the three corners' lanes that were at hand (slice, termination and
+write records at typical, slow and fast, and the slow write and read transients), and
+the typical and slow termination records ran to their ends (about 215 CPU-s each).
+In the first lane run on this start, at fast (`signoff sim signoff/heiss.toml lane
+--corner fast` on commit 21c6dbe, whose ladder began with the 1 ps rung), the 1 ps
+start failed on both the write and the read transient and the shunted rung ran them,
+so the shunted rung now comes first. The shunt draws about
 2 uA from the 3,000 nodes of a lane, which no rail or energy figure resolves. The
 training bench's write record keeps its cold start, which KLU ran at every corner and
 sample in that CI run.
