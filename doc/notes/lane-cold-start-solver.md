@@ -74,3 +74,9 @@ so the shunted rung now comes first. The shunt draws about
 2 uA from the 3,000 nodes of a lane, which no rail or energy figure resolves. The
 training bench's write record keeps its cold start, which KLU ran at every corner and
 sample in that CI run.
+
+The shunt also saves iterations. Over the first 10 ns of the slow write deck (scratch
+copies of that corner's `write_emph_on.sp` with `rusage all`, run beside other
+simulations), KLU took 6,432 iterations for 1,172 time points with the shunt from
+0.05 ps, 8,891 for 1,174 without it from 1 ps, and 6,848 for 1,183 with the shunt
+under trapezoidal integration, in 193, 260 and 199 s of transient time.
