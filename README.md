@@ -65,30 +65,14 @@ holds preamble samples.
 
 ## Results
 
-The table below holds the previous driver's figures (641 MOS devices, per-leg code
-inverters), from the CI run named below. The series-enable driver, its ZQ replicas,
-the retuned predriver and the revised lane have not yet been through a CI run that
-finished: the run of commit f0b40a8 (`bash .ci/run` on a clean clone, empty HOME,
-started 15:54 on 2026-12-21) passed its unit tests and `signoff/drv.toml` (SIGNOFF
-PASS), and had not finished `signoff/heiss.toml` when these lines were written. The
-block figures of the new blocks that single-bench runs gave at the three corners are
-in the design notes on the driver, the ZQ block and the predriver, each naming its
-run.
-
-Every figure in the table is from the schematic, in runs made before any block was
-drawn (the drawn blocks' figures are under Layout). The CI run is
-`bash .ci/run` on a clean clone of commit b6fd761 on 2026-12-21, with an empty HOME,
-on an 8-core, 24 GB machine that other work shared. It took 115 minutes and ended
-SIGNOFF OPEN: every item that failed is listed in `signoff/pending`. Its lane eye,
-rail and energy figures and the training bench's codes, impedances, clocks and
-margins were read and equal those of the earlier run of commit af14e66 at every
-corner. The block rows below are that earlier run's, and were not compared one by one
-with this run's. The model's write eye and rails moved by up to 1.7 mV, because the
-write record that feeds them now starts cold, and the CPU times are given below. The
-training bench's six mismatch samples, which the earlier run lost, gave a pull-up of
-49.3 to 51.9 ohm, a pull-down of 49.1 to 50.4 ohm and no failed training step.
-Lane and training figures name the corner's run of the `lane` or `train` bench in it,
-block figures the named bench in it. Model figures are marked as such.
+Every figure in the table is from the schematics with their wire estimates (the drawn
+blocks' own figures are under Layout). The CI run is `bash .ci/run` on a clean clone of
+commit c4f671a on 2026-12-21, with an empty HOME, on an 8-core, 24 GB machine that two
+other block simulations shared for most of the run. It ended SIGNOFF OPEN after 6,546 s
+(109 minutes) and 496 CPU-min in all processes: every item that failed is listed in
+`signoff/pending`. Lane and training figures name the corner's run of the `lane` or
+`train` bench in it, block figures the named bench in it. Model figures are marked as
+such.
 
 | Row | Limit | Corner | Figure | Run |
 |---|---|---|---|---|
@@ -98,57 +82,62 @@ block figures the named bench in it. Model figures are marked as such.
 | Smallest strobe delay step | at least 1 ps | typical, slow, fast | 11.6, 21.2, 7.5 ps | `delay` |
 | PRBS7 write, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
 | PRBS7 read, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
-| Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 122.1 mV, 0.88 UI (0.23 UI wide at 110 mV) | `lane` |
-| Write eye, de-emphasis off (printed only) | | slow | 109.1 mV, 0.84 UI | `lane` |
-| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 38.1 / 40.4, 38.0 / 42.7, 42.6 / 44.1 mV | `lane` |
-| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 47.6 / **50.2**, 41.6 / 43.4, **53.9 / 57.3** mV | `lane` |
-| Write energy per bit of the byte | at most 10 pJ | typical | 4.90 pJ (one pin with the whole pair: 15.6 pJ) | `lane` |
-| Model write eye against the lane's | within 20% | typical, slow, fast | 1.8, 2.4, 2.3% (129.9, 124.9, 129.8 mV, model) | `lane` |
-| Pull-up / pull-down after training | 45 to 55 ohm | typical, slow, fast | 50.8 / 50.6, 49.6 / 49.2, 50.9 / 50.2 ohm | `train` |
-| Training steps failed, model and logic | 0 | typical, slow, fast | 0 at each | `train` |
-| Training time, model and logic | at most 4096 word clocks | typical, slow, fast | 2316, 2588, 2140 | `train` |
+| Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 124.6 mV, 0.88 UI | `lane` |
+| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 39.5 / 43.0, 38.7 / 43.2, 44.1 / 46.5 mV | `lane` |
+| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 41.1 / 34.9, 36.4 / 30.9, 49.8 / 42.9 mV | `lane` |
+| Write energy per bit of the byte | at most 10 pJ | typical | 4.51 pJ (one pin with the whole pair: 14.3 pJ) | `lane` |
+| Model write eye against the lane's | within 20% | typical, slow, fast | 2.5, 1.8, 3.7% (126.4, 126.9, 125.5 mV, model) | `lane` |
+| Pull-up / pull-down after training | 45 to 55 ohm | typical, slow, fast | 51.0 / 50.1, 49.3 / 49.3, 51.4 / 50.9 ohm | `train` |
+| Pull-up / pull-down after training, six mismatch samples | 45 to 55 ohm | typical | 49.0 to 49.7 / 48.2 to 48.8 ohm | `train` |
+| Training steps failed, model and logic | 0 | typical, slow, fast | 0 at each, and in each sample | `train` |
+| Training time, model and logic | at most 4096 word clocks | typical, slow, fast | 2260, 2460, 2124 | `train` |
 | Read timing margin at an estimated 1e-12 (stretch) | at least 0.3 UI | typical, slow, fast | 0.654, 0.567, 0.669 UI (model) | `train` |
 | Logic bench failures, tests, unknown outputs after reset | 0, at least 5, 0 | typical | 0, 31, 0 | `logic` |
 | Some stagger code within 200 to 250 ps | at least 1 code | typical, slow, fast | 2, 1, 1 codes | `predrv` |
 | Largest step between stagger codes | at most 1.2 | typical, slow, fast | 1.195, 1.171, 1.197 | `predrv` |
+| Predriver function check, failed measures | 1, 0 | typical, slow, fast | 1, 0 at each | `predrv` |
+| Trim code 0 at fast, pull-up / pull-down | 55 to 60 ohm | fast | 58.2 / 58.6 ohm | `drv` |
+| Full trim code at slow, pull-up / pull-down | at most 45 ohm | slow | 31.2 / 30.6 ohm | `drv` |
 | Pin-current peak slope over its mean, rising / falling | at most 1.2 | typical, slow, fast | 1.145 / 1.191, 1.175 / 1.185, 1.190 / 1.191 | `drv` |
 | Tap 5 share of the drive, pull-up / pull-down | 11 to 13% | slow | 11.63 / 11.38% | `drv` |
 | Isolated 16-bit bursts at every word phase | 0 errors, 80 bits | typical, slow, fast | 0 of 80 at each | `deser8` |
+| Strobe generator runt pulses, idle level | 0, within 100 mV | typical, slow, fast | 0 at each; 1.6, 1.5, 1.8 mV | `dqsgen` |
 | Sampler memory, resolve time of 2 mV | right, at most 500 ps | typical, slow, fast | right at each, 377, 468, 300 ps | `sampler` |
 | Sampler aperture | at most 30 ps | typical, slow, fast | **34.4, 33.6**, 27.9 ps | `sampler` |
+| Sampler kickback | at most 3.1 mV | typical, slow, fast | 1.9, 1.3, 2.5 mV | `sampler` |
 | Sampler offset, 3 sigma of 10 samples about the mean | at most 5 mV | typical | mean less and plus 3 sigma -21.0 and **23.2 mV** | `sampler` |
 | Vref settling, ripple with both samplers clocking | at most 20 ns, 3.1 mV | typical, slow, fast | 13.6, 17.1, 11.1 ns; 2.1, 1.9, 2.6 mV | `vref` |
 | Strobe receiver duty error through the channel | within 10 ps per edge | typical, slow, fast | -3.1, 7.3, -7.0 ps | `dqsrx_channel` |
 | Strobe receiver offset, 3 sigma of 10 samples about the mean | at most 15 mV | typical | mean less and plus 3 sigma -12.5 and 10.2 mV | `dqsrx` |
+| ZQ replica tracking of the driver | within 1.5% | typical, slow, fast | 0.20, 0.15, 0.24% | `zq` |
 | ZQ compare trip against the divider, straight and swapped | within 1 mV | typical, slow, fast | -0.49, -0.51, 0.42 mV | `zq` |
 | Logic flow | see `signoff/pending` | | not built yet | |
 
-The items in `signoff/pending` are the rail rows over the read, the sampler's aperture
-and offset, the whole strobe path's duty error at slow, the crossed corners, the lane's
-and the training bench's CPU time, and the parts of later releases. The three planted
-faults (the delay line's coarse bit order, a driver whose upper trim legs take their
-enable from the last code bit, and a ZQ time-out counter that is cleared at every
+The items in `signoff/pending` are the sampler's aperture and offset, the whole strobe
+path's duty error at slow, the crossed corners, the lane's and the training bench's CPU
+time, the drawn blocks not yet in the lane, and the parts of later releases. The three
+planted faults (the delay line's coarse bit order, a driver whose upper trim legs take
+their enable from the last code bit, and a ZQ time-out counter that is cleared at every
 compare) were each caught in the same run. The trained codes at typical, slow and fast
-were trim 21/21, 41/41 and 5/6, stagger 4 (271 ps), 0 (231 ps) and 7 (314 ps), Vref
-31 at each, and delay code 31, 24 and 29 with word phase 3, 4 and 2. The model's rails
-at the plan's neighbour shifts were 38.3 / 40.7, 42.2 / 45.7 and 48.2 / 51.0 mV over
-the write, and at the worst alignment of the neighbours 71.5 / 69.1, 70.9 / 72.2 and
-83.2 / 83.1 mV, so the plan's shifts do not hold the worst byte pattern. These model
-rails are from `signoff sim signoff/heiss.toml train` at each corner on commit b6fd761.
-The CI run's own training logs were not kept, and only its trained codes, impedances,
-clocks and margins were read from them.
+were trim 17/18, 33/33 and 4/5, stagger 4 (267 ps), 0 (220 ps) and 7 (312 ps), Vref 31
+at each, and delay code 31, 24 and 29 with word phase 3, 4 and 2. The model's rails at
+the plan's neighbour shifts were 41.9 / 44.3, 40.1 / 44.3 and 50.7 / 53.2 mV over the
+write, and at the worst alignment of the neighbours 74.8 / 73.2, 70.7 / 69.4 and
+88.0 / 88.5 mV, so the plan's shifts do not hold the worst byte pattern; these are the
+training bench's model figures in the same run.
 
-The write and read eyes of the typical and slow corners' lane runs of commit 4771cc9
-are plotted in `doc/eyes_typical.png` and `doc/eyes_slow.png`, made by
-`model/plot_eyes.py` from that CI run's records.
+The write and read eyes of the typical and slow corners' lanes in that run are plotted
+in `doc/eyes_typical.png` and `doc/eyes_slow.png`, made by `model/plot_eyes.py` from the
+run's records.
 
-The lane ran at its reference settings (10 ps maximum step, reltol 1e-3, no bypass)
-and took 92.2, 111.0 and 114.9 CPU-min at typical, slow and fast with its training
-in the run of commit b6fd761 (80.9, 100.9 and 99.4 in the run of commit af14e66),
-with 3.52 GB in its largest ngspice process, against
-the plan's 30 CPU-min a corner and 5 GB a process. The training bench took 9.5, 9.3
-and 11.6 CPU-min (7.9, 7.6 and 9.7 in the earlier run) against 5. The note on the
-lane's run time has the split and the levers that are left.
+The lane ran at its reference settings (10 ps maximum step, reltol 1e-3, no bypass,
+KLU from the ramped start) and took 82.1, 76.4 and 104.5 CPU-min at typical, slow and
+fast with its training, with 2.60 GB in its largest ngspice process, against the plan's
+45 CPU-min a corner and 2.5 GB a process. Its write and read transients took 29.8 and
+34.3, 23.4 and 35.9, and 43.1 and 40.7 CPU-min. The training bench took 7.5, 7.4 and
+9.2 CPU-min against 5. The note on the lane's run time has the split and the levers
+that are left. The de-emphasis-off write runs only in `make lane-emph-off`, which was
+not run on this driver.
 
 The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver at the slow
 corner's VDDQ of 0.475 V), is 128.2 mV on PRBS7 and 121.1 mV for any data with sharp
