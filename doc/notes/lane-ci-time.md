@@ -136,3 +136,25 @@ megabytes.
 The write transient now runs 2.35 ns longer (87.35 ns against 85 ns), until its last
 bit has passed the DRAM-model pin by one UI and a margin, so that the eye folds every
 compared bit. No CI run has been made with these changes.
+
+## Series-enable driver on KLU
+
+With the series-enable driver (3,277 MOS devices in each lane transient) and the
+transients back on KLU from the ramped start (note on the lane's cold start), the
+clean-clone CI run of commit c4f671a took 6,546 s and 496 CPU-min in all processes, on
+the 8-core machine with two other block simulations sharing it for most of the run.
+The lane's CPU a corner, with its training:
+
+| Corner | Lane in all | Training and records | Write transient | Read transient | Largest process |
+|---|---|---|---|---|---|
+| typical | 82.1 CPU-min | 18.0 CPU-min | 29.8 CPU-min | 34.3 CPU-min | 2,604 MB |
+| slow | 76.4 CPU-min | 17.1 CPU-min | 23.4 CPU-min | 35.9 CPU-min | 2,603 MB |
+| fast | 104.5 CPU-min | 20.7 CPU-min | 43.1 CPU-min | 40.7 CPU-min | 2,604 MB |
+
+The memory claims held six lane transients at once with the other benches beside them,
+and no process was killed. Against the plan's 45 CPU-min a corner and 2.5 GB a
+process the lane is still about twice as costly and 4% too large, and the whole run is
+2.5 times the 200 CPU-min that a 2-core machine could finish within CI's two hours. The
+levers left are the devices that never switch in a lane (the three predrivers' stagger
+banks, the Vref ladder's switches) and fewer devices in the serialiser, deserialiser and
+delay line.
