@@ -149,7 +149,7 @@ The lane's CPU a corner, with its training:
 |---|---|---|---|---|---|
 | typical | 82.1 CPU-min | 18.0 CPU-min | 29.8 CPU-min | 34.3 CPU-min | 2,604 MB |
 | slow | 76.4 CPU-min | 17.1 CPU-min | 23.4 CPU-min | 35.9 CPU-min | 2,603 MB |
-| fast | 104.5 CPU-min | 20.7 CPU-min | 43.1 CPU-min | 40.7 CPU-min | 2,604 MB |
+| fast | 104.5 CPU-min | 20.8 CPU-min | 43.1 CPU-min | 40.7 CPU-min | 2,604 MB |
 
 The memory claims held six lane transients at once with the other benches beside them,
 and no process was killed. Against the plan's 45 CPU-min a corner and 2.5 GB a
