@@ -126,6 +126,14 @@ write, and at the worst alignment of the neighbours 74.8 / 73.2, 70.7 / 69.4 and
 88.0 / 88.5 mV, so the plan's shifts do not hold the worst byte pattern; these are the
 training bench's model figures in the same run.
 
+Every leg gate of the series-enable driver switches on each edge, so the predriver now
+takes most of a DQ path's write energy. With the serialiser, predriver and driver each
+on a meter of its own in a scratch copy of that run's typical slice record, one DQ
+path drew 3.13 pJ a bit over the PRBS7 period: 1.97 pJ (63%) in the predriver, 0.41 pJ
+(13%) in the driver's tap buffers, 0.65 pJ (21%) from VDDQ through the legs and
+0.09 pJ (3%) in the serialiser, with 0.36 pJ a bit more in the clock buffer. The lane
+itself does not print this split yet (`signoff/pending`).
+
 The write and read eyes of the typical and slow corners' lanes in that run are plotted
 in `doc/eyes_typical.png` and `doc/eyes_slow.png`, made by `model/plot_eyes.py` from the
 run's records.
