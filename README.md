@@ -83,6 +83,7 @@ such.
 | PRBS7 write, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
 | PRBS7 read, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
 | Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 124.6 mV, 0.88 UI | `lane` |
+| Write eye, de-emphasis off (printed only, `make lane-emph-off`) | | slow | 111.3 mV, 0.84 UI | `lane` of commit 3d6de0b |
 | On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 39.5 / 43.0, 38.7 / 43.2, 44.1 / 46.5 mV | `lane` |
 | On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 41.1 / 34.9, 36.4 / 30.9, 49.8 / 42.9 mV | `lane` |
 | Write energy per bit of the byte | at most 10 pJ | typical | 4.51 pJ (one pin with the whole pair: 14.3 pJ) | `lane` |
@@ -144,8 +145,11 @@ fast with its training, with 2.60 GB in its largest ngspice process, against the
 45 CPU-min a corner and 2.5 GB a process. Its write and read transients took 29.8 and
 34.3, 23.4 and 35.9, and 43.1 and 40.7 CPU-min. The training bench took 7.5, 7.4 and
 9.2 CPU-min against 5. The note on the lane's run time has the split and the levers
-that are left. The de-emphasis-off write runs only in `make lane-emph-off`, which was
-not run on this driver.
+that are left. The de-emphasis-off write runs only in `make lane-emph-off`. On a
+clean clone of commit 3d6de0b (`make lane-emph-off`, the slow corner) it gave a write
+eye of 111.3 mV and 0.84 UI with de-emphasis off, against 124.6 mV and 0.88 UI with it
+on in the same run (equal to the CI run's), and the lane took 100.4 CPU-min with the
+second write and slice record.
 
 The channel's own ceiling, from `make ceiling` (an ideal 50 ohm driver at the slow
 corner's VDDQ of 0.475 V), is 128.2 mV on PRBS7 and 121.1 mV for any data with sharp
