@@ -159,7 +159,7 @@ class Corner:
             claim = memory_claim(name, need, deck.resolve())
         with claim:
             for step, rung in enumerate(ladder):
-                if rung is not None:
+                if step:
                     deck.write_text(with_start(body, rung))
                 log(f"running {name}" + ("" if rung is None else f" ({start_label(rung)})"))
                 attempt = {}
@@ -167,10 +167,8 @@ class Corner:
                     output = run(deck, self.folder, measures_may_fail=measures_may_fail, usage=attempt)
                 except SpiceError:
                     add_usage(usage, attempt)
-                    log_text = deck.with_suffix(".log")
-                    text = (log_text.read_text(errors="replace") if log_text.is_file() else "") + (
-                        deck.with_suffix(".err").read_text(errors="replace") if deck.with_suffix(".err").is_file()
-                        else "")
+                    text = "".join(path.read_text(errors="replace")
+                                   for path in (deck.with_suffix(".log"), deck.with_suffix(".err")) if path.is_file())
                     if rung is None or step + 1 == len(ladder) or not start_failed(text):
                         raise
                     # keep the failed start's log beside the rerun's
@@ -661,9 +659,16 @@ def start_label(rung):
     return f"{solver}, first step {first}" + (f", {extra}" if extra else "")
 
 
+def start_lines(rung, reltol, tran_tail):
+    """The start mark, solver option and tran line of `rung`; `tran_tail` follows the first step."""
+    solver, first, extra = rung
+    return [f"{START_MARK}: {start_label(rung)}",
+            " ".join(["option", solver, f"reltol={reltol}"] + ([extra] if extra else [])),
+            " ".join(["tran", first, tran_tail])]
+
+
 def with_start(body, rung):
     """The deck `body` with its solver, first step and start options set to `rung`."""
-    solver, first, extra = rung
     lines = body.splitlines()
     marks = [k for k, line in enumerate(lines) if line.startswith(START_MARK)]
     if len(marks) != 1:
@@ -672,10 +677,8 @@ def with_start(body, rung):
     option, tran = lines[mark + 1].split(), lines[mark + 2].split()
     if option[0] != "option" or tran[0] != "tran":
         raise LaneError("the start mark is not followed by the option and tran lines")
-    reltol = next(word for word in option if word.startswith("reltol="))
-    lines[mark] = f"{START_MARK}: {start_label(rung)}"
-    lines[mark + 1] = " ".join(["option", solver, reltol] + ([extra] if extra else []))
-    lines[mark + 2] = " ".join(["tran", first] + tran[2:])
+    reltol = next(word for word in option if word.startswith("reltol=")).partition("=")[2]
+    lines[mark:mark + 3] = start_lines(rung, reltol, " ".join(tran[2:]))
     return "\n".join(lines) + "\n"
 
 
@@ -702,11 +705,9 @@ def transient(name, vectors, stop, options, method="trap"):
         lines.append(".option bypass=1")
     if method == "gear":
         lines.append(".option method=gear")
-    solver, first, extra = start_ladder(options)[0]
-    lines += [".control", "set num_threads=1", f"{START_MARK}: {start_label((solver, first, extra))}",
-              " ".join([f"option {solver} reltol={options.reltol:g}"] + ([extra] if extra else [])),
-              f"tran {first} {stop:.6e} 0 {options.max_step:.3e}",
-              f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
+    lines += [".control", "set num_threads=1"]
+    lines += start_lines(start_ladder(options)[0], f"{options.reltol:g}", f"{stop:.6e} 0 {options.max_step:.3e}")
+    lines += [f"write {name}.raw {' '.join(vectors)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

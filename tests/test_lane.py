@@ -882,6 +882,19 @@ def test_a_failed_start_reruns_at_the_next_rung_and_counts_both_attempts(monkeyp
     assert "initial timepoint" in (corner.folder / "write.start0.log").read_text()
 
 
+def always_failing(monkeypatch, message):
+    """Make every ngspice run fail with `message` in its log; return the decks it was given."""
+    decks = []
+
+    def fake(deck, folder, usage=None, **_):
+        decks.append(Path(deck).read_text())
+        usage.update(cpu_s=1.0, peak_mb=1.0)
+        Path(deck).with_suffix(".log").write_text(message + "\n")
+        raise SpiceError(message)
+    monkeypatch.setattr(lane_decks, "run", fake)
+    return decks
+
+
 @pytest.mark.parametrize("message", [
     'doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23: trouble with node "x"',
     "ngspice exited 1",
@@ -889,14 +902,7 @@ def test_a_failed_start_reruns_at_the_next_rung_and_counts_both_attempts(monkeyp
 def test_a_failure_after_the_start_is_not_rerun(monkeypatch, tmp_path, message):
     lane_environment(monkeypatch, tmp_path)
     corner = lane_decks.Corner()
-    decks = []
-
-    def fake(deck, folder, usage=None, **_):
-        decks.append(deck)
-        usage.update(cpu_s=1.0, peak_mb=1.0)
-        Path(deck).with_suffix(".log").write_text(message + "\n")
-        raise SpiceError(message)
-    monkeypatch.setattr(lane_decks, "run", fake)
+    decks = always_failing(monkeypatch, message)
     body = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
     with pytest.raises(SpiceError):
         corner.simulate("write", body, ladder=lane_decks.START_LADDER)
@@ -906,14 +912,7 @@ def test_a_failure_after_the_start_is_not_rerun(monkeypatch, tmp_path, message):
 def test_the_last_rung_failing_at_its_start_fails_the_deck(monkeypatch, tmp_path):
     lane_environment(monkeypatch, tmp_path)
     corner = lane_decks.Corner()
-    decks = []
-
-    def fake(deck, folder, usage=None, **_):
-        decks.append(Path(deck).read_text())
-        usage.update(cpu_s=1.0, peak_mb=1.0)
-        Path(deck).with_suffix(".log").write_text("Timestep too small; initial timepoint\n")
-        raise SpiceError("Timestep too small")
-    monkeypatch.setattr(lane_decks, "run", fake)
+    decks = always_failing(monkeypatch, "Timestep too small; initial timepoint")
     body = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
     with pytest.raises(SpiceError):
         corner.simulate("write", body, ladder=lane_decks.START_LADDER)
