@@ -10,7 +10,7 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m\d_\d$")
 PASSED = re.compile(r"sky130_fd_pr__res_\w+$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUFFIX = {"meg": 1e6, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 AREAS = ("ad", "as", "pd", "ps")
 
 
@@ -21,9 +21,11 @@ class ParseError(ValueError):
 def number(text, where):
     text = text.lower()
     scale = 1.0
-    if text and text[-1] in SUFFIX and NUMBER.match(text[:-1]):
-        scale = SUFFIX[text[-1]]
-        text = text[:-1]
+    for suffix, value in SUFFIX.items():
+        if text.endswith(suffix) and NUMBER.match(text[:-len(suffix)]):
+            scale = value
+            text = text[:-len(suffix)]
+            break
     if not NUMBER.match(text):
         raise ParseError(f"{where}: '{text}' is not a number")
     return float(text) * scale

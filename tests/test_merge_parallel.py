@@ -120,11 +120,26 @@ def test_nf_form():
     assert float(values["ad"]) + float(values["as"]) == pytest.approx(0.9)
 
 
+@pytest.mark.parametrize("text, value", [
+    ("1.00598k", 1005.98), ("2meg", 2e6), ("0.5f", 0.5e-15), ("3u", 3e-6), ("7m", 7e-3), ("4", 4.0),
+])
+def test_suffixes(text, value):
+    assert merge_parallel.number(text, "test") == pytest.approx(value)
+
+
+def test_kilo_perimeter_summed():
+    # Magic writes a long diffusion perimeter with a k suffix
+    text, _ = merge_parallel.merge(EXTRACTED.replace("ps=2.4 w=1", "ps=1.00598k w=1"))
+    values = params(instances(text)["X0"])
+    assert float(values["pd"]) + float(values["ps"]) == pytest.approx((1.2 + 2.4 + 1.8 + 1005.98 + 1.2 + 1.8) / 3)
+
+
 @pytest.mark.parametrize("line, says", [
     (f"X12 y a vss vss {NFET} w=1 l=0.15 ad=", "broken parameter"),
     (f"X12 y a vss {NFET} w=1 l=0.15", "terminals"),
     ("Cw9 y vss 1e-18 extra", "capacitor"),
     ("Cw9 y vss lots", "not a number"),
+    ("Cw9 y vss 2kk", "not a number"),
     ("M1 y a vss vss nmos w=1 l=0.15", "cannot parse"),
     ("X12 y a vss vss sky130_fd_pr__nokit w=1 l=0.15", "unknown device"),
     (f"X12 y a vss vss {NFET} w=1 l=0.15 m=2", "already multiplied"),
