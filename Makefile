@@ -59,8 +59,8 @@ logic:
 rtl:
 	bash rtl/check.sh
 
-# the committed corner models, regenerated from the three corners' block decks
-model-cases:
+# the committed corner models, regenerated from the three corners' block decks on the drawn blocks' extraction
+model-cases: extracted
 	$(PYTHON) model/cases.py
 
 # the channel's ceiling: an ideal 50 ohm driver at the slow corner's VDDQ

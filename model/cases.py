@@ -61,10 +61,26 @@ def model_headers(folder, seed=1):
     return folder
 
 
-def leaf_netlist(path):
-    """Every leaf cell of ip/ in one file, as signoff hands them over."""
-    leaves = sorted(cell for cell in (ROOT / "ip").glob("heiss_*.sp") if cell.name not in LEVELS)
-    path.write_text("".join(cell.read_text() + "\n" for cell in leaves))
+def extracted_cells(config=ROOT / "signoff" / "heiss.toml"):
+    """Drawn cells and their merged extraction, as the sign-off configuration names them."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return {cell["name"]: ROOT / cell["extracted"] for cell in cells if "extracted" in cell}
+
+
+def leaf_netlist(path, extracted=None):
+    """Every leaf cell of ip/ in one file, a drawn cell from its extraction, as signoff hands them over."""
+    extracted = extracted_cells() if extracted is None else extracted
+    texts = []
+    for cell in sorted((ROOT / "ip").glob("heiss_*.sp")):
+        if cell.name in LEVELS:
+            continue
+        source = extracted.get(cell.stem, cell)
+        if not source.is_file():
+            raise SystemExit(f"{source} is missing; make extracted builds it")
+        log(f"{cell.stem} from {source.relative_to(ROOT) if source.is_relative_to(ROOT) else source}")
+        texts.append(source.read_text() + "\n")
+    path.write_text("".join(texts))
     return path
 
 

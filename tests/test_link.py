@@ -298,3 +298,20 @@ def test_stagger_file_matches_cases():
     for corner in ("typical", "slow", "fast"):
         model = LinkModel.load(CASES / f"model_{corner}.json")
         assert model.stagger_limits == table["limits"]
+
+
+def test_leaf_netlist_takes_a_drawn_cell_from_its_extraction(tmp_path):
+    from model.cases import leaf_netlist
+    drawn = tmp_path / "heiss_drv.spice"
+    drawn.write_text("* heiss_drv, extracted\n.subckt heiss_drv pad vddq vdd vss\n.ends\n")
+    text = leaf_netlist(tmp_path / "cells.spice", {"heiss_drv": drawn}).read_text()
+    print(text.count(".subckt"))
+    assert "* heiss_drv, extracted" in text
+    assert "Segmented NMOS-over-NMOS driver" not in text
+    assert "Staggered predriver" in text
+
+
+def test_leaf_netlist_fails_without_the_extraction(tmp_path):
+    from model.cases import leaf_netlist
+    with pytest.raises(SystemExit, match="make extracted"):
+        leaf_netlist(tmp_path / "cells.spice", {"heiss_drv": tmp_path / "missing.spice"})
