@@ -59,7 +59,8 @@ logic:
 rtl:
 	bash rtl/check.sh
 
-# the committed corner models, regenerated from the three corners' block decks on the drawn blocks' extraction
+# the committed corner models, regenerated from the three corners' block decks, with each drawn block
+# from its merged extraction where signoff/heiss.toml names one
 model-cases: extracted
 	$(PYTHON) model/cases.py
 

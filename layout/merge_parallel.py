@@ -10,6 +10,7 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m\d_\d$")
 PASSED = re.compile(r"sky130_fd_pr__res_\w+$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+# meg is tried before g and m, whose letters it contains
 SUFFIX = {"meg": 1e6, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 AREAS = ("ad", "as", "pd", "ps")
 

@@ -305,7 +305,6 @@ def test_leaf_netlist_takes_a_drawn_cell_from_its_extraction(tmp_path):
     drawn = tmp_path / "heiss_drv.spice"
     drawn.write_text("* heiss_drv, extracted\n.subckt heiss_drv pad vddq vdd vss\n.ends\n")
     text = leaf_netlist(tmp_path / "cells.spice", {"heiss_drv": drawn}).read_text()
-    print(text.count(".subckt"))
     assert "* heiss_drv, extracted" in text
     assert "Segmented NMOS-over-NMOS driver" not in text
     assert "Staggered predriver" in text
