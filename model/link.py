@@ -173,9 +173,7 @@ class LinkModel:
         self.rise_s = np.interp(every, codes, rise)
         self.fall_s = np.interp(every, codes, fall)
 
-        # fit a straight line in UI against the code for the registers
-        # The logic's k differs from the block's only where a delay lies within
-        # fit_error_ui of a whole UI, and a centred code lies about 0.4 UI from one.
+        # fit a straight line in UI against the code, for the synthetic eyes and the logs
         slope, intercept = np.polyfit(every, self.rise_s / self.ui, 1)
         self.ui_codes = _fixed(1 / slope)
         self.base_codes = _fixed(intercept / slope)
@@ -344,7 +342,7 @@ class LinkModel:
         burst = [int(bit) for bit in burst_bits]
         if any(bit not in (0, 1) for bit in burst):
             raise ModelError("burst bits must be 0 or 1")
-        k = _code(k, 4, "k")
+        k = _code(k, 7, "k")
         wp = _code(wp, 7, "word phase")
         if wp not in FIRST_RCLK:
             raise ModelError(f"word phase {wp} is not used")

@@ -27,6 +27,7 @@ module heiss_logic (
     output logic [2:0]   wp,
     output logic         deser_rst,
     output logic         rd_en,
+    output logic         read_request,
     input  logic         rd_burst,
     input  logic         rclk,
     input  logic [63:0]  rq,
@@ -47,8 +48,6 @@ module heiss_logic (
     logic [5:0]   pd_code;
     logic [5:0]   vref;
     logic [5:0]   delay;
-    logic [15:0]  ui_codes;
-    logic [15:0]  base_codes;
     logic [111:0] stagger_limits;
     logic [5:0]   vref_start;
     logic [15:0]  zq_timeout;
@@ -75,6 +74,10 @@ module heiss_logic (
     logic [5:0]   vref_result;
     logic [5:0]   delay_result;
     logic [2:0]   phase_result;
+    logic [2:0]   word_phase;
+    logic         centring_streaming;
+    logic         centring_framing;
+    logic [2:0]   trial_phase;
 
     logic [15:0]  pattern_word;
     logic [15:0]  pattern_delay [8];
@@ -119,9 +122,7 @@ module heiss_logic (
         .stagger         (stg),
         .vref            (vref),
         .delay           (delay),
-        .word_phase      (wp),
-        .ui_codes        (ui_codes),
-        .base_codes      (base_codes),
+        .word_phase      (word_phase),
         .stagger_limits  (stagger_limits),
         .vref_start      (vref_start),
         .zq_timeout      (zq_timeout),
@@ -186,8 +187,6 @@ module heiss_logic (
         .rst_n           (reset_n),
         .start           (centring_start),
         .abort           (abort),
-        .ui_codes        (ui_codes),
-        .base_codes      (base_codes),
         .vref_start      (vref_start),
         .vref_idle_code  (vref),
         .delay_idle_code (delay),
@@ -195,6 +194,10 @@ module heiss_logic (
         .rd_valid        (rd_valid),
         .vref_code       (vref_code),
         .dly_code        (dly_code),
+        .streaming       (centring_streaming),
+        .framing         (centring_framing),
+        .read_request    (read_request),
+        .trial_phase     (trial_phase),
         .busy            (centring_busy),
         .done            (centring_done),
         .fail            (centring_fail),
@@ -249,12 +252,15 @@ module heiss_logic (
             wr_en           <= send_valid || send_valid_last;
         end
 
-    // reads
+    // the word phase under test while centring frames its bursts
+    assign wp = centring_framing ? trial_phase : word_phase;
+
+    // reads, with the controller's answers to the framing requests taken during training
     heiss_read_enable read_enable (
         .clk       (clk),
         .rst_n     (rst_n),
-        .burst     (rd_burst && !training),
-        .training  (centring_busy),
+        .burst     (rd_burst && (!training || centring_framing)),
+        .training  (centring_streaming),
         .latency   (read_latency),
         .odt_en    (odt_en),
         .rd_en     (rd_en),

@@ -6,8 +6,6 @@ module heiss_read_centring (
     input  logic         rst_n,
     input  logic         start,
     input  logic         abort,
-    input  logic [15:0]  ui_codes,
-    input  logic [15:0]  base_codes,
     input  logic [5:0]   vref_start,
     input  logic [5:0]   vref_idle_code,
     input  logic [5:0]   delay_idle_code,
@@ -15,6 +13,10 @@ module heiss_read_centring (
     input  logic         rd_valid,
     output logic [5:0]   vref_code,
     output logic [5:0]   dly_code,
+    output logic         streaming,
+    output logic         framing,
+    output logic         read_request,
+    output logic [2:0]   trial_phase,
     output logic         busy,
     output logic         done,
     output logic         fail,
@@ -26,6 +28,8 @@ module heiss_read_centring (
     localparam int         SETTLE_WORDS = 2;
     localparam int         CHECK_WORDS  = 4;
     localparam logic [6:0] MIN_PASSING  = 7'd8;
+    localparam logic [6:0] MIN_WINDOW   = 7'd4;
+    localparam logic [2:0] LAST_PHASE   = 3'd4;
 
     // Also drop the words already inside the read path when a code changes. The samplers'
     // output reaches rd_data about three words later (8:16 pairing, FIFO pointer synchroniser
@@ -33,12 +37,14 @@ module heiss_read_centring (
     localparam int         PIPELINE_WORDS = 3;
     localparam logic [3:0] WAIT_WORDS     = 4'(SETTLE_WORDS + PIPELINE_WORDS);
 
-    // one UI must lie between one and 127 delay codes
-    localparam logic [15:0] UI_MIN = 16'd16;
-    localparam logic [15:0] UI_MAX = 16'd2032;
+    // The receiver closes and the FIFO drains before the first framing burst. Each burst then
+    // gets a fixed listening window, which covers a read latency of 15 clocks, the receiver's
+    // three open clocks and the FIFO's synchroniser, so no word of one burst reaches the next.
+    localparam logic [5:0] QUIET_CLOCKS  = 6'd16;
+    localparam logic [5:0] LISTEN_CLOCKS = 6'd32;
 
     typedef enum logic [3:0] {
-        IDLE, DIVIDE, SETTLE, CHECK, JUDGE, RUN, CENTRE, MAP, CHOOSE
+        IDLE, SETTLE, CHECK, JUDGE, ANALYSE, RUN, CENTRE, QUIET, REQUEST, LISTEN, NEXT_PHASE, FRAMED
     } state_t;
 
     localparam logic [1:0] SWEEP_DELAY  = 2'd0;
@@ -48,69 +54,56 @@ module heiss_read_centring (
     state_t       state;
     logic [1:0]   sweep;
     logic         retried;
-    logic [4:0]   divide_bit;
-    logic [15:0]  base_phase;
-    logic [15:0]  phase;
     logic [5:0]   code;
     logic [5:0]   judged_code;
-    logic [6:0]   judged_bin;
     logic [3:0]   word_count;
     logic [6:0]   passing;
-    logic [127:0] seen;
-    logic [127:0] failed;
+    logic [63:0]  delay_pass;
     logic [63:0]  vref_pass;
-    logic [7:0]   circle_bins;
+    logic [63:0]  excluded;
+    logic [6:0]   scan;
+    logic         in_run;
+    logic [5:0]   run_first;
+    logic         found;
+    logic [7:0]   found_score;
+    logic [5:0]   found_first;
+    logic [5:0]   found_last;
     logic [8:0]   step;
     logic [7:0]   run_length;
     logic [6:0]   run_start;
     logic [7:0]   best_length;
     logic [6:0]   best_start;
     logic [6:0]   best_end;
-    logic [15:0]  centre;
-    logic [2:0]   multiple;
-    logic [18:0]  multiple_ui;
-    logic         found;
-    logic [5:0]   found_code;
-    logic [2:0]   found_phase;
-    logic [6:0]   found_distance;
     logic [5:0]   centred_vref;
+    logic [5:0]   window_code;
+    logic [5:0]   clock_count;
+    logic         heard;
+    logic         heard_match;
+    logic [2:0]   match_count;
+    logic [2:0]   matched_phase;
+    logic         framing_started;
 
     logic [15:0]  checker_errors [8];
     logic         point_pass;
     logic         checker_restart;
     logic         checker_valid;
     logic [6:0]   passing_total;
-    logic [16:0]  remainder_shift;
-    logic [15:0]  remainder_next;
-    logic [15:0]  phase_step;
-    logic [6:0]   bin;
     logic         sweep_on_delay;
-    logic [6:0]   run_bin;
-    logic         run_fail;
-    logic         run_pass;
-    logic [7:0]   run_pending;
-    logic [7:0]   run_pending_next;
-    logic [7:0]   run_length_next;
-    logic [6:0]   run_start_next;
-    logic         run_last;
-    logic [6:0]   vref_sum;
-    logic [8:0]   step_wrapped;
-    logic [6:0]   step_bin;
-    logic [6:0]   step_code;
+    logic         scan_pass;
+    logic [5:0]   run_last_code;
+    logic [6:0]   run_size;
+    logic         run_whole;
+    logic [6:0]   run_span;
+    logic [7:0]   run_score;
+    logic         run_ends;
+    logic         run_eligible;
+    logic [6:0]   found_sum;
     logic         vref_good;
-    logic [16:0]  window_low;
-    logic [16:0]  window_end;
-    logic [16:0]  window_high;
-    logic [16:0]  window_half;
-    logic [17:0]  window_sum;
-    logic [16:0]  window_centre;
-    logic signed [19:0] target;
-    logic signed [19:0] rounded;
-    logic [5:0]   candidate;
-    logic signed [19:0] offset;
-    logic signed [3:0]  candidate_phase;
-    logic [6:0]   candidate_distance;
-    logic         candidate_ok;
+    logic         vref_last;
+    logic [7:0]   vref_run_next;
+    logic [6:0]   vref_sum;
+    logic [134:0] burst_stream;
+    logic [127:0] burst_expected;
 
     // check every pin
     assign checker_restart = state == SETTLE;
@@ -137,130 +130,90 @@ module heiss_read_centring (
     assign passing_total  = passing + {6'd0, point_pass};
     assign sweep_on_delay = sweep != SWEEP_VREF;
 
-    // base_codes modulo ui_codes, one quotient bit a clock
-    assign remainder_shift = {base_phase, base_codes[divide_bit[3:0]]};
-    assign remainder_next  = remainder_shift >= {1'b0, ui_codes}
-                           ? 16'(remainder_shift - {1'b0, ui_codes})
-                           : remainder_shift[15:0];
+    // first burst word of every pin, PRBS7 from the all-ones seed with pin p 16p bits ahead
+    assign burst_stream[6:0] = 7'h7f;
+    for (genvar i = 0; i < 128; i++) begin : burst_recursion
+        assign burst_stream[i + 7] = burst_stream[i + 1] ^ burst_stream[i];
+    end
+    assign burst_expected = burst_stream[134:7];
 
-    // phase of the next delay code within the UI
+    // Scan the delay sweep's passing codes for windows, one code a clock, with code 64 closing
+    // the last run. A window with failing codes on both sides scores its centre's distance from
+    // mid-range; one cut by a range end scores after every whole window, the longer first.
+    assign scan_pass     = scan < 7'd64 && delay_pass[scan[5:0]];
+    assign run_last_code = 6'(scan - 7'd1);
+    assign run_size      = {1'b0, run_last_code} - {1'b0, run_first} + 7'd1;
+    assign run_whole     = run_first != 6'd0 && scan != 7'd64;
+    assign run_span      = {1'b0, run_first} + {1'b0, run_last_code};
+    assign run_ends      = in_run && !scan_pass;
+    assign run_eligible  = run_ends && run_size >= MIN_WINDOW && !excluded[run_first];
+
     always_comb begin
-        phase_step = phase + 16'd16;
-        if (phase_step >= ui_codes)
-            phase_step = phase_step - ui_codes;
+        if (run_whole)
+            run_score = {1'b0, run_span >= 7'd63 ? run_span - 7'd63 : 7'd63 - run_span};
+        else
+            run_score = 8'd192 - {1'b0, run_size};
     end
 
-    assign bin = phase[10:4];
+    assign found_sum = {1'b0, found_first} + {1'b0, found_last};
 
-    // walk the circle of phase bins twice so that a window across its ends is joined
-    assign step_wrapped = step - {1'b0, circle_bins};
-    assign step_bin     = step >= {1'b0, circle_bins} ? step_wrapped[6:0] : step[6:0];
-    assign step_code    = step[6:0];
-    assign vref_good    = vref_pass[step[5:0]];
-
-    // An empty bin joins the passing bins on either side of it but never ends a window. Only
-    // the narrow last bin can be empty when the delay range spans a UI, and a range shorter
-    // than a UI leaves one empty arc.
-    always_comb begin
-        if (sweep_on_delay) begin
-            run_bin  = step_bin;
-            run_fail = failed[run_bin];
-            run_pass = seen[run_bin] && !failed[run_bin];
-            run_last = step == {circle_bins, 1'b0} - 9'd1;
-        end else begin
-            run_bin  = step_code;
-            run_fail = !vref_good;
-            run_pass = vref_good;
-            run_last = step == 9'd63;
-        end
-
-        run_length_next  = run_length;
-        run_pending_next = run_pending;
-        run_start_next   = run_length == '0 ? run_bin : run_start;
-        if (run_fail) begin
-            run_length_next  = '0;
-            run_pending_next = '0;
-        end else if (run_pass) begin
-            run_length_next  = run_length + run_pending + 8'd1;
-            run_pending_next = '0;
-        end else if (run_length != '0) begin
-            run_pending_next = run_pending + 8'd1;
-        end
-    end
-
+    // longest run of passing Vref codes, a half rounded upward at its centre
+    assign vref_good = vref_pass[step[5:0]];
+    assign vref_last = step == 9'd63;
+    assign vref_run_next = vref_good ? run_length + 8'd1 : '0;
     assign vref_sum = {1'b0, best_start[5:0]} + {1'b0, best_end[5:0]} + 7'd1;
 
-    // centre of the window, in phase
-    assign window_low    = {6'd0, best_start, 4'd0};
-    assign window_end    = {1'b0, best_end} == circle_bins - 8'd1 ? {1'b0, ui_codes} : {6'd0, best_end, 4'd0} + 17'd16;
-    assign window_high   = best_end < best_start ? window_end + {1'b0, ui_codes} : window_end;
-    assign window_sum    = {1'b0, window_low} + {1'b0, window_high};
-    assign window_half   = window_sum[17:1];
-    assign window_centre = window_half >= {1'b0, ui_codes} ? window_half - {1'b0, ui_codes} : window_half;
-
-    // The delay code that puts the centre at word phase k lies near k UIs plus the centre,
-    // less the path's own delay at code 0. Codes round to nearest, a half upward.
-    assign target    = $signed({1'b0, multiple_ui}) + $signed({4'd0, centre}) - $signed({4'd0, base_codes});
-    assign rounded   = target + 20'sd8;
-    assign candidate = rounded[9:4];
-    assign offset    = $signed({4'd0, base_codes}) + $signed({10'd0, candidate, 4'd0}) - $signed({1'b0, multiple_ui});
-
-    // word phase of the candidate, and its distance from mid-range
-    always_comb begin
-        candidate_phase = $signed({1'b0, multiple});
-        if (offset < 0)
-            candidate_phase = candidate_phase - 4'sd1;
-        else if (offset >= $signed({4'd0, ui_codes}))
-            candidate_phase = candidate_phase + 4'sd1;
-    end
-
-    assign candidate_distance = candidate >= 6'd32 ? {candidate, 1'b0} - 7'd63 : 7'd63 - {candidate, 1'b0};
-    assign candidate_ok       = rounded >= 0 && rounded < 20'sd1024 &&
-                                candidate_phase >= 0 && candidate_phase <= 4'sd4;
+    // hold the receiver open through the sweeps, then let each framing burst open it
+    assign streaming = busy && !framing_started;
+    assign framing   = busy && framing_started;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state          <= IDLE;
-            vref_code      <= 6'd31;
-            dly_code       <= '0;
-            busy           <= 1'b0;
-            done           <= 1'b0;
-            fail           <= 1'b0;
-            vref_result    <= 6'd31;
-            delay_result   <= '0;
-            phase_result   <= '0;
-            sweep          <= SWEEP_DELAY;
-            retried        <= 1'b0;
-            divide_bit     <= '0;
-            base_phase     <= '0;
-            phase          <= '0;
-            code           <= '0;
-            judged_code    <= '0;
-            judged_bin     <= '0;
-            word_count     <= '0;
-            passing        <= '0;
-            seen           <= '0;
-            failed         <= '0;
-            vref_pass      <= '0;
-            circle_bins    <= '0;
-            step           <= '0;
-            run_length     <= '0;
-            run_pending    <= '0;
-            run_start      <= '0;
-            best_length    <= '0;
-            best_start     <= '0;
-            best_end       <= '0;
-            centre         <= '0;
-            multiple       <= '0;
-            multiple_ui    <= '0;
-            found          <= 1'b0;
-            found_code     <= '0;
-            found_phase    <= '0;
-            found_distance <= '0;
-            centred_vref   <= '0;
+            state         <= IDLE;
+            vref_code     <= 6'd31;
+            dly_code      <= '0;
+            busy          <= 1'b0;
+            done          <= 1'b0;
+            fail          <= 1'b0;
+            read_request  <= 1'b0;
+            trial_phase   <= '0;
+            vref_result   <= 6'd31;
+            delay_result  <= '0;
+            phase_result  <= '0;
+            sweep         <= SWEEP_DELAY;
+            retried       <= 1'b0;
+            code          <= '0;
+            judged_code   <= '0;
+            word_count    <= '0;
+            passing       <= '0;
+            delay_pass    <= '0;
+            vref_pass     <= '0;
+            excluded      <= '0;
+            scan          <= '0;
+            in_run        <= 1'b0;
+            run_first     <= '0;
+            found         <= 1'b0;
+            found_score   <= '0;
+            found_first   <= '0;
+            found_last    <= '0;
+            step          <= '0;
+            run_length    <= '0;
+            run_start     <= '0;
+            best_length   <= '0;
+            best_start    <= '0;
+            best_end      <= '0;
+            centred_vref  <= '0;
+            window_code   <= '0;
+            clock_count   <= '0;
+            heard         <= 1'b0;
+            heard_match   <= 1'b0;
+            match_count   <= '0;
+            matched_phase   <= '0;
+            framing_started <= 1'b0;
         end else begin
-            done <= 1'b0;
-            fail <= 1'b0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+            read_request <= 1'b0;
 
             if (abort && state != IDLE) begin
                 state <= IDLE;
@@ -271,37 +224,19 @@ module heiss_read_centring (
                     vref_code <= vref_idle_code;
                     dly_code  <= delay_idle_code;
                     if (start) begin
-                        busy <= 1'b1;
-                        if (ui_codes < UI_MIN || ui_codes > UI_MAX) begin
-                            busy <= 1'b0;
-                            done <= 1'b1;
-                            fail <= 1'b1;
-                        end else begin
-                            state        <= DIVIDE;
-                            sweep        <= SWEEP_DELAY;
-                            retried      <= 1'b0;
-                            divide_bit   <= 5'd15;
-                            base_phase   <= '0;
-                            circle_bins  <= 8'((ui_codes + 16'd15) >> 4);
-                            centred_vref <= vref_start;
-                        end
-                    end
-                end
-
-                DIVIDE: begin
-                    base_phase <= remainder_next;
-                    divide_bit <= divide_bit - 5'd1;
-                    if (divide_bit == 5'd0) begin
                         // start the first delay sweep at vref_start
-                        state      <= SETTLE;
-                        code       <= '0;
-                        phase      <= remainder_next;
-                        word_count <= '0;
-                        passing    <= '0;
-                        seen       <= '0;
-                        failed     <= '0;
-                        dly_code   <= '0;
-                        vref_code  <= centred_vref;
+                        busy            <= 1'b1;
+                        framing_started <= 1'b0;
+                        state           <= SETTLE;
+                        sweep           <= SWEEP_DELAY;
+                        retried         <= 1'b0;
+                        centred_vref    <= vref_start;
+                        code            <= '0;
+                        word_count      <= '0;
+                        passing         <= '0;
+                        delay_pass      <= '0;
+                        dly_code        <= '0;
+                        vref_code       <= vref_start;
                     end
                 end
 
@@ -320,14 +255,12 @@ module heiss_read_centring (
                     if (rd_valid) begin
                         word_count <= word_count + 4'd1;
                         if (word_count == 4'(CHECK_WORDS - 1)) begin
-                            state        <= JUDGE;
-                            judged_code  <= code;
-                            judged_bin   <= bin;
+                            state       <= JUDGE;
+                            judged_code <= code;
 
                             // step to the next code while the point is judged
                             if (code != 6'd63) begin
-                                code  <= code + 6'd1;
-                                phase <= phase_step;
+                                code <= code + 6'd1;
                                 if (sweep_on_delay) dly_code  <= code + 6'd1;
                                 else                vref_code <= code + 6'd1;
                             end
@@ -339,13 +272,8 @@ module heiss_read_centring (
                     // record the point
                     passing    <= passing_total;
                     word_count <= '0;
-                    if (sweep_on_delay) begin
-                        seen[judged_bin] <= 1'b1;
-                        if (!point_pass)
-                            failed[judged_bin] <= 1'b1;
-                    end else begin
-                        vref_pass[judged_code] <= point_pass;
-                    end
+                    if (sweep_on_delay) delay_pass[judged_code] <= point_pass;
+                    else                vref_pass[judged_code]  <= point_pass;
 
                     if (judged_code != 6'd63) begin
                         // count this clock's word towards the settling
@@ -356,10 +284,7 @@ module heiss_read_centring (
                         retried <= 1'b1;
                         state   <= SETTLE;
                         code    <= '0;
-                        phase   <= base_phase;
                         passing <= '0;
-                        seen    <= '0;
-                        failed  <= '0;
                         if (sweep_on_delay) dly_code  <= '0;
                         else                vref_code <= '0;
                     end else if (passing_total < MIN_PASSING) begin
@@ -368,93 +293,158 @@ module heiss_read_centring (
                         busy  <= 1'b0;
                         done  <= 1'b1;
                         fail  <= 1'b1;
+                    end else if (sweep_on_delay) begin
+                        state    <= ANALYSE;
+                        retried  <= 1'b0;
+                        excluded <= '0;
+                        scan     <= '0;
+                        in_run   <= 1'b0;
+                        found    <= 1'b0;
                     end else begin
                         state       <= RUN;
                         retried     <= 1'b0;
                         step        <= '0;
                         run_length  <= '0;
-                        run_pending <= '0;
                         best_length <= '0;
                     end
                 end
 
-                RUN: begin
-                    // find the longest run of passing phases or Vref codes
-                    run_length  <= run_length_next;
-                    run_pending <= run_pending_next;
-                    if (run_pass)
-                        run_start <= run_start_next;
-                    if (run_pass && run_length_next > best_length) begin
-                        best_length <= run_length_next;
-                        best_start  <= run_start_next;
-                        best_end    <= run_bin;
+                ANALYSE: begin
+                    // pick the best window not yet excluded
+                    if (run_eligible && (!found || run_score < found_score)) begin
+                        found       <= 1'b1;
+                        found_score <= run_score;
+                        found_first <= run_first;
+                        found_last  <= run_last_code;
                     end
-                    step <= step + 9'd1;
-                    if (run_last || (sweep_on_delay && run_length_next >= circle_bins))
-                        state <= CENTRE;
+                    if (scan_pass && !in_run)
+                        run_first <= scan[5:0];
+                    in_run <= scan_pass;
+                    scan   <= scan + 7'd1;
+
+                    if (scan == 7'd64) begin
+                        if (!found && !run_eligible) begin
+                            // no window left, or none framed at word phase 0 to 4
+                            state <= IDLE;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                            fail  <= 1'b1;
+                        end else begin
+                            state <= CENTRE;
+                        end
+                    end
                 end
 
                 CENTRE: begin
-                    if (!sweep_on_delay) begin
-                        // centre Vref, a half upward, then centre the delay once more
-                        centred_vref <= vref_sum[6:1];
-                        sweep        <= SWEEP_RECENT;
-                        state        <= SETTLE;
-                        code         <= '0;
-                        phase        <= base_phase;
-                        word_count   <= '0;
-                        passing      <= '0;
-                        seen         <= '0;
-                        failed       <= '0;
-                        dly_code     <= '0;
-                        vref_code    <= vref_sum[6:1];
-                    end else begin
-                        state       <= MAP;
-                        centre      <= window_centre[15:0];
-                        multiple    <= '0;
-                        multiple_ui <= '0;
-                        found       <= 1'b0;
-                    end
-                end
-
-                MAP: begin
-                    // map the centre phase back to a code at each word phase, nearest mid-range kept
-                    if (candidate_ok && (!found || candidate_distance < found_distance)) begin
-                        found          <= 1'b1;
-                        found_code     <= candidate;
-                        found_phase    <= 3'(candidate_phase);
-                        found_distance <= candidate_distance;
-                    end
-                    multiple    <= multiple + 3'd1;
-                    multiple_ui <= multiple_ui + {3'd0, ui_codes};
-                    if (multiple == 3'd4)
-                        state <= CHOOSE;
-                end
-
-                CHOOSE: begin
-                    if (!found) begin
-                        state <= IDLE;
-                        busy  <= 1'b0;
-                        done  <= 1'b1;
-                        fail  <= 1'b1;
-                    end else if (sweep == SWEEP_DELAY) begin
-                        // sweep Vref at the centred delay
+                    window_code <= found_sum[6:1];
+                    if (sweep == SWEEP_DELAY) begin
+                        // sweep Vref at the window's centre
                         sweep      <= SWEEP_VREF;
                         state      <= SETTLE;
                         code       <= '0;
                         word_count <= '0;
                         passing    <= '0;
                         vref_pass  <= '0;
-                        dly_code   <= found_code;
+                        dly_code   <= found_sum[6:1];
                         vref_code  <= '0;
+                    end else if (sweep == SWEEP_VREF) begin
+                        // centre Vref, then sweep the delay once more
+                        centred_vref <= vref_sum[6:1];
+                        sweep        <= SWEEP_RECENT;
+                        state        <= SETTLE;
+                        code         <= '0;
+                        word_count   <= '0;
+                        passing      <= '0;
+                        delay_pass   <= '0;
+                        dly_code     <= '0;
+                        vref_code    <= vref_sum[6:1];
                     end else begin
+                        // frame the window's centre at each word phase
+                        state           <= QUIET;
+                        framing_started <= 1'b1;
+                        dly_code        <= found_sum[6:1];
+                        clock_count     <= '0;
+                        trial_phase     <= '0;
+                        match_count     <= '0;
+                    end
+                end
+
+                RUN: begin
+                    // find the longest run of passing Vref codes
+                    run_length <= vref_run_next;
+                    if (vref_good && run_length == '0)
+                        run_start <= step[6:0];
+                    if (vref_good && vref_run_next > best_length) begin
+                        best_length <= vref_run_next;
+                        best_start  <= run_length == '0 ? step[6:0] : run_start;
+                        best_end    <= step[6:0];
+                    end
+                    step <= step + 9'd1;
+                    if (vref_last)
+                        state <= CENTRE;
+                end
+
+                QUIET: begin
+                    // let the receiver close and the FIFO drain
+                    clock_count <= clock_count + 6'd1;
+                    if (clock_count == QUIET_CLOCKS - 6'd1)
+                        state <= REQUEST;
+                end
+
+                REQUEST: begin
+                    // ask for one burst at the trial word phase
+                    read_request <= 1'b1;
+                    state        <= LISTEN;
+                    clock_count  <= '0;
+                    heard        <= 1'b0;
+                    heard_match  <= 1'b0;
+                end
+
+                LISTEN: begin
+                    // compare the burst's first word on every pin
+                    clock_count <= clock_count + 6'd1;
+                    if (rd_valid && !heard) begin
+                        heard       <= 1'b1;
+                        heard_match <= rd_data == burst_expected;
+                    end
+                    if (clock_count == LISTEN_CLOCKS - 6'd1)
+                        state <= NEXT_PHASE;
+                end
+
+                NEXT_PHASE: begin
+                    if (heard && heard_match) begin
+                        match_count   <= match_count + 3'd1;
+                        matched_phase <= trial_phase;
+                    end
+                    if (trial_phase == LAST_PHASE) begin
+                        state <= FRAMED;
+                    end else begin
+                        trial_phase <= trial_phase + 3'd1;
+                        state       <= REQUEST;
+                    end
+                end
+
+                FRAMED: begin
+                    if (match_count == 3'd1) begin
                         state        <= IDLE;
                         busy         <= 1'b0;
                         done         <= 1'b1;
                         vref_result  <= centred_vref;
-                        delay_result <= found_code;
-                        phase_result <= found_phase;
-                        dly_code     <= found_code;
+                        delay_result <= window_code;
+                        phase_result <= matched_phase;
+                    end else if (match_count == 3'd0) begin
+                        // the window lies outside word phases 0 to 4, so try the next one
+                        excluded[found_first] <= 1'b1;
+                        state  <= ANALYSE;
+                        scan   <= '0;
+                        in_run <= 1'b0;
+                        found  <= 1'b0;
+                    end else begin
+                        // more than one phase matched
+                        state <= IDLE;
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                        fail  <= 1'b1;
                     end
                 end
 

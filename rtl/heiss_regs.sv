@@ -31,8 +31,6 @@ module heiss_regs (
     output logic [5:0]   vref,
     output logic [5:0]   delay,
     output logic [2:0]   word_phase,
-    output logic [15:0]  ui_codes,
-    output logic [15:0]  base_codes,
     output logic [111:0] stagger_limits,
     output logic [5:0]   vref_start,
     output logic [15:0]  zq_timeout,
@@ -48,8 +46,6 @@ module heiss_regs (
     localparam logic [4:0] VREF         = 5'd5;
     localparam logic [4:0] DELAY        = 5'd6;
     localparam logic [4:0] WORD_PHASE   = 5'd7;
-    localparam logic [4:0] UI_CODES     = 5'd8;
-    localparam logic [4:0] BASE_CODES   = 5'd9;
     localparam logic [4:0] CLOCKS       = 5'd10;
     localparam logic [4:0] LIMIT_FIRST  = 5'd11;
     localparam logic [4:0] LIMIT_LAST   = 5'd17;
@@ -85,8 +81,6 @@ module heiss_regs (
             vref           <= 6'd31;
             delay          <= 6'd0;
             word_phase     <= 3'd0;
-            ui_codes       <= 16'd640;    // 40 codes in 12.4
-            base_codes     <= 16'd1024;   // 64 codes in 12.4
             stagger_limits <= LIMITS_RESET;
             vref_start     <= 6'd16;
             zq_timeout     <= 16'd1024;
@@ -124,8 +118,6 @@ module heiss_regs (
                     VREF:         vref         <= reg_wdata[5:0];
                     DELAY:        delay        <= reg_wdata[5:0];
                     WORD_PHASE:   word_phase   <= reg_wdata[2:0] > 3'd4 ? 3'd4 : reg_wdata[2:0];
-                    UI_CODES:     ui_codes     <= reg_wdata;
-                    BASE_CODES:   base_codes   <= reg_wdata;
                     VREF_START:   vref_start   <= reg_wdata[5:0];
                     ZQ_TIMEOUT:   zq_timeout   <= reg_wdata;
                     SEQ_TIMEOUT:  seq_timeout  <= reg_wdata;
@@ -152,8 +144,6 @@ module heiss_regs (
             VREF:         reg_rdata = {10'd0, vref};
             DELAY:        reg_rdata = {10'd0, delay};
             WORD_PHASE:   reg_rdata = {13'd0, word_phase};
-            UI_CODES:     reg_rdata = ui_codes;
-            BASE_CODES:   reg_rdata = base_codes;
             CLOCKS:       reg_rdata = clocks;
             VREF_START:   reg_rdata = {10'd0, vref_start};
             ZQ_TIMEOUT:   reg_rdata = zq_timeout;

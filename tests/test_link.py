@@ -141,6 +141,15 @@ def test_deser_wrong_word_phase_shifts_bits():
     assert odd[1] == burst[1:9]
 
 
+def test_deser_path_beyond_word_phases_frames_late():
+    print("isolated burst with a strobe path of 5 and 7 UI at the last word phase")
+    burst = measure.prbs7(16).tolist()
+    assert LinkModel.deser_words(burst, 5, 4)[1] == burst[1:9]
+    assert LinkModel.deser_words(burst, 7, 4)[1] == burst[3:11]
+    with pytest.raises(ModelError):
+        LinkModel.deser_words(burst, 8, 4)
+
+
 def test_deser_rejects_unused_phase():
     with pytest.raises(ModelError):
         LinkModel.deser_words([0] * 16, 0, 5)

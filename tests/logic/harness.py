@@ -1,12 +1,15 @@
 """Byte logic around the link model"""
 
+import math
+
 import numpy as np
 from cocotb import start_soon
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 CONTROL, STATUS, PU_CODE, PD_CODE, STAGGER, VREF, DELAY, WORD_PHASE = range(8)
-UI_CODES, BASE_CODES, CLOCKS = 8, 9, 10
+CLOCKS = 10
 STAGGER_LIMIT, VREF_START, ZQ_TIMEOUT, READ_LATENCY = 11, 18, 19, 21
 
 START, SKIP_ZQ = 1, 4
@@ -15,6 +18,14 @@ DONE, FAIL, ZQ_FAIL, ZQ_EXPIRED, CENTRING_FAIL = (1 << bit for bit in range(5))
 RESET_CODE = 24
 PINS = 8
 BLOCK_BITS = 256
+BURST_BITS = 16
+
+# DRAM read bursts as the deserialiser delivers them
+STROBE_EDGE_NS = 0.5
+PREAMBLE_NS = 4.0
+RCLK_DELAY_NS = 0.3
+RQ_SETUP_NS = 0.6
+TRAINING_RELEASE_NS = 2.0
 
 
 def thermometer(value):
@@ -24,6 +35,27 @@ def thermometer(value):
     if value != (1 << code) - 1:
         raise ValueError(f"trim bus {value:#x} is not a thermometer code")
     return code
+
+
+def prbs7(count, start=0):
+    """PRBS7 (x^7 + x^6 + 1) from the all-ones seed, bits start .. start + count - 1."""
+    state = 0x7F
+    bits = np.empty(start + count, dtype=np.uint8)
+    for index in range(start + count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        bits[index] = bit
+        state = ((state << 1) | bit) & 0x7F
+    return bits[start:]
+
+
+def now_ps():
+    return get_sim_time(unit="ps")
+
+
+async def wait_until(time_ps):
+    delay = round(time_ps - now_ps())
+    if delay > 0:
+        await Timer(delay, unit="ps")
 
 
 def pack_word(pin_bits):
@@ -45,6 +77,8 @@ class Link:
         self.stream_position = 0
         self.block = None
         self.tasks = []
+        self.bursting = False
+        self.burst_problems = []
 
     # clocks and reset
     async def start(self, release_ns=3.0):
@@ -97,8 +131,6 @@ class Link:
 
     async def load_model_registers(self):
         model = self.model
-        await self.write(UI_CODES, round(model.ui_codes * 16))
-        await self.write(BASE_CODES, round(model.base_codes * 16))
         for index, limit in enumerate(model.stagger_limits):
             await self.write(STAGGER_LIMIT + index, limit)
         await self.write(VREF_START, model.vref_start)
@@ -128,7 +160,7 @@ class Link:
     async def stream_reads(self, rclk_offset_ns=1.3):
         dut = self.dut
         while True:
-            if int(dut.rd_en.value) == 1 and int(dut.deser_rst.value) == 0:
+            if int(dut.rd_en.value) == 1 and int(dut.deser_rst.value) == 0 and not self.bursting:
                 await Timer(rclk_offset_ns, unit="ns")
                 while int(dut.rd_en.value) == 1 and int(dut.deser_rst.value) == 0:
                     dut.rq.value = self.training_word(int(dut.dly_code.value), int(dut.vref_code.value))
@@ -138,6 +170,81 @@ class Link:
                     dut.rclk.value = 0
             else:
                 await RisingEdge(dut.clk)
+
+    # isolated read bursts
+    async def send_burst(self, k, fraction, release_ns, bits, latency, problems):
+        """One read burst from the request to the deserialiser's last word."""
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.rd_burst.value = 1
+        await RisingEdge(dut.clk)
+        request = now_ps()
+        await FallingEdge(dut.clk)
+        dut.rd_burst.value = 0
+
+        # place the DRAM's static preamble around the release
+        preamble = request + 1000 * (8.0 * latency - release_ns)
+        first_edge = preamble + 1000 * PREAMBLE_NS
+        delay = 1000 * STROBE_EDGE_NS * (k + fraction)
+        word_phase = int(dut.wp.value)
+        pin_words = [self.model.deser_words(bits[pin], k, word_phase) for pin in range(PINS)]
+        first_rclk = {0: 5, 1: 5, 2: 3, 3: 3, 4: 1}[word_phase]
+
+        # rclk rests high during the preset of word phases 0 and 1, low for the others
+        dut.rclk.value = int(word_phase < 2)
+
+        # check that the release falls inside the static preamble
+        while int(dut.deser_rst.value) == 1:
+            await Timer(100, unit="ps")
+            if now_ps() > first_edge + delay:
+                problems.append(f"k {k}: deser_rst still high at the first strobe edge")
+                return
+        release = now_ps()
+        if not preamble <= release < first_edge:
+            problems.append(f"k {k}: deser_rst fell {(release - preamble) / 1000:.2f} ns into the preamble")
+
+        # rclk edges and words as the deserialiser gives them
+        for index in range(len(pin_words[0])):
+            rise = first_edge + delay + 1000 * (STROBE_EDGE_NS * (first_rclk + 8 * index) + RCLK_DELAY_NS)
+            if index == 0 and word_phase < 2:
+                await wait_until(rise - 1000 * 4 * STROBE_EDGE_NS)
+                dut.rclk.value = 0
+            await wait_until(rise - 1000 * RQ_SETUP_NS)
+            dut.rq.value = pack_word([pin_words[pin][index] for pin in range(PINS)])
+            await wait_until(rise)
+            if int(dut.rd_en.value) == 0 or int(dut.deser_rst.value) == 1:
+                problems.append(f"k {k}: rclk edge {index} came with the receiver closed")
+                continue
+            dut.rclk.value = 1
+            await Timer(1000 * 4 * STROBE_EDGE_NS, unit="ps")
+            if index < len(pin_words[0]) - 1:
+                dut.rclk.value = 0
+        for _ in range(8):
+            if int(dut.deser_rst.value) == 1:
+                break
+            await RisingEdge(dut.clk)
+        if word_phase >= 2:
+            dut.rclk.value = 0
+
+    async def answer_read_requests(self):
+        """The controller's answer to a training read request: rd_burst and the DRAM's burst.
+
+        The DRAM restarts PRBS7 from the all-ones seed for every burst, pin p 16p bits
+        ahead, and the strobe path's whole UIs at the requested delay code frame it.
+        """
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clk)
+            if int(dut.read_request.value) != 1:
+                continue
+            self.bursting = True
+            code = int(dut.dly_code.value)
+            delay = self.model.delay_ui(code)
+            k = math.floor(delay)
+            bits = [prbs7(BURST_BITS, BURST_BITS * pin).tolist() for pin in range(PINS)]
+            latency = int(dut.read_enable.latency.value)
+            await self.send_burst(k, delay - k, TRAINING_RELEASE_NS, bits, latency, self.burst_problems)
+            self.bursting = False
 
     # training
     async def train(self, control=0, limit=6000):

@@ -32,12 +32,13 @@ module heiss_logic_reset_tb;
     logic [2:0]   wp;
     logic         deser_rst;
     logic         rd_en;
+    logic         read_request;
     logic [127:0] rd_data;
     logic         rd_valid;
     logic         train_done;
     logic         train_fail;
 
-    logic [332:0] outputs;
+    logic [333:0] outputs;
     int           unknown_total;
 
     heiss_logic dut (.*);
@@ -47,7 +48,7 @@ module heiss_logic_reset_tb;
     always #4 clk = ~clk;
 
     assign outputs = {reg_rdata, ser_d, wr_en, odt_en, emph, puc, pdc, stg, zq_sel, zq_swap,
-                      zq_clk, vref_code, dly_code, wp, deser_rst, rd_en, rd_data, rd_valid,
+                      zq_clk, vref_code, dly_code, wp, deser_rst, rd_en, read_request, rd_data, rd_valid,
                       train_done, train_fail};
 
     function automatic int count_unknown();

@@ -8,13 +8,12 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
-from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from harness import (CENTRING_FAIL, DONE, FAIL, PINS, READ_LATENCY, RESET_CODE, SKIP_ZQ, WORD_PHASE,  # noqa: E402
                      ZQ_EXPIRED, ZQ_FAIL, ZQ_TIMEOUT, Link, pack_word, thermometer)
-from synthetic import ClosedEye, PlacedEye, StuckCompare, WeakPullUp  # noqa: E402
+from synthetic import ClosedEye, LongerStrobe, PlacedEye, StuckCompare, WeakPullUp  # noqa: E402
 
 from model.link import LinkModel  # noqa: E402
 
@@ -36,6 +35,7 @@ async def open_link(dut, model, reads=True):
     link.run(link.answer_zq())
     if reads:
         link.run(link.stream_reads())
+        link.run(link.answer_read_requests())
     link.receiver_opened = False
     link.run(watch_receiver(link))
     await link.load_model_registers()
@@ -102,14 +102,68 @@ async def nominal_training(dut, corner):
     stagger = sum(result["pu_code"] < limit for limit in model.stagger_limits)
     check(failures, result["stagger"] == stagger, f"stagger {result['stagger']} where the table gives {stagger}")
 
-    # read eye and word phase at the trained delay and Vref
+    check_read(link, model, result, failures)
+    link.log.info("%s: stagger %d, Vref %d, delay %d, word phase %d, %d clocks", corner, result["stagger"],
+                  result["vref"], result["delay"], result["wp"], result["clocks"])
+    finish(link, failures)
+
+
+def check_read(link, model, result, failures):
+    """Read eye open and every word framed at the trained delay, Vref and word phase."""
     errors = sum(prbs_errors(model.read_bits(result["delay"], result["vref"], 1024, pin=pin)) for pin in range(PINS))
     check(failures, errors == 0, f"{errors} read errors at delay {result['delay']}, Vref {result['vref']}")
     phase = math.floor(model.delay_ui(result["delay"]))
-    check(failures, result["train_fail"] or result["wp"] == phase,
-          f"word phase {result['wp']} where the delay gives {phase}")
-    link.log.info("%s: stagger %d, Vref %d, delay %d, word phase %d, %d clocks", corner, result["stagger"],
+    check(failures, result["wp"] == phase, f"word phase {result['wp']} where the delay gives {phase}")
+    check(failures, not link.burst_problems, "; ".join(link.burst_problems[:3]))
+
+
+# Training must not depend on what a user leaves at the reserved addresses 8 and 9, such as the
+# typical corner's strobe path fit in 12.4 fixed point or 40 and 64 codes.
+OTHER_VALUES = {"typical_fit": (517, 1292), "reset": (640, 1024)}
+
+
+@cocotb.test(timeout_time=TEST_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(values=list(OTHER_VALUES))
+async def other_register_values(dut, values):
+    model = load("slow")
+    link = await open_link(dut, model)
+    for address, value in zip((8, 9), OTHER_VALUES[values]):
+        await link.write(address, value)
+    result = await link.train()
+    failures = []
+    check(failures, result["train_done"] == 1 and result["train_fail"] == 0,
+          f"training failed (status {result['status']:#x})")
+    check_read(link, model, result, failures)
+    link.log.info("slow with %s at addresses 8 and 9: Vref %d, delay %d, word phase %d, %d clocks", values,
                   result["vref"], result["delay"], result["wp"], result["clocks"])
+    finish(link, failures)
+
+
+@cocotb.test(timeout_time=TEST_TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(extra_ui=[1, 2])
+async def longer_strobe_path(dut, extra_ui):
+    model = LongerStrobe(load("typical"), extra_ui)
+    link = await open_link(dut, model)
+    result = await link.train(control=SKIP_ZQ)
+    failures = []
+    check(failures, result["train_done"] == 1 and result["train_fail"] == 0,
+          f"training failed (status {result['status']:#x})")
+    check_read(link, model, result, failures)
+    link.log.info("strobe path %d UI longer: delay %d, word phase %d, %d clocks", extra_ui, result["delay"],
+                  result["wp"], result["clocks"])
+    finish(link, failures)
+
+
+@cocotb.test(timeout_time=TEST_TIMEOUT_US, timeout_unit="us")
+async def strobe_path_beyond_word_phases(dut):
+    model = LongerStrobe(load("typical"), 3)
+    link = await open_link(dut, model)
+    result = await link.train(control=SKIP_ZQ)
+    failures = []
+    link.log.info("strobe path 3 UI longer: word phase %d to %d across the delay range", model.word_phase(0),
+                  model.word_phase(63))
+    check(failures, result["train_done"] == 1 and result["train_fail"] == 1, "train_fail not flagged")
+    check(failures, result["status"] & CENTRING_FAIL, f"centring_fail not set (status {result['status']:#x})")
     finish(link, failures)
 
 
@@ -201,33 +255,19 @@ async def eye_gap_phase(dut, position):
     check(failures, result["train_done"] == 1 and result["train_fail"] == 0,
           f"training failed (status {result['status']:#x})")
     error_ui = (model.phase(result["delay"]) - model.open_centre + 0.5) % 1.0 - 0.5
-    error_codes = error_ui * model.ui_register
+    error_codes = error_ui * model.ui_fit
     link.log.info("delay %d at phase %.3f UI, %.2f codes from the centre", result["delay"],
                   model.phase(result["delay"]), error_codes)
     check(failures, abs(error_codes) <= CENTRE_TOLERANCE_CODES,
           f"delay {result['delay']} lies {error_codes:.2f} codes from the centre")
-    phase = math.floor((model.base_register + result["delay"]) / model.ui_register)
+    phase = model.word_phase(result["delay"])
     check(failures, result["train_fail"] or result["wp"] == phase,
           f"word phase {result['wp']} where the delay gives {phase}")
     finish(link, failures)
 
 
-STROBE_EDGE_NS = 0.5
-PREAMBLE_NS = 4.0
-RCLK_DELAY_NS = 0.3
-RQ_SETUP_NS = 0.6
 BURST_FRACTIONS = (0.1, 0.35, 0.6, 0.85)
 RELEASE_INTO_PREAMBLE_NS = (0.3, 1.5, 2.5, 3.7)
-
-
-def now_ps():
-    return get_sim_time(unit="ps")
-
-
-async def wait_until(time_ps):
-    delay = round(time_ps - now_ps())
-    if delay > 0:
-        await Timer(delay, unit="ps")
 
 
 async def collect_words(link, words):
@@ -237,60 +277,6 @@ async def collect_words(link, words):
         await ReadOnly()
         if int(dut.rd_valid.value) == 1:
             words.append(int(dut.rd_data.value))
-
-
-async def send_burst(link, model, k, fraction, release_ns, bits, latency, problems):
-    """One read burst from the request to the deserialiser's last word."""
-    dut = link.dut
-    await FallingEdge(dut.clk)
-    dut.rd_burst.value = 1
-    await RisingEdge(dut.clk)
-    request = now_ps()
-    await FallingEdge(dut.clk)
-    dut.rd_burst.value = 0
-
-    # place the DRAM's static preamble around the release
-    preamble = request + 1000 * (8.0 * latency - release_ns)
-    first_edge = preamble + 1000 * PREAMBLE_NS
-    delay = 1000 * STROBE_EDGE_NS * (k + fraction)
-    word_phase = int(dut.wp.value)
-    pin_words = [model.deser_words(bits[pin], k, word_phase) for pin in range(PINS)]
-    first_rclk = {0: 5, 1: 5, 2: 3, 3: 3, 4: 1}[word_phase]
-    if word_phase < 2:
-        dut.rclk.value = 1
-
-    # check that the release falls inside the static preamble
-    while int(dut.deser_rst.value) == 1:
-        await Timer(100, unit="ps")
-        if now_ps() > first_edge + delay:
-            problems.append(f"k {k}: deser_rst still high at the first strobe edge")
-            return
-    release = now_ps()
-    if not preamble <= release < first_edge:
-        problems.append(f"k {k}: deser_rst fell {(release - preamble) / 1000:.2f} ns into the preamble")
-
-    # rclk edges and words as the deserialiser gives them
-    for index in range(len(pin_words[0])):
-        rise = first_edge + delay + 1000 * (STROBE_EDGE_NS * (first_rclk + 8 * index) + RCLK_DELAY_NS)
-        if index == 0 and word_phase < 2:
-            await wait_until(rise - 1000 * 4 * STROBE_EDGE_NS)
-            dut.rclk.value = 0
-        await wait_until(rise - 1000 * RQ_SETUP_NS)
-        dut.rq.value = pack_word([pin_words[pin][index] for pin in range(PINS)])
-        await wait_until(rise)
-        if int(dut.rd_en.value) == 0 or int(dut.deser_rst.value) == 1:
-            problems.append(f"k {k}: rclk edge {index} came with the receiver closed")
-            continue
-        dut.rclk.value = 1
-        await Timer(1000 * 4 * STROBE_EDGE_NS, unit="ps")
-        if index < len(pin_words[0]) - 1:
-            dut.rclk.value = 0
-    for _ in range(8):
-        if int(dut.deser_rst.value) == 1:
-            break
-        await RisingEdge(dut.clk)
-    if word_phase >= 2:
-        dut.rclk.value = 0
 
 
 @cocotb.test(timeout_time=TEST_TIMEOUT_US, timeout_unit="us")
@@ -309,7 +295,7 @@ async def isolated_burst(dut, k):
     for fraction, release_ns in zip(BURST_FRACTIONS, RELEASE_INTO_PREAMBLE_NS):
         bits = generator.integers(0, 2, (PINS, 16)).tolist()
         sent.append(bits)
-        await send_burst(link, model, k, fraction, release_ns, bits, latency, failures)
+        await link.send_burst(k, fraction, release_ns, bits, latency, failures)
         await link.clocks(6)
 
     # every bit of every burst, first to last

@@ -40,8 +40,8 @@ class Wrapped:
 class PlacedEye(Wrapped):
     """A read eye whose failing gap is centred at a chosen phase of the UI.
 
-    The phase of a delay code is taken from the register values that the logic holds, so the
-    centre that the logic should find is known exactly.
+    The phase and word phase of a delay code come from the model's straight-line fit of the
+    strobe path, so the centre and framing that the logic should find are known exactly.
     """
 
     def __init__(self, base, gap_centre, gap_width=0.4, vref_span=16):
@@ -49,15 +49,21 @@ class PlacedEye(Wrapped):
         self.gap_centre = gap_centre % 1.0
         self.open_half = (1.0 - gap_width) / 2
         self.vref_span = vref_span
-        self.ui_register = round(base.ui_codes * 16) / 16
-        self.base_register = round(base.base_codes * 16) / 16
+        self.ui_fit = base.ui_codes
+        self.base_fit = base.base_codes
 
     @property
     def open_centre(self):
         return (self.gap_centre + 0.5) % 1.0
 
+    def delay_ui(self, delay_code):
+        return (self.base_fit + delay_code) / self.ui_fit
+
+    def word_phase(self, delay_code):
+        return int(np.floor(self.delay_ui(delay_code)))
+
     def phase(self, delay_code):
-        return ((self.base_register + delay_code) / self.ui_register) % 1.0
+        return self.delay_ui(delay_code) % 1.0
 
     def passes(self, delay_code, vref_code):
         distance = abs((self.phase(delay_code) - self.open_centre + 0.5) % 1.0 - 0.5)
@@ -69,6 +75,20 @@ class PlacedEye(Wrapped):
         if not self.passes(delay_code, vref_code):
             bits = bits ^ noise(count, delay_code, vref_code, pin, start)
         return bits
+
+
+class LongerStrobe(Wrapped):
+    """A strobe path whole UIs longer than the model's, which frames every code later."""
+
+    def __init__(self, base, extra_ui):
+        super().__init__(base)
+        self.extra_ui = extra_ui
+
+    def delay_ui(self, delay_code):
+        return self.base.delay_ui(delay_code) + self.extra_ui
+
+    def word_phase(self, delay_code):
+        return self.base.word_phase(delay_code) + self.extra_ui
 
 
 class ClosedEye(Wrapped):
