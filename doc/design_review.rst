@@ -414,6 +414,12 @@ the read path, the logic and the model are taken with the parts they cover.
        each window runs through the end of its burst.
      - ``vddq_noise`` and ``vss_noise`` at every corner; unit tests of the fade
        and the windows.
+   * - 44
+     - Centring took the strobe path's UI and code-0 delay from registers. Slow,
+       trained with typical's values, framed every read word 2 bits late.
+     - high
+     - Code-space windows framed by a word-phase search on seeded bursts.
+     - Logic cases; ``read_other_registers`` at slow.
    * - 48
      - Bench self-checks were printed but held by no row, so a tap 5 stuck low
        under de-emphasis would sign off.

@@ -259,8 +259,11 @@ draw (`bench/zq_decks.py`), the Vref of every code, the strobe path's delay at n
 codes, the read sampler's offset and aperture, and the read channel's transfer. These
 become the corner's link model (`model/link.py`). The byte logic (`rtl/`) then runs in
 Icarus under cocotb against that model (`tests/logic/train_case.py`): the ZQ search
-answers from the model's compares and the read centring from its bit-by-bit read
-stream. With the trained codes, one more deck records the write path's edges and
+answers from the model's compares, the read centring from its bit-by-bit read
+stream, and the word phase search from bursts of PRBS7 from the seed that the
+model's strobe path delay frames. The logic takes no strobe path figure from the
+model: it centres the passing window in delay codes and finds the word phase by
+reading. With the trained codes, one more deck records the write path's edges and
 supply currents for the model's write eye and rails (`bench/train_write.py`,
 `model/write.py`), and one deck gives the tap sequence at the trained stagger code.
 
@@ -277,8 +280,10 @@ The logic's own bench (`bench/logic.py`, `make logic`) runs the cocotb cases of
 `make model-cases` regenerates (`model/cases.py`): training at each corner's model, a
 low VDDQ where calibration cannot reach its window, the other code end, the ZQ
 counter expiring, a closed read eye, the eye's failing gap at 16 phases across the
-delay range, isolated 16-bit bursts through the FIFO at every word phase, the write
-gearbox, and the reset test in Icarus. The logic is described in `doc/logic.md`.
+delay range, training at the slow corner after other values were written to the
+unused addresses 8 and 9, strobe paths one, two and three UI longer than the model's,
+isolated 16-bit bursts through the FIFO at every word phase, the write gearbox, and
+the reset test in Icarus. The logic is described in `doc/logic.md`.
 
 ## How the lane works
 

@@ -46,7 +46,8 @@ Pin p of a bus is the slice `[16p+15:16p]` of a 128-bit bus or `[8p+7:8p]` of a 
 | `wp` | out | 3 | `clk` | deserialiser word phase k |
 | `deser_rst` | out | 1 | `clk` | holds the deserialiser dividers |
 | `rd_en` | out | 1 | `clk` | strobe receiver enable |
-| `rd_burst` | in | 1 | `clk` | read request for one 16-bit burst, one clock |
+| `read_request` | out | 1 | `clk` | training asks for one DRAM read burst, one clock |
+| `rd_burst` | in | 1 | `clk` | read request for one 16-bit burst, one clock, also the answer to `read_request` |
 | `rclk` | in | 1 | | pin 0's deserialiser word clock |
 | `rq` | in | 64 | `rclk` | deserialiser words, `rq[8p]` from `q0` |
 | `rd_data` | out | 128 | `clk` | read word, 16 bits a pin, lowest bit received first |
@@ -56,7 +57,7 @@ Pin p of a bus is the slice `[16p+15:16p]` of a 128-bit bus or `[8p+7:8p]` of a 
 
 ## Registers
 
-Registers are 16 bits wide. You write one with `reg_addr`, `reg_wdata` and a one-clock `reg_write`, and `reg_rdata` shows the register at `reg_addr` at any time. Every write is ignored while training runs, so codes change only while the slice is idle. Unused bits and addresses 22 to 31 read as 0.
+Registers are 16 bits wide. You write one with `reg_addr`, `reg_wdata` and a one-clock `reg_write`, and `reg_rdata` shows the register at `reg_addr` at any time. Every write is ignored while training runs, so codes change only while the slice is idle. Unused bits and addresses 8, 9 and 22 to 31 read as 0, and writes to those addresses are ignored.
 
 | Address | Name | Reset | Access | Function |
 |---|---|---|---|---|
@@ -68,8 +69,6 @@ Registers are 16 bits wide. You write one with `reg_addr`, `reg_wdata` and a one
 | 5 | `vref` | 31 | read, write | Vref code 0 to 63 |
 | 6 | `delay` | 0 | read, write | strobe delay code 0 to 63 |
 | 7 | `word_phase` | 0 | read, write | word phase 0 to 4, a larger value is stored as 4 |
-| 8 | `ui_codes` | 40 | read, write | one UI of the strobe path in delay codes, unsigned 12.4 fixed point |
-| 9 | `base_codes` | 64 | read, write | strobe path delay at code 0 in delay codes, 12.4 fixed point |
 | 10 | `clocks` | 0 | read | word clocks of the last training, saturating at 65535 |
 | 11 to 17 | `stagger_limit0` to `stagger_limit6` | 11, 16, 21, 26, 31, 36, 41 | read, write | pull-up code thresholds of the stagger table, non-decreasing |
 | 18 | `vref_start` | 16 | read, write | Vref code of the first delay sweep, 0 to 63 |
@@ -77,20 +76,20 @@ Registers are 16 bits wide. You write one with `reg_addr`, `reg_wdata` and a one
 | 20 | `seq_timeout` | 3500 | read, write | training limit in word clocks |
 | 21 | `read_latency` | 2 | read, write | word clocks from `rd_burst` to `rd_en`, 0 to 15 |
 
-The reset stagger limits put the lane's trained pull-up codes 41, 22 and 6 (slow, typical and fast) on stagger codes 0, 4 and 7. You should write the limits that the model gives for the die before you start training. Values written to `ui_codes` and `base_codes` are taken exactly as written, so a value of 40.5 codes is written as 648.
+The reset stagger limits put the lane's trained pull-up codes 41, 22 and 6 (slow, typical and fast) on stagger codes 0, 4 and 7. You should write the limits that the model gives for the die before you start training.
 
 ## Training
 
-To train the slice you write `ui_codes`, `base_codes`, the seven stagger limits and `vref_start`, and then write `control` with bit 0 set. The `emph`, `skip_zq` and `skip_centring` bits written with `start` apply to that run, because training begins on the clock after the write. Training then runs the steps below and ends with `train_done` high. `train_fail` rises with `train_done` when the run ended in a counted failure, and both stay until the next `start`. A passing run loads its codes into the registers, and the outputs follow the registers from then on.
+To train the slice you write the seven stagger limits and `vref_start`, and then write `control` with bit 0 set. The `emph`, `skip_zq` and `skip_centring` bits written with `start` apply to that run, because training begins on the clock after the write. Training then runs the steps below and ends with `train_done` high. `train_fail` rises with `train_done` when the run ended in a counted failure, and both stay until the next `start`. A passing run loads its codes into the registers, and the outputs follow the registers from then on.
 
 | Step | Word clocks | Skipped by |
 |---|---|---|
 | 1. ZQ calibration | 4 a compare, one compare more than the code found in each of four searches | `skip_zq` |
 | 2. Stagger lookup | 1 | |
-| 3. Read centring | 9 a point over 192 points, 16 to set up, and about twice the UI in codes to analyse each delay sweep, so about 2000, and 576 more for each sweep that is retried | `skip_centring` |
-| 4. Word phase | none, taken with step 3 | `skip_centring` |
+| 3. Read centring | 9 a point over 192 points, 65 to analyse each delay sweep and 64 the Vref sweep, so about 1950, and 576 more for each sweep that is retried | `skip_centring` |
+| 4. Word phase | 16, then 34 a burst over five bursts, for each window tried | `skip_centring` |
 
-The `clocks` register counts the word clocks from `start` to `train_done`. A run with a pull-up code near 24 and no retry takes about 2350 clocks.
+The `clocks` register counts the word clocks from `start` to `train_done`. In the logic bench, training on the typical, slow and fast corner models takes 2425, 2673 and 2217 clocks.
 
 ### ZQ calibration
 
@@ -133,9 +132,17 @@ Centring runs three sweeps:
 2. Vref is swept from code 0 to 63 at the delay found in sweep 1. The longest run of passing Vref codes is kept, and its centre is rounded up when it ends in .5.
 3. The strobe delay is swept once more at the Vref found in sweep 2, and its result is final.
 
-A delay sweep folds each code c onto one UI at the phase (`base_codes` + c) mod `ui_codes`. The circle is divided into bins one code wide, with a narrower last bin when `ui_codes` has a fraction. A bin fails when any of its codes failed. The longest run of passing bins is then searched twice around the circle, so a window that is split across the ends of the delay range is joined. A bin that holds no code joins the passing bins on either side of it, but it never ends a window. The centre of the window in phase is mapped to the delay code c in 0 to 63 whose phase lies within half a code of it and whose word phase k = floor((`base_codes` + c) / `ui_codes`) lies in 0 to 4. When more than one code qualifies, the code nearest the middle of the range is taken, and of two equally near codes the lower one. The word phase register takes k of that code.
+A delay sweep is analysed in code space, one code a clock. Each run of passing codes is a window. A window with a failing code on both sides is whole, and one that reaches code 0 or code 63 is cut by the range end. Windows shorter than 4 codes are ignored. The whole window whose centre lies nearest the middle of the range is taken, or, where no whole window remains, the longest cut one. Its centre is the lower code of the middle pair when it has an even number of codes. The first sweep's window sets the delay for the Vref sweep. The third sweep's window is framed as below, and its centre becomes the delay result.
 
-A sweep with fewer than 8 passing codes is run once more. A second such sweep sets `centring_fail`, leaves the Vref, delay and word phase registers unchanged and ends training. Centring also fails when no delay code with k in 0 to 4 lies at the window's centre, and at once when `ui_codes` is below 16 or above 2032 (1 to 127 delay codes).
+A sweep with fewer than 8 passing codes is run once more. A second such sweep sets `centring_fail`, leaves the Vref, delay and word phase registers unchanged and ends training.
+
+Note that the delay range spans only about 1.25 UI at the fast corner, so a die there can see its passing window cut by both range ends. Centring then takes the middle of the longer part, which keeps at least half that part's width to either edge of the eye but can lie up to about 60 ps from the eye's centre.
+
+### Word phase
+
+The word phase is the strobe path's delay in whole UIs at the chosen delay code, which the logic finds by reading. The receiver closes, and after 16 clocks the logic asks for one read burst at each word phase from 0 to 4 in turn. For each burst it asserts `read_request` for one clock with `wp` at the trial phase. You must answer each request with `rd_burst`, issue the DRAM read so that its static preamble covers the receiver's opening as for any read (see Reads), and have the DRAM send PRBS7 from the all-ones seed on every pin, pin p 16p bits ahead of pin 0. Within 32 clocks of the request, the first word on `rd_data` must equal the first 16 bits of each pin's sequence. Any seven consecutive PRBS7 bits are unique, so a phase that frames the burst one bit or more early or late never matches.
+
+Exactly one matching phase ends centring with that phase in the word phase register. When no phase matches, the strobe path lies outside word phases 0 to 4 at that code, so the window is set aside and the next window by the order above is framed. Centring fails when no window is left or when more than one phase matches.
 
 ### Sequencer time-out
 
@@ -149,7 +156,7 @@ With `pattern` set in `control`, the logic sends PRBS7 continuously, and `wr_dat
 
 ## Reads
 
-A one-clock `rd_burst` starts a read of one 16-bit burst, and `read_latency` sets how many clocks after it the strobe receiver opens inside the DRAM's static preamble. `rd_burst` is ignored while training runs.
+A one-clock `rd_burst` starts a read of one 16-bit burst, and `read_latency` sets how many clocks after it the strobe receiver opens inside the DRAM's static preamble. `rd_burst` is ignored while training runs, except as the answer to `read_request`.
 
 ## Reset
 
@@ -161,7 +168,7 @@ A one-clock `rd_burst` starts a read of one 16-bit burst, and `read_latency` set
 | `stg` | 3 |
 | `vref_code`, `dly_code`, `wp` | 31, 0, 0 |
 | `deser_rst` | 1 |
-| `wr_en`, `odt_en`, `rd_en`, `emph`, `zq_sel`, `zq_swap`, `zq_clk` | 0 |
+| `wr_en`, `odt_en`, `rd_en`, `read_request`, `emph`, `zq_sel`, `zq_swap`, `zq_clk` | 0 |
 | `ser_d`, `rd_data`, `rd_valid` | 0 |
 | `train_done`, `train_fail` | 0 |
 | `reg_rdata` | the register at `reg_addr` |
@@ -174,8 +181,8 @@ Note that the `rclk` side of the read FIFO is reset only by the falling edge of 
 
 | Figure | Value |
 |---|---|
-| cells after `synth -top heiss_logic` | 13354 |
-| flops, of which 1024 hold the FIFO words | 2813 |
+| cells after `synth -top heiss_logic` | 11309 |
+| flops, of which 1024 hold the FIFO words | 2596 |
 | `unknown_outputs` | 0 |
 
 ## Datapath
@@ -202,7 +209,7 @@ While `deser_rst` is high, the 8:16 stage is held in reset. After it falls, the 
 
 ### Read enable
 
-A burst request is one `clk` cycle of `burst`. In `heiss_logic`, `burst` is `rd_burst` outside training, `latency` is the `read_latency` register, and `training` is high while read centring runs. `odt_en` rises on the clock edge that takes the request. `rd_en` rises and `deser_rst` falls `latency` clocks later, and all three return together three clocks after that.
+A burst request is one `clk` cycle of `burst`. In `heiss_logic`, `burst` is `rd_burst` outside training and during the word phase search, `latency` is the `read_latency` register, and `training` is high while read centring sweeps. `odt_en` rises on the clock edge that takes the request. `rd_en` rises and `deser_rst` falls `latency` clocks later, and all three return together three clocks after that.
 
 | Clock edge after the request | `odt_en` | `rd_en` | `deser_rst` |
 |---|---|---|---|
@@ -220,7 +227,7 @@ While `training` is high, the read enable opens in the same way and stays open w
 
 `bench/logic.py` runs the cocotb cases in `tests/logic/` on `heiss_logic` in Icarus, with the link model of `model/link.py` and the corner files in `tests/cases/`, and then runs the reset testbench. It prints `failures`, `tests` and `unknown_outputs`, and names each failing case on stderr. Signoff runs it at the typical corner only, because the corners enter through the model files. You can run it by hand with a work folder as its argument (the default is `build/logic`).
 
-The bench drives `clk` and `clk250` with aligned rising edges and answers each `zq_clk` rising edge with the model's ZQ decision at the codes on `puc` and `pdc`. While the receiver is open in training, it runs `rclk` at 250 MHz and puts the model's sampler decisions for the current `dly_code` and `vref_code` on `rq`. For a burst it places the DRAM's static preamble so that the release falls 0.3, 1.5, 2.5 or 3.7 ns into it, puts the strobe path 0.1 to 0.85 UI past its whole UIs, and gives `rclk` and `rq` as the deserialiser does at the word phase that `wp` holds. An `rclk` edge that comes while `rd_en` is low or `deser_rst` is high is counted as lost.
+The bench drives `clk` and `clk250` with aligned rising edges and answers each `zq_clk` rising edge with the model's ZQ decision at the codes on `puc` and `pdc`. While the receiver is open for the centring sweeps, it runs `rclk` at 250 MHz and puts the model's sampler decisions for the current `dly_code` and `vref_code` on `rq`. It answers each `read_request` with `rd_burst` and a burst of PRBS7 from the all-ones seed, framed by the model's strobe path delay at `dly_code` and released 2 ns into the preamble. For the `isolated_burst` case it places the DRAM's static preamble so that the release falls 0.3, 1.5, 2.5 or 3.7 ns into it, puts the strobe path 0.1 to 0.85 UI past its whole UIs, and gives `rclk` and `rq` as the deserialiser does at the word phase that `wp` holds. An `rclk` edge that comes while `rd_en` is low or `deser_rst` is high is counted as lost.
 
 | Case | Model | Passes when |
 |---|---|---|
@@ -229,9 +236,12 @@ The bench drives `clk` and `clk250` with aligned rising edges and answers each `
 | `strongest_code_misses` | slow with the pull-up scaled to 55 ohm at code 48 | zq_fail, reset codes, no read centring |
 | `zq_counter_expires` | typical with `zq_cmp` stuck at 0 and `zq_timeout` = 64 | zq_timeout without zq_fail, reset codes, no read centring |
 | `closed_read_eye` | typical with every read bit random | centring_fail after exactly two delay sweeps |
-| `eye_gap_phase` | typical with a 0.4 UI failing gap centred at (n + 0.3)/16 UI, n = 0 to 15 | the trained delay lies within 2 codes of the open window's centre |
+| `other_register_values` | slow, with the typical corner's strobe path fit (517 and 1292) or 640 and 1024 written to addresses 8 and 9 | training ends without `train_fail`, the trained delay and Vref read without error, and `wp` is the delay's whole UIs |
+| `longer_strobe_path` | typical with the strobe path 1 or 2 UI longer | training ends without `train_fail`, the trained delay and Vref read without error, and `wp` is the delay's whole UIs |
+| `strobe_path_beyond_word_phases` | typical with the strobe path 3 UI longer, word phases 5 to 7 over the range | centring_fail |
+| `eye_gap_phase` | typical with a 0.4 UI failing gap centred at (n + 0.3)/16 UI, n = 0 to 15 | the trained delay lies within 2 codes of the open window's centre, and `wp` is the delay's whole UIs |
 | `isolated_burst` | typical, k = 0 to 4, four bursts each | every bit of every burst arrives in order, one word a burst |
 | `write_gearbox` | reset released with `clk` high and with `clk` low | `ser_d` carries every written half word in order |
 | reset | `tests/logic/heiss_logic_reset_tb.sv` | no unknown output bit |
 
-The synthetic eye's window is narrowed linearly with the Vref distance from `vref_start` and closes 16 codes away. Its phase is taken from the `ui_codes` and `base_codes` registers, so the centre that the logic should find is known exactly.
+The synthetic eye's window is narrowed linearly with the Vref distance from `vref_start` and closes 16 codes away. Its phase and word phase come from a straight-line fit of the typical model's strobe path, so the centre and framing that the logic should find are known exactly.
