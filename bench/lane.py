@@ -21,6 +21,11 @@ from model.link import ModelError  # noqa: E402
 from model.spice import SpiceError, read_raw  # noqa: E402
 
 
+# ui_codes and base_codes of the typical corner's strobe fit, and their reset values
+OTHER_REGISTERS = {"typical": [[8, 517], [9, 1292]], "reset": [[8, 640], [9, 1024]]}
+OTHER_REGISTERS_CORNER = "slow"
+
+
 def lane_codes(corner, pool, read, options):
     """Codes that the logic trained on the corner's model, and the read termination at them."""
     model, registers, failures, settings = training.train(corner)
@@ -46,6 +51,39 @@ def lane_codes(corner, pool, read, options):
     log(f"read levels at the pad {eye['low'] * 1e3:.0f} to {eye['high'] * 1e3:.0f} mV")
     return SimpleNamespace(settings=settings, model=model, registers=registers, termination=record,
                            read_zero=zero, read_eye=eye)
+
+
+def other_register_codes(corner, settings):
+    """Codes that the logic trains on the corner's model with each case of other strobe registers.
+
+    A case whose codes equal those of an earlier read, the lane's own first, takes
+    that read's transient. Every other case gets a read transient of its own.
+    """
+    cases = {}
+    for case, writes in OTHER_REGISTERS.items():
+        registers = training.train_on_model(training.model_file(corner), corner.folder / f"logic_other_{case}", writes)
+        failures = training.failed_steps(registers)
+        codes = training.trained_settings(registers)
+        log(f"other registers {case} {writes}: logic trained codes {codes} in {registers['clocks']} word clocks,"
+            f" failed steps: {', '.join(failures) or 'none'}")
+
+        # reuse an earlier read with the same codes
+        earlier = {"read": settings} | {found.transient: found.settings for found in cases.values()}
+        transient = next((name for name, before in earlier.items() if same_codes(codes, before)), f"read_other_{case}")
+        if transient == "read":
+            log(f"other registers {case}: the codes equal the lane's own, so the lane's own read transient is"
+                " this case's read")
+        elif transient != f"read_other_{case}":
+            log(f"other registers {case}: the codes equal those of {transient}, so that transient is this case's read")
+        else:
+            log(f"other registers {case}: the codes differ from the lane's own, so {transient} runs with them on"
+                " the lane's read timeline with the neighbour tables and termination record of the lane's own codes")
+        cases[case] = SimpleNamespace(writes=writes, settings=codes, failures=failures, transient=transient)
+    return cases
+
+
+def same_codes(first, second):
+    return all(first[name] == second[name] for name in training.CODES)
 
 
 def tables_for(slice_record, write, timeline, termination=None):
@@ -132,6 +170,9 @@ def run_lane():
                                     slice_deck(corner, write, dict(settings, emph=value), f"slice_emph_{mode}", options),
                                     ladder=start_ladder(options))
                   for mode, value in modes.items()}
+
+        # train again with other strobe registers while the slice records run
+        others = other_register_codes(corner, settings) if corner.name == OTHER_REGISTERS_CORNER else {}
         for job in slices.values():
             job.result()
         records = {mode: read_raw(corner.folder / f"slice_emph_{mode}.raw") for mode in modes}
@@ -151,6 +192,9 @@ def run_lane():
         jobs = {f"write_emph_{mode}": (write, dict(settings, emph=value), write_tables[mode])
                 for mode, value in modes.items()}
         jobs["read"] = (read, settings, read_tables)
+        for case in others.values():
+            if case.transient not in jobs:
+                jobs[case.transient] = (read, case.settings, read_tables)
         order = ["write_emph_on", "read"] + [name for name in jobs if name not in ("write_emph_on", "read")]
         running = {name: pool.submit(corner.simulate, name,
                                      lane_deck(corner, jobs[name][0], jobs[name][1],
@@ -175,7 +219,18 @@ def run_lane():
     log(f"read current balance: leads {leads * 1e3:.3f} mA, pins {pins * 1e3:.3f} mA")
     neighbours.check_balance(leads, pins)
     read_vddq, read_vss = lane_measure.rail_noise(data, *read_rails)
-    read_errors, read_count, slip = lane_measure.read_back(data, read, corner.vdd)
+    read_errors, read_count, best = lane_measure.read_back(data, read, corner.vdd)
+
+    # measure the reads with other strobe registers
+    other_reads = {}
+    for case, found in others.items():
+        if found.transient not in other_reads:
+            other_reads[found.transient] = (lane_measure.read_back(read_raw(corner.folder / f"{found.transient}.raw"),
+                                                                   read, corner.vdd, found.transient)
+                                            if found.transient != "read" else (read_errors, read_count, best))
+        errors, count, offset = other_reads[found.transient]
+        log(f"other registers {case}: {errors} of {count} read bits wrong in {found.transient}, fewest errors"
+            f" {offset[1]} at {offset[0]:+d} bits from the frame")
 
     slice_record = records["on"]
     slope_window = (write.burst_start, write.burst_start + neighbours.replay_period(write.burst_bits))
@@ -214,8 +269,19 @@ def run_lane():
         "stagger_code": settings["stagger"],
         "vref_code": settings["vref_code"], "delay_code": settings["delay_code"],
         "strobe_delay_ps": settings["strobe_ps"], "word_phase": settings["word_phase"],
-        "read_slip": slip, "emph": settings["emph"],
+        "read_best_offset": best[0], "read_best_offset_errors": best[1], "emph": settings["emph"],
     }
+    if others:
+        case_reads = {case: other_reads[found.transient] for case, found in others.items()}
+        results["read_errors_other_registers"] = max(errors for errors, _, _ in case_reads.values())
+        results["read_bits_other_registers"] = min(count for _, count, _ in case_reads.values())
+        for case, found in others.items():
+            errors, _, offset = case_reads[case]
+            results[f"read_errors_other_{case}"] = errors
+            results[f"read_best_offset_other_{case}"] = offset[0]
+            results[f"training_failures_other_{case}"] = len(found.failures)
+            results[f"delay_code_other_{case}"] = found.settings["delay_code"]
+            results[f"word_phase_other_{case}"] = found.settings["word_phase"]
     for mode in modes:
         if len(modes) > 1:
             results[f"write_eye_height_emph_{mode}_mv"] = writes[mode]["eye"]["height"] * 1e3

@@ -7,7 +7,8 @@ from model import measure
 
 EYE_ROW = 0.110               # height at which the write eye's width is also printed
 RCLK_LEAD = 100e-12           # words are stable from at least 530 ps before rclk rises at every corner
-READ_SLIP = 40
+READ_FRAME = 8                # the first rclk word after the reset release holds preamble samples
+READ_SLIP = 40                # slips searched for the log's diagnostic only
 
 
 def write_eye(data, timeline):
@@ -33,19 +34,44 @@ def check_folded(eye):
                         " so the transient ends too early")
 
 
-def read_back(data, timeline, vdd):
-    """Bits of the deserialiser words taken on rclk rising edges, against every bit of the read.
+def read_back(data, timeline, vdd, name="read"):
+    """Read errors framed against the burst's first bit, the bits compared, and the best slip.
 
-    A bit that never leaves the deserialiser counts as an error.
+    Burst bit 0 must be received bit READ_FRAME, and every bit of the burst is
+    compared there. A bit that never leaves the deserialiser counts as an error.
+    The slip with the fewest errors is returned for the log only, as its offset
+    from the frame (bits late) and its errors.
     """
     time = data["time"]
-    words = [data[f"v(q{k})"] for k in range(8)]
     try:
-        received = measure.deserialised_bits(time, data["v(rclk)"], words, vdd / 2, timeline.rst_release, RCLK_LEAD)
+        words = [data[f"v(q{k})"] for k in range(8)]
+        clock = data["v(rclk)"]
+    except KeyError as exc:
+        raise LaneError(f"the read record holds no {exc.args[0]}") from None
+    try:
+        received = measure.deserialised_bits(time, clock, words, vdd / 2, timeline.rst_release, RCLK_LEAD)
     except measure.MeasureError as exc:
         raise LaneError(f"no read words: {exc}") from exc
-    slip, errors, count = measure.compare_burst(received, timeline.read_bits, READ_SLIP)
-    return errors, count, slip
+    errors, count = framed_errors(received, timeline.read_bits)
+    slip, slip_errors, _ = measure.compare_burst(received, timeline.read_bits, READ_SLIP)
+    best = (slip - READ_FRAME, slip_errors)
+    log(f"{name}: {errors} of {count} bits wrong framed at received bit {READ_FRAME}, {received.size} received;"
+        f" fewest errors {slip_errors} at {best[0]:+d} bits from the frame")
+    return errors, count, best
+
+
+def framed_errors(received, sent, frame=READ_FRAME):
+    """Bits of `sent` that `received` does not hold from bit `frame` on, a missing bit counting as wrong."""
+    received = np.asarray(received)
+    sent = np.asarray(sent)
+    if sent.size == 0:
+        raise LaneError("the read burst holds no bits")
+    for name, bits in (("received", received), ("sent", sent)):
+        if bits.ndim != 1 or not np.isin(bits, (0, 1)).all():
+            raise LaneError(f"the {name} read bits are not a stream of 0 and 1")
+    present = min(max(received.size - frame, 0), sent.size)
+    errors = np.count_nonzero(received[frame:frame + present] != sent[:present]) + sent.size - present
+    return int(errors), int(sent.size)
 
 
 def write_energy(data, vdd, vddq, start, stop, bits):

@@ -1,6 +1,7 @@
 """Training of the byte logic on a corner's link model"""
 
 import json
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,10 +19,16 @@ from model.link import LinkModel  # noqa: E402
 FAILED_STEPS = {"ZQ search": 1 << 2, "ZQ counter": 1 << 3, "read centring": 1 << 4, "sequencer time-out": 1 << 5}
 DONE = 1 << 0
 EMPHASIS = 1
+CODES = ("pu_code", "pd_code", "stagger", "vref_code", "delay_code", "word_phase")
+REGISTER_WRITES = "HEISS_REGISTER_WRITES"
 
 
-def train_on_model(model_path, work):
-    """Run the logic in Icarus against the model at `model_path` and return its registers."""
+def train_on_model(model_path, work, writes=()):
+    """Run the logic in Icarus against the model at `model_path` and return its registers.
+
+    `writes` holds (address, value) register writes that follow the model's own
+    registers and come before training starts.
+    """
     from cocotb_tools.runner import get_runner
 
     work.mkdir(parents=True, exist_ok=True)
@@ -32,6 +39,11 @@ def train_on_model(model_path, work):
     env = logic.environment(work)
     env["HEISS_MODEL"] = str(model_path)
     env["HEISS_CODES"] = str(codes)
+    # The runner lets the caller's environment override its own, so a stray setting would reach every training.
+    if REGISTER_WRITES in os.environ:
+        raise LaneError(f"{REGISTER_WRITES} is set in the environment, so the training's own register writes"
+                        " cannot be given; unset it")
+    env[REGISTER_WRITES] = json.dumps([[int(address), int(value)] for address, value in writes])
 
     # build and train
     runner = get_runner("icarus")
@@ -59,16 +71,25 @@ def failed_steps(registers):
     return names
 
 
-def train(corner):
+def trained_settings(registers):
+    """Lane settings from the trained registers, with de-emphasis on."""
+    return {"pu_code": registers["pu_code"], "pd_code": registers["pd_code"], "stagger": registers["stagger"],
+            "vref_code": registers["vref"], "delay_code": registers["delay"],
+            "word_phase": registers["word_phase"], "emph": EMPHASIS}
+
+
+def model_file(corner):
+    return corner.folder / "model.json"
+
+
+def train(corner, writes=()):
     """Characterise the corner's blocks, build the model, train the logic on it and add the write side."""
     parameters = train_blocks.characterise(corner, sweep_stagger=False)
-    model_path = corner.folder / "model.json"
+    model_path = model_file(corner)
     model_path.write_text(json.dumps(parameters) + "\n")
-    registers = train_on_model(model_path, corner.folder / "logic")
+    registers = train_on_model(model_path, corner.folder / "logic", writes)
     failures = failed_steps(registers)
-    settings = {"pu_code": registers["pu_code"], "pd_code": registers["pd_code"], "stagger": registers["stagger"],
-                "vref_code": registers["vref"], "delay_code": registers["delay"],
-                "word_phase": registers["word_phase"], "emph": EMPHASIS}
+    settings = trained_settings(registers)
     log(f"logic trained codes {settings} in {registers['clocks']} word clocks,"
         f" failed steps: {', '.join(failures) or 'none'}")
 

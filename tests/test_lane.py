@@ -544,18 +544,44 @@ def deserialiser_record(timeline, bits, first_edge, vdd=1.8, hold=10e-12, setup=
     return record
 
 
-@pytest.mark.parametrize("slip", [0, 3])
-def test_read_back_takes_the_words_just_before_rclk_rises(timelines, slip):
+def framed_stream(read, shift=0, tail=24):
+    """Received bits with one word of preamble samples ahead of the burst, the burst `shift` bits late."""
+    preamble = np.tile(np.array([0, 1], dtype=np.int8), 4)
+    return np.concatenate([preamble, np.ones(shift, dtype=np.int8), read.read_bits, np.zeros(tail, dtype=np.int8)])
+
+
+def test_read_back_takes_the_words_just_before_rclk_rises_framed_after_the_preamble_word(timelines):
     _, read = timelines
-    received = np.concatenate([np.ones(slip, dtype=np.int8), read.read_bits, np.zeros(24, dtype=np.int8)])
-    record = deserialiser_record(read, received, read.rst_release + 2e-9)
-    assert lane_measure.read_back(record, read, 1.8) == (0, 136, slip)
+    record = deserialiser_record(read, framed_stream(read), read.rst_release + 2e-9)
+    errors, count, best = lane_measure.read_back(record, read, 1.8)
+    print("framed stream:", errors, "errors of", count, "best offset", best)
+    assert (errors, count, best) == (0, 136, (0, 0))
+
+
+@pytest.mark.parametrize("shift", [1, 2])
+def test_read_back_counts_a_late_frame_as_errors_whatever_slip_matches(timelines, shift):
+    _, read = timelines
+    record = deserialiser_record(read, framed_stream(read, shift), read.rst_release + 2e-9)
+    errors, count, best = lane_measure.read_back(record, read, 1.8)
+    print(f"stream {shift} bits late:", errors, "errors of", count, "best offset", best)
+    assert count == 136 and errors >= 20
+    assert best == (shift, 0)
+
+
+def test_read_back_counts_an_early_frame_as_errors(timelines):
+    _, read = timelines
+    # no preamble word, so burst bit 0 is the first bit received
+    received = np.concatenate([read.read_bits, np.zeros(24, dtype=np.int8)])
+    errors, count, best = lane_measure.read_back(deserialiser_record(read, received, read.rst_release + 2e-9),
+                                                 read, 1.8)
+    assert count == 136 and errors >= 20
+    assert best == (-8, 0)
 
 
 def test_read_back_counts_a_wrong_bit(timelines):
     _, read = timelines
-    received = np.concatenate([read.read_bits, np.zeros(24, dtype=np.int8)])
-    received[77] ^= 1
+    received = framed_stream(read)
+    received[8 + 77] ^= 1
     errors, count, _ = lane_measure.read_back(deserialiser_record(read, received, read.rst_release + 2e-9), read, 1.8)
     assert (errors, count) == (1, 136)
 
@@ -563,11 +589,20 @@ def test_read_back_counts_a_wrong_bit(timelines):
 def test_read_back_counts_bits_that_never_arrive(timelines):
     _, read = timelines
     # the last word is never presented
-    record = deserialiser_record(read, read.read_bits[:128], read.rst_release + 2e-9)
-    last = read.rst_release + 2e-9 + 15 * WORD + WORD / 2
+    first = read.rst_release + 2e-9
+    record = deserialiser_record(read, framed_stream(read, tail=0)[:8 + 128], first)
+    last = first + 16 * WORD + WORD / 2
     record["v(rclk)"] = np.where(record["time"] > last, 0.0, record["v(rclk)"])
     errors, count, _ = lane_measure.read_back(record, read, 1.8)
-    assert count == 136 and errors >= 8
+    assert (errors, count) == (8, 136)
+
+
+def test_read_back_counts_every_bit_when_only_the_preamble_word_arrives(timelines):
+    _, read = timelines
+    first = read.rst_release + 2e-9
+    record = deserialiser_record(read, framed_stream(read), first)
+    record["v(rclk)"] = np.where(record["time"] > first + WORD / 2, 0.0, record["v(rclk)"])
+    assert lane_measure.read_back(record, read, 1.8)[:2] == (136, 136)
 
 
 def test_read_back_fails_without_rclk(timelines):
@@ -575,6 +610,35 @@ def test_read_back_fails_without_rclk(timelines):
     record = deserialiser_record(read, read.read_bits, read.stop + 1e-9)
     with pytest.raises(lane_decks.LaneError):
         lane_measure.read_back(record, read, 1.8)
+
+
+@pytest.mark.parametrize("garble", ["nan", "missing"])
+def test_read_back_fails_on_a_garbled_record(timelines, garble):
+    _, read = timelines
+    record = deserialiser_record(read, framed_stream(read), read.rst_release + 2e-9)
+    if garble == "nan":
+        record["v(q3)"] = np.full(record["time"].size, np.nan)
+    else:
+        del record["v(q5)"]
+    with pytest.raises(lane_decks.LaneError):
+        lane_measure.read_back(record, read, 1.8)
+
+
+@pytest.mark.parametrize("received", [[0, 1, 2, 1], [[0, 1], [1, 0]], [0.0, 0.5, 1.0]])
+def test_framed_errors_refuse_bits_other_than_0_and_1(received):
+    with pytest.raises(lane_decks.LaneError):
+        lane_measure.framed_errors(np.array(received), np.ones(4, dtype=np.int8), frame=0)
+
+
+def test_framed_errors_refuse_an_empty_burst():
+    with pytest.raises(lane_decks.LaneError):
+        lane_measure.framed_errors(np.ones(16, dtype=np.int8), np.array([], dtype=np.int8))
+
+
+def test_framed_errors_count_a_missing_tail():
+    sent = np.array([1, 0, 1, 1, 0, 0], dtype=np.int8)
+    assert lane_measure.framed_errors(np.concatenate([np.zeros(8, dtype=np.int8), sent[:4]]), sent) == (2, 6)
+    assert lane_measure.framed_errors(np.zeros(5, dtype=np.int8), sent) == (6, 6)
 
 
 # Failures
