@@ -300,6 +300,29 @@ takes the DRAM's 136-bit burst with a one-cycle postamble. The write with
 de-emphasis off, and its own slice record, run only from `make lane-emph-off`, never
 in CI.
 
+At the slow corner the lane trains the logic twice more on the same model. After the
+model's own registers, `ui_codes` and `base_codes` (addresses 8 and 9) are written as
+517 and 1292 (the typical corner's strobe fit) in one case and as 640 and 1024 (their
+reset values) in the other, and the codes of each case are logged. A case whose codes
+equal the lane's own takes the lane's own read transient, and one whose codes equal
+the earlier case's takes that case's read. Any other case gets a read transient of its
+own (`read_other_typical`, `read_other_reset`) at its codes, on the lane's read
+timeline and with the neighbour tables that the lane's own slice record and
+termination record give. A case whose training flags a failed step still reads at
+the codes that it left. The lane prints the worse case's errors and its bits compared
+(`read_errors_other_registers`, `read_bits_other_registers`), and for each case its
+errors, best offset, failed training steps, delay code and word phase (for example
+`read_errors_other_typical`, `delay_code_other_typical`, `word_phase_other_typical`).
+The rows `read_other_registers` and `bits_read_other_registers` of
+`signoff/heiss.toml` hold the first two at slow, and the other corners print none of
+these.
+
+The bench passes the extra writes to `tests/logic/train_case.py` in
+`HEISS_REGISTER_WRITES`, a JSON list of address and value pairs, which writes and
+reads back each register before training starts. Never set the variable yourself. The
+cocotb runner lets the caller's environment override the bench's, so the training
+stops with an error when it is already set.
+
 Every corner runs at once under signoff, beside the ZQ, sampler and training decks
 of the other benches, so a whole-lane transient starts only where memory allows. Its
 expected peak is the largest that a whole-lane transient of the same run has
@@ -337,8 +360,14 @@ with the height taken at the best phase and the width as the open span at the
 decision threshold. The width at 110 mV is printed beside it. The eye must fold
 every compared bit: the lane prints the folded count (`write_eye_bits`) beside
 `write_bits` and stops with an error where they differ. Read bits are the
-deserialiser words taken 100 ps before `rclk` rises, aligned to the DRAM's PRBS7 by a
-slip search, and a bit that never arrives counts as an error. Rail noise is the
+deserialiser words taken 100 ps before `rclk` rises, framed against the burst's first
+bit with no slip search. The first `rclk` word after the reset release holds preamble
+samples, so burst bit 0 must be received bit 8, and every bit of the burst is compared
+from there (`read_errors` of `read_bits`). A bit that never arrives counts as an
+error. The offset from that frame with the fewest errors, searched over 40 bits, is
+logged and printed as `read_best_offset` (bits late, 0 when the frame is right) with
+its errors (`read_best_offset_errors`). It gates nothing and only makes a misframed
+read easy to read. Rail noise is the
 peak-to-peak of on-die VDDQ and VSS against bench ground, the worse of two windows.
 The write's runs from 15 ns through the end of the burst, where `wr_en` falls and
 the neighbours leave the burst, to `odt_en` rising. The read's runs from 15 ns,
