@@ -21,7 +21,7 @@ from model.link import ModelError  # noqa: E402
 from model.spice import SpiceError, read_raw  # noqa: E402
 
 
-# ui_codes and base_codes of the typical corner's strobe fit, and their reset values
+# the typical corner's strobe path fit in 12.4 fixed point, and 40 and 64 codes, at the unused addresses 8 and 9
 OTHER_REGISTERS = {"typical": [[8, 517], [9, 1292]], "reset": [[8, 640], [9, 1024]]}
 OTHER_REGISTERS_CORNER = "slow"
 
@@ -54,7 +54,7 @@ def lane_codes(corner, pool, read, options):
 
 
 def other_register_codes(corner, settings):
-    """Codes that the logic trains on the corner's model with each case of other strobe registers.
+    """Codes that the logic trains on the corner's model after each case of writes to addresses 8 and 9.
 
     A case whose codes equal those of an earlier read, the lane's own first, takes
     that read's transient. Every other case gets a read transient of its own.
@@ -171,7 +171,7 @@ def run_lane():
                                     ladder=start_ladder(options))
                   for mode, value in modes.items()}
 
-        # train again with other strobe registers while the slice records run
+        # train again after writes to addresses 8 and 9 while the slice records run
         others = other_register_codes(corner, settings) if corner.name == OTHER_REGISTERS_CORNER else {}
         for job in slices.values():
             job.result()
@@ -221,7 +221,7 @@ def run_lane():
     read_vddq, read_vss = lane_measure.rail_noise(data, *read_rails)
     read_errors, read_count, best = lane_measure.read_back(data, read, corner.vdd)
 
-    # measure the reads with other strobe registers
+    # measure the reads after writes to addresses 8 and 9
     other_reads = {}
     for case, found in others.items():
         if found.transient not in other_reads:

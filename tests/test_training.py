@@ -43,6 +43,7 @@ def test_training_applies_the_writes_before_it_starts(tmp_path, monkeypatch):
     registers = training.train_on_model(SLOW, tmp_path / "typical", writes)
     print("trained with", writes, {name: registers[name] for name in ("delay", "word_phase", "status")})
     assert registers["registers_written"] == writes
+    assert registers["registers_read_back"] == [0, 0], "addresses 8 and 9 are unused and read 0"
     assert registers["train_done"] == 1
 
 

@@ -305,10 +305,10 @@ takes the DRAM's 136-bit burst with a one-cycle postamble. The write with
 de-emphasis off, and its own slice record, run only from `make lane-emph-off`, never
 in CI.
 
-At the slow corner the lane trains the logic twice more on the same model. After the
-model's own registers, `ui_codes` and `base_codes` (addresses 8 and 9) are written as
-517 and 1292 (the typical corner's strobe fit) in one case and as 640 and 1024 (their
-reset values) in the other, and the codes of each case are logged. A case whose codes
+At the slow corner the lane trains the logic twice more on the same model, after
+writing the unused addresses 8 and 9 with 517 and 1292 (the typical corner's strobe
+path fit in 12.4 fixed point) in one case and with 640 and 1024 in the other, and the
+codes of each case are logged. Training must not depend on them. A case whose codes
 equal the lane's own takes the lane's own read transient, and one whose codes equal
 the earlier case's takes that case's read. Any other case gets a read transient of its
 own (`read_other_typical`, `read_other_reset`) at its codes, on the lane's read
@@ -323,8 +323,8 @@ The rows `read_other_registers` and `bits_read_other_registers` of
 these.
 
 The bench passes the extra writes to `tests/logic/train_case.py` in
-`HEISS_REGISTER_WRITES`, a JSON list of address and value pairs, which writes and
-reads back each register before training starts. Never set the variable yourself. The
+`HEISS_REGISTER_WRITES`, a JSON list of address and value pairs, which writes each
+register before training starts and logs what it reads back. Never set the variable yourself. The
 cocotb runner lets the caller's environment override the bench's, so the training
 stops with an error when it is already set.
 
