@@ -16,7 +16,9 @@ DRAM model at the typical, slow and fast corners in CI, with the codes that the 
 trained on each corner's model. The predriver and the driver are drawn and
 pass DRC, LVS and their drawn tap sequence in `signoff/drv.toml`, but the lane and the
 block benches still simulate their schematics with wire estimates, so no figure below
-is extracted yet (see the note on the drawn blocks not yet in the lane). The driver
+is extracted yet (see the note on the drawn blocks not yet in the lane). With the
+drawn predriver and driver the write fails at the slow corner, and its eye nearly
+closes at typical, because the drawn predriver loses single-UI pulses. The driver
 holds 252 MOS devices and 12 `res_high_po_0p35` gate resistors, against 641 MOS
 devices and 113 `xhigh_po` resistors before, and the lane 3,277 MOS devices against
 4,444. The other blocks' layout and the logic's OpenROAD flow are not built yet.

@@ -76,7 +76,7 @@ Registers are 16 bits wide. You write one with `reg_addr`, `reg_wdata` and a one
 | 20 | `seq_timeout` | 3500 | read, write | training limit in word clocks |
 | 21 | `read_latency` | 2 | read, write | word clocks from `rd_burst` to `rd_en`, 0 to 15 |
 
-The reset stagger limits put the lane's trained pull-up codes 41, 22 and 6 (slow, typical and fast) on stagger codes 0, 4 and 7. You should write the limits that the model gives for the die before you start training.
+Before you start training, write the limits of the model stagger table, 8, 12, 16, 20, 24, 28 and 32. The reset limits are an earlier driver's and give other stagger codes.
 
 ## Training
 
@@ -115,6 +115,8 @@ ZQ calibration fails in three cases:
 | `zq_timeout` word clocks pass before the fourth search ends | `zq_timeout` | codes 24 and 24 restored, training stops |
 
 The `zq_timeout` counter runs over all four searches. A search that reaches code 48 takes 196 clocks, so the reset limit of 1024 covers four whole searches.
+
+The codes hold 45 to 55 ohm only near the temperature and supplies at which they were trained. Run ZQ calibration again (`start` with `skip_centring`) after either has moved.
 
 ### Stagger lookup
 
