@@ -8,6 +8,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from synthetic import prbs7
+
 CONTROL, STATUS, PU_CODE, PD_CODE, STAGGER, VREF, DELAY, WORD_PHASE = range(8)
 CLOCKS = 10
 STAGGER_LIMIT, VREF_START, ZQ_TIMEOUT, READ_LATENCY = 11, 18, 19, 21
@@ -35,17 +37,6 @@ def thermometer(value):
     if value != (1 << code) - 1:
         raise ValueError(f"trim bus {value:#x} is not a thermometer code")
     return code
-
-
-def prbs7(count, start=0):
-    """PRBS7 (x^7 + x^6 + 1) from the all-ones seed, bits start .. start + count - 1."""
-    state = 0x7F
-    bits = np.empty(start + count, dtype=np.uint8)
-    for index in range(start + count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        bits[index] = bit
-        state = ((state << 1) | bit) & 0x7F
-    return bits[start:]
 
 
 def now_ps():
