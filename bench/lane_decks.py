@@ -142,7 +142,8 @@ class Corner:
 
     def simulate(self, name, body, measures_may_fail=False, whole_lane=False, ladder=(None,)):
         """Run one deck; a deck with a start mark reruns at the next rung of `ladder`
-        when its start fails, and its CPU time counts every attempt."""
+        when it loses its time step or finds no operating point, and its CPU time
+        counts every attempt."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(body if ladder[0] is None else with_start(body, ladder[0]))
         usage = {}
@@ -169,11 +170,11 @@ class Corner:
                     add_usage(usage, attempt)
                     text = "".join(path.read_text(errors="replace")
                                    for path in (deck.with_suffix(".log"), deck.with_suffix(".err")) if path.is_file())
-                    if rung is None or step + 1 == len(ladder) or not start_failed(text):
+                    if rung is None or step + 1 == len(ladder) or not step_lost(text):
                         raise
-                    # keep the failed start's log beside the rerun's
+                    # keep the failed run's log beside the rerun's
                     (self.folder / f"{name}.start{step}.log").write_text(text)
-                    log(f"{name}: the start failed under {start_label(rung)}, so it reruns under "
+                    log(f"{name}: the time step was lost under {start_label(rung)}, so it reruns under "
                         f"{start_label(ladder[step + 1])} (log in {name}.start{step}.log)")
                     continue
                 add_usage(usage, attempt)
@@ -639,11 +640,11 @@ def cold_start(vdd, vddq, meters=tuple(METERS), leads=True, drivers=("xdrv",)):
 # behind their meters, and the meters ramp them up over RAMP. KLU's first step on the
 # series-enable driver's decks is fragile: on the same deck a 0.05 ps first step failed
 # where a 1 ps one, a gmin of 1e-10 or a 1 Gohm shunt on every node passed, and the kit
-# gate resistors' temperature coefficients were enough to tip it. A start that fails
-# within START_WINDOW therefore reruns at the next rung of this ladder, and the lane log
-# names the rung that ran.
+# gate resistors' temperature coefficients were enough to tip it. The same fragility can
+# lose the step late in a run (the slow read at 81 ns, at the turnaround), so a deck that
+# loses its time step at any time reruns at the next rung of this ladder, and the lane
+# log names the rung that ran.
 RAMP = 0.2e-9
-START_WINDOW = 1e-9
 START_LADDER = (("klu", "0.05p", "rshunt=1e9"), ("klu", "1p", ""), ("sparse", "0.05p", ""))
 START_MARK = "* start rung"
 TIME_STEP_FAILURE = re.compile(r"timestep too small; (?:time = ([-+0-9.eE]+)|initial timepoint)", re.I)
@@ -682,12 +683,11 @@ def with_start(body, rung):
     return "\n".join(lines) + "\n"
 
 
-def start_failed(output):
-    """Whether an ngspice output stopped at the start: a time step lost within
-    START_WINDOW, or an operating point that found no solution."""
-    for match in TIME_STEP_FAILURE.finditer(output):
-        if match.group(1) is None or float(match.group(1)) < START_WINDOW:
-            return True
+def step_lost(output):
+    """Whether an ngspice output stopped on a time step lost at any time, or on an
+    operating point that found no solution."""
+    if TIME_STEP_FAILURE.search(output):
+        return True
     return "source stepping failed" in output.lower() and "tran simulation(s) aborted" in output.lower()
 
 

@@ -912,14 +912,14 @@ def test_with_start_refuses_a_deck_without_one_start_mark():
     ('doAnalyses: TRAN:  Timestep too small; time = 5.14e-16, timestep = 1.25e-23: trouble with node "tie0"', True),
     ('doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vddck"', True),
     ('doAnalyses: TRAN:  Timestep too small; time = 9.99e-10, timestep = 1.25e-23: trouble with node "x"', True),
-    ('doAnalyses: TRAN:  Timestep too small; time = 1.01e-09, timestep = 1.25e-23: trouble with node "x"', False),
-    ('doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23: trouble with node "x"', False),
+    ('doAnalyses: TRAN:  Timestep too small; time = 1.01e-09, timestep = 1.25e-23: trouble with node "x"', True),
+    ('doAnalyses: TRAN:  Timestep too small; time = 8.1e-08, timestep = 1.25e-23: trouble with node "x.odtb"', True),
     ("Warning: source stepping failed\ntran simulation(s) aborted", True),
     ("Warning: source stepping failed\nNote: Transient op finished successfully", False),
     ("Error: measure t_rise failed", False),
 ])
-def test_a_start_failure_is_a_lost_step_within_the_start_window_or_no_operating_point(text, failed):
-    assert lane_decks.start_failed(text) is failed
+def test_a_rerun_follows_a_lost_step_at_any_time_or_no_operating_point(text, failed):
+    assert lane_decks.step_lost(text) is failed
 
 
 def test_a_failed_start_reruns_at_the_next_rung_and_counts_both_attempts(monkeypatch, tmp_path):
@@ -959,18 +959,25 @@ def always_failing(monkeypatch, message):
     return decks
 
 
-@pytest.mark.parametrize("message", [
-    'doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23: trouble with node "x"',
-    "ngspice exited 1",
-])
-def test_a_failure_after_the_start_is_not_rerun(monkeypatch, tmp_path, message):
+def test_a_failure_other_than_a_lost_step_is_not_rerun(monkeypatch, tmp_path):
     lane_environment(monkeypatch, tmp_path)
     corner = lane_decks.Corner()
-    decks = always_failing(monkeypatch, message)
+    decks = always_failing(monkeypatch, "ngspice exited 1")
     body = lane_decks.transient("write", ["v(pad_dq)"], 90e-9, lane_decks.Options())
     with pytest.raises(SpiceError):
         corner.simulate("write", body, ladder=lane_decks.START_LADDER)
     assert len(decks) == 1
+
+
+def test_a_step_lost_late_in_the_run_climbs_the_whole_ladder(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+    corner = lane_decks.Corner()
+    decks = always_failing(monkeypatch, 'doAnalyses: TRAN:  Timestep too small; time = 8.1e-08, timestep = 1.25e-23:'
+                                        ' trouble with node "xdq.xpredrv.odtb"')
+    body = lane_decks.transient("read", ["v(pad_dq)"], 99.5e-9, lane_decks.Options())
+    with pytest.raises(SpiceError):
+        corner.simulate("read", body, ladder=lane_decks.START_LADDER)
+    assert len(decks) == len(lane_decks.START_LADDER)
 
 
 def test_the_last_rung_failing_at_its_start_fails_the_deck(monkeypatch, tmp_path):

@@ -241,8 +241,8 @@ uses: `HEISS_LANE_MAX_STEP` (10 ps), `HEISS_LANE_RELTOL` (1e-3), `HEISS_LANE_BYP
 (0), `HEISS_LANE_METHOD` (gear) and `HEISS_LANE_SOLVER` (klu). These defaults are
 the reference settings. The lane's transients and records start from an operating
 point with every block held at 0 V behind its meter, whose source lets the block up
-to its rail over 0.2 ns. KLU's first step on these decks is fragile, so a deck whose
-start fails within 1 ns reruns at the next rung of a fixed ladder (KLU from a 0.05 ps
+to its rail over 0.2 ns. KLU's time step on these decks is fragile, so a deck that
+loses its time step at any time reruns at the next rung of a fixed ladder (KLU from a 0.05 ps
 first step with a 1 Gohm shunt on every node, KLU from a 1 ps first step, then Sparse),
 and the lane log names the rung that ran (see the note on the lane's cold start). A
 relaxed setting is used only where a run at typical holds every rail and eye figure
