@@ -80,3 +80,7 @@ copies of that corner's `write_emph_on.sp` with `rusage all`, run beside other
 simulations), KLU took 6,432 iterations for 1,172 time points with the shunt from
 0.05 ps, 8,891 for 1,174 without it from 1 ps, and 6,848 for 1,183 with the shunt
 under trapezoidal integration, in 193, 260 and 199 s of transient time.
+
+## A step lost late in the run
+
+With the read centring that takes its window in delay codes, the slow corner trains to delay code 23 and Vref 30 (before, 24 and 31). In the CI run of commit 78d574e the slow read transient at those codes lost its time step at 81 ns under the shunted KLU rung ("trouble with node xdq.xpredrv.odtb", at the write-to-read turnaround), after the start window, so the ladder did not rerun it and the lane stopped. The same deck had passed its start, so the fragility is not only in the first step. A deck that loses its time step at any time now reruns at the next rung.
