@@ -69,10 +69,9 @@ holds preamble samples.
 
 Every figure in the table is from the schematics with their wire estimates (the drawn
 blocks' own figures are under Layout). The CI run is `bash .ci/run` on a clean clone of
-commit c4f671a on 2026-12-21, with an empty HOME, on an 8-core, 24 GB machine that two
-other block simulations shared for most of the run. It ended SIGNOFF OPEN after 6,546 s
-(109 minutes) and 496 CPU-min in all processes: every item that failed is listed in
-`signoff/pending`. Lane and training figures name the corner's run of the `lane` or
+commit 82a1bfd on 2026-12-23, with an empty HOME, on an 8-core, 24 GB machine that no
+other simulation shared. It ended SIGNOFF OPEN after 2,558 s (43 minutes) and 204 CPU-min
+in all processes: every item that failed is listed in `signoff/pending`. Lane and training figures name the corner's run of the `lane` or
 `train` bench in it, block figures the named bench in it. Model figures are marked as
 such.
 
@@ -83,19 +82,20 @@ such.
 | Largest strobe delay step | at most 32 ps | slow | 25.3 ps | `delay` |
 | Smallest strobe delay step | at least 1 ps | typical, slow, fast | 11.6, 21.2, 7.5 ps | `delay` |
 | PRBS7 write, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
-| PRBS7 read, errors of bits compared | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
+| PRBS7 read, errors of bits compared, framed against the burst's first bit | 0 | typical, slow, fast | 0 of 136 at each | `lane` |
+| PRBS7 read at the codes trained after writes to addresses 8 and 9 | 0 | slow | 0 of 136 (the lane's own codes in both cases) | `lane` |
 | Write eye at the DRAM-model pin, de-emphasis on | at least 110 mV, 0.6 UI | slow | 124.6 mV, 0.88 UI | `lane` |
 | Write eye, de-emphasis off (printed only, `make lane-emph-off`) | | slow | 111.3 mV, 0.84 UI | `lane` of commit 3d6de0b |
-| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 39.5 / 43.0, 38.7 / 43.2, 44.1 / 46.5 mV | `lane` |
-| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 41.1 / 34.9, 36.4 / 30.9, 49.8 / 42.9 mV | `lane` |
+| On-die VDDQ / VSS peak-to-peak, write | at most 50 mV | typical, slow, fast | 39.5 / 43.0, 38.7 / 43.2, 44.0 / 46.7 mV | `lane` |
+| On-die VDDQ / VSS peak-to-peak, read | at most 50 mV | typical, slow, fast | 41.1 / 34.9, 36.5 / 31.0, 49.9 / 42.9 mV | `lane` |
 | Write energy per bit of the byte | at most 10 pJ | typical | 4.51 pJ (one pin with the whole pair: 14.3 pJ) | `lane` |
 | Model write eye against the lane's | within 20% | typical, slow, fast | 2.5, 1.8, 3.7% (126.4, 126.9, 125.5 mV, model) | `lane` |
 | Pull-up / pull-down after training | 45 to 55 ohm | typical, slow, fast | 51.0 / 50.1, 49.3 / 49.3, 51.4 / 50.9 ohm | `train` |
 | Pull-up / pull-down after training, six mismatch samples | 45 to 55 ohm | typical | 49.0 to 49.7 / 48.2 to 48.8 ohm | `train` |
 | Training steps failed, model and logic | 0 | typical, slow, fast | 0 at each, and in each sample | `train` |
-| Training time, model and logic | at most 4096 word clocks | typical, slow, fast | 2260, 2460, 2124 | `train` |
+| Training time, model and logic | at most 4096 word clocks | typical, slow, fast | 2425, 2673, 2217 | `train` |
 | Read timing margin at an estimated 1e-12 (stretch) | at least 0.3 UI | typical, slow, fast | 0.654, 0.567, 0.669 UI (model) | `train` |
-| Logic bench failures, tests, unknown outputs after reset | 0, at least 5, 0 | typical | 0, 31, 0 | `logic` |
+| Logic bench failures, tests, unknown outputs after reset | 0, at least 5, 0 | typical | 0, 36, 0 | `logic` |
 | Some stagger code within 200 to 250 ps | at least 1 code | typical, slow, fast | 2, 1, 1 codes | `predrv` |
 | Largest step between stagger codes | at most 1.2 | typical, slow, fast | 1.195, 1.171, 1.197 | `predrv` |
 | Predriver function check, failed measures | 1, 0 | typical, slow, fast | 1, 0 at each | `predrv` |
@@ -117,13 +117,15 @@ such.
 | Logic flow | see `signoff/pending` | | not built yet | |
 
 The items in `signoff/pending` are the sampler's aperture and offset, the whole strobe
-path's duty error at slow, the crossed corners, the lane's and the training bench's CPU
-time, the drawn blocks not yet in the lane, and the parts of later releases. The three
+path's duty error at slow, the crossed corners, the lane's CPU time, the drawn blocks
+not yet in the lane, and the parts of later releases. The three
 planted faults (the delay line's coarse bit order, a driver whose upper trim legs take
 their enable from the last code bit, and a ZQ time-out counter that is cleared at every
 compare) were each caught in the same run. The trained codes at typical, slow and fast
-were trim 17/18, 33/33 and 4/5, stagger 4 (267 ps), 0 (220 ps) and 7 (312 ps), Vref 31
-at each, and delay code 31, 24 and 29 with word phase 3, 4 and 2. The model's rails at
+were trim 17/18, 33/33 and 4/5, stagger 4 (267 ps), 0 (220 ps) and 7 (312 ps), Vref 31,
+30 and 31, and delay code 31, 23 and 28 with word phase 3, 4 and 2. At the slow corner
+the two trainings after writes to addresses 8 and 9 gave the same codes as the lane's
+own. The model's rails at
 the plan's neighbour shifts were 41.9 / 44.3, 40.1 / 44.3 and 50.7 / 53.2 mV over the
 write, and at the worst alignment of the neighbours 74.8 / 73.2, 70.7 / 69.4 and
 88.0 / 88.5 mV, so the plan's shifts do not hold the worst byte pattern; these are the
@@ -142,11 +144,15 @@ in `doc/eyes_typical.png` and `doc/eyes_slow.png`, made by `model/plot_eyes.py` 
 run's records.
 
 The lane ran at its reference settings (10 ps maximum step, reltol 1e-3, no bypass,
-KLU from the ramped start) and took 82.1, 76.4 and 104.5 CPU-min at typical, slow and
+KLU from the ramped start) and took 37.0, 44.5 and 46.1 CPU-min at typical, slow and
 fast with its training, with 2.60 GB in its largest ngspice process, against the plan's
-45 CPU-min a corner and 2.5 GB a process. Its write and read transients took 29.8 and
-34.3, 23.4 and 35.9, and 43.1 and 40.7 CPU-min. The training bench took 7.5, 7.4 and
-9.2 CPU-min against 5. The note on the lane's run time has the split and the levers
+45 CPU-min a corner and 2.5 GB a process. Its write and read transients took 14.4 and
+16.2, 11.0 and 27.0, and 19.6 and 19.4 CPU-min. The slow read lost its time step at
+81 ns under the first rung and ran under the second, and its figure holds both
+attempts. The training bench took 2.7, 2.7 and 3.3 CPU-min against 5. The CI run of
+commit c4f671a, on the same kind of machine shared with two other simulations, took
+82.1, 76.4 and 104.5 CPU-min for the lane and 7.5, 7.4 and 9.2 for the training bench,
+about twice as much on the same circuits. The note on the lane's run time has the split and the levers
 that are left. The de-emphasis-off write runs only in `make lane-emph-off`. On a
 clean clone of commit 3d6de0b (`make lane-emph-off`, the slow corner) it gave a write
 eye of 111.3 mV and 0.84 UI with de-emphasis off, against 124.6 mV and 0.88 UI with it
