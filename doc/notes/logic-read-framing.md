@@ -6,7 +6,7 @@ Read centring used to fold each delay code onto one UI at (`base_codes` + c) mod
 
 Trained at the slow corner with the typical corner's fit (517 and 1292 in 12.4 fixed point), the logic ended without a failure at delay code 40 with word phase 3 on the slow model of this tree, where the die's own fit gives code 24 with word phase 4. With 640 and 1024 it ended at code 44 with word phase 2. At code 40 the slow path is more than 5 UI long, so every word was framed wrong. The PRBS7 checker synchronises itself on the received stream, so every point of the sweep passed, and the lane's read check searched a slip from 0 to 40 bits and took the best one, so the misframed read still counted 0 errors.
 
-On transistors, `signoff sim signoff/heiss.toml lane --corner slow` on a scratch tree that held the earlier logic with this tree's lane (framed count and the two extra trainings) read 0 of 136 bits wrong at the die's own codes, but 69 of 136 at delay 40 with word phase 3 and 68 of 136 at delay 44 with word phase 2. Their best slips lay 2 and 3 bits from the frame, and each still held one error there, so `read_other_registers` missed.
+On transistors, `signoff sim signoff/heiss.toml lane --corner slow` on a scratch copy of commit 82a1bfd whose `rtl/`, logic harness, cases and `model/link.py` were those of commit 0f1856d, with this tree's lane (framed count and the two extra trainings), read 0 of 136 bits wrong at the die's own codes, but 69 of 136 at delay 40 with word phase 3 and 68 of 136 at delay 44 with word phase 2. Their best slips lay 2 and 3 bits from the frame, and each still held one error there, so `read_other_registers` missed.
 
 ## Fix
 
