@@ -647,7 +647,7 @@ def cold_start(vdd, vddq, meters=tuple(METERS), leads=True, drivers=("xdrv",)):
 RAMP = 0.2e-9
 START_LADDER = (("klu", "0.05p", "rshunt=1e9"), ("klu", "1p", ""), ("sparse", "0.05p", ""))
 START_MARK = "* start rung"
-TIME_STEP_FAILURE = re.compile(r"timestep too small; (?:time = ([-+0-9.eE]+)|initial timepoint)", re.I)
+TIME_STEP_FAILURE = re.compile(r"timestep too small; (?:time = [-+0-9.eE]+|initial timepoint)", re.I)
 
 
 def start_ladder(options):

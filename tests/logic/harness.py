@@ -8,6 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from model.link import FIRST_RCLK
 from synthetic import prbs7
 
 CONTROL, STATUS, PU_CODE, PD_CODE, STAGGER, VREF, DELAY, WORD_PHASE = range(8)
@@ -179,7 +180,7 @@ class Link:
         delay = 1000 * STROBE_EDGE_NS * (k + fraction)
         word_phase = int(dut.wp.value)
         pin_words = [self.model.deser_words(bits[pin], k, word_phase) for pin in range(PINS)]
-        first_rclk = {0: 5, 1: 5, 2: 3, 3: 3, 4: 1}[word_phase]
+        first_rclk = FIRST_RCLK[word_phase]
 
         # rclk rests high during the preset of word phases 0 and 1, low for the others
         dut.rclk.value = int(word_phase < 2)
