@@ -106,6 +106,8 @@ class Mos:
 
     def __init__(self, layout, name, kind, width, fingers, terminals, supply, min_width=3.2):
         self.kind = kind
+        # on the 5 nm grid first, so the implant and the gate contact's npc keep their enclosures exactly
+        width = snap(width)
         self.width = width
         self.fingers = fingers
         self.terminals = terminals          # {"d": net, "g": net, "s": net}

@@ -206,6 +206,10 @@ brings them back to the schematic's device count for the lane.
 `signoff run signoff/drv.toml` on a clean clone of commit 71218dd ended SIGNOFF PASS.
 DRC, LVS, extraction, the lock, the layout fault (a slot-table slip caught by LVS) and
 the drawn sequence row at all three corners passed. The figures are extracted.
+The kit's KLayout deck that this run uses has no rule for the implant's 0.125 um
+enclosure of diffusion and tap, nor for npc's 0.1 um enclosure of a poly contact
+outside `areaid:core`; the unit test `tests/test_layout_mos.py` checks both, and the
+grid, on the drawn transistor at every finger width from 0.42 to 3 um.
 
 | Block | Area | Wire capacitance | Picture |
 |---|---|---|---|
