@@ -203,7 +203,7 @@ brings them back to the schematic's device count for the lane.
 
 ### Layout results
 
-`signoff run signoff/drv.toml` on a clean clone of commit 71218dd ended SIGNOFF PASS.
+`signoff run signoff/drv.toml` in the CI run of a clean clone of commit e908eaa ended SIGNOFF PASS.
 DRC, LVS, extraction, the lock, the layout fault (a slot-table slip caught by LVS) and
 the drawn sequence row at all three corners passed. The figures are extracted.
 The kit's KLayout deck that this run uses has no rule for the implant's 0.125 um

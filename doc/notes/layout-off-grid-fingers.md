@@ -10,4 +10,4 @@ The kit's KLayout deck that `signoff run signoff/drv.toml` runs has no rule for 
 
 `tests/test_layout_mos.py` draws n and p transistors of one to three fingers at every width from 0.42 to 3 um in 2.5 nm steps and checks that every edge is on the grid, that the implant encloses the diffusion by 0.125 um and that npc encloses each poly contact by 0.1 um.
 
-`signoff run signoff/drv.toml` on the driver drawn this way gives 29925 um2, 1996.3 fF of wire capacitance and a `drawn_tap_sequence` of 242.0, 238.2 and 209.5 ps at typical, slow and fast (run on the working tree of commit 7b3922b with this change).
+`signoff run signoff/drv.toml` on the driver drawn this way gives 29925 um2, 1996.3 fF of wire capacitance and a `drawn_tap_sequence` of 242.0, 238.2 and 209.5 ps at typical, slow and fast (CI run of a clean clone of commit e908eaa).
