@@ -1,20 +1,14 @@
 """Implant and npc enclosures of the drawn transistor, at finger widths on and off the 5 nm grid"""
 
-import importlib.util
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-# by its path, since bench/ has a devices module of its own
-_SPEC = importlib.util.spec_from_file_location(
-    "layout_devices", Path(__file__).resolve().parents[1] / "layout" / "devices.py")
-devices = importlib.util.module_from_spec(_SPEC)
-_SPEC.loader.exec_module(devices)
+# as layout.devices from the root that conftest.py puts on the path, apart from bench's devices module
+from layout import devices
 
 DBU = 0.001
 # every finger width from 0.42 to 3 um in 2.5 nm steps: half of them lie halfway between grid points,
-# as the driver's W / nf often does (2.245 / 2, 3.22 / 3)
+# as the driver's W / nf often does (2.245 / 2, 2.375 / 2)
 WIDTHS = [k * 0.0025 for k in range(168, 1201)]
 
 

@@ -208,8 +208,10 @@ DRC, LVS, extraction, the lock, the layout fault (a slot-table slip caught by LV
 the drawn sequence row at all three corners passed. The figures are extracted.
 The kit's KLayout deck that this run uses has no rule for the implant's 0.125 um
 enclosure of diffusion and tap, nor for npc's 0.1 um enclosure of a poly contact
-outside `areaid:core`; the unit test `tests/test_layout_mos.py` checks both, and the
-grid, on the drawn transistor at every finger width from 0.42 to 3 um.
+outside `areaid:core`. The unit test `tests/test_layout_mos.py` checks the implant
+round the diffusion, npc round the gate's poly contacts and the grid on the drawn
+transistor at every finger width from 0.42 to 3 um; nothing checks the tap strips'
+implant.
 
 | Block | Area | Wire capacitance | Picture |
 |---|---|---|---|

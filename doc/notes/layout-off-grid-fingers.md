@@ -1,6 +1,6 @@
 # Transistor fingers off the 5 nm grid
 
-Many of the driver's finger widths (W / nf) fall halfway between two points of the 5 nm grid: 2.245 / 2 = 1.1225 um, 3.22 / 3 = 1.0733 um. If each box of a transistor is snapped to the grid on its own, the diffusion's edge and the implant's edge 0.125 um beyond it can round in opposite directions, which leaves 0.12 um of implant round the diffusion against the kit's 0.125 um (nsd.5a, psd.5a), and 0.095 um of npc round the gate's poly contacts against 0.1 um (licon.15).
+Many of the driver's finger widths (W / nf) fall halfway between two points of the 5 nm grid: 2.245 / 2 = 1.1225 um, 2.375 / 2 = 1.1875 um. If each box of a transistor is snapped to the grid on its own, the diffusion's edge and the implant's edge 0.125 um beyond it can round in opposite directions, which leaves 0.12 um of implant round the diffusion against the kit's 0.125 um (nsd.5a, psd.5a), and 0.095 um of npc round the gate's poly contacts against 0.1 um (licon.15).
 
 The kit's KLayout deck that `signoff run signoff/drv.toml` runs has no rule for the implant's enclosure of diffusion or tap, and checks npc's enclosure of a poly contact only inside `areaid:core` (licon.6, 0.045 um), so that run does not see either.
 
